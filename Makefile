@@ -1,0 +1,72 @@
+# omsticks — the nouns a course uses.
+#   make            set up, build every cell, run the sign-off (DRC, LVS, extraction, SPICE)
+#   make test       set up, run the test suite (what .ci/run calls)
+#   make lab1 ...   build and check one lab's reference cell
+#   make drc / lvs / pex / sim / lib / grade LAB=N SUBMISSION=DIR
+SHELL := /bin/bash
+PY311 ?= python3
+PY312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) python3.12)
+VENV := .venv
+HDLVENV := .venv-hdl
+KPEXVENV := .venv-kpex
+PY := $(VENV)/bin/python
+OMS := $(VENV)/bin/omsticks
+BUILD ?= build
+JOBS ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export OMSTICKS_HDL_PYTHON := $(abspath $(HDLVENV))/bin/python
+export OMSTICKS_KPEX := $(abspath $(KPEXVENV))/bin/kpex
+
+.PHONY: all setup test drc lvs pex sim cells signoff clean bench
+all: setup signoff
+
+setup: $(VENV)/.ok $(HDLVENV)/.ok $(KPEXVENV)/.ok
+
+$(VENV)/.ok: pyproject.toml
+	$(PY311) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+# hdl21 + ihp-hdl21 in a venv of their own (the cells' schematic netlists)
+$(HDLVENV)/.ok:
+	$(PY311) -m venv $(HDLVENV)
+	$(HDLVENV)/bin/pip install -q hdl21 ihp-hdl21
+	touch $@
+
+# klayout-pex needs Python 3.12
+$(KPEXVENV)/.ok:
+	$(PY312) -m venv $(KPEXVENV)
+	$(KPEXVENV)/bin/pip install -q klayout-pex
+	touch $@
+
+test: setup
+	$(PY) -m pytest -q -n $(JOBS) tests
+
+cells: setup
+	$(OMS) build --jobs $(JOBS) --out $(BUILD)
+
+signoff: setup
+	$(OMS) signoff --jobs $(JOBS) --out $(BUILD)
+
+drc: setup
+	$(OMS) signoff --only drc --jobs $(JOBS) --out $(BUILD)
+lvs: setup
+	$(OMS) signoff --only lvs --jobs $(JOBS) --out $(BUILD)
+pex: setup
+	$(OMS) signoff --only pex --jobs $(JOBS) --out $(BUILD)
+sim: setup
+	$(OMS) signoff --only sim --jobs $(JOBS) --out $(BUILD)
+
+lab%: setup
+	$(OMS) lab $* --out $(BUILD)
+
+grade: setup
+	$(OMS) grade --lab $(LAB) $(SUBMISSION)
+
+bench: setup
+	$(PY) bench/bench_signoff.py
+	$(PY) bench/bench_compact.py
+
+clean:
+	rm -rf $(BUILD)
