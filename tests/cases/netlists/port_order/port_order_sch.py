@@ -1,0 +1,11 @@
+"""Damaged schematic: PORTS lists an order other than the module's."""
+import hdl21 as h
+from hdl21.prefix import µ
+from ihp_hdl21 import IhpMosParams
+from ihp_hdl21.primitives import LV_NMOS
+PORTS = ("CLK", "RL", "VSS")
+@h.module
+class port_order:
+    RL, CLK, VSS = h.Ports(3)
+    msw = LV_NMOS(IhpMosParams(w=0.5 * µ, l=0.13 * µ))(d=RL, g=CLK, s=VSS, b=VSS)
+CELL = port_order
