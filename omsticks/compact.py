@@ -1,0 +1,728 @@
+"""The compactor: a parsed stick grid to DRC-clean polygons, with klayout.db.
+
+Method: virtual-grid compaction with a constraint graph (as in the classic stick
+compactors, and LibreCell's lclayout in spirit).  Every grid column has an x and every
+grid row a y, unknown.  Every point and every stick segment between two neighbouring
+points becomes a rectangle whose edges are a grid line plus a fixed offset (half a
+wire width, a contact pad, a gate length...), all read from the kit's rule table.
+A spacing rule between two rectangles is then a *difference constraint* between two
+grid lines (x_j - x_i >= d).  We solve for the smallest coordinates with a longest-path
+(Bellman-Ford) pass over the constraint graph, check every pair of rectangles against
+the rule table, add a constraint for each pair that is too close (in x or y, whichever
+needs the smaller push), and repeat until no pair is too close.  Minimum areas are met
+by growing the pads of a small shape and solving again.  Templates add fixed lines
+(rails at y = 0 and y = height, Metal2 columns on their tracks, the cell width on the
+site grid, the NWell edge).  Everything is integer (units of the kit's 5 nm grid) and
+iterated in a fixed order, so the same stick file gives the same GDS bytes.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit, template as tmpl
+from .errors import InputError, ToolError
+from .sticks import ACTIV, CUTS_FRONT, GATES, POLY, StickCell, diff_type, parse
+
+# layer keys used inside the compactor -> kit layer names
+LAYER = {"activ": "Activ", "poly": "GatPoly", "cont": "Cont", "m1": "Metal1",
+         "via1": "Via1", "m2": "Metal2"}
+
+
+@dataclass
+class Rect:
+    layer: str
+    comp: int                 # physical component on this layer (same comp never spaced)
+    cls: str                  # activ class: n, p, t, w; 'N'/'P' for a gate's Activ; else ""
+    cl: int
+    cr: int
+    rb: int
+    rt: int
+    dl: int
+    dr: int
+    db: int
+    dt: int
+    owner: tuple = ()         # (r, c) of the gate that owns it, for gate exemptions
+    pos: tuple = ()           # grid point (row from top, col) for messages
+    node: bool = True
+    boundary_free: str = ""   # sides that run to the cell edge: "l", "r", "b", "t"
+
+    def box(self, X, Y):
+        return (X[self.cl] + self.dl, Y[self.rb] + self.db, X[self.cr] + self.dr, Y[self.rt] + self.dt)
+
+
+@dataclass
+class Compacted:
+    cell: StickCell
+    layout: db.Layout
+    top: db.Cell
+    width: float
+    height: float
+    seconds: float = 0.0
+    iterations: int = 0
+    pin_shapes: dict[str, list[tuple[str, db.Box]]] = field(default_factory=dict)
+
+
+class Rules:
+    """The rule values the compactor uses, in grid units, each read from the kit."""
+
+    def __init__(self, root=None):
+        r = kit.rules(root)
+        self.grid = r.grid
+        self.u = lambda v: int(math.ceil(round(v / self.grid, 6)))   # um -> grid units (up)
+        self.h = lambda v: int(math.ceil(round(v / self.grid / 2, 6)))  # half, rounded up
+        u, h = self.u, self.h
+        self.r = r
+        self.act_a, self.act_b, self.act_c = u(r["Act_a"]), u(r["Act_b"]), u(r["Act_c"])
+        self.gat_a, self.gat_b, self.gat_c, self.gat_d = u(r["Gat_a"]), u(r["Gat_b"]), u(r["Gat_c"]), u(r["Gat_d"])
+        self.cnt_a, self.cnt_b, self.cnt_c, self.cnt_d = u(r["Cnt_a"]), u(r["Cnt_b"]), u(r["Cnt_c"]), u(r["Cnt_d"])
+        self.cnt_e, self.cnt_f = u(r["Cnt_e"]), u(r["Cnt_f"])
+        self.m1_a, self.m1_b, self.m1_c1 = u(r["M1_a"]), u(r["M1_b"]), u(r["M1_c1"])
+        self.v1_a, self.v1_b, self.v1_c1 = u(r["V1_a"]), u(r["V1_b"]), u(r["V1_c1"])
+        self.m2_a, self.m2_b, self.m2_c1 = u(r["Mn_a"]), u(r["Mn_b"]), u(r["M2_c1"])
+        self.psd_c, self.psd_d, self.psd_d1 = u(r["pSD_c"]), u(r["pSD_d"]), u(r["pSD_d1"])
+        self.psd_i, self.psd_j, self.psd_b = u(r["pSD_i"]), u(r["pSD_j"]), u(r["pSD_b"])
+        self.nw_b, self.nw_c, self.nw_d, self.nw_e, self.nw_f = (u(r["NW_b"]), u(r["NW_c"]), u(r["NW_d"]),
+                                                                  u(r["NW_e"]), u(r["NW_f"]))
+        self.area = {"activ": r["Act_d"], "poly": r["Gat_e"], "m1": r["M1_d"], "m2": r["Mn_d"]}
+        self.psd_area = r["pSD_k"]
+        self.space = {"activ": self.act_b, "poly": self.gat_b, "cont": self.cnt_b, "m1": self.m1_b,
+                      "via1": self.v1_b, "m2": self.m2_b}
+        # Activ against Activ of another type: the wells and implants between them
+        A = self.act_b
+        nw_np = max(A, self.nw_c + self.nw_d, self.psd_c + self.psd_d)
+        self.act_cls = {
+            ("n", "n"): A, ("p", "p"): A, ("t", "t"): A, ("w", "w"): A,
+            ("n", "p"): nw_np, ("n", "t"): max(A, self.psd_c + self.psd_d),
+            ("n", "w"): max(A, self.nw_e + self.nw_d), ("p", "t"): max(A, self.nw_c + self.nw_f),
+            ("p", "w"): max(A, self.psd_c + self.psd_d1), ("t", "w"): max(A, self.nw_e + self.nw_f,
+                                                                           self.psd_c + self.psd_d1),
+        }
+
+    def activ_space(self, a: Rect, b: Rect) -> int:
+        ca, cb = a.cls.lower(), b.cls.lower()
+        s = self.act_cls.get((ca, cb)) or self.act_cls.get((cb, ca)) or self.act_b
+        # pSD around a p-type Activ against an NFET gate, and pSD around a PFET gate
+        if (a.cls == "N" and cb in "pt") or (b.cls == "N" and ca in "pt"):
+            s = max(s, self.psd_c + self.psd_j)
+        if (a.cls == "P" and cb in "nw") or (b.cls == "P" and ca in "nw"):
+            s = max(s, self.psd_i + (self.psd_d if "n" in (ca, cb) else self.psd_d1))
+        return s
+
+
+class _Graph:
+    """Difference constraints pos[v] >= pos[u] + w, solved by longest path."""
+
+    def __init__(self, n: int):
+        self.n = n
+        self.edges: dict[tuple[int, int], int] = {}
+
+    def add(self, u: int, v: int, w: int) -> bool:
+        k = (u, v)
+        if self.edges.get(k, -10**12) >= w:
+            return False
+        self.edges[k] = w
+        return True
+
+    def solve(self, src: int) -> list[int]:
+        pos = [0] * self.n
+        edges = sorted(self.edges.items())
+        for _ in range(self.n + 1):
+            changed = False
+            for (u, v), w in edges:
+                if pos[u] + w > pos[v]:
+                    pos[v] = pos[u] + w
+                    changed = True
+            if not changed:
+                return pos
+        raise ToolError("constraints cannot all hold (a fixed template line is too close to the cell's content)")
+
+
+def _geom_components(cell: StickCell):
+    """Physical components per layer (Activ joins across gates; taps stay apart)."""
+    from .sticks import _UF
+    uf = _UF()
+    F, A, B = cell.planes["front"], cell.planes["metal1"], cell.planes["metal2"]
+    pts = {}
+    for r in range(cell.rows):
+        for c in range(cell.cols):
+            if F[r][c] in ACTIV:
+                pts[("activ", r, c)] = 1
+            if F[r][c] in POLY:
+                pts[("poly", r, c)] = 1
+            if A[r][c] != ".":
+                pts[("m1", r, c)] = 1
+            if B[r][c] != ".":
+                pts[("m2", r, c)] = 1
+    for (lay, r, c) in pts:
+        uf.find((lay, r, c))
+        for dr, dc in ((0, 1), (1, 0)):
+            q = (lay, r + dr, c + dc)
+            if q in pts:
+                uf.union((lay, r, c), q)
+    ids: dict = {}
+    comp = {}
+    for p in sorted(pts):
+        root = uf.find(p)
+        comp[p] = ids.setdefault(root, len(ids))
+    return comp
+
+
+class Compactor:
+    def __init__(self, cell: StickCell, root=None):
+        self.cell = cell
+        self.R = Rules(root)
+        self.t = tmpl.get(cell.template) if cell.template != "none" else None
+        self.grow: dict[tuple[str, int, int], int] = {}   # extra half-size per node (area fix)
+
+    # -- rectangles -------------------------------------------------------------------
+    def _row(self, r: int) -> int:
+        return self.cell.rows - 1 - r   # bottom-up index
+
+    def _gate_dev(self):
+        out = {}
+        for d in self.cell.devices:
+            for g in d.gates:
+                out[g] = d
+        return out
+
+    def build_rects(self) -> list[Rect]:
+        cell, R = self.cell, self.R
+        F, A, B = cell.planes["front"], cell.planes["metal1"], cell.planes["metal2"]
+        comp = _geom_components(cell)
+        gates = self._gate_dev()
+        rects: list[Rect] = []
+        h = R.h
+
+        def gw(d):  # gate width per finger (um)
+            return d.w / d.ng
+
+        # half sizes of each node, per layer: (hx, hy)
+        size: dict[tuple[str, int, int], tuple[int, int]] = {}
+        cls: dict[tuple[int, int], str] = {}
+        for r in range(cell.rows):
+            for c in range(cell.cols):
+                f = F[r][c]
+                if f in ACTIV:
+                    t = diff_type(cell, r, c)
+                    cls[(r, c)] = f if f in GATES else t
+                    if f in GATES:
+                        d = gates[(r, c)]
+                        size[("activ", r, c)] = (h(d.l), h(gw(d)))
+                    elif f in "xtw":
+                        pad = R.cnt_a + 2 * R.cnt_c
+                        hy = (pad + 1) // 2
+                        if f == "x":
+                            for cc in (c - 1, c + 1):
+                                if 0 <= cc < cell.cols and (r, cc) in gates:
+                                    hy = max(hy, h(gw(gates[(r, cc)])))
+                        size[("activ", r, c)] = ((pad + 1) // 2, hy)
+                    else:
+                        hy = (R.act_a + 1) // 2
+                        for cc in (c - 1, c + 1):
+                            if 0 <= cc < cell.cols and (r, cc) in gates:
+                                hy = max(hy, h(gw(gates[(r, cc)])))
+                        size[("activ", r, c)] = ((R.act_a + 1) // 2, hy)
+                if f in POLY:
+                    if f in GATES:
+                        d = gates[(r, c)]
+                        size[("poly", r, c)] = (h(d.l), h(gw(d)) + R.gat_c)
+                    elif f == "k":
+                        pad = R.cnt_a + 2 * R.cnt_d
+                        size[("poly", r, c)] = ((pad + 1) // 2, (pad + 1) // 2)
+                    else:
+                        size[("poly", r, c)] = ((R.gat_a + 1) // 2, (R.gat_a + 1) // 2)
+                if A[r][c] != ".":
+                    hw = (R.m1_a + 1) // 2
+                    if f in CUTS_FRONT:
+                        hw = max(hw, (R.cnt_a + 2 * R.m1_c1 + 1) // 2)
+                    if B[r][c] == "v":
+                        hw = max(hw, (R.v1_a + 2 * R.v1_c1 + 1) // 2)
+                    size[("m1", r, c)] = (hw, hw)
+                if B[r][c] != ".":
+                    hw = (R.m2_a + 1) // 2
+                    if B[r][c] == "v":
+                        hw = max(hw, (R.v1_a + 2 * R.m2_c1 + 1) // 2)
+                    size[("m2", r, c)] = (hw, hw)
+        for k, g in self.grow.items():
+            hx, hy = size[k]
+            size[k] = (hx + g[0], hy + g[1])
+        self.size = size
+
+        rail_rows = set()
+        if self.t:
+            rail_rows = {0, cell.rows - 1}
+        for (lay, r, c), (hx, hy) in sorted(size.items()):
+            rb = self._row(r)
+            cl = cls.get((r, c), "") if lay == "activ" else ""
+            owner = (r, c) if (r, c) in gates and lay in ("activ", "poly") else ()
+            rect = Rect(lay, comp[(lay, r, c)], cl, c, c, rb, rb, -hx, hx, -hy, hy, owner, (r, c))
+            rects.append(rect)
+            # sticks to the right and below
+            for dr, dc in ((0, 1), (1, 0)):
+                q = (lay, r + dr, c + dc)
+                if q not in size:
+                    continue
+                if lay == "activ" and (F[r][c] in "tw") != (F[r + dr][c + dc] in "tw"):
+                    continue
+                qx, qy = size[q]
+                if dc:  # horizontal segment
+                    hh = min(hy, qy)
+                    e = Rect(lay, comp[(lay, r, c)], cl, c, c + 1, rb, rb, 0, 0, -hh, hh, (), (r, c), False)
+                    if lay == "activ":
+                        o = (r, c) if (r, c) in gates else ((r, c + 1) if (r, c + 1) in gates else ())
+                        e.owner = o
+                        e.cls = cl if cl not in "NP" or not cl else cls.get((r, c + 1), cl)
+                        if e.cls in ("N", "P"):
+                            e.cls = diff_type(cell, r, c + 1) if (r, c) in gates else diff_type(cell, r, c)
+                else:
+                    hw = min(hx, qx)
+                    e = Rect(lay, comp[(lay, r, c)], cl, c, c, rb - 1, rb, -hw, hw, 0, 0, (), (r, c), False)
+                    if lay == "poly":
+                        o = (r, c) if (r, c) in gates else ((r + 1, c) if (r + 1, c) in gates else ())
+                        e.owner = o
+                    if lay == "activ" and e.cls in ("N", "P"):
+                        e.cls = diff_type(cell, r + 1, c)
+                rects.append(e)
+        # cuts
+        for r in range(cell.rows):
+            for c in range(cell.cols):
+                rb = self._row(r)
+                if F[r][c] in CUTS_FRONT:
+                    hc = (R.cnt_a + 1) // 2
+                    rects.append(Rect("cont", -1, "k" if F[r][c] == "k" else "a", c, c, rb, rb, -hc, hc, -hc, hc,
+                                      (), (r, c)))
+                if B[r][c] == "v":
+                    hv = (R.v1_a + 1) // 2
+                    rects.append(Rect("via1", -1, "", c, c, rb, rb, -hv, hv, -hv, hv, (), (r, c)))
+        # template: rails and sticks that reach the edge run to the cell boundary
+        if self.t:
+            for rect in rects:
+                if rect.layer in ("m1", "m2"):
+                    r0 = cell.rows - 1 - rect.rb
+                    if rect.layer == "m1" and (rect.rb in rail_rows and self._full_row("metal1", r0)):
+                        rect.boundary_free += "lr"
+                    if rect.layer == "m1" and rect.node and self._is_edge_stick("metal1", rect, horizontal=True):
+                        rect.boundary_free += ("l" if rect.cl == 0 else "") + ("r" if rect.cr == cell.cols - 1 else "")
+                    if rect.layer == "m2" and rect.node and self._is_edge_stick("metal2", rect, horizontal=False):
+                        rect.boundary_free += ("b" if rect.rb == 0 else "") + ("t" if rect.rt == cell.rows - 1 else "")
+            # a stick segment that ends in a free node is free on that side too
+            free = {(r.layer, r.cl, r.rb): r.boundary_free for r in rects if r.node}
+            for rect in rects:
+                if rect.node or rect.layer not in ("m1", "m2"):
+                    continue
+                if rect.cl != rect.cr:
+                    rect.boundary_free += "l" if "l" in free.get((rect.layer, rect.cl, rect.rb), "") else ""
+                    rect.boundary_free += "r" if "r" in free.get((rect.layer, rect.cr, rect.rb), "") else ""
+                    if "lr" in free.get((rect.layer, rect.cl, rect.rb), "") and rect.rb in rail_rows:
+                        rect.boundary_free = "lr"
+                else:
+                    rect.boundary_free += "b" if "b" in free.get((rect.layer, rect.cl, rect.rb), "") else ""
+                    rect.boundary_free += "t" if "t" in free.get((rect.layer, rect.cl, rect.rt), "") else ""
+        return rects
+
+    def _full_row(self, plane, r):
+        return all(ch != "." for ch in self.cell.planes[plane][r])
+
+    def _is_edge_stick(self, plane, rect, horizontal):
+        cell = self.cell
+        r = cell.rows - 1 - rect.rb
+        c = rect.cl
+        P = cell.planes[plane]
+        if horizontal:
+            if c not in (0, cell.cols - 1):
+                return False
+            cc = 1 if c == 0 else cell.cols - 2
+            return cell.cols == 1 or P[r][cc] != "."
+        if r not in (0, cell.rows - 1):
+            return False
+        rr = 1 if r == 0 else cell.rows - 2
+        return cell.rows == 1 or P[rr][c] != "."
+
+    # -- constraints ------------------------------------------------------------------
+    def required(self, a: Rect, b: Rect) -> int | None:
+        """Spacing needed between two rectangles, or None if the pair is exempt."""
+        R = self.R
+        la, lb = a.layer, b.layer
+        if la == lb:
+            if la in ("cont", "via1"):
+                return R.space[la] if (a.pos != b.pos) else None
+            if a.comp == b.comp:
+                return None
+            if la == "activ":
+                return R.activ_space(a, b)
+            return R.space[la]
+        pair = {la, lb}
+        if pair == {"cont", "poly"}:
+            c = a if la == "cont" else b
+            return R.cnt_f if c.cls == "a" else None
+        if pair == {"cont", "activ"}:
+            c = a if la == "cont" else b
+            return R.cnt_e if c.cls == "k" else None
+        if pair == {"poly", "activ"}:
+            if a.owner and a.owner == b.owner:
+                return None
+            return R.gat_d
+        return None
+
+    def solve(self, max_iter: int = 400):
+        cell, R = self.cell, self.R
+        C, Rw = cell.cols, cell.rows
+        # variables: x0..x(C-1), XL, XR, y0..y(R-1), YB, YT, S
+        XL, XR = C, C + 1
+        YB, YT = C + 2 + Rw, C + 3 + Rw
+        S = C + 4 + Rw
+        self.XL, self.XR, self.YB, self.YT = XL, XR, YB, YT
+        yv = lambda i: C + 2 + i  # noqa: E731
+        n = S + 1
+        G = _Graph(n)
+        for i in range(C):
+            G.add(XL, i, 0)
+            G.add(i, XR, 0)
+            if i + 1 < C:
+                G.add(i, i + 1, 0)
+        for i in range(Rw):
+            G.add(YB, yv(i), 0)
+            G.add(yv(i), YT, 0)
+            if i + 1 < Rw:
+                G.add(yv(i), yv(i + 1), 0)
+        for v in range(n - 1):
+            G.add(S, v, 0)
+        fixed: dict[int, int] = {XL: 0, YB: 0}
+        rects = self.build_rects()
+        gates = self._gate_dev()
+        # Activ beyond a gate (Act.c), measured from the gate's GatPoly edge
+        for (r, c), d in sorted(gates.items()):
+            hl = R.h(d.l)
+            for cc, sgn in ((c - 1, -1), (c + 1, 1)):
+                hx = self.size[("activ", r, cc)][0]
+                need = hl + R.act_c - hx
+                if sgn > 0:
+                    G.add(c, cc, need)
+                else:
+                    G.add(cc, c, need)
+        t = self.t
+        if t:
+            H = R.u(t.height)
+            fixed[YT] = H
+            fixed[yv(0)] = 0
+            fixed[yv(Rw - 1)] = H
+        self._apply_boundary(G, rects, yv)
+
+        def pin(fx):
+            for v, val in fx.items():
+                G.add(S, v, val)
+                G.add(v, S, -val)
+
+        pin(fixed)
+        it = 0
+        X = Y = None
+        while True:
+            it += 1
+            if it > max_iter:
+                raise ToolError(f"{cell.path}: compaction did not converge after {max_iter} rounds")
+            pos = G.solve(S)
+            X = pos[:C] + [pos[XL], pos[XR]]
+            Y = [pos[yv(i)] for i in range(Rw)] + [pos[YB], pos[YT]]
+            added = self._violations(G, rects, X, Y, yv)
+            if added:
+                continue
+            # template: Metal2 columns on tracks, width on the site grid, NWell edge
+            if t and self._snap(G, X, yv, pos, S):
+                continue
+            # minimum areas
+            if self._area_fix(rects, X, Y):
+                rects = self.build_rects()
+                self._apply_boundary(G, rects, yv)
+                continue
+            break
+        self.iterations = it
+        self.X, self.Y, self.rects = X, Y, rects
+        return X, Y, rects
+
+    def _apply_boundary(self, G, rects, yv):
+        """Keep shapes half a spacing inside the cell edge so that cells abut (templates)."""
+        if not self.t:
+            return
+        R = self.R
+        C = self.cell.cols
+        half = {k: (v + 1) // 2 for k, v in R.space.items()}
+        for rect in rects:
+            s = half[rect.layer]
+            if rect.layer == "activ":
+                s = (R.act_b + 1) // 2
+                if rect.cls.lower() in "pt":
+                    s = max(s, R.psd_c + (R.psd_b + 1) // 2)
+            if "l" not in rect.boundary_free:
+                G.add(self.XL, rect.cl, s - rect.dl)
+            if "r" not in rect.boundary_free:
+                G.add(rect.cr, self.XR, rect.dr + s)
+            if "b" not in rect.boundary_free and not (rect.layer == "m1" and "l" in rect.boundary_free
+                                                      and rect.rb == 0):
+                if not (rect.layer == "m1" and rect.rb == 0 and "lr" in rect.boundary_free):
+                    G.add(self.YB, yv(rect.rb), s - rect.db)
+            if "t" not in rect.boundary_free and not (rect.layer == "m1" and rect.rt == self.cell.rows - 1
+                                                      and "lr" in rect.boundary_free):
+                G.add(yv(rect.rt), self.YT, rect.dt + s)
+        # NWell edge: pMOS and NWell taps above it, nMOS and substrate taps below it
+        if any(r.layer == "activ" and r.cls.lower() in "pw" for r in rects):
+            nwy = R.u(self.t.nwell_y)
+            S = G.n - 1
+            for rect in rects:
+                if rect.layer != "activ":
+                    continue
+                k = rect.cls.lower()
+                if k in "pw":
+                    enc = R.nw_c if k == "p" else R.nw_e
+                    if k == "p" and rect.cls == "P":
+                        enc = max(enc, R.psd_i)
+                    G.add(S, yv(rect.rb), nwy + enc - rect.db)
+                elif k in "nt":
+                    sp = R.nw_d if k == "n" else R.nw_f
+                    # y[rt] + dt + sp <= nwy  ->  S >= y[rt] + dt + sp - nwy
+                    G.add(yv(rect.rt), S, rect.dt + sp - nwy)
+
+    def _violations(self, G, rects, X, Y, yv) -> int:
+        added = 0
+        boxes = [r.box(X, Y) for r in rects]
+        n = len(rects)
+        for i in range(n):
+            a = rects[i]
+            ba = boxes[i]
+            for j in range(i + 1, n):
+                b = rects[j]
+                s = self.required(a, b)
+                if s is None:
+                    continue
+                bb = boxes[j]
+                dx = max(bb[0] - ba[2], ba[0] - bb[2])
+                dy = max(bb[1] - ba[3], ba[1] - bb[3])
+                if dx >= s or dy >= s:
+                    continue
+                if dx > 0 and dy > 0 and dx * dx + dy * dy >= s * s:
+                    continue
+                added += self._separate(G, a, b, s, dx, dy, yv)
+        return added
+
+    def _separate(self, G, a: Rect, b: Rect, s: int, dx: int, dy: int, yv) -> int:
+        opts = []
+        if a.cr < b.cl:
+            opts.append((s - dx, "x", a, b))
+        elif b.cr < a.cl:
+            opts.append((s - dx, "x", b, a))
+        if a.rt < b.rb:
+            opts.append((s - dy, "y", a, b))
+        elif b.rt < a.rb:
+            opts.append((s - dy, "y", b, a))
+        if not opts:
+            r, c = a.pos
+            r2, c2 = b.pos
+            line, col = self.cell.where("front", r, c)
+            raise InputError(self.cell.path, line, col,
+                             f"{LAYER[a.layer]} at row {r + 1}, column {c + 1} and {LAYER[b.layer]} at row {r2 + 1}, "
+                             f"column {c2 + 1} overlap in the grid and cannot be spaced "
+                             f"({self.R.r.source and 'rule'} needs {s * self.R.grid:.3f} um): move one of them")
+        opts.sort(key=lambda o: (o[0], o[1]))
+        _, axis, lo, hi = opts[0]
+        if axis == "x":
+            return int(G.add(lo.cr, hi.cl, s + lo.dr - hi.dl))
+        return int(G.add(yv(lo.rt), yv(hi.rb), s + lo.dt - hi.db))
+
+    def _snap(self, G, X, yv, pos, S) -> bool:
+        """Metal2 columns onto the template's tracks, the width onto the site grid."""
+        t, R, cell = self.t, self.R, self.cell
+        site = R.u(t.site)
+        off = R.u(t.m2_offset)
+        for c in range(cell.cols):
+            col = [cell.planes["metal2"][r][c] for r in range(cell.rows)]
+            if sum(ch != "." for ch in col) < 2:
+                continue
+            x = X[c]
+            k = max(0, math.ceil((x - off) / site))
+            track = off + k * site
+            if G.edges.get((c, S)) == -track and G.edges.get((S, c)) == track:
+                continue
+            G.edges.pop((c, S), None)
+            G.add(S, c, track)
+            G.add(c, S, -track)
+            try:
+                G.solve(S)
+            except ToolError:
+                # content pushes this column past the track: try the next one
+                G.edges.pop((c, S), None)
+                G.edges[(S, c)] = track + site
+                return True
+            return True
+        W = X[-1]
+        w = max(site, math.ceil(W / site) * site)
+        if G.edges.get((S, self.XR)) != w:
+            G.edges[(S, self.XR)] = w
+            G.edges[(self.XR, S)] = -w
+            return True
+        return False
+
+    def _area_fix(self, rects, X, Y) -> bool:
+        R = self.R
+        grew = False
+        for lay, amin in sorted(R.area.items()):
+            by_comp: dict[int, list[Rect]] = {}
+            for r in rects:
+                if r.layer == lay:
+                    by_comp.setdefault(r.comp, []).append(r)
+            for comp_id, rs in sorted(by_comp.items()):
+                reg = db.Region()
+                for r in rs:
+                    x1, y1, x2, y2 = r.box(X, Y)
+                    reg.insert(db.Box(x1, y1, x2, y2))
+                reg.merge()
+                area = reg.area() * R.grid * R.grid
+                if area >= amin - 1e-9:
+                    continue
+                bb = reg.bbox()
+                wide = bb.width() >= bb.height()
+                need = amin - area
+                nodes = [r for r in rs if r.node]
+                if lay == "activ":
+                    nodes = [r for r in nodes if r.cls not in ("N", "P")] or nodes
+                    wide = not wide
+                span = (bb.width() if not wide else bb.height()) * R.grid
+                step = max(1, math.ceil(need / max(span, R.grid) / 2 / R.grid / max(1, len(nodes))))
+                for r in nodes:
+                    key = (lay, self.cell.rows - 1 - r.rb, r.cl)
+                    gx, gy = self.grow.get(key, (0, 0))
+                    self.grow[key] = (gx + step, gy) if wide else (gx, gy + step)
+                grew = True
+        return grew
+
+
+def compact(cell: StickCell | str | Path, root=None) -> Compacted:
+    """Compact a stick cell (or file) into a klayout.db Layout with one top cell."""
+    import time
+    t0 = time.monotonic()
+    if not isinstance(cell, StickCell):
+        cell = parse(cell)
+    cp = Compactor(cell, root)
+    X, Y, rects = cp.solve()
+    R = cp.R
+    L = kit.layers(root)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell.name)
+    g = round(R.grid / layout.dbu)
+    XL, XR = 0 if cp.t else None, None
+    W = X[-1] * g if cp.t else None
+    H = R.u(cp.t.height) * g if cp.t else None
+    regs: dict[str, db.Region] = {}
+    for r in rects:
+        x1, y1, x2, y2 = (v * g for v in r.box(X, Y))
+        if cp.t:
+            if "l" in r.boundary_free:
+                x1 = 0
+            if "r" in r.boundary_free:
+                x2 = W
+            if "b" in r.boundary_free:
+                y1 = 0
+            if "t" in r.boundary_free:
+                y2 = H
+            if r.layer == "m1" and "lr" in r.boundary_free and (r.rb == 0 or r.rb == cell.rows - 1):
+                hw = round(cp.t.rail_width / 2 / layout.dbu)
+                yc = 0 if r.rb == 0 else H
+                y1, y2 = yc - hw, yc + hw
+        regs.setdefault(r.layer, db.Region()).insert(db.Box(x1, y1, x2, y2))
+    for k in regs:
+        regs[k].merge()
+    # implants and wells
+    act = regs.get("activ", db.Region())
+    p_act = db.Region()
+    w_act = db.Region()
+    p_gate = db.Region()
+    for r in rects:
+        if r.layer != "activ":
+            continue
+        x1, y1, x2, y2 = (v * g for v in r.box(X, Y))
+        k = r.cls.lower()
+        if k in "pt":
+            p_act.insert(db.Box(x1, y1, x2, y2))
+        if k in "pw" and k != "t":
+            w_act.insert(db.Box(x1, y1, x2, y2))
+        if r.cls == "P":
+            p_gate.insert(db.Box(x1, y1, x2, y2))
+    d = lambda v: round(v * R.grid / layout.dbu)  # noqa: E731  grid units -> dbu
+    psd = (p_act.sized(d(R.psd_c)) + p_gate.sized(d(R.psd_i))).merged()
+    psd = psd.sized(d(R.psd_b) // 2).sized(-(d(R.psd_b) // 2))   # close gaps below pSD.b
+    nwell = db.Region()
+    nw_src = db.Region()
+    for r in rects:
+        if r.layer == "activ" and r.cls.lower() in "pw":
+            x1, y1, x2, y2 = (v * g for v in r.box(X, Y))
+            enc = R.nw_c if r.cls.lower() == "p" else R.nw_e
+            nw_src.insert(db.Box(x1, y1, x2, y2).enlarged(d(enc), d(enc)))
+    if not nw_src.is_empty():
+        if cp.t:
+            nwell.insert(db.Box(0, d(R.u(cp.t.nwell_y)), W, H))
+            nwell = (nwell + nw_src).merged()
+        else:
+            nwell = nw_src.merged().sized(d(R.nw_b) // 2).sized(-(d(R.nw_b) // 2))
+    if cp.t:
+        # pSD keeps inside the cell; a pSD band reaching an edge is cut at the edge
+        psd = psd & db.Region(db.Box(0, 0, W, H)) if not psd.is_empty() else psd
+    out = {"activ": act, "poly": regs.get("poly", db.Region()), "cont": regs.get("cont", db.Region()),
+           "m1": regs.get("m1", db.Region()), "via1": regs.get("via1", db.Region()),
+           "m2": regs.get("m2", db.Region())}
+    for k, reg in out.items():
+        if not reg.is_empty():
+            top.shapes(layout.layer(*L.ld(LAYER[k]))).insert(reg)
+    if not psd.is_empty():
+        top.shapes(layout.layer(*L.ld("pSD"))).insert(psd)
+    if not nwell.is_empty():
+        top.shapes(layout.layer(*L.ld("NWell"))).insert(nwell)
+    # labels and pins
+    pin_shapes: dict[str, list] = {}
+    for plane, lay in (("metal1", "Metal1"), ("metal2", "Metal2")):
+        key = "m1" if plane == "metal1" else "m2"
+        P = cell.planes[plane]
+        for rr in range(cell.rows):
+            for cc in range(cell.cols):
+                ch = P[rr][cc]
+                if ch in cell.nets:
+                    net = cell.nets[ch]
+                    x = X[cc] * g
+                    y = Y[cp._row(rr)] * g
+                    if cp.t and cp._row(rr) in (0, cell.rows - 1) and all(c2 != "." for c2 in P[rr]) and key == "m1":
+                        y = 0 if cp._row(rr) == 0 else H
+                    if net in pin_shapes and any(lay == l0 for l0, _ in pin_shapes[net]):
+                        continue
+                    top.shapes(layout.layer(*L.ld(f"{lay}.text"))).insert(db.Text(net, db.Trans(db.Point(x, y))))
+                    # the pin shape is the metal polygon under the label
+                    for poly in out[key].each():
+                        if poly.inside(db.Point(x, y)):
+                            top.shapes(layout.layer(*L.ld(f"{lay}.pin"))).insert(poly)
+                            pin_shapes.setdefault(net, []).append((lay, poly.bbox()))
+                            break
+    if cp.t:
+        bx = db.Box(0, 0, W, H)
+    else:
+        bx = top.bbox()
+    top.shapes(layout.layer(*L.ld("prBoundary.boundary"))).insert(bx)
+    res = Compacted(cell, layout, top, bx.width() * layout.dbu, bx.height() * layout.dbu)
+    res.iterations = cp.iterations
+    res.pin_shapes = pin_shapes
+    res.seconds = time.monotonic() - t0
+    return res
+
+
+def write_gds(layout: db.Layout, path: str | Path) -> Path:
+    """Write deterministic GDS (no time stamps) atomically: a failure leaves the old file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    opt = db.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.gds2_write_timestamps = False
+    opt.write_context_info = False
+    tmp = path.with_suffix(path.suffix + ".tmp")
+    layout.write(str(tmp), opt)
+    tmp.replace(path)
+    return path
