@@ -303,7 +303,8 @@ class Compactor:
             for rect in rects:
                 if rect.layer in ("m1", "m2"):
                     r0 = cell.rows - 1 - rect.rb
-                    if rect.layer == "m1" and (rect.rb in rail_rows and self._full_row("metal1", r0)):
+                    if (rect.layer == "m1" and rect.rb == rect.rt and rect.rb in rail_rows
+                            and self._full_row("metal1", r0)):
                         rect.boundary_free += "lr"
                     if rect.layer == "m1" and rect.node and self._is_edge_stick("metal1", rect, horizontal=True):
                         rect.boundary_free += ("l" if rect.cl == 0 else "") + ("r" if rect.cr == cell.cols - 1 else "")
@@ -323,6 +324,12 @@ class Compactor:
                     rect.boundary_free += "b" if "b" in free.get((rect.layer, rect.cl, rect.rb), "") else ""
                     rect.boundary_free += "t" if "t" in free.get((rect.layer, rect.cl, rect.rt), "") else ""
         return rects
+
+    def _comp_of(self, layer: str, r: int, c: int) -> int:
+        for rect in self.rects:
+            if rect.layer == layer and rect.node and rect.pos == (r, c):
+                return rect.comp
+        return -2
 
     def _full_row(self, plane, r):
         return all(ch != "." for ch in self.cell.planes[plane][r])
@@ -460,12 +467,11 @@ class Compactor:
                 G.add(self.XL, rect.cl, s - rect.dl)
             if "r" not in rect.boundary_free:
                 G.add(rect.cr, self.XR, rect.dr + s)
-            if "b" not in rect.boundary_free and not (rect.layer == "m1" and "l" in rect.boundary_free
-                                                      and rect.rb == 0):
-                if not (rect.layer == "m1" and rect.rb == 0 and "lr" in rect.boundary_free):
-                    G.add(self.YB, yv(rect.rb), s - rect.db)
-            if "t" not in rect.boundary_free and not (rect.layer == "m1" and rect.rt == self.cell.rows - 1
-                                                      and "lr" in rect.boundary_free):
+            rails = rect.layer == "m1" and self._full_row("metal1", self.cell.rows - 1)
+            if "b" not in rect.boundary_free and not (rails and rect.rb == 0):
+                G.add(self.YB, yv(rect.rb), s - rect.db)
+            rails = rect.layer == "m1" and self._full_row("metal1", 0)
+            if "t" not in rect.boundary_free and not (rails and rect.rt == self.cell.rows - 1):
                 G.add(yv(rect.rt), self.YT, rect.dt + s)
         # NWell edge: pMOS and NWell taps above it, nMOS and substrate taps below it
         if any(r.layer == "activ" and r.cls.lower() in "pw" for r in rects):
@@ -616,6 +622,7 @@ def compact(cell: StickCell | str | Path, root=None) -> Compacted:
     W = X[-1] * g if cp.t else None
     H = R.u(cp.t.height) * g if cp.t else None
     regs: dict[str, db.Region] = {}
+    boxes: dict[int, tuple] = {}
     for r in rects:
         x1, y1, x2, y2 = (v * g for v in r.box(X, Y))
         if cp.t:
@@ -632,6 +639,7 @@ def compact(cell: StickCell | str | Path, root=None) -> Compacted:
                 yc = 0 if r.rb == 0 else H
                 y1, y2 = yc - hw, yc + hw
         regs.setdefault(r.layer, db.Region()).insert(db.Box(x1, y1, x2, y2))
+        boxes[id(r)] = (x1, y1, x2, y2)
     for k in regs:
         regs[k].merge()
     # implants and wells
@@ -695,13 +703,31 @@ def compact(cell: StickCell | str | Path, root=None) -> Compacted:
                         y = 0 if cp._row(rr) == 0 else H
                     if net in pin_shapes and any(lay == l0 for l0, _ in pin_shapes[net]):
                         continue
-                    top.shapes(layout.layer(*L.ld(f"{lay}.text"))).insert(db.Text(net, db.Trans(db.Point(x, y))))
-                    # the pin shape is the metal polygon under the label
-                    for poly in out[key].each():
-                        if poly.inside(db.Point(x, y)):
-                            top.shapes(layout.layer(*L.ld(f"{lay}.pin"))).insert(poly)
-                            pin_shapes.setdefault(net, []).append((lay, poly.bbox()))
-                            break
+                    # the pin is the straight stick through the label: the Metal1 row
+                    # (horizontal) or the Metal2 column (vertical) of the labelled point
+                    pin = db.Region()
+                    for rect in cp.rects:
+                        if rect.layer != key or rect.comp != cp._comp_of(key, rr, cc):
+                            continue
+                        if key == "m1" and not (rect.rb == rect.rt == cp._row(rr)):
+                            continue
+                        if key == "m2" and not (rect.cl == rect.cr == cc):
+                            continue
+                        pin.insert(db.Box(*boxes[id(rect)]))
+                    pin.merge()
+                    box = None
+                    for poly in pin.each():
+                        if poly.bbox().contains(db.Point(x, y)):
+                            box = poly.bbox()
+                    if box is None:
+                        continue
+                    # a rectangle inside the metal: the stick's own width across its run
+                    core = (pin & db.Region(box)).merged()
+                    sub = _largest_rect(core, box, key == "m1", x, y)
+                    top.shapes(layout.layer(*L.ld(f"{lay}.pin"))).insert(sub)
+                    c = sub.center()
+                    top.shapes(layout.layer(*L.ld(f"{lay}.text"))).insert(db.Text(net, db.Trans(c)))
+                    pin_shapes.setdefault(net, []).append((lay, sub))
     if cp.t:
         bx = db.Box(0, 0, W, H)
     else:
@@ -712,6 +738,28 @@ def compact(cell: StickCell | str | Path, root=None) -> Compacted:
     res.pin_shapes = pin_shapes
     res.seconds = time.monotonic() - t0
     return res
+
+
+def _largest_rect(region: db.Region, box: db.Box, horizontal: bool, x: int, y: int) -> db.Box:
+    """The widest full-length strip of ``region`` through (x, y) along the stick."""
+    if horizontal:
+        # shrink in y until the strip box is fully covered
+        lo, hi = box.bottom, box.top
+        cand = [(b, t) for b in range(lo, y + 1, 5) for t in (hi - (b - lo),) if b < t]
+        for b, t in cand:
+            strip = db.Region(db.Box(box.left, b, box.right, t))
+            if (strip - region).is_empty():
+                return strip.bbox()
+        return db.Box(box.left, y - 5, box.right, y + 5)
+    lo, hi = box.left, box.right
+    for l in range(lo, x + 1, 5):
+        r = hi - (l - lo)
+        if l >= r:
+            break
+        strip = db.Region(db.Box(l, box.bottom, r, box.top))
+        if (strip - region).is_empty():
+            return strip.bbox()
+    return db.Box(x - 5, box.bottom, x + 5, box.top)
 
 
 def write_gds(layout: db.Layout, path: str | Path) -> Path:

@@ -13,12 +13,12 @@ from ihp_hdl21.primitives import LV_NMOS
 W_SWITCH = 0.50 * µ
 L_SWITCH = 0.13 * µ
 
-PORTS = ("RL", "CLK", "VSS")
+PORTS = ("RL", "CLK", "VDD", "VSS")  # VDD: the slice rail, no device on it
 
 
 @h.module
 class rl_switch:
-    RL, CLK, VSS = h.Ports(3)
+    RL, CLK, VDD, VSS = h.Ports(4)
     msw = LV_NMOS(IhpMosParams(w=W_SWITCH, l=L_SWITCH, ng=1, m=1))(d=RL, g=CLK, s=VSS, b=VSS)
 
 
