@@ -1,0 +1,71 @@
+"""The ``omsticks`` command: compact, build, signoff, drc, lvs, pex, xor."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .errors import ToolError
+
+
+def _compact(args) -> int:
+    from . import compact
+    c = compact.compact(args.stk)
+    out = args.output or Path(args.stk).with_suffix(".gds")
+    compact.write_gds(c.layout, out)
+    print(f"{c.cell.name:<18} compact        PASS {c.seconds:7.2f}s  {c.width:.2f} x {c.height:.2f} um -> {out}")
+    return 0
+
+
+def _signoff(args) -> int:
+    from . import flow
+    rs = flow.signoff(args.cells or None, Path(args.out), args.jobs, args.only)
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text("# Sign-off\n\n" + flow.summary(rs, 0.0).rsplit(";", 1)[0] + "\n")
+    return 0 if rs and all(r.ok for r in rs) else 1
+
+
+def _build(args) -> int:
+    from . import flow
+    ok = True
+    for s in flow.cells(args.cells or None):
+        rs = flow.build(s, Path(args.out))
+        ok &= all(r.ok for r in rs)
+    return 0 if ok else 1
+
+
+def parser() -> argparse.ArgumentParser:
+    p = argparse.ArgumentParser(prog="omsticks", description=__doc__)
+    sub = p.add_subparsers(dest="cmd", required=True)
+    c = sub.add_parser("compact", help="compact one stick file to GDS")
+    c.add_argument("stk")
+    c.add_argument("-o", "--output")
+    c.set_defaults(func=_compact)
+    for name, fn in (("signoff", _signoff), ("build", _build)):
+        s = sub.add_parser(name, help=f"{name} every cell (or the named ones)")
+        s.add_argument("cells", nargs="*")
+        s.add_argument("--out", default="build")
+        s.add_argument("--jobs", type=int, default=2)
+        if name == "signoff":
+            s.add_argument("--only", action="append", help="only steps starting with this (drc, lvs, pex, xor)")
+            s.add_argument("--report", help="write the summary table to this file (e.g. reports/signoff.md)")
+        s.set_defaults(func=fn)
+    from . import signoff_cli, xorcheck
+    signoff_cli.add_parsers(sub)
+    xorcheck.add_parser(sub)
+    return p
+
+
+def main(argv=None) -> int:
+    args = parser().parse_args(argv)
+    try:
+        rc = args.func(args)
+    except ToolError as e:
+        print(f"omsticks: {e}", file=sys.stderr)
+        return 2
+    return int(rc or 0)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
