@@ -94,7 +94,7 @@ def _drc(spec, out):
 
 
 def _drc_array(spec, out, what):
-    from . import array
+    from . import abut as array
     from .drc import run_drc
     import klayout.db as db
     d = out / spec.name
