@@ -116,29 +116,49 @@ class Rules:
 class _Graph:
     """Difference constraints pos[v] >= pos[u] + w, solved by longest path."""
 
-    def __init__(self, n: int):
+    def __init__(self, n: int, names=None):
         self.n = n
         self.edges: dict[tuple[int, int], int] = {}
+        self.why: dict[tuple[int, int], str] = {}
+        self.names = names or (lambda i: f"v{i}")
 
-    def add(self, u: int, v: int, w: int) -> bool:
+    def add(self, u: int, v: int, w: int, why: str = "") -> bool:
         k = (u, v)
         if self.edges.get(k, -10**12) >= w:
             return False
         self.edges[k] = w
+        if why:
+            self.why[k] = why
         return True
 
     def solve(self, src: int) -> list[int]:
         pos = [0] * self.n
+        pred: dict[int, int] = {}
         edges = sorted(self.edges.items())
+        last = None
         for _ in range(self.n + 1):
             changed = False
             for (u, v), w in edges:
                 if pos[u] + w > pos[v]:
                     pos[v] = pos[u] + w
+                    pred[v] = u
                     changed = True
+                    last = v
             if not changed:
                 return pos
-        raise ToolError("constraints cannot all hold (a fixed template line is too close to the cell's content)")
+        # walk back into the cycle and name its constraints
+        v = last
+        for _ in range(self.n):
+            v = pred[v]
+        cyc, u = [], v
+        while True:
+            p = pred[u]
+            cyc.append(f"{self.names(p)} -> {self.names(u)} >= {self.edges[(p, u)] * 0.005:.3f} um"
+                       + (f" ({self.why[(p, u)]})" if (p, u) in self.why else ""))
+            u = p
+            if u == v or len(cyc) > self.n:
+                break
+        raise ToolError("constraints cannot all hold; the conflicting chain is: " + "; ".join(reversed(cyc)))
 
 
 def _geom_components(cell: StickCell):
@@ -385,7 +405,21 @@ class Compactor:
         self.XL, self.XR, self.YB, self.YT = XL, XR, YB, YT
         yv = lambda i: C + 2 + i  # noqa: E731
         n = S + 1
-        G = _Graph(n)
+        def names(i):
+            if i < C:
+                return f"column {i + 1}"
+            if i == XL:
+                return "left edge"
+            if i == XR:
+                return "right edge"
+            if i == YB:
+                return "bottom edge"
+            if i == YT:
+                return "top edge"
+            if i == S:
+                return "origin"
+            return f"row {Rw - (i - C - 2)}"
+        G = _Graph(n, names)
         for i in range(C):
             G.add(XL, i, 0)
             G.add(i, XR, 0)
@@ -408,9 +442,9 @@ class Compactor:
                 hx = self.size[("activ", r, cc)][0]
                 need = hl + R.act_c - hx
                 if sgn > 0:
-                    G.add(c, cc, need)
+                    G.add(c, cc, need, "Act.c: Activ beyond the gate")
                 else:
-                    G.add(cc, c, need)
+                    G.add(cc, c, need, "Act.c: Activ beyond the gate")
         t = self.t
         if t:
             H = R.u(t.height)
@@ -421,8 +455,8 @@ class Compactor:
 
         def pin(fx):
             for v, val in fx.items():
-                G.add(S, v, val)
-                G.add(v, S, -val)
+                G.add(S, v, val, "template line")
+                G.add(v, S, -val, "template line")
 
         pin(fixed)
         it = 0
@@ -461,18 +495,31 @@ class Compactor:
             s = half[rect.layer]
             if rect.layer == "activ":
                 s = (R.act_b + 1) // 2
-                if rect.cls.lower() in "pt":
+                if rect.cls.lower() == "p":
                     s = max(s, R.psd_c + (R.psd_b + 1) // 2)
             if "l" not in rect.boundary_free:
-                G.add(self.XL, rect.cl, s - rect.dl)
+                G.add(self.XL, rect.cl, s - rect.dl, f"{LAYER[rect.layer]} half spacing to the edge")
             if "r" not in rect.boundary_free:
-                G.add(rect.cr, self.XR, rect.dr + s)
+                G.add(rect.cr, self.XR, rect.dr + s, f"{LAYER[rect.layer]} half spacing to the edge")
             rails = rect.layer == "m1" and self._full_row("metal1", self.cell.rows - 1)
             if "b" not in rect.boundary_free and not (rails and rect.rb == 0):
-                G.add(self.YB, yv(rect.rb), s - rect.db)
+                G.add(self.YB, yv(rect.rb), s - rect.db, f"{LAYER[rect.layer]} half spacing to the edge")
             rails = rect.layer == "m1" and self._full_row("metal1", 0)
             if "t" not in rect.boundary_free and not (rails and rect.rt == self.cell.rows - 1):
-                G.add(yv(rect.rt), self.YT, rect.dt + s)
+                G.add(yv(rect.rt), self.YT, rect.dt + s, f"{LAYER[rect.layer]} half spacing to the edge")
+        # the substrate-tap zone: a full-width pSD band [0, PSD_Y] holds the substrate taps;
+        # every other Activ keeps its implant spacing above the band
+        S = G.n - 1
+        if any(r.layer == "activ" and r.cls == "t" for r in rects):
+            py = self.psd_band()
+            for rect in rects:
+                if rect.layer != "activ":
+                    continue
+                if rect.cls == "t":
+                    G.add(yv(rect.rt), S, rect.dt + R.psd_c - py, "substrate tap inside the pSD tap band")
+                else:
+                    sp = {"n": R.psd_d, "N": R.psd_j, "w": R.psd_d1}.get(rect.cls, 0)
+                    G.add(S, yv(rect.rb), py + sp - rect.db, "pSD tap band: implant spacing above it")
         # NWell edge: pMOS and NWell taps above it, nMOS and substrate taps below it
         if any(r.layer == "activ" and r.cls.lower() in "pw" for r in rects):
             nwy = R.u(self.t.nwell_y)
@@ -485,11 +532,16 @@ class Compactor:
                     enc = R.nw_c if k == "p" else R.nw_e
                     if k == "p" and rect.cls == "P":
                         enc = max(enc, R.psd_i)
-                    G.add(S, yv(rect.rb), nwy + enc - rect.db)
+                    G.add(S, yv(rect.rb), nwy + enc - rect.db, f"NWell edge: {rect.cls} Activ above it")
                 elif k in "nt":
                     sp = R.nw_d if k == "n" else R.nw_f
                     # y[rt] + dt + sp <= nwy  ->  S >= y[rt] + dt + sp - nwy
-                    G.add(yv(rect.rt), S, rect.dt + sp - nwy)
+                    G.add(yv(rect.rt), S, rect.dt + sp - nwy, f"NWell edge: {rect.cls} Activ below it")
+
+    def psd_band(self) -> int:
+        """Top of the substrate-tap pSD band (grid units): a minimum tap above the edge."""
+        R = self.R
+        return (R.act_b + 1) // 2 + R.cnt_a + 2 * R.cnt_c + R.psd_c
 
     def _violations(self, G, rects, X, Y, yv) -> int:
         added = 0
@@ -531,14 +583,20 @@ class Compactor:
                              f"{LAYER[a.layer]} at row {r + 1}, column {c + 1} and {LAYER[b.layer]} at row {r2 + 1}, "
                              f"column {c2 + 1} overlap in the grid and cannot be spaced "
                              f"({self.R.r.source and 'rule'} needs {s * self.R.grid:.3f} um): move one of them")
+        why = (f"{LAYER[a.layer]} row {a.pos[0] + 1} col {a.pos[1] + 1} to {LAYER[b.layer]} row {b.pos[0] + 1} "
+               f"col {b.pos[1] + 1}: {s * self.R.grid:.3f} um")
         opts.sort(key=lambda o: (o[0], o[1]))
         _, axis, lo, hi = opts[0]
         if axis == "x":
-            return int(G.add(lo.cr, hi.cl, s + lo.dr - hi.dl))
-        return int(G.add(yv(lo.rt), yv(hi.rb), s + lo.dt - hi.db))
+            return int(G.add(lo.cr, hi.cl, s + lo.dr - hi.dl, why))
+        return int(G.add(yv(lo.rt), yv(hi.rb), s + lo.dt - hi.db, why))
 
     def _snap(self, G, X, yv, pos, S) -> bool:
-        """Metal2 columns onto the template's tracks, the width onto the site grid."""
+        """Metal2 columns onto the template's tracks, the width onto the site grid.
+
+        Only lower bounds are added (x >= track), so snapping never makes the
+        constraints contradict; a column pushed past its track goes to the next one.
+        """
         t, R, cell = self.t, self.R, self.cell
         site = R.u(t.site)
         off = R.u(t.m2_offset)
@@ -547,26 +605,15 @@ class Compactor:
             if sum(ch != "." for ch in col) < 2:
                 continue
             x = X[c]
-            k = max(0, math.ceil((x - off) / site))
-            track = off + k * site
-            if G.edges.get((c, S)) == -track and G.edges.get((S, c)) == track:
+            if (x - off) % site == 0 and x >= off:
                 continue
-            G.edges.pop((c, S), None)
-            G.add(S, c, track)
-            G.add(c, S, -track)
-            try:
-                G.solve(S)
-            except ToolError:
-                # content pushes this column past the track: try the next one
-                G.edges.pop((c, S), None)
-                G.edges[(S, c)] = track + site
-                return True
+            k = max(0, math.ceil((x - off) / site))
+            G.add(S, c, off + k * site, "Metal2 column on its track")
             return True
         W = X[-1]
         w = max(site, math.ceil(W / site) * site)
-        if G.edges.get((S, self.XR)) != w:
-            G.edges[(S, self.XR)] = w
-            G.edges[(self.XR, S)] = -w
+        if W != w:
+            G.add(S, self.XR, w, "cell width on the site grid")
             return True
         return False
 
@@ -593,7 +640,7 @@ class Compactor:
                 nodes = [r for r in rs if r.node]
                 if lay == "activ":
                     nodes = [r for r in nodes if r.cls not in ("N", "P")] or nodes
-                    wide = not wide
+                    wide = True   # diffusion grows along its run: W and the tap band stay
                 span = (bb.width() if not wide else bb.height()) * R.grid
                 step = max(1, math.ceil(need / max(span, R.grid) / 2 / R.grid / max(1, len(nodes))))
                 for r in nodes:
@@ -661,6 +708,11 @@ def compact(cell: StickCell | str | Path, root=None) -> Compacted:
     d = lambda v: round(v * R.grid / layout.dbu)  # noqa: E731  grid units -> dbu
     psd = (p_act.sized(d(R.psd_c)) + p_gate.sized(d(R.psd_i))).merged()
     psd = psd.sized(d(R.psd_b) // 2).sized(-(d(R.psd_b) // 2))   # close gaps below pSD.b
+    n_act = db.Region()
+    for r in rects:
+        if r.layer == "activ" and r.cls.lower() in "nw":
+            n_act.insert(db.Box(*(v * g for v in r.box(X, Y))))
+    psd = (psd - n_act.sized(d(R.psd_d1))).merged()
     nwell = db.Region()
     nw_src = db.Region()
     for r in rects:
@@ -674,6 +726,8 @@ def compact(cell: StickCell | str | Path, root=None) -> Compacted:
             nwell = (nwell + nw_src).merged()
         else:
             nwell = nw_src.merged().sized(d(R.nw_b) // 2).sized(-(d(R.nw_b) // 2))
+    if cp.t and any(r.layer == "activ" and r.cls == "t" for r in rects):
+        psd = (psd + db.Region(db.Box(0, 0, W, d(cp.psd_band())))).merged()
     if cp.t:
         # pSD keeps inside the cell; a pSD band reaching an edge is cut at the edge
         psd = psd & db.Region(db.Box(0, 0, W, H)) if not psd.is_empty() else psd

@@ -1,0 +1,165 @@
+# Stick files (`.stk`)
+
+A stick file describes one cell as a stick diagram on a grid of points. `omsticks compact
+FILE.stk -o OUT.gds` turns it into DRC-clean polygons: it finds the smallest x for every
+column and y for every row such that every rule of the kit holds (the rule values are read
+from the kit's DRC deck at run time). You choose topology; the compactor chooses distances.
+
+A file lives in `cells/<name>/<name>.stk`, beside the schematic `<name>_sch.py`.
+
+## Layout of a file
+
+```
+# comment (anything after '#')
+cell NAME                      # required; equals the folder name
+template slice                 # slice | row | none (docs/template.md)
+default nmos W=0.50 L=0.13     # sizes in um for gates not listed under [devices]
+default pmos W=0.74 L=0.13
+pins A B VDD VSS               # the nets that are pins (each must appear in the grid)
+
+[front]       diffusion, GatPoly and contacts
+[metal1]      Metal1
+[metal2]      Metal2 and Via1
+[nets]        net letters
+[devices]     sizes of named gates (optional)
+```
+
+The three planes are grids of the same size, one character per grid point, no spaces.
+Row 1 is the top row, column 1 the left column. Points on top of each other in the three
+planes are the same place in the cell.
+
+| plane | char | meaning |
+|---|---|---|
+| front | `.` | nothing |
+| front | `n` `p` | n-type / p-type diffusion (Activ; pSD and NWell are drawn for `p`) |
+| front | `g` | GatPoly |
+| front | `N` `P` | a gate: GatPoly crossing n / p diffusion (an `sg13_lv_nmos` / `sg13_lv_pmos`) |
+| front | `x` | Cont from diffusion to Metal1 |
+| front | `k` | Cont from GatPoly to Metal1 (a poly pad) |
+| front | `t` | substrate tap (p+ Activ, pSD, Cont) |
+| front | `w` | NWell tap (n+ Activ in NWell, Cont) |
+| metal1 | `1` | Metal1 |
+| metal2 | `2` | Metal2 |
+| metal2 | `v` | Via1 from Metal1 to Metal2 (Metal2 pad) |
+| metal1, metal2 | `A`..`Z` | metal carrying the net named for that letter in `[nets]` (not `N`, `P`) |
+
+Rules of the grid:
+- Neighbouring points (left-right, up-down) on the same layer are joined by a stick.
+  Diagonal points are not joined.
+- A gate has diffusion left and right of it (source and drain) and no diffusion above or
+  below: diffusion runs left-right, GatPoly up-down.
+- `x`, `k`, `t`, `w` need Metal1 at the same point; `v` needs Metal1 at the same point.
+- Taps do not touch transistor diffusion; n and p diffusion do not touch.
+- One net letter per net: two letters with different names joined by sticks is a *net
+  name clash*.
+- Every stick connects to something: a contact, a via, a gate or a net letter.
+
+`[nets]` lines are `X = NAME`. `[devices]` lines are `NAME row,col [row,col ...] W=.. L=..`:
+the gate points of one device (several points are fingers; W is the total). Gates not
+named get the default size and the names `M1`, `M2`...
+
+A device's W is the height of its diffusion at the gate; its L the width of the GatPoly.
+
+## Templates
+
+With `template slice` or `template row`, the top row and the bottom row of `[metal1]`, if
+they are full rows, are the VDD and VSS rails (centred on the cell's top and bottom edges);
+a Metal1 stick that reaches the left or right column runs to the cell edge (clock and
+precharge lines); a Metal2 stick that reaches the top or bottom row runs to the cell edge
+(race lines) and its column is put on a Metal2 track. The cell width is a multiple of the
+site width. See `docs/template.md`.
+
+## Errors
+
+Every error names file, line and column, e.g.
+
+```
+cells/rl_switch/rl_switch.stk:20:1: net name clash: 'CLK' here is joined to 'VDD' (row 1, column 1 of [metal1])
+```
+
+## Example 1: the switch bitcell (Lab 1)
+
+```
+cell rl_switch
+template slice
+pins RL CLK VDD VSS
+
+[front]
+...
+...
+.k.
+.g.
+xNx
+...
+t..
+...
+
+[metal1]
+DDD
+...
+CCC
+...
+1.1
+1..
+1..
+SSS
+
+[metal2]
+..2
+..2
+..R
+..2
+..v
+..2
+..2
+..2
+
+[nets]
+D = VDD
+C = CLK
+R = RL
+S = VSS
+
+[devices]
+M1 5,2 W=0.50 L=0.13
+```
+
+The gate `N` (row 5, column 2) is driven from the clock line `C` through the poly pad `k`;
+its drain contact (row 5, column 3) carries a Via1 to the race line on Metal2; its source
+goes down on Metal1 past the substrate tap `t` to the VSS rail.
+
+## Example 2: an inverter (row template)
+
+```
+cell om_inv_1
+template row
+pins A Y VDD VSS
+
+[front]
+...
+.w.
+...
+xPx
+.g.
+.k.
+.g.
+xNx
+...
+.t.
+...
+
+[metal1]
+DDD
+.1.
+...
+1.1
+..1
+A.1     # hmm: A needs to be at the poly pad; see cells/om_inv_1 for the real file
+..1
+1.Y
+...
+.1.
+SSS
+```
+
+(See `cells/` for the reference files that pass DRC and LVS.)
