@@ -424,7 +424,7 @@ def _connect(cell: StickCell) -> None:
         if root not in names and len(layers) == 1 and not has_gate and not touches_activ_dev:
             lay, r, c = min(members, key=lambda m: (m[1], m[2]))
             plane = {"m1": "metal1", "m2": "metal2", "activ": "front", "poly": "front"}[lay]
-            raise cell.err(plane, r, c, f"unconnected stick: this {lay} stick touches no contact, via, gate or net name")
+            raise cell.err(plane, r, c, f"unconnected stick: this {dict(m1='Metal1', m2='Metal2', activ='Activ', poly='GatPoly')[lay]} stick touches no contact, via, gate or net name")
         if root in names:
             net = names[root][0]
         else:

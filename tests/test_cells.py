@@ -1,0 +1,24 @@
+"""The sign-off gate: every cell rebuilt from source and checked by the kit's decks.
+
+One test runs the whole flow in parallel (DRC alone and in abutment arrays, LVS with the
+KLayout deck and Magic+netgen against the hdl21 schematics, Magic extraction and the
+benches at tt and ss, XOR against the kit's cells) and fails on any failed step.
+"""
+import os
+from pathlib import Path
+
+import pytest
+
+from omsticks import flow
+
+
+@pytest.mark.slow
+def test_every_cell_signs_off(tmp_path):
+    jobs = int(os.environ.get("OMSTICKS_JOBS", os.cpu_count() or 2))
+    results = flow.signoff(out=tmp_path / "build", jobs=jobs)
+    names = {s.name for s in flow.cells()}
+    assert names and {r.cell for r in results} >= names
+    for step in ("drc", "lvs-klayout", "lvs-netgen", "pex-magic", "xor"):
+        assert {r.cell for r in results if r.step == step} == names, f"{step} missing for some cell"
+    bad = [r.line() for r in results if not r.ok]
+    assert not bad, "\n".join(bad)
