@@ -7,9 +7,9 @@ the standard cells (0.48 um, the width of the kit's CoreSite, read from the kit'
 Slice template (race arrays, SITE ``omsticks_slice``):
   * width: a multiple of the site width; one *bit pitch* is two sites (0.96 um):
     the true and the false race line of a bit;
-  * height: ``SLICE_TRACKS`` Metal1 tracks of the kit's Metal1 pitch (9 x 0.42 = 3.78 um);
+  * height: the kit's CoreSite height (3.78 um, 9 Metal1 tracks);
   * VSS rail on Metal1 centred on y = 0, VDD rail centred on y = height; both run
-    the full width and are ``RAIL_WIDTH`` wide (0.44 um, as the row template);
+    the full width and are as wide as the kit's own rails (read from sg13g2_inv_1's VDD pin);
   * Metal2 vertical tracks at x = (k + 1/2) * site width; race lines use them and run
     from the bottom edge to the top edge so that slices stacked in a column join;
   * clock (CDL) and precharge lines are Metal1 horizontals that run from the left to
@@ -28,8 +28,6 @@ from functools import lru_cache
 
 from . import kit
 
-SLICE_TRACKS = 9           # Metal1 tracks per slice height
-RAIL_WIDTH_TRACKS = None   # rails are RAIL_WIDTH wide (below)
 
 
 @lru_cache(maxsize=1)

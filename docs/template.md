@@ -1,0 +1,37 @@
+# The slice and row templates
+
+Every cell of omsticks follows one of two templates, so that cells abut without DRC errors
+and arrays can be built by placing cells on a grid. `omsticks/template.py` holds them; the
+numbers below are what it computes from the kit (the site and rail width are read from the
+kit's own standard-cell LEF, rule values from the kit's DRC deck). `tests/test_template.py`
+checks that this page and the code agree.
+
+| quantity | value | where it comes from |
+|---|---|---|
+| site width | 0.48 um | the kit's `CoreSite` width (`sg13g2_stdcell.lef`) |
+| cell height | 3.78 um | the kit's `CoreSite` height (9 Metal1 tracks of 0.42 um) |
+| bit pitch (slice) | 0.96 um | two sites: the true and the false race line of one bit |
+| cell width | a multiple of 0.48 um | the compactor rounds the width up to whole sites |
+| VSS rail | Metal1, 0.44 um wide, centred on y = 0, full width | rail width of the kit's `sg13g2_inv_1` VDD pin |
+| VDD rail | Metal1, 0.44 um wide, centred on y = 3.78 um, full width | as above |
+| Metal2 tracks (vertical) | x = 0.24 + k * 0.48 um | site centres; race lines and Metal2 pins lie on them |
+| race lines | Metal2 on a track, from the bottom edge to the top edge | slices stacked in a column join |
+| clock (CDL) and precharge | Metal1 horizontals from the left edge to the right edge | slices in a row join |
+| NWell | full width, from y = 1.89 um to the top edge, in cells with pMOS | half the height, on the 5 nm grid |
+| pSD tap band | full width, from y = 0 to 0.585 um, in cells with a substrate tap | Act.b/2 + a minimum tap (Cnt.a + 2 Cnt.c) + pSD.c |
+| substrate / NWell taps | a substrate tap in every slice end (and an NWell tap where there is an NWell) | LU.b: a ptap within reach of every nMOS |
+
+Rows of the periphery use the same site (`omsticks_row`) and rails; the slice site is
+`omsticks_slice`. Alternate rows are flipped about their horizontal axis so that they share
+a rail (as `omsticks/abut.py` builds arrays).
+
+What the compactor enforces for a template cell (see `omsticks/compact.py`):
+- the top and bottom rows of `[metal1]`, if full, are the rails; their y is fixed;
+- every shape other than a rail, an edge-to-edge Metal1 line or an edge-to-edge Metal2 line
+  keeps half of its layer's spacing rule from the cell edge (p-type Activ keeps pSD.c plus half
+  of pSD.b), so any two template cells abut cleanly;
+- pMOS and NWell taps lie above the NWell edge by NW.c / NW.e (pSD.i for a pMOS gate); nMOS
+  and substrate taps lie below it by NW.d / NW.f;
+- substrate taps lie inside the pSD tap band; all other Activ keeps pSD.d (pSD.j for an nMOS
+  gate) above it;
+- columns with a vertical Metal2 stick sit on a Metal2 track.
