@@ -14,7 +14,7 @@ checks that this page and the code agree.
 | cell width | a multiple of 0.48 um | the compactor rounds the width up to whole sites |
 | VSS rail | Metal1, 0.44 um wide, centred on y = 0, full width | rail width of the kit's `sg13g2_inv_1` VDD pin |
 | VDD rail | Metal1, 0.44 um wide, centred on y = 3.78 um, full width | as above |
-| Metal2 tracks (vertical) | x = 0.24 + k * 0.48 um | site centres; race lines and Metal2 pins lie on them |
+| Metal2 tracks (vertical) | x = 0.24 um + k * 0.48 um | site centres; race lines and Metal2 pins lie on them |
 | race lines | Metal2 on a track, from the bottom edge to the top edge | slices stacked in a column join |
 | clock (CDL) and precharge | Metal1 horizontals from the left edge to the right edge | slices in a row join |
 | NWell | full width, from y = 1.89 um to the top edge, in cells with pMOS | half the height, on the 5 nm grid |
