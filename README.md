@@ -87,7 +87,7 @@ contradict, the error names the chain of rules that conflict.
 
 ## Measured
 
-Sign-off of the clean control device (helper bench `bench/bench_signoff.py`, median of 3,
+Sign-off of the clean control device (`bench/bench_signoff.py`, median of 3,
 this 8-core machine):
 
 | step | seconds |
