@@ -1,0 +1,309 @@
+"""Pin access: every signal pin has at least two legal Metal2 access points.
+
+An *access point* of a pin is a point (x, y) with x on one of the template's declared
+Metal2 tracks (``template.Template.tracks(cell width)``) and y on the template's
+horizontal routing grid (Metal1 pitch = height / ``Y_TRACKS``, first track half a
+pitch above the bottom edge) -- or, for a horizontal Metal1 pin, the pin's centre line.
+
+The point is *legal* when a router can land there on Metal2 without breaking a rule:
+
+* on a Metal1 pin: a Via1 cut (``V1.a``) centred on the point, with the centre inside
+  the pin's Metal1; its Metal1 pad (the cut grown by ``V1.c1`` along the pin and ``V1.c``
+  across) keeps ``M1.b`` to every Metal1 shape not connected to the pin and touches none;
+  its Metal2 pad (the cut grown by ``M2.c1`` along the track and ``M2.c`` across) keeps
+  ``Mn.b`` to every Metal2 shape not connected to the pin and touches none; the cut keeps
+  ``V1.b`` to other Via1 cuts;
+* on a Metal2 pin: the pin shape is centred on the track (pins sit on the declared
+  tracks) and the point lies inside it; the Metal2 landing pad (as above) keeps ``Mn.b``
+  to Metal2 not connected to the pin;
+* the pads stay inside the cell's width (a neighbour may sit right beside it).
+
+"Connected" means joined through Metal1, Via1 and Metal2 shapes (touching or
+overlapping) to the pin's own shapes.  A signal pin with no legal point is reported as
+*reachable only through Metal1*; one with fewer than ``MIN_POINTS`` as too few.
+
+The same count runs on two views of a cell -- the layout (``*.pin`` shapes, labels on
+``*.text``, all Metal1/Via1/Metal2) and its LEF (PIN ports and OBS) -- and the two sets
+of points must agree (``check``).  All rule values come from ``omsticks.kit``.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit, template as tmpl
+from .errors import InputError, ToolError
+from .result import Result
+
+MIN_POINTS = 2
+Y_TRACKS = 9          # Metal1 tracks per cell height (docs/template.md: 9 x 0.42 um)
+POWER_NETS = {"VDD": "POWER", "VSS": "GROUND"}
+METALS = ("Metal1", "Via1", "Metal2")
+DBU = 0.001
+
+
+@dataclass
+class CellView:
+    """A cell as pin access sees it; all boxes in dbu (1 nm)."""
+    name: str
+    width: int
+    height: int
+    template: str
+    pins: dict[str, list[tuple[str, db.Box]]] = field(default_factory=dict)   # net -> [(layer, box)]
+    metal: dict[str, db.Region] = field(default_factory=dict)                 # layer -> all shapes
+    source: str = ""
+
+
+@dataclass(frozen=True)
+class Point:
+    net: str
+    layer: str      # layer of the pin shape it lands on
+    x: int          # dbu
+    y: int
+
+    def __str__(self) -> str:
+        return f"{self.net}@{self.layer}({self.x * DBU:.3f},{self.y * DBU:.3f})"
+
+
+# ------------------------------------------------------------------ views
+
+def view_from_layout(gds: str | Path | db.Layout, cell: str, template: str) -> CellView:
+    """Read pins (``Metal1.pin``/``Metal2.pin`` boxes named by ``*.text`` labels) and metal."""
+    L = kit.layers()
+    if isinstance(gds, db.Layout):
+        ly = gds
+    else:
+        ly = db.Layout()
+        ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise ToolError(f"{gds}: no cell '{cell}'")
+    f = ly.dbu / DBU
+
+    def region(key):
+        li = ly.find_layer(*L.ld(key))
+        if li is None:
+            return db.Region()
+        r = db.Region(top.begin_shapes_rec(li))
+        return r.transformed(db.ICplxTrans(f)) if f != 1 else r
+
+    v = CellView(cell, 0, 0, template, source=str(gds))
+    bl = ly.find_layer(*L.ld("prBoundary.boundary"))
+    bb = db.Region(top.begin_shapes_rec(bl)).bbox() if bl is not None else top.bbox()
+    bb = bb.transformed(db.ICplxTrans(f)) if f != 1 else bb
+    v.width, v.height = bb.width(), bb.height()
+    for k in METALS:
+        v.metal[k] = region(k).merged()
+    for lay in ("Metal1", "Metal2"):
+        pins = region(f"{lay}.pin")
+        ti = ly.find_layer(*L.ld(f"{lay}.text"))
+        texts = []
+        if ti is not None:
+            it = top.begin_shapes_rec(ti)
+            while not it.at_end():
+                s = it.shape()
+                if s.is_text():
+                    p = it.trans() * s.text.trans.disp
+                    texts.append((s.text.string, db.Point(round(p.x * f), round(p.y * f))))
+                it.next()
+        for poly in pins.each():
+            box = poly.bbox()
+            names = sorted({t for t, p in texts if box.contains(p)})
+            for n in names:
+                v.pins.setdefault(n, []).append((lay, box))
+    return v
+
+
+_NUM = r"[-+]?\d+(?:\.\d+)?"
+
+
+def view_from_lef(text: str, cell: str | None = None, template: str | None = None,
+                  path: str = "<lef>") -> CellView:
+    """Read one MACRO (the first, or ``cell``) of a LEF text: SIZE, SITE, PIN ports, OBS."""
+    lines = text.splitlines()
+    i = 0
+    v = None
+    layer = None
+    mode = None     # "pin", "obs"
+    pin = None
+    for no, raw in enumerate(lines, 1):
+        s = raw.split("#", 1)[0].strip()
+        if not s:
+            continue
+        tok = s.rstrip(";").split()
+        kw = tok[0].upper()
+        if v is None:
+            if kw == "MACRO" and len(tok) > 1 and (cell is None or tok[1] == cell):
+                v = CellView(tok[1], 0, 0, template or "", source=path)
+            continue
+        if kw == "END" and len(tok) > 1 and tok[1] == v.name:
+            break
+        if kw == "SIZE":
+            m = re.match(rf"SIZE\s+({_NUM})\s+BY\s+({_NUM})", s, re.I)
+            if not m:
+                raise InputError(path, no, 1, f"unreadable SIZE: '{s}'")
+            v.width, v.height = round(float(m.group(1)) / DBU), round(float(m.group(2)) / DBU)
+        elif kw == "SITE" and template is None:
+            v.template = {"omsticks_slice": "slice", "omsticks_row": "row"}.get(tok[1], tok[1])
+        elif kw == "PIN":
+            mode, pin = "pin", tok[1]
+        elif kw == "OBS":
+            mode, pin = "obs", None
+        elif kw == "END" and mode == "pin" and len(tok) > 1 and tok[1] == pin:
+            mode, pin = None, None
+        elif kw == "END" and mode == "obs" and len(tok) == 1:
+            mode = None
+        elif kw == "LAYER":
+            layer = tok[1]
+        elif kw == "RECT":
+            nums = re.findall(_NUM, s[4:])
+            if len(nums) != 4:
+                raise InputError(path, no, raw.upper().find("RECT") + 1, f"RECT needs 4 numbers: '{s}'")
+            x1, y1, x2, y2 = (round(float(n) / DBU) for n in nums)
+            box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+            if layer not in METALS:
+                continue
+            v.metal.setdefault(layer, db.Region()).insert(box)
+            if mode == "pin" and layer in ("Metal1", "Metal2"):
+                v.pins.setdefault(pin, []).append((layer, box))
+    if v is None:
+        raise InputError(path, 1, 1, f"no MACRO {cell or ''}".rstrip())
+    for k in METALS:
+        v.metal[k] = v.metal.get(k, db.Region()).merged()
+    return v
+
+
+# ------------------------------------------------------------------ counting
+
+class _Rules:
+    def __init__(self):
+        r = kit.rules()
+        u = lambda x: round(x / DBU)  # noqa: E731
+        self.v1_a, self.v1_b, self.v1_c, self.v1_c1 = u(r["V1_a"]), u(r["V1_b"]), u(r["V1_c"]), u(r["V1_c1"])
+        self.m1_b = u(r["M1_b"])
+        self.m2_b, self.m2_c, self.m2_c1 = u(r["Mn_b"]), u(r["M2_c"]), u(r["M2_c1"])
+
+
+def _connected(v: CellView, net: str) -> dict[str, db.Region]:
+    """Metal of each layer joined to the pin shapes of ``net`` (through Via1)."""
+    seed = {k: db.Region() for k in METALS}
+    for lay, box in v.pins.get(net, []):
+        seed[lay].insert(box)
+    got = {k: v.metal[k].interacting(seed[k]) + seed[k] for k in METALS}
+    while True:
+        n0 = sum(r.count() for r in got.values())
+        via = v.metal["Via1"].interacting(got["Metal1"]) + v.metal["Via1"].interacting(got["Metal2"])
+        got["Via1"] = (got["Via1"] + via).merged()
+        for k in ("Metal1", "Metal2"):
+            got[k] = (got[k] + v.metal[k].interacting(got["Via1"]) + v.metal[k].interacting(got[k])).merged()
+        if sum(r.count() for r in got.values()) == n0:
+            return got
+
+
+def _clear(pad: db.Box, others: db.Region, space: int) -> bool:
+    """``pad`` touches nothing of ``others`` and keeps ``space`` (Euclidean) to it."""
+    p = db.Region(pad)
+    if not p.interacting(others).is_empty() or not (p & others).is_empty():
+        return False
+    return p.separation_check(others, space).is_empty()
+
+
+def y_grid(v: CellView) -> list[int]:
+    t = tmpl.get(v.template or "slice")
+    pitch = round(t.height / Y_TRACKS / DBU)
+    g = round(kit.rules().grid / DBU)
+    n = max(1, round(v.height / pitch))
+    return [round((pitch // 2 + j * pitch) / g) * g for j in range(n)]
+
+
+def tracks(v: CellView) -> list[int]:
+    t = tmpl.get(v.template or "slice")
+    return [round(x / DBU) for x in t.tracks(v.width * DBU)]
+
+
+def access_points(v: CellView) -> dict[str, list[Point]]:
+    """Legal access points of every signal pin (power pins are skipped)."""
+    R = _Rules()
+    out: dict[str, list[Point]] = {}
+    xs, ys = tracks(v), y_grid(v)
+    half = R.v1_a // 2
+    for net in sorted(v.pins):
+        if net in POWER_NETS:
+            continue
+        own = _connected(v, net)
+        other = {k: (v.metal[k] - own[k]).merged() for k in METALS}
+        pts = set()
+        for lay, box in v.pins[net]:
+            horizontal = box.width() >= box.height()
+            if lay == "Metal1":
+                cand_y = [box.center().y] if horizontal else [y for y in ys if box.bottom <= y <= box.top]
+                for x in xs:
+                    if not (box.left <= x <= box.right):
+                        continue
+                    for y in cand_y:
+                        cut = db.Box(x - half, y - half, x + half, y + half)
+                        ex, ey = (R.v1_c1, R.v1_c) if horizontal else (R.v1_c, R.v1_c1)
+                        m1 = cut.enlarged(ex, ey)
+                        m2 = cut.enlarged(R.m2_c, R.m2_c1)
+                        if m1.left < 0 or m1.right > v.width or m2.left < 0 or m2.right > v.width:
+                            continue
+                        if (_clear(m1, other["Metal1"], R.m1_b) and _clear(m2, other["Metal2"], R.m2_b)
+                                and _clear(cut, other["Via1"], R.v1_b)):
+                            pts.add(Point(net, lay, x, y))
+            else:
+                x = box.center().x
+                if x not in xs:
+                    continue          # a Metal2 pin off its track has no access points
+                for y in ys:
+                    if not (box.bottom <= y <= box.top):
+                        continue
+                    m2 = db.Box(x - half, y - half, x + half, y + half).enlarged(R.m2_c, R.m2_c1)
+                    if m2.left < 0 or m2.right > v.width:
+                        continue
+                    if _clear(m2, other["Metal2"], R.m2_b):
+                        pts.add(Point(net, lay, x, y))
+        out[net] = sorted(pts, key=lambda p: (p.x, p.y, p.layer))
+    return out
+
+
+def problems(v: CellView, expect: list[str] | None = None) -> list[str]:
+    """What is wrong with one view: missing pins, pins with too few points."""
+    pts = access_points(v)
+    bad = []
+    for net in expect or []:
+        if net not in v.pins:
+            bad.append(f"pin {net} missing")
+    for net, p in pts.items():
+        if not p:
+            bad.append(f"pin {net} reachable only through Metal1 (no legal Metal2 access point)")
+        elif len(p) < MIN_POINTS:
+            bad.append(f"pin {net} has {len(p)} legal Metal2 access point(s), needs {MIN_POINTS}")
+    return bad
+
+
+def check(layout_view: CellView, lef_view: CellView, expect: list[str] | None = None,
+          cell: str | None = None) -> Result:
+    """Pin access counted on the layout and on the LEF; both must pass and agree."""
+    import time
+    t0 = time.monotonic()
+    a, b = access_points(layout_view), access_points(lef_view)
+    bad = [f"layout: {p}" for p in problems(layout_view, expect)]
+    bad += [f"LEF: {p}" for p in problems(lef_view, expect)]
+    for net in sorted(set(a) | set(b)):
+        sa, sb = set(a.get(net, [])), set(b.get(net, []))
+        if sa != sb:
+            only_a = sorted(sa - sb, key=str)
+            only_b = sorted(sb - sa, key=str)
+            bad.append(f"pin {net}: LEF and layout disagree ({len(sb)} vs {len(sa)} points; "
+                       f"layout only {', '.join(map(str, only_a[:3])) or '-'}; "
+                       f"LEF only {', '.join(map(str, only_b[:3])) or '-'})")
+    counts = {n: len(p) for n, p in a.items()}
+    ok = not bad
+    reason = ("; ".join(bad) if bad else
+              "access points " + ", ".join(f"{n}={c}" for n, c in counts.items()) + " (LEF = layout)")
+    return Result(cell or layout_view.name, "pin-access", ok, time.monotonic() - t0, counts=counts,
+                  reason=reason,
+                  outputs={"layout": a, "lef": b})
