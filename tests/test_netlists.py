@@ -50,9 +50,9 @@ def _device_lines(text: str, prefix: str) -> list[list[str]]:
 def test_rl_switch_cdl_has_one_m_line(tmp_path, backend):
     r = netlists.schematic(CELLS / "rl_switch", tmp_path, backend=backend)
     assert r.backend == backend
-    assert r.pins == ["RL", "CLK", "VSS"]
+    assert r.pins == ["RL", "CLK", "VDD", "VSS"]
     cdl = r.cdl.read_text()
-    assert re.search(r"^\.SUBCKT rl_switch RL CLK VSS$", cdl, re.M)
+    assert re.search(r"^\.SUBCKT rl_switch RL CLK VDD VSS$", cdl, re.M)
     m = _device_lines(cdl, "M")
     assert len(m) == 1
     assert m[0][1:6] == ["RL", "CLK", "VSS", "VSS", "sg13_lv_nmos"]
@@ -136,7 +136,7 @@ def test_cdl_reads_as_mos4_devices(tmp_path, backend):
     circuits = list(nl.each_circuit())
     assert [c.name for c in circuits] == ["RL_SWITCH"]
     c = circuits[0]
-    assert [p.name() for p in c.each_pin()] == ["RL", "CLK", "VSS"]
+    assert [p.name() for p in c.each_pin()] == ["RL", "CLK", "VDD", "VSS"]
     devs = list(c.each_device())
     assert len(devs) == 1
     d = devs[0]
@@ -181,7 +181,7 @@ def test_spice_simulates_in_ngspice(tmp_path, backend):
     sw = netlists.schematic(CELLS / "rl_switch", tmp_path / "sw", backend=backend)
     # race line held high through 100 kOhm: the switch pulls it down only when CLK is high
     res = _ngspice_op(tmp_path / "sw", sw.spice,
-                      "X1 rl clk 0 rl_switch\nRpre vdd rl 100k\nVdd vdd 0 1.2\nVc clk 0 0\n"
+                      "X1 rl clk vdd 0 rl_switch\nRpre vdd rl 100k\nVdd vdd 0 1.2\nVc clk 0 0\n"
                       ".control\nop\nprint v(rl)\nalter Vc 1.2\nop\nprint v(rl)\n.endc", ["rl"])
     assert res[0][0] > 1.15 and res[1][0] < 0.1
 
