@@ -120,15 +120,18 @@ class _Graph:
         self.n = n
         self.edges: dict[tuple[int, int], int] = {}
         self.why: dict[tuple[int, int], str] = {}
+        self.pair: dict[tuple[int, int], tuple] = {}
         self.names = names or (lambda i: f"v{i}")
 
-    def add(self, u: int, v: int, w: int, why: str = "") -> bool:
+    def add(self, u: int, v: int, w: int, why: str = "", pair=None) -> bool:
         k = (u, v)
         if self.edges.get(k, -10**12) >= w:
             return False
         self.edges[k] = w
         if why:
             self.why[k] = why
+        if pair is not None:
+            self.pair[k] = pair
         return True
 
     def solve(self, src: int) -> list[int]:
@@ -151,14 +154,18 @@ class _Graph:
         for _ in range(self.n):
             v = pred[v]
         cyc, u = [], v
+        edges_in = []
         while True:
             p = pred[u]
+            edges_in.append((p, u))
             cyc.append(f"{self.names(p)} -> {self.names(u)} >= {self.edges[(p, u)] * 0.005:.3f} um"
                        + (f" ({self.why[(p, u)]})" if (p, u) in self.why else ""))
             u = p
             if u == v or len(cyc) > self.n:
                 break
-        raise ToolError("constraints cannot all hold; the conflicting chain is: " + "; ".join(reversed(cyc)))
+        err = ToolError("constraints cannot all hold; the conflicting chain is: " + "; ".join(reversed(cyc)))
+        err.cycle = edges_in
+        raise err
 
 
 def _geom_components(cell: StickCell):
@@ -396,6 +403,23 @@ class Compactor:
         return None
 
     def solve(self, max_iter: int = 400):
+        """Solve; when a choice of axis for a pair makes the constraints contradict,
+        flip that pair to the other axis and start again (a bounded search)."""
+        self.force: dict[tuple, str] = {}
+        for _ in range(40):
+            try:
+                return self._solve_once(max_iter)
+            except ToolError as e:
+                flips = [self.G.pair[k] for k in getattr(e, "cycle", []) if k in self.G.pair]
+                flips = [f for f in flips if f[0] not in self.force]
+                if not flips:
+                    raise
+                key, axis = flips[0]
+                self.force[key] = "y" if axis == "x" else "x"
+                self.grow = {}
+        raise ToolError(f"{self.cell.path}: no placement satisfies every rule after 40 tries")
+
+    def _solve_once(self, max_iter: int = 400):
         cell, R = self.cell, self.R
         C, Rw = cell.cols, cell.rows
         # variables: x0..x(C-1), XL, XR, y0..y(R-1), YB, YT, S
@@ -420,6 +444,7 @@ class Compactor:
                 return "origin"
             return f"row {Rw - (i - C - 2)}"
         G = _Graph(n, names)
+        self.G = G
         for i in range(C):
             G.add(XL, i, 0)
             G.add(i, XR, 0)
@@ -566,15 +591,18 @@ class Compactor:
         return added
 
     def _separate(self, G, a: Rect, b: Rect, s: int, dx: int, dy: int, yv) -> int:
+        # separate along the axis on which the two are further apart in the grid
+        # (a student's picture: things two rows apart are meant to be above each other);
+        # on a tie, along the axis that needs the smaller push
         opts = []
         if a.cr < b.cl:
-            opts.append((s - dx, "x", a, b))
+            opts.append((-(b.cl - a.cr), s - dx, "x", a, b))
         elif b.cr < a.cl:
-            opts.append((s - dx, "x", b, a))
+            opts.append((-(a.cl - b.cr), s - dx, "x", b, a))
         if a.rt < b.rb:
-            opts.append((s - dy, "y", a, b))
+            opts.append((-(b.rb - a.rt), s - dy, "y", a, b))
         elif b.rt < a.rb:
-            opts.append((s - dy, "y", b, a))
+            opts.append((-(a.rb - b.rt), s - dy, "y", b, a))
         if not opts:
             r, c = a.pos
             r2, c2 = b.pos
@@ -585,11 +613,13 @@ class Compactor:
                              f"({self.R.r.source and 'rule'} needs {s * self.R.grid:.3f} um): move one of them")
         why = (f"{LAYER[a.layer]} row {a.pos[0] + 1} col {a.pos[1] + 1} to {LAYER[b.layer]} row {b.pos[0] + 1} "
                f"col {b.pos[1] + 1}: {s * self.R.grid:.3f} um")
-        opts.sort(key=lambda o: (o[0], o[1]))
-        _, axis, lo, hi = opts[0]
+        opts.sort(key=lambda o: (o[0], o[1], o[2]))
+        key = tuple(sorted([(a.layer, a.pos, a.cl, a.cr, a.rb, a.rt), (b.layer, b.pos, b.cl, b.cr, b.rb, b.rt)]))
+        forced = [o for o in opts if o[2] == self.force.get(key)]
+        _, _, axis, lo, hi = (forced or opts)[0]
         if axis == "x":
-            return int(G.add(lo.cr, hi.cl, s + lo.dr - hi.dl, why))
-        return int(G.add(yv(lo.rt), yv(hi.rb), s + lo.dt - hi.db, why))
+            return int(G.add(lo.cr, hi.cl, s + lo.dr - hi.dl, why, (key, axis)))
+        return int(G.add(yv(lo.rt), yv(hi.rb), s + lo.dt - hi.db, why, (key, axis)))
 
     def _snap(self, G, X, yv, pos, S) -> bool:
         """Metal2 columns onto the template's tracks, the width onto the site grid.
