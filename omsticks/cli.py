@@ -35,6 +35,16 @@ def _build(args) -> int:
     return 0 if ok else 1
 
 
+def _lef(args) -> int:
+    from . import lef
+    text = lef.lef_file([lef.macro_lef(args.gds, args.top, args.kind)])
+    if args.output:
+        lef.write(args.output, text)
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="omsticks", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -54,6 +64,14 @@ def parser() -> argparse.ArgumentParser:
     from . import signoff_cli, xorcheck
     signoff_cli.add_parsers(sub)
     xorcheck.add_parser(sub)
+    from . import grade
+    grade.add_parser(sub)
+    g = sub.add_parser("lef", help="write the LEF MACRO of one compacted cell (with the SITE definitions)")
+    g.add_argument("gds")
+    g.add_argument("--top", required=True)
+    g.add_argument("--kind", choices=("slice", "row", "block"), default="slice")
+    g.add_argument("-o", "--output")
+    g.set_defaults(func=_lef)
     return p
 
 
