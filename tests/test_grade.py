@@ -1,0 +1,124 @@
+"""The Lab 1 grader: the reference gets full marks, the skeleton partial points naming what
+is missing, and every bad submission (tests/cases/lab1) gets points withheld with a reason,
+never a traceback.  Submissions are copied to tmp first: the grader writes grade.json there."""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from omsticks import compact, grade
+
+ROOT = Path(__file__).resolve().parent.parent
+LAB = ROOT / "labs" / "lab1"
+CASES = Path(__file__).parent / "cases" / "lab1"
+pytestmark = pytest.mark.slow
+
+
+def _grade(src: Path, tmp: Path, name: str | None = None):
+    sub = tmp / (name or src.name)
+    shutil.copytree(src, sub, symlinks=True)
+    before = sorted(p.name for p in LAB.rglob("*"))
+    rc = grade.run(1, sub, work=tmp / "work", jobs=2)
+    assert sorted(p.name for p in LAB.rglob("*")) == before        # never writes into labs/
+    rows = json.loads((sub / "grade.json").read_text())
+    return rc, {r["check"]: r for r in rows}
+
+
+def _lost(rows):
+    return {k for k, r in rows.items() if r["points"] < r["max"]}
+
+
+def test_reference_full_marks(tmp_path, capsys):
+    rc, rows = _grade(LAB / "reference", tmp_path)
+    assert rc == 0, rows
+    assert set(rows) == set(grade.CHECKS)
+    assert all(r["points"] == r["max"] > 0 for r in rows.values())
+    assert sum(r["max"] for r in rows.values()) == 100
+    out = capsys.readouterr().out
+    assert "total       100/100" in out
+
+
+def test_skeleton_partial_and_names_what_is_missing(tmp_path):
+    rc, rows = _grade(LAB / "skeleton", tmp_path)
+    assert rc == 1
+    got = sum(r["points"] for r in rows.values())
+    assert 0 < got < 100
+    assert rows["compaction"]["points"] == rows["compaction"]["max"]
+    assert _lost(rows) >= {"netlist", "lvs", "sim", "pin_access"}
+    assert "no devices" in rows["netlist"]["reason"]
+    assert "RL" in rows["lvs"]["reason"]
+    assert "pin RL missing" in rows["pin_access"]["reason"]
+
+
+@pytest.mark.parametrize("case,lost,reason", [
+    ("missing_stk", {"compaction", "drc", "lvs", "sim", "pin_access"}, "missing file rl_switch.stk"),
+    ("stick_syntax", {"compaction", "drc", "lvs", "sim", "pin_access"}, "rl_switch.stk:12:3:"),
+    ("netlist_name", {"netlist"}, "CELL is named 'rl_switch2'"),
+    ("cell_escape", {"compaction", "drc", "lvs", "sim", "pin_access"}, "cell name '../rl_switch'"),
+    ("sch_opens_file", {"netlist"}, "uses 'open'"),
+    ("sch_imports_os", {"netlist"}, "imports 'os'"),
+])
+def test_bad_submission_withheld_with_reason(tmp_path, case, lost, reason):
+    rc, rows = _grade(CASES / case, tmp_path)
+    assert rc == 1
+    assert _lost(rows) == lost
+    key = "netlist" if "netlist" in lost else "compaction"
+    assert reason in rows[key]["reason"], rows[key]
+    for k in lost:
+        assert rows[k]["reason"]
+
+
+def test_schematic_that_opens_a_file_is_never_executed(tmp_path):
+    target = LAB / "reference" / "rl_switch_sch.py"
+    before = target.read_text()
+    _grade(CASES / "sch_opens_file", tmp_path)
+    assert target.read_text() == before
+
+
+def test_symlink_out_of_folder_is_refused(tmp_path):
+    sub = tmp_path / "src"
+    sub.mkdir()
+    shutil.copy(LAB / "reference" / "rl_switch_sch.py", sub)
+    os.symlink(LAB / "reference" / "rl_switch.stk", sub / "rl_switch.stk")
+    rc, rows = _grade(sub, tmp_path, "symlinked")
+    assert rc == 1
+    assert "symlink" in rows["compaction"]["reason"]
+    assert rows["compaction"]["points"] == 0
+
+
+def test_layout_with_foreign_layer(tmp_path):
+    sub = tmp_path / "src"
+    shutil.copytree(LAB / "reference", sub)
+    c = compact.compact(sub / "rl_switch.stk")
+    top = c.layout.top_cell()
+    top.shapes(c.layout.layer(250, 7)).insert(db.Box(0, 0, 100, 100))
+    compact.write_gds(c.layout, sub / "rl_switch.gds")
+    rc, rows = _grade(sub, tmp_path, "foreign")
+    assert rc == 1
+    assert "layers outside the kit: 250/7" in rows["compaction"]["reason"]
+    assert rows["compaction"]["points"] == 0
+
+
+def test_missing_folder_and_cli_exit_codes(tmp_path):
+    env = dict(os.environ)
+    p = subprocess.run([sys.executable, "-m", "omsticks.cli", "grade", "--lab", "1", str(tmp_path / "nope"),
+                        "--work", str(tmp_path / "w")], capture_output=True, text=True, cwd=ROOT, env=env)
+    assert p.returncode == 1
+    assert "Traceback" not in p.stderr + p.stdout
+    assert "does not exist" in p.stdout
+    p = subprocess.run([sys.executable, "-m", "omsticks.cli", "grade", "--lab", "99", str(tmp_path)],
+                       capture_output=True, text=True, cwd=ROOT, env=env)
+    assert p.returncode == 2 and "no lab 99" in p.stderr
+
+
+def test_schematic_safety_unit():
+    f = CASES / "sch_imports_os" / "rl_switch_sch.py"
+    assert "imports 'os'" in grade.schematic_safety(f, "x.py")
+    assert grade.schematic_safety(LAB / "reference" / "rl_switch_sch.py", "x.py") is None
