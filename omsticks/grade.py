@@ -406,10 +406,96 @@ def run(lab_no: int, sub: str | Path, work=None, jobs: int = 2, write_json: bool
     return 0 if full else 1
 
 
+def _render_png(gds: Path, cell: str, png: Path, width: int = 480) -> Path:
+    """A picture of the layout with the kit's layer colours (klayout.lay.LayoutView)."""
+    import klayout.lay as lay
+    from . import kit
+    v = lay.LayoutView()
+    v.load_layout(str(gds), True)
+    lyp = kit.kit_file("libs.tech/klayout/tech/sg13g2.lyp")
+    if lyp.is_file():
+        v.load_layer_props(str(lyp))
+    v.max_hier()
+    v.zoom_fit()
+    bb = v.active_cellview().layout().top_cell().dbbox()
+    h = max(1, round(width * bb.height() / max(bb.width(), 1e-9)))
+    png.parent.mkdir(parents=True, exist_ok=True)
+    v.save_image(str(png), width, h)
+    return png
+
+
+def datasheet(lab_no: int, out: str | Path, jobs: int = 2) -> Path:
+    """Grade the reference, measure the datasheet bench at the lab's corners, render the
+    layout, and fill ``labs/labN/<template>`` into ``out/datasheet.md``."""
+    from . import lef, pinaccess, template as tmpl
+    from .flow import CellSpec, bench_deck
+    from .pex import netlist_info
+    from .spice import CORNERS, run_bench
+    lab = load_lab(lab_no)
+    cfg = tomllib.loads((lab.dir / "lab.toml").read_text()).get("datasheet")
+    if not cfg:
+        raise ToolError(f"{lab.dir / 'lab.toml'}: no [datasheet] table")
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    sub = out / "reference"
+    if sub.exists():
+        shutil.rmtree(sub)
+    shutil.copytree(lab.dir / "reference", sub)
+    checks, info = grade(lab, sub, out / "work", jobs)
+    if not all(c.points == c.max for c in checks):
+        raise ToolError("the reference does not score full marks:\n" + table(checks))
+    work, gds = Path(info["work"]), Path(info["gds"])
+    png = _render_png(gds, lab.cell, out / f"{lab.cell}.png")
+    netlist = next((work / "pex").glob("*_pex.spice"))
+    ports = netlist_info(netlist.read_text(), lab.cell)["ports"]
+    spec = CellSpec(lab.cell, work, lab.kind, bench=lab.dir / cfg["bench"], corners=lab.corners)
+    deck, _ = bench_deck(spec, netlist, ports)
+    rows = []
+    for corner in lab.corners:
+        r = run_bench(deck, corner, work / "datasheet_sim", lab.cell, cell=lab.cell)
+        if not r.ok:
+            raise ToolError(f"datasheet bench at {corner}: {r.reason}")
+        m, c = r.outputs["meas"], CORNERS[corner]
+        rows.append(f"| {corner} | {c.vdd:.2f} | {c.temp:g} | {m['tfall'] * 1e12:.1f} | {m['ecycle'] * 1e15:.2f} "
+                    f"| {m['eclk'] * 1e15:.2f} | {m['epre'] * 1e15:.2f} |")
+    text = Path(info["lef"]).read_text()
+    lv = pinaccess.view_from_lef(text, lab.cell, lab.kind)
+    pts = pinaccess.access_points(lv)
+    pin_rows = []
+    for net in sorted(lv.pins):
+        layers = sorted({l for l, _ in lv.pins[net]})
+        d = re.search(rf"PIN {net}\n\s*DIRECTION (\w+) ;\n\s*USE (\w+)", text)
+        n = str(len(pts[net])) if net in pts else "(power)"
+        pin_rows.append(f"| {net} | {d.group(1)} | {d.group(2)} | {', '.join(layers)} | {n} |")
+    t = tmpl.get(lab.kind)
+    fill = {"cell": lab.cell, "title": lab.title, "png": png.name,
+            "total": f"{sum(c.points for c in checks):g}/{sum(c.max for c in checks):g}",
+            "width": f"{lv.width / 1000:.2f}", "height": f"{lv.height / 1000:.2f}",
+            "site": lef.SITES["row" if lab.kind == "row" else "slice"],
+            "tracks": ", ".join(f"{x:.2f}" for x in t.tracks(lv.width / 1000)),
+            "pin_rows": "\n".join(pin_rows), "corner_rows": "\n".join(rows)}
+    md = (lab.dir / cfg["template"]).read_text().format(**fill)
+    (out / "datasheet.md").write_text(md)
+    shutil.copyfile(info["lef"], out / f"{lab.cell}.lef")
+    return out / "datasheet.md"
+
+
+def _cli(a) -> int:
+    if a.datasheet:
+        p = datasheet(a.lab, a.datasheet, a.jobs)
+        print(f"wrote {p}")
+        return 0
+    if not a.dir:
+        raise ToolError("grade: give the submission folder (or --datasheet OUT)")
+    return run(a.lab, a.dir, a.work, a.jobs)
+
+
 def add_parser(sub) -> None:
     p = sub.add_parser("grade", help="grade a lab submission folder (writes DIR/grade.json)")
-    p.add_argument("dir")
+    p.add_argument("dir", nargs="?")
     p.add_argument("--lab", type=int, required=True)
+    p.add_argument("--datasheet", metavar="OUT", default=None,
+                   help="instead: grade the reference and write OUT/datasheet.md with its PNG")
     p.add_argument("--work", default=None, help="work folder base (default build/grade)")
     p.add_argument("--jobs", type=int, default=2)
-    p.set_defaults(func=lambda a: run(a.lab, a.dir, a.work, a.jobs))
+    p.set_defaults(func=_cli)
