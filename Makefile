@@ -18,7 +18,7 @@ export PDK := ihp-sg13g2
 export OMSTICKS_HDL_PYTHON := $(abspath $(HDLVENV))/bin/python
 export OMSTICKS_KPEX := $(abspath $(KPEXVENV))/bin/kpex
 
-.PHONY: all setup test drc lvs pex sim cells signoff clean bench
+.PHONY: all setup test drc lvs pex sim cells signoff clean bench lib block damage grade
 all: setup signoff
 
 setup: $(VENV)/.ok $(HDLVENV)/.ok $(KPEXVENV)/.ok
@@ -58,8 +58,18 @@ pex: setup
 sim: setup
 	$(OMS) signoff --only sim --jobs $(JOBS) --out $(BUILD)
 
+# a lab: grade its reference and write its datasheet page (build/labs/labN/datasheet.md)
 lab%: setup
-	$(OMS) lab $* --out $(BUILD)
+	$(OMS) grade --lab $* --datasheet $(BUILD)/labs/lab$*
+
+lib: setup
+	$(OMS) lib --jobs $(JOBS)
+
+block: setup
+	$(OMS) block --jobs $(JOBS)
+
+damage: setup
+	$(OMS) damage --jobs $(JOBS)
 
 grade: setup
 	$(OMS) grade --lab $(LAB) $(SUBMISSION)
