@@ -1,0 +1,358 @@
+"""Lab 2 measurements on the Magic-extracted netlists: WTAC skew limit and mismatch Monte Carlo.
+
+``python -m omsticks.race skew [--corners tt ss ff] [--jobs N]``
+    For each corner, the smallest skew between a true-line and a false-line discharge
+    that the WTAC (cells/rl_wtac) resolves correctly.  Two extracted rl_switch cells fire
+    on TL and FL with gate ramps ``skew`` apart; each line also carries ``PAD`` switches
+    that stay off (a column's load).  A skew ``s`` is *resolved* when TL first by ``s``
+    gives OUT high / OUTB low and FL first by ``s`` gives OUT low / OUTB high, both within
+    ``WINDOW`` after the later gate (levels: above 0.8 vdd, below 0.2 vdd).  The search
+    brackets the limit in [0, ``hi``] and shrinks it in rounds of ``jobs`` skews run in
+    parallel (``OMP_NUM_THREADS=1`` per ngspice) until the bracket is narrower than ``tol``.
+    Writes ``build/lab2/skew.json``.
+
+``python -m omsticks.race mc [--samples N] [--corners ...] [--delays ...] [--jobs N]``
+    Monte Carlo with the kit's ``mos_<corner>_mismatch`` sections, one ngspice process per
+    sample with its own ``.option seed``.  Input pattern {A,B,C,D,E} = {0,1,1,1,1} on taps
+    1..5 of the CDL, the termination on tap 6.  False line: A (off), B, E; true line: C, D,
+    termination (three switches on the true line against two on the false line, which fires
+    first).  Correct: FL wins (OUT low, OUTB high).  Tap delays: ideal ramps ``d`` apart
+    (``--delays`` in ps) and the real chain of extracted rl_cdl cells (``cdl``).  Reports the
+    failure count, rate and its 95 % Wilson interval per corner and tap delay.  Writes
+    ``build/lab2/mc.json``.  The full run uses >= 500 samples per point (``FULL_SAMPLES``);
+    fewer are allowed with ``--samples`` (tests, quick looks) and are marked in the JSON.
+
+Every number written comes from a simulation run here; nothing is typed in.
+"""
+from __future__ import annotations
+
+import argparse
+import concurrent.futures as cf
+import json
+import math
+import os
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+from .drc import kit_env, need_tool
+from .errors import ToolError
+from .spice import CORNERS, MODEL_LIB, parse_measures
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "lab2"
+CELLS = ("rl_wtac", "rl_switch", "rl_cdl", "rl_term")
+FULL_SAMPLES = 500
+PAD = 6              # off switches per race line besides the firing ones (a column of 8)
+T_PRE = 300e-12      # CLK (precharge off) rises here
+T_FIRE = 400e-12     # first switch gate ramp starts here
+T_EDGE = 20e-12      # gate ramp rise time
+WINDOW = 1.5e-9      # time given to the WTAC after the last relevant gate
+HI, LO = 0.8, 0.2    # decided levels, fractions of vdd
+
+
+# ----------------------------------------------------------------------------- netlists
+@dataclass
+class Extracted:
+    name: str
+    netlist: Path
+    ports: list[str]
+
+
+def extract_all(out: Path = OUT, names=CELLS) -> dict[str, Extracted]:
+    """Compact each cell from its stick file and extract it with Magic (parasitic caps)."""
+    from . import flow
+    from .pex import extract_magic
+    res = {}
+    for spec in flow.cells(list(names)):
+        d = out / "cells"
+        flow.build(spec, d)
+        px = extract_magic(d / spec.name / f"{spec.name}.gds", spec.name,
+                           d / spec.name / "pex", cell=spec.name)
+        if not px.ok:
+            raise ToolError(f"{spec.name}: extraction failed: {px.reason}")
+        res[spec.name] = Extracted(spec.name, Path(px.outputs["netlist"]), list(px.outputs["ports"]))
+    return res
+
+
+def _inst(name: str, ex: Extracted, nets: dict[str, str]) -> str:
+    missing = [p for p in ex.ports if p not in nets]
+    if missing:
+        raise ToolError(f"{ex.name}: no net given for port(s) {', '.join(missing)}")
+    return f"X{name} {' '.join(nets[p] for p in ex.ports)} {ex.name}"
+
+
+def _ramp(node: str, t0: float, vdd_expr: str = "{vdd}") -> str:
+    return f"V{node} {node} 0 PWL(0 0 {t0:.6e} 0 {t0 + T_EDGE:.6e} {vdd_expr})"
+
+
+def _wtac_lines(ex) -> list[str]:
+    return [_inst("w", ex["rl_wtac"], {"TL": "TL", "FL": "FL", "OUT": "OUT", "OUTB": "OUTB",
+                                        "CLK": "CLK", "VDD": "VDD", "VSS": "VSS"})]
+
+
+def _pads(ex) -> list[str]:
+    out = []
+    for line in ("TL", "FL"):
+        for k in range(PAD):
+            out.append(_inst(f"pad{line}{k}", ex["rl_switch"],
+                             {"RL": line, "CLK": "VSS", "VDD": "VDD", "VSS": "VSS"}))
+    return out
+
+
+def skew_deck(ex: dict[str, Extracted], skew: float) -> tuple[str, float]:
+    """Deck body: TL fires at T_FIRE, FL at T_FIRE + skew (skew < 0: FL first)."""
+    t_t, t_f = T_FIRE + max(0.0, -skew), T_FIRE + max(0.0, skew)
+    t_end = max(t_t, t_f) + WINDOW
+    lines = [f".include {ex[n].netlist}" for n in ("rl_wtac", "rl_switch")]
+    lines += ["Vdd VDD 0 {vdd}", "Vss VSS 0 0", _ramp("CLK", T_PRE), _ramp("GT", t_t), _ramp("GF", t_f)]
+    lines += _wtac_lines(ex)
+    lines.append(_inst("st", ex["rl_switch"], {"RL": "TL", "CLK": "GT", "VDD": "VDD", "VSS": "VSS"}))
+    lines.append(_inst("sf", ex["rl_switch"], {"RL": "FL", "CLK": "GF", "VDD": "VDD", "VSS": "VSS"}))
+    lines += _pads(ex)
+    lines += [f".tran 0.5p {t_end:.6e}",
+              f".meas tran vout FIND v(OUT) AT={t_end - 1e-12:.6e}",
+              f".meas tran voutb FIND v(OUTB) AT={t_end - 1e-12:.6e}"]
+    return "\n".join(lines) + "\n", t_end
+
+
+# Monte Carlo pattern: (line, tap, input value); tap 6 is the termination (rl_term)
+PATTERN = {"A": ("FL", 1, 0), "B": ("FL", 2, 1), "C": ("TL", 3, 1), "D": ("TL", 4, 1), "E": ("FL", 5, 1)}
+TERM = ("TL", 6)
+
+
+def mc_deck(ex: dict[str, Extracted], delay) -> tuple[str, float]:
+    """Deck body for one MC sample; ``delay`` in seconds (ideal taps) or 'cdl' (rl_cdl chain)."""
+    lines = [f".include {ex[n].netlist}" for n in CELLS]
+    lines += ["Vdd VDD 0 {vdd}", "Vss VSS 0 0", _ramp("CLK", T_PRE)]
+    if delay == "cdl":
+        lines.append(_ramp("TAP0", T_FIRE))
+        for k in range(1, TERM[1] + 1):
+            lines.append(_inst(f"cdl{k}", ex["rl_cdl"], {"CIN": f"TAP{k - 1}", "COUT": f"TAP{k}",
+                                                         "VDD": "VDD", "VSS": "VSS"}))
+        t_last = T_FIRE + 6 * 200e-12   # bound on six taps at ss (rl_cdl bench: ~0.1 ns a tap)
+    else:
+        for k in range(1, TERM[1] + 1):
+            lines.append(_ramp(f"TAP{k}", T_FIRE + (k - 1) * delay))
+        t_last = T_FIRE + (TERM[1] - 1) * delay
+    for name, (line, tap, val) in PATTERN.items():
+        gate = f"TAP{tap}" if val else "VSS"
+        lines.append(_inst(f"s{name}", ex["rl_switch"], {"RL": line, "CLK": gate, "VDD": "VDD", "VSS": "VSS"}))
+    lines.append(_inst("term", ex["rl_term"], {"RL": TERM[0], "CLK": f"TAP{TERM[1]}", "VDD": "VDD", "VSS": "VSS"}))
+    lines += _wtac_lines(ex)
+    t_end = t_last + WINDOW
+    lines += [f".tran 0.5p {t_end:.6e}",
+              f".meas tran vout FIND v(OUT) AT={t_end - 1e-12:.6e}",
+              f".meas tran voutb FIND v(OUTB) AT={t_end - 1e-12:.6e}"]
+    if delay == "cdl":
+        lines += ["* tap delay of the chain, TAP1 to TAP5 over four taps",
+                  ".meas tran tap4 TRIG v(TAP1) VAL={vdd/2} RISE=1 TARG v(TAP5) VAL={vdd/2} RISE=1"]
+    return "\n".join(lines) + "\n", t_end
+
+
+# ----------------------------------------------------------------------------- ngspice
+def run_ngspice(body: str, corner: str, run_dir: Path, name: str, seed: int | None = None,
+                timeout: float = 600) -> dict:
+    """One ngspice process; ``seed`` selects the corner's _mismatch section and its draw."""
+    if corner not in CORNERS:
+        raise ToolError(f"unknown corner '{corner}' (one of {', '.join(CORNERS)})")
+    c = CORNERS[corner]
+    section = c.section + ("_mismatch" if seed is not None else "")
+    models = kit.kit_file(kit.MODELS_DIR) / MODEL_LIB
+    run_dir.mkdir(parents=True, exist_ok=True)
+    init = run_dir / ".spiceinit"
+    if not init.exists():
+        shutil.copy(kit.kit_file(kit.SPICEINIT), init)
+    head = f"* {name} at {corner} ({section}, {c.vdd} V, {c.temp} C)\n"
+    if seed is not None:
+        head += f".option seed={seed}\n"
+    text = (head + f".lib {models} {section}\n.temp {c.temp:g}\n.param vdd={c.vdd:.3f}\n"
+            + body + ".end\n")
+    deck = run_dir / f"{name}.spice"
+    deck.write_text(text)
+    env = kit_env()
+    env["OMP_NUM_THREADS"] = "1"
+    t0 = time.monotonic()
+    p = subprocess.run([need_tool("ngspice"), "-b", deck.name], cwd=run_dir, env=env,
+                       capture_output=True, text=True, timeout=timeout)
+    dt = time.monotonic() - t0
+    out = p.stdout + p.stderr
+    (run_dir / f"{name}.log").write_text(out)
+    names = [l.split()[2].lower() for l in body.splitlines() if l.lower().startswith(".meas")]
+    vals, failed = parse_measures(out, names)
+    if p.returncode != 0 or failed:
+        raise ToolError(f"{deck}: ngspice exited {p.returncode}; failed measures: {failed or 'none'}")
+    return {"meas": vals, "seconds": dt, "vdd": c.vdd}
+
+
+def _decide(meas: dict, vdd: float) -> str:
+    """'T' (TL won: OUT high, OUTB low), 'F' (FL won), or '?' (not decided)."""
+    o, ob = meas["vout"] / vdd, meas["voutb"] / vdd
+    if o > HI and ob < LO:
+        return "T"
+    if o < LO and ob > HI:
+        return "F"
+    return "?"
+
+
+# ----------------------------------------------------------------------------- skew
+def _skew_point(ex, corner, s, run_root) -> tuple[float, bool, float]:
+    """Both signs of skew s; (s, resolved, seconds)."""
+    ok, secs = True, 0.0
+    for sign, want in ((1, "T"), (-1, "F")):
+        body, _ = skew_deck(ex, sign * s)
+        r = run_ngspice(body, corner, run_root / corner, f"skew_{corner}_{sign * s * 1e15:+.0f}fs")
+        secs += r["seconds"]
+        ok = ok and _decide(r["meas"], r["vdd"]) == want
+    return s, ok, secs
+
+
+def min_skew(ex, corner: str, jobs: int = 4, hi: float = 50e-12, tol: float = 0.05e-12,
+             run_root: Path = OUT / "runs") -> dict:
+    """Smallest resolved skew at a corner by a parallel bracketing search."""
+    t0 = time.monotonic()
+    sims = []
+    with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
+        s, ok, sec = _skew_point(ex, corner, hi, run_root)
+        sims.append((s, ok))
+        if not ok:
+            return {"corner": corner, "min_skew_s": None, "bracket_s": [hi, None],
+                    "reason": f"not resolved at the search limit {hi:.3g} s", "sims": len(sims) * 2,
+                    "seconds": time.monotonic() - t0}
+        lo = 0.0
+        while hi - lo > tol:
+            pts = [lo + (hi - lo) * (k + 1) / (jobs + 1) for k in range(jobs)]
+            got = sorted(pool.map(lambda x: _skew_point(ex, corner, x, run_root), pts))
+            sims += [(s, ok) for s, ok, _ in got]
+            new_hi = hi
+            for s, ok, _ in reversed(got):     # the smallest resolved skew above every failure
+                if ok:
+                    new_hi = s
+                else:
+                    break
+            fails = [s for s, ok, _ in got if not ok and s < new_hi]
+            lo = max([lo] + fails)
+            hi = new_hi
+    nonmono = [s for s, ok in sims if not ok and s > hi]
+    return {"corner": corner, "min_skew_s": hi, "bracket_s": [lo, hi], "tol_s": tol,
+            "sims": 2 * len(sims), "non_monotonic_failures_s": nonmono,
+            "seconds": time.monotonic() - t0}
+
+
+# ----------------------------------------------------------------------------- Monte Carlo
+def wilson(k: int, n: int, z: float = 1.959963984540054) -> tuple[float, float]:
+    """95 % Wilson score interval of a binomial proportion k/n."""
+    if n <= 0:
+        raise ValueError("wilson: n must be positive")
+    p = k / n
+    den = 1 + z * z / n
+    mid = (p + z * z / (2 * n)) / den
+    half = z * math.sqrt(p * (1 - p) / n + z * z / (4 * n * n)) / den
+    return max(0.0, mid - half), min(1.0, mid + half)
+
+
+def _mc_sample(ex, corner, delay, seed, run_root):
+    body, _ = mc_deck(ex, delay)
+    tag = "cdl" if delay == "cdl" else f"{delay * 1e12:g}ps"
+    r = run_ngspice(body, corner, run_root / f"mc_{corner}_{tag}", f"s{seed}", seed=seed)
+    return _decide(r["meas"], r["vdd"]), r["seconds"], r["meas"].get("tap4")
+
+
+def monte_carlo(ex, corners, delays, samples: int, jobs: int = 8, seed0: int = 1,
+                run_root: Path = OUT / "runs") -> dict:
+    """Failure rate per corner and tap delay; one process per sample, own seed."""
+    t0 = time.monotonic()
+    points = []
+    tasks = []
+    for c in corners:
+        for d in delays:
+            for i in range(samples):
+                tasks.append((c, d, seed0 + i))
+    results: dict = {}
+    with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futs = {pool.submit(_mc_sample, ex, c, d, s, run_root): (c, d, s) for c, d, s in tasks}
+        for f in cf.as_completed(futs):
+            results[futs[f]] = f.result()
+    for c in corners:
+        for d in delays:
+            rs = [results[(c, d, seed0 + i)] for i in range(samples)]
+            fails = sum(1 for w, _, _ in rs if w != "F")
+            undecided = sum(1 for w, _, _ in rs if w == "?")
+            lo, hi = wilson(fails, samples)
+            secs = [t for _, t, _ in rs]
+            taps = [t4 / 4 for _, _, t4 in rs if t4 is not None]
+            pt = {"corner": c, "taps": "rl_cdl" if d == "cdl" else "ideal",
+                  "tap_delay_s": (sum(taps) / len(taps) if taps else None) if d == "cdl" else d,
+                  "samples": samples, "failures": fails, "undecided": undecided,
+                  "rate": fails / samples, "wilson95": [lo, hi],
+                  "sample_seconds_mean": sum(secs) / len(secs), "sample_seconds_max": max(secs)}
+            if taps:
+                m = sum(taps) / len(taps)
+                pt["tap_delay_sigma_s"] = math.sqrt(sum((t - m) ** 2 for t in taps) / max(1, len(taps) - 1))
+            points.append(pt)
+    return {"pattern": {k: v[2] for k, v in PATTERN.items()},
+            "lines": {k: v[0] for k, v in PATTERN.items()} | {"termination": TERM[0]},
+            "full_run": samples >= FULL_SAMPLES, "points": points,
+            "seconds": time.monotonic() - t0, "jobs": jobs}
+
+
+# ----------------------------------------------------------------------------- CLI
+def _write(name: str, data: dict, out: Path = OUT) -> Path:
+    out.mkdir(parents=True, exist_ok=True)
+    p = out / name
+    p.write_text(json.dumps(data, indent=2) + "\n")
+    return p
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m omsticks.race", description=__doc__.split("\n")[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    a = sub.add_parser("skew")
+    a.add_argument("--corners", nargs="+", default=["ss", "tt", "ff"])
+    a.add_argument("--jobs", type=int, default=os.cpu_count() or 4)
+    a.add_argument("--tol", type=float, default=0.05, help="bracket width in ps")
+    b = sub.add_parser("mc")
+    b.add_argument("--corners", nargs="+", default=["tt", "ss", "ff", "sf", "fs"])
+    b.add_argument("--delays", nargs="+", default=["2.5", "5", "10", "20", "cdl"],
+                   help="tap delays in ps, or 'cdl' for the extracted rl_cdl chain")
+    b.add_argument("--samples", type=int, default=FULL_SAMPLES)
+    b.add_argument("--jobs", type=int, default=os.cpu_count() or 4)
+    b.add_argument("--seed", type=int, default=1)
+    args = ap.parse_args(argv)
+    t0 = time.monotonic()
+    ex = extract_all()
+    t_ex = time.monotonic() - t0
+    if args.cmd == "skew":
+        per = [min_skew(ex, c, jobs=max(1, args.jobs // len(args.corners)), tol=args.tol * 1e-12)
+               for c in args.corners] if args.jobs < len(args.corners) else None
+        if per is None:
+            with cf.ThreadPoolExecutor(max_workers=len(args.corners)) as pool:
+                per = list(pool.map(lambda c: min_skew(ex, c, jobs=max(1, args.jobs // len(args.corners)),
+                                                       tol=args.tol * 1e-12), args.corners))
+        data = {"corners": per, "pad_switches_per_line": PAD, "window_s": WINDOW,
+                "extract_seconds": t_ex, "seconds": time.monotonic() - t0}
+        p = _write("skew.json", data)
+        for r in per:
+            v = r["min_skew_s"]
+            print(f"{r['corner']}: min skew {'not resolved' if v is None else f'{v * 1e12:.3f} ps'} "
+                  f"({r['sims']} sims, {r['seconds']:.1f} s)")
+    else:
+        if args.samples < 1:
+            ap.error("--samples must be >= 1")
+        delays = ["cdl" if d == "cdl" else float(d) * 1e-12 for d in args.delays]
+        data = monte_carlo(ex, args.corners, delays, args.samples, jobs=args.jobs, seed0=args.seed)
+        data["extract_seconds"] = t_ex
+        p = _write("mc.json" if args.samples >= FULL_SAMPLES else "mc_small.json", data)
+        for pt in data["points"]:
+            d = pt["tap_delay_s"]
+            print(f"{pt['corner']} {pt['taps']:>6} {('?' if d is None else f'{d * 1e12:6.1f} ps')}: "
+                  f"{pt['failures']}/{pt['samples']} fail, 95% CI [{pt['wilson95'][0]:.4f}, {pt['wilson95'][1]:.4f}]")
+    print(f"wrote {p}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
