@@ -1,0 +1,70 @@
+"""omsticks.race: measured properties of the WTAC on the Magic-extracted cells.
+
+Slow: compacts and extracts four cells and runs ngspice (a few minutes at ss near the limit).
+"""
+import json
+import math
+
+import pytest
+
+from omsticks import race
+
+pytestmark = pytest.mark.slow
+
+
+@pytest.fixture(scope="module")
+def ex(tmp_path_factory):
+    return race.extract_all(tmp_path_factory.mktemp("lab2"))
+
+
+def test_wilson_interval_contains_rate_and_narrows():
+    lo, hi = race.wilson(5, 100)
+    assert lo < 0.05 < hi
+    lo2, hi2 = race.wilson(50, 1000)
+    assert hi2 - lo2 < hi - lo
+    assert race.wilson(0, 500)[0] == 0.0 and 0 < race.wilson(0, 500)[1] < 0.01
+    with pytest.raises(ValueError):
+        race.wilson(0, 0)
+
+
+def test_large_skew_resolves_both_ways_at_ss(ex, tmp_path):
+    # 40 ps is far above any limit the search reports (it starts its bracket at 50 ps)
+    s, ok, _ = race._skew_point(ex, "ss", 40e-12, tmp_path)
+    assert ok
+
+
+def test_min_skew_at_ss_is_positive_finite_and_brackets(ex, tmp_path):
+    r = race.min_skew(ex, "ss", jobs=4, tol=1e-12, run_root=tmp_path)
+    v = r["min_skew_s"]
+    assert v is not None and math.isfinite(v) and v > 0
+    lo, hi = r["bracket_s"]
+    assert lo < hi and hi - lo <= 1e-12
+    # the reported minimum resolves; a skew below the bracket's lower end does not
+    assert race._skew_point(ex, "ss", hi, tmp_path)[1]
+    # the bracket's lower end is a measured failure (0 only if none was found)
+    if lo > 0:
+        assert not race._skew_point(ex, "ss", lo, tmp_path)[1]
+
+
+def test_small_mc_counts_consistent_with_ci(ex, tmp_path):
+    n = 6
+    d = race.monte_carlo(ex, ["tt"], [20e-12], samples=n, jobs=4, run_root=tmp_path)
+    (pt,) = d["points"]
+    assert pt["samples"] == n and 0 <= pt["failures"] <= n
+    lo, hi = pt["wilson95"]
+    assert lo <= pt["rate"] <= hi
+    assert d["full_run"] is False
+    json.dumps(d)  # serialisable as written to build/lab2
+
+
+def test_mc_seeds_draw_different_devices(ex, tmp_path):
+    body, _ = race.mc_deck(ex, 10e-12)
+    a = race.run_ngspice(body, "tt", tmp_path, "a", seed=11)["meas"]
+    b = race.run_ngspice(body, "tt", tmp_path, "b", seed=12)["meas"]
+    assert a != b
+
+
+def test_unknown_corner_is_an_error(ex, tmp_path):
+    body, _ = race.skew_deck(ex, 10e-12)
+    with pytest.raises(Exception, match="unknown corner"):
+        race.run_ngspice(body, "xx", tmp_path, "x")
