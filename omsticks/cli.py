@@ -64,6 +64,8 @@ def parser() -> argparse.ArgumentParser:
     from . import signoff_cli, xorcheck
     signoff_cli.add_parsers(sub)
     xorcheck.add_parser(sub)
+    from . import damage
+    damage.add_parser(sub)
     from . import grade
     grade.add_parser(sub)
     g = sub.add_parser("lef", help="write the LEF MACRO of one compacted cell (with the SITE definitions)")

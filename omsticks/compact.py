@@ -274,6 +274,22 @@ class Compactor:
                     if B[r][c] == "v":
                         hw = max(hw, (R.v1_a + 2 * R.m2_c1 + 1) // 2)
                     size[("m2", r, c)] = (hw, hw)
+        # one height along a diffusion run (its widest point), so that no notch opens
+        # beside a gate; a gate keeps its own W
+        for r in range(cell.rows):
+            c = 0
+            while c < cell.cols:
+                if ("activ", r, c) not in size or F[r][c] in "tw":
+                    c += 1
+                    continue
+                run = []
+                while c < cell.cols and ("activ", r, c) in size and F[r][c] not in "tw":
+                    run.append(c)
+                    c += 1
+                hy = max(size[("activ", r, cc)][1] for cc in run)
+                for cc in run:
+                    if F[r][cc] not in GATES:
+                        size[("activ", r, cc)] = (size[("activ", r, cc)][0], hy)
         for k, g in self.grow.items():
             hx, hy = size[k]
             size[k] = (hx + g[0], hy + g[1])
@@ -337,6 +353,12 @@ class Compactor:
                         rect.boundary_free += ("l" if rect.cl == 0 else "") + ("r" if rect.cr == cell.cols - 1 else "")
                     if rect.layer == "m2" and rect.node and self._is_edge_stick("metal2", rect, horizontal=False):
                         rect.boundary_free += ("b" if rect.rb == 0 else "") + ("t" if rect.rt == cell.rows - 1 else "")
+            # rails are modelled at their drawn width
+            hr = R.h(self.t.rail_width)
+            for rect in rects:
+                if (rect.layer == "m1" and rect.rb == rect.rt and rect.rb in rail_rows
+                        and self._full_row("metal1", cell.rows - 1 - rect.rb)):
+                    rect.db, rect.dt = -hr, hr
             # a stick segment that ends in a free node is free on that side too
             free = {(r.layer, r.cl, r.rb): r.boundary_free for r in rects if r.node}
             for rect in rects:
@@ -521,7 +543,7 @@ class Compactor:
             if rect.layer == "activ":
                 s = (R.act_b + 1) // 2
                 if rect.cls.lower() == "p":
-                    s = max(s, R.psd_c + (R.psd_b + 1) // 2)
+                    s = max(s, (R.psd_i if rect.cls == "P" else R.psd_c) + (R.psd_b + 1) // 2)
             if "l" not in rect.boundary_free:
                 G.add(self.XL, rect.cl, s - rect.dl, f"{LAYER[rect.layer]} half spacing to the edge")
             if "r" not in rect.boundary_free:
@@ -572,23 +594,48 @@ class Compactor:
         added = 0
         boxes = [r.box(X, Y) for r in rects]
         n = len(rects)
+        comp_regions: dict[tuple[str, int], db.Region] = {}
+        for r, b in zip(rects, boxes):
+            if r.layer in self.R.space and r.layer not in ("cont", "via1"):
+                comp_regions.setdefault((r.layer, r.comp), db.Region()).insert(db.Box(*b))
+        for reg in comp_regions.values():
+            reg.merge()
         for i in range(n):
             a = rects[i]
             ba = boxes[i]
             for j in range(i + 1, n):
                 b = rects[j]
-                s = self.required(a, b)
-                if s is None:
-                    continue
                 bb = boxes[j]
                 dx = max(bb[0] - ba[2], ba[0] - bb[2])
                 dy = max(bb[1] - ba[3], ba[1] - bb[3])
+                s = self.required(a, b)
+                if s is None:
+                    s = self._notch(a, b, ba, bb, dx, dy, comp_regions, boxes, rects)
+                    if s is None:
+                        continue
                 if dx >= s or dy >= s:
                     continue
                 if dx > 0 and dy > 0 and dx * dx + dy * dy >= s * s:
                     continue
                 added += self._separate(G, a, b, s, dx, dy, yv)
         return added
+
+    def _notch(self, a: Rect, b: Rect, ba, bb, dx, dy, comp_regions, boxes, rects) -> int | None:
+        """Spacing for two pieces of one shape whose gap is not filled (a notch), else None."""
+        if a.layer != b.layer or a.comp != b.comp or a.layer in ("cont", "via1"):
+            return None
+        if dx <= 0 and dy <= 0:
+            return None                      # they touch or overlap: one polygon, no gap
+        s = self.R.space[a.layer]
+        if dx >= s or dy >= s:
+            return None
+        # the gap between them, across their common extent
+        x1, x2 = (min(ba[2], bb[2]), max(ba[0], bb[0])) if dx > 0 else (max(ba[0], bb[0]), min(ba[2], bb[2]))
+        y1, y2 = (min(ba[3], bb[3]), max(ba[1], bb[1])) if dy > 0 else (max(ba[1], bb[1]), min(ba[3], bb[3]))
+        gap = db.Region(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        if gap.is_empty() or (gap - comp_regions[(a.layer, a.comp)]).is_empty():
+            return None                      # the shape itself fills the gap
+        return s
 
     def _separate(self, G, a: Rect, b: Rect, s: int, dx: int, dy: int, yv) -> int:
         # separate along the axis on which the two are further apart in the grid
