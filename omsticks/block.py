@@ -209,7 +209,8 @@ def prepare(out_dir: Path, cells: list[RowCell], jobs: int) -> dict[str, Path]:
         "TIEHI": f"{tiehi.name} {tiehi.outputs[0]}", "TIELO": f"{tielo.name} {tielo.outputs[0]}",
         "MINBUF": f"{buf.name} {buf.inputs[0]} {buf.outputs[0]}",
         "FILL": " ".join(sorted(fills, key=lambda n: -int(n.rsplit("_", 1)[1]))),
-        "TAPCELL_TCL": str(tapcell), "ONE_THREAD": str(one_thread), "SKIP_TIE": "0" if libs["typ"] else "1", "TAP": phys[0].name, "JOBS": str(max(1, jobs)),
+        "TAPCELL_TCL": str(tapcell), "ONE_THREAD": str(one_thread), "NO_LIB": "0" if libs["typ"] else "1",
+        "DONT_USE": "sg13g2_*" if libs["typ"] else "", "TAP": phys[0].name, "JOBS": str(max(1, jobs)),
     }
     text = (BLOCK_SRC / "config.mk.in").read_text()
     text = re.sub(r"@(\w+)@", lambda m: subst[m.group(1)], text)
@@ -239,6 +240,16 @@ def make(out_dir: Path, targets: list[str], log: Path, timeout: float = 1800) ->
         except subprocess.TimeoutExpired:
             rc = -1
     return rc, log.read_text(errors="replace")
+
+
+def stage_times(log_dir: Path) -> dict[str, float]:
+    """Elapsed seconds of each ORFS stage, from 'Elapsed time: M:SS.ss' in its stage logs."""
+    out = {}
+    for p in sorted(log_dir.glob("*.log")):
+        for m in re.finditer(r"Elapsed time: (?:(\d+):)?(\d+):([\d.]+)", p.read_text(errors="replace")):
+            h, mi, s = m.groups()
+            out[p.stem] = out.get(p.stem, 0.0) + int(h or 0) * 3600 + int(mi) * 60 + float(s)
+    return out
 
 
 def results_dir(out_dir: Path) -> Path:
@@ -411,19 +422,29 @@ def run_block(out_dir: Path | str = ROOT / "build" / "block", jobs: int = 2) -> 
     logs = out_dir / "run_logs"
     logs.mkdir(exist_ok=True)
     rdir = results_dir(out_dir)
-    stages = [("block-synth", ["synth"], rdir / "1_synth.odb"),
-              ("block-place", ["place"], rdir / "3_place.odb"),
-              ("block-route", ["finish"], rdir / "6_final.gds")]
     if (out_dir / "results").exists():
         for d in ("results", "logs", "reports", "objects"):
             shutil.rmtree(out_dir / d, ignore_errors=True)
-    for step, targets, product in stages:
-        t0 = time.monotonic()
-        rc, text = make(out_dir, targets, logs / f"{step}.log")
-        r = Result(TOP, step, rc == 0 and product.is_file(), time.monotonic() - t0, log=logs / f"{step}.log")
-        if not r.ok:
-            errs = [l.strip() for l in text.splitlines() if re.search(r"\bERROR\b|Error", l)]
-            r.reason = f"make {' '.join(targets)} exited {rc}" + (f": {errs[0][:200]}" if errs else "")
+    # one make run to the merged GDS (separate make runs redo the earlier stages);
+    # the three steps are read back from ORFS's per-stage logs
+    t0 = time.monotonic()
+    log = logs / "orfs.log"
+    rc, text = make(out_dir, ["finish"], log)
+    wall = time.monotonic() - t0
+    times = stage_times(out_dir / "logs" / "ihp-sg13g2" / TOP / "base")
+    stages = [("block-synth", ("1_",), rdir / "1_synth.odb"),
+              ("block-place", ("2_", "3_"), rdir / "3_place.odb"),
+              ("block-route", ("4_", "5_", "6_"), rdir / "6_final.gds")]
+    done = sum(times.values())
+    for step, prefixes, product in stages:
+        secs = sum(v for k, v in times.items() if k.startswith(prefixes))
+        r = Result(TOP, step, product.is_file() and (rc == 0 or step != "block-route"), secs, log=log)
+        if step == "block-route":
+            r.seconds += max(0.0, wall - done)   # make's own time, merge, reports
+        if not product.is_file():
+            errs = [l.strip() for l in text.splitlines() if re.search(r"\bERROR\b|^Error", l)]
+            r.ok = False
+            r.reason = f"make finish exited {rc}" + (f": {errs[0][:200]}" if errs else "")
             results.append(report(r))
             return results
         if step == "block-route":
@@ -436,6 +457,8 @@ def run_block(out_dir: Path | str = ROOT / "build" / "block", jobs: int = 2) -> 
             if missing:
                 r.ok = False
                 r.reason += f"; row cells missing from the block: {', '.join(missing)}"
+            if rc != 0:
+                r.reason += f"; make exited {rc}"
         results.append(report(r))
     gds = rdir / "6_final.gds"
     r = run_drc(gds, TOP, out_dir / "drc", cell=TOP, mp=max(1, jobs))
