@@ -68,6 +68,8 @@ def parser() -> argparse.ArgumentParser:
     damage.add_parser(sub)
     from . import grade
     grade.add_parser(sub)
+    from . import block
+    block.add_parser(sub)
     g = sub.add_parser("lef", help="write the LEF MACRO of one compacted cell (with the SITE definitions)")
     g.add_argument("gds")
     g.add_argument("--top", required=True)
