@@ -93,6 +93,8 @@ def row_cells(build_dir: Path) -> list[RowCell]:
         raise ToolError(f"no cell with kind = \"row\" under {flow.CELLS}")
     for s in specs:
         gds = (build_dir / s.name / f"{s.name}.gds").resolve()
+        if gds.exists():
+            gds.unlink()          # so that a GDS below is this run's compaction
         try:
             rs = flow.build(s, build_dir)
             if not all(r.ok for r in rs):
