@@ -1,6 +1,7 @@
 """NLDM Liberty views of the row cells, characterised with ngspice on Magic-extracted netlists.
 
-``python -m omsticks.liberty [--jobs N] [--out lib] [CELL...]`` compacts each row cell
+``python -m omsticks.liberty [--jobs N] [--out lib] [CELL...]`` (or ``omsticks lib``) takes every
+cell of ``cells/`` whose ``cell.toml`` says ``kind = "row"``, compacts it
 (``cells/<name>/<name>.stk``), extracts it with Magic (``omsticks.pex.extract_magic``,
 parasitic caps) and simulates it at the three corners of ``omsticks.spice.CORNERS``:
 
@@ -8,22 +9,32 @@ parasitic caps) and simulates it at the three corners of ``omsticks.spice.CORNER
     slow ss 1.08 V 125 C -> lib/omsticks_slow_1p08V_125C.lib
     fast ff 1.32 V -40 C -> lib/omsticks_fast_1p32V_m40C.lib
 
+The function of a row cell comes from its name (``function()``): om_inv_N, om_buf_N, om_pchg,
+om_tiehi, om_tielo, om_tap*, om_fill_N; any other row cell is an error naming its cell.toml.
+
 Why not ``lctime``: the package is not served by the package index on these machines
 (``pip install lctime``: "No matching distribution"), so the characterisation is written here.
 
-Method (cells and corners run in parallel with ``--jobs``):
+Method (every ngspice run of every cell and corner is one task of a pool of ``--jobs``):
   * 7x7 tables: input slew (20-80 %) x output load; the indices are those of the kit's
     own 7x7 templates (slews 0.0186 .. 2.5074 ns; loads 0.001 .. 0.3 pF times the drive).
     Each of the 49 points is one small ngspice run (one copy of the extracted cell with its
-    own input ramp, 0-100 % time = slew / 0.6, and load; one run with 49 copies was 20x
-    slower: the copies share the smallest time step).  The input rises at T_RISE, falls at T_FALL.
+    own input ramp, 0-100 % time = slew / 0.6, and load).  The input rises at T_RISE and
+    falls at T_FALL; the output must have settled (within 2 % of its rail) at the end of
+    each edge's window, else the run is an error (the window would clip the energy).
   * delay at 50 %, output transition 20-80 % (as the kit's Liberty);
   * internal energy: the supply charge of the copy over the edge window times VDD, less the
     leakage over the window, less C_load * VDD^2 for an output rise (the energy stored in
     and later dumped from the load); reported in pJ per transition (the kit's unit);
-  * pin capacitance: the charge the input source gives the unloaded copy at the fastest
-    slew divided by VDD, rise and fall;
+  * pin capacitance: the charge the input source gives the copy at the fastest slew and
+    smallest load over 2 ns, divided by VDD, rise and fall;
   * leakage: supply current of two static copies (input low, input high) times VDD, pW.
+    A cell whose extraction has no device (tap, fill) has no static run: leakage 0.
+
+ngspice trap (measured here): ngspice runs its device evaluation on 2 OpenMP threads by
+default whatever OMP_NUM_THREADS says (its own ``num_threads`` variable); with more runs
+than cores the threads' spin-waits slowed one 0.3 s run to 40-120 s.  Each run directory's
+``.spiceinit`` therefore gets ``set num_threads=1``.
 
 Output is deterministic: fixed number format (6 significant digits), sorted cells, no dates.
 """
@@ -37,52 +48,116 @@ import re
 import shutil
 import sys
 import time
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
 LIBDIR = ROOT / "lib"
 WORK = ROOT / "build" / "liberty"
 
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)       # ns, the kit's index_1
 LOADS1 = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)            # pF, the kit's drive-1 index_2
 T_RISE = 0.5     # ns
-T_FALL = 8.0     # ns
-T_STOP = 16.0    # ns
+T_FALL = 10.0    # ns
+T_STOP = 20.0    # ns
+SETTLE = 0.02    # of VDD: the output at the end of an edge window
+TSTEP = 2        # ps, print step
+TMAX = 4         # ps, largest internal step
+# ngspice 45 stops with "Timestep too small" at the stop time in 22 of the 49 om_buf_1 tt decks
+# when the largest step is 2 ps (the default for ".tran 2p 20n"; also with 1p/2p and 5p/2p),
+# in none with 4 ps.  4 ps against 1 ps moved delays by < 0.1 % and the fastest output
+# slew (15 ps) by 2 %.  Should it still happen, every measure ends by T_STOP - 1 ns, so the
+# run is repeated with the next stop time (deterministic: the same deck fails the same way).
+STOP_RETRIES = (T_STOP, T_STOP + 0.5, T_STOP + 1.3)
+_TOO_SMALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 
 LIBS = {"tt": "omsticks_typ_1p20V_25C", "ss": "omsticks_slow_1p08V_125C", "ff": "omsticks_fast_1p32V_m40C"}
+SPICEINIT_EXTRA = "\n* omsticks.liberty: one thread per run (ngspice's default is 2)\nset num_threads=1\n"
 
 
 @dataclass(frozen=True)
 class CellFn:
     name: str
     inputs: tuple[str, ...]
-    output: str
+    output: str | None
     function: str          # Liberty function of the output
     sense: str             # negative_unate / positive_unate / "" (no arc)
     drive: int
-    kit: str               # the kit cell of the same function and drive
+    kit: str               # the kit cell of the same function and drive ("" when the kit has none)
+    kind: str = "logic"    # logic / tie / fill / tap
 
 
-FUNCTIONS: dict[str, CellFn] = {f.name: f for f in (
-    CellFn("om_inv_1", ("A",), "Y", "!A", "negative_unate", 1, "sg13g2_inv_1"),
-    CellFn("om_inv_2", ("A",), "Y", "!A", "negative_unate", 2, "sg13g2_inv_2"),
-    CellFn("om_inv_4", ("A",), "Y", "!A", "negative_unate", 4, "sg13g2_inv_4"),
-    CellFn("om_inv_8", ("A",), "Y", "!A", "negative_unate", 8, "sg13g2_inv_8"),
-    CellFn("om_buf_1", ("A",), "Y", "A", "positive_unate", 1, "sg13g2_buf_1"),
-    CellFn("om_buf_2", ("A",), "Y", "A", "positive_unate", 2, "sg13g2_buf_2"),
-    CellFn("om_buf_4", ("A",), "Y", "A", "positive_unate", 4, "sg13g2_buf_4"),
-    CellFn("om_pchg", ("CLK",), "PCHB", "!CLK", "negative_unate", 4, "sg13g2_inv_4"),
-    CellFn("om_tiehi", (), "HI", "1", "", 1, "sg13g2_tiehi"),
-    CellFn("om_tielo", (), "LO", "0", "", 1, "sg13g2_tielo"),
-)}
+_SPECIAL = {
+    "om_pchg": CellFn("om_pchg", ("CLK",), "PCHB", "!CLK", "negative_unate", 4, "sg13g2_inv_4"),
+    "om_tiehi": CellFn("om_tiehi", (), "HI", "1", "", 1, "sg13g2_tiehi", "tie"),
+    "om_tielo": CellFn("om_tielo", (), "LO", "0", "", 1, "sg13g2_tielo", "tie"),
+}
+KIT_FILLS = (1, 2, 4, 8)
+
+
+def function(name: str) -> CellFn:
+    """The Liberty function of a row cell, from its name."""
+    if name in _SPECIAL:
+        return _SPECIAL[name]
+    m = re.fullmatch(r"om_(inv|buf)_(\d+)", name)
+    if m:
+        n = int(m.group(2))
+        inv = m.group(1) == "inv"
+        return CellFn(name, ("A",), "Y", "!A" if inv else "A",
+                      "negative_unate" if inv else "positive_unate", n, f"sg13g2_{m.group(1)}_{n}")
+    m = re.fullmatch(r"om_fill_(\d+)", name)
+    if m:
+        n = int(m.group(1))
+        return CellFn(name, (), None, "", "", n, f"sg13g2_fill_{n}" if n in KIT_FILLS else "", "fill")
+    if re.fullmatch(r"om_tap\w*", name):
+        return CellFn(name, (), None, "", "", 1, "", "tap")
+    raise ToolError(f"{CELLS / name / 'cell.toml'}:1:1: row cell {name} has no known Liberty function "
+                    "(omsticks.liberty.function knows om_inv_N, om_buf_N, om_pchg, om_tiehi, om_tielo, "
+                    "om_tap*, om_fill_N)")
+
+
+def _tracked(cells_dir: Path) -> set[str] | None:
+    """Cell folders whose cell.toml git tracks (None outside a git checkout)."""
+    import subprocess
+    try:
+        cp = subprocess.run(["git", "ls-files", "--", "*/cell.toml"], cwd=cells_dir,
+                            capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired):
+        return None
+    if cp.returncode != 0:
+        return None
+    return {Path(l).parent.name for l in cp.stdout.split()}
+
+
+def row_cells(cells_dir: Path = CELLS) -> list[str]:
+    """Committed cells of cells/ (cell.toml tracked by git, when in a checkout) with
+    kind = "row" in cell.toml and a stick file (sorted).  Cells still being drawn
+    (untracked) are left out, so the committed Liberty matches the committed cells."""
+    out = []
+    tracked = _tracked(cells_dir)
+    for toml in sorted(cells_dir.glob("*/cell.toml")):
+        name = toml.parent.name
+        if tracked is not None and name not in tracked:
+            continue
+        try:
+            meta = tomllib.loads(toml.read_text())
+        except tomllib.TOMLDecodeError as e:
+            raise ToolError(f"{toml}: {e}") from None
+        if meta.get("kind") == "row" and (toml.parent / f"{name}.stk").is_file():
+            out.append(name)
+    return out
 
 
 def available() -> list[str]:
-    """Cells of FUNCTIONS that exist under cells/ (sorted)."""
-    return sorted(n for n in FUNCTIONS if (ROOT / "cells" / n / f"{n}.stk").is_file())
+    """Row cells of cells/ (sorted); each has a function (else ToolError)."""
+    names = row_cells()
+    for n in names:
+        function(n)
+    return names
 
 
 def loads(fn: CellFn) -> tuple[float, ...]:
@@ -96,29 +171,35 @@ def fmt(v: float) -> str:
 
 # ---------------------------------------------------------------- extraction
 
-def extract(name: str, work: Path = WORK) -> tuple[Path, list[str], float]:
-    """Compact and Magic-extract one cell; returns (netlist, ports, area um2)."""
+def extract(name: str, work: Path = WORK) -> tuple[Path, list[str], float, int]:
+    """Compact and Magic-extract one cell; returns (netlist, ports, area um2, devices)."""
     from . import compact
-    from .pex import extract_magic
+    from .pex import extract_magic, netlist_info
     d = work / name
     d.mkdir(parents=True, exist_ok=True)
-    c = compact.compact(ROOT / "cells" / name / f"{name}.stk")
+    c = compact.compact(CELLS / name / f"{name}.stk")
     gds = d / f"{name}.gds"
     compact.write_gds(c.layout, gds)
-    px = extract_magic(gds, name, d / "pex", cell=name)
+    import inspect
+    kw = {}
+    if function(name).kind in ("fill", "tap") and "allow_no_devices" in inspect.signature(extract_magic).parameters:
+        kw["allow_no_devices"] = True
+    px = extract_magic(gds, name, d / "pex", cell=name, **kw)
     if not px.ok:
         raise ToolError(f"{name}: extraction failed: {px.reason}")
-    return Path(px.outputs["netlist"]), list(px.outputs["ports"]), round(c.width * c.height, 4)
+    net = Path(px.outputs["netlist"])
+    dev = len(netlist_info(net.read_text(), name)["devices"])
+    return net, list(px.outputs["ports"]), round(c.width * c.height, 4), dev
 
 
 # ---------------------------------------------------------------- decks
 
 def _deck(fn: CellFn, netlist: Path, ports: list[str], vdd: float, point=None) -> tuple[str, list[str]]:
-    """The static deck (point None: input low and high copies) or the deck of one table point (i, j)."""
+    """The static deck (point None: two copies, input low and high) or the deck of one
+    point (slew ns, load pF, tag, with_pin_cap)."""
     lines = [f".include {netlist}"]
     meas = []
     a = fn.inputs[0] if fn.inputs else None
-    L = loads(fn)
 
     def inst(tag, vin):
         conn = []
@@ -132,89 +213,121 @@ def _deck(fn: CellFn, netlist: Path, ports: list[str], vdd: float, point=None) -
             elif p == fn.output:
                 conn.append(f"y_{tag}")
             else:
-                raise ToolError(f"{fn.name}: unexpected port {p} in the extracted netlist")
+                raise ToolError(f"{fn.name}: unexpected port {p} in the extracted netlist {netlist}")
+        for want in ("VDD", "VSS") + fn.inputs + ((fn.output,) if fn.output else ()):
+            if want not in ports:
+                raise ToolError(f"{fn.name}: port {want} missing from the extracted netlist {netlist}")
         lines.append(f"Vdd_{tag} vdd_{tag} 0 {vdd}")
         if a:
             lines.append(f"Va_{tag} a_{tag} 0 {vin}")
         lines.append(f"X_{tag} {' '.join(conn)} {fn.name}")
 
-    for st in (("lo", "hi") if point is None else ()):
-        inst(st, "0" if st == "lo" else f"{vdd}")
-        meas.append(f"ileak_{st}")
-        lines.append(f".meas tran ileak_{st} FIND i(Vdd_{st}) AT={T_FALL - 0.5}n")
-    if not a or point is None:
-        if a:
-            return "\n".join(lines) + f"\n.tran 10p {T_FALL}n\n", meas
-        meas.append("vout_lo")
-        lines.append(f".meas tran vout_lo FIND v(y_lo) AT={T_FALL - 0.5}n")
+    if point is None:
+        for st in ("lo", "hi"):
+            inst(st, "0" if st == "lo" else f"{vdd}")
+            meas.append(f"ileak_{st}")
+            lines.append(f".meas tran ileak_{st} FIND i(Vdd_{st}) AT={T_FALL - 0.5}n")
+        if not a:
+            meas.append("vout_lo")
+            lines.append(f".meas tran vout_lo FIND v(y_lo) AT={T_FALL - 0.5}n")
         return "\n".join(lines) + f"\n.tran 10p {T_FALL}n\n", meas
+    slew, c, t, pincap = point
     out_rise_first = fn.sense == "positive_unate"
     h = vdd / 2
-    for i, s in enumerate(SLEWS):
-        ramp = s / 0.6
-        for j, c in enumerate(L):
-            if (i, j) != point:
-                continue
-            t = f"{i}{j}"
-            pwl = (f"PWL(0 0 {T_RISE}n 0 {T_RISE + ramp:.6g}n {vdd} {T_FALL}n {vdd} "
-                   f"{T_FALL + ramp:.6g}n 0)")
-            inst(t, pwl)
-            lines.append(f"C_{t} y_{t} 0 {c}p")
-            r1, f1 = ("RISE", "FALL")
-            e1, e2 = (r1, f1) if out_rise_first else (f1, r1)   # output edge on input rise, fall
-            for k, (iedge, oedge, t0) in enumerate(((r1, e1, T_RISE), (f1, e2, T_FALL))):
-                oe = oedge.lower()
-                m = f"d{oe}_{t}"
-                lines.append(f".meas tran {m} TRIG v(a_{t}) VAL={h} {iedge}=1 TARG v(y_{t}) VAL={h} {oedge}=1")
-                lo, hi = 0.2 * vdd, 0.8 * vdd
-                if oedge == "RISE":
-                    lines.append(f".meas tran s{oe}_{t} TRIG v(y_{t}) VAL={lo} RISE=1 TARG v(y_{t}) VAL={hi} RISE=1")
-                else:
-                    lines.append(f".meas tran s{oe}_{t} TRIG v(y_{t}) VAL={hi} FALL=1 TARG v(y_{t}) VAL={lo} FALL=1")
-                w_end = t0 + (T_FALL - T_RISE) - 0.5
-                lines.append(f".meas tran q{oe}_{t} INTEG i(Vdd_{t}) FROM={t0}n TO={w_end}n")
-                meas += [m, f"s{oe}_{t}", f"q{oe}_{t}"]
-                if i == 0 and j == 0:
-                    lines.append(f".meas tran qin{oe}_{t} INTEG i(Va_{t}) FROM={t0}n TO={t0 + 2}n")
-                    meas.append(f"qin{oe}_{t}")
-    return "\n".join(lines) + f"\n.tran 2p {T_STOP}n\n", meas
+    ramp = slew / 0.6
+    pwl = (f"PWL(0 0 {T_RISE}n 0 {T_RISE + ramp:.6g}n {vdd} {T_FALL}n {vdd} "
+           f"{T_FALL + ramp:.6g}n 0)")
+    inst(t, pwl)
+    lines.append(f"C_{t} y_{t} 0 {c}p")
+    r1, f1 = ("RISE", "FALL")
+    e1, e2 = (r1, f1) if out_rise_first else (f1, r1)   # output edge on input rise, fall
+    for iedge, oedge, t0 in ((r1, e1, T_RISE), (f1, e2, T_FALL)):
+        oe = oedge.lower()
+        lines.append(f".meas tran d{oe}_{t} TRIG v(a_{t}) VAL={h} {iedge}=1 TARG v(y_{t}) VAL={h} {oedge}=1")
+        lo, hi = 0.2 * vdd, 0.8 * vdd
+        if oedge == "RISE":
+            lines.append(f".meas tran s{oe}_{t} TRIG v(y_{t}) VAL={lo} RISE=1 TARG v(y_{t}) VAL={hi} RISE=1")
+        else:
+            lines.append(f".meas tran s{oe}_{t} TRIG v(y_{t}) VAL={hi} FALL=1 TARG v(y_{t}) VAL={lo} FALL=1")
+        w_end = t0 + (T_FALL - T_RISE) - 0.5
+        lines.append(f".meas tran q{oe}_{t} INTEG i(Vdd_{t}) FROM={t0}n TO={w_end}n")
+        lines.append(f".meas tran v{oe}_{t} FIND v(y_{t}) AT={w_end}n")
+        meas += [f"d{oe}_{t}", f"s{oe}_{t}", f"q{oe}_{t}", f"v{oe}_{t}"]
+        if pincap:
+            lines.append(f".meas tran qin{oe}_{t} INTEG i(Va_{t}) FROM={t0}n TO={t0 + 2}n")
+            meas.append(f"qin{oe}_{t}")
+    return "\n".join(lines) + f"\n.tran {TSTEP}p {T_STOP}n 0 {TMAX}p\n", meas
 
 
-def characterise(name: str, corner: str, work: Path = WORK) -> dict:
-    """Tables of one cell at one corner (a JSON-able dict); also writes timing to the dict."""
+def table_point(fn: CellFn, i: int, j: int):
+    return (SLEWS[i], loads(fn)[j], f"{i}{j}", i == 0 and j == 0)
+
+
+def simulate(name: str, corner: str, point, work: Path = WORK, tag: str | None = None) -> tuple[dict, float]:
+    """One ngspice run of one cell (already extracted into work/<name>) at one corner:
+    (measures, seconds).  point: None (static) or (slew ns, load pF, tag, with_pin_cap)."""
+    from . import kit
     from .drc import kit_env, need_tool, run_logged
     from .spice import CORNERS, parse_measures, write_deck
-    from . import kit
     t0 = time.monotonic()
-    fn = FUNCTIONS[name]
+    fn = function(name)
     d = work / name
-    netlist = Path(d / "pex" / f"{name}_pex.spice")
     meta = json.loads((d / "extract.json").read_text())
-    ports = meta["ports"]
     c = CORNERS[corner]
     run = d / f"sim_{corner}"
     run.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.kit_file(kit.SPICEINIT), run / ".spiceinit")
+    init = run / ".spiceinit"
+    want = kit.kit_file(kit.SPICEINIT).read_text() + SPICEINIT_EXTRA
+    if not init.is_file() or init.read_text() != want:
+        tmp = run / f".spiceinit.{os.getpid()}"
+        tmp.write_text(want)
+        tmp.replace(init)
     env = kit_env()
     env["OMP_NUM_THREADS"] = "1"
-    vals: dict[str, float] = {}
-    points = [None] + ([(i, j) for i in range(7) for j in range(7)] if fn.inputs else [])
-    for pt in points:
-        tag = "static" if pt is None else f"{pt[0]}{pt[1]}"
-        body, names = _deck(fn, netlist, ports, c.vdd, pt)
-        deck = write_deck(body, corner, run / f"{name}_{corner}_{tag}.spice", name)
-        log = run / f"{name}_{corner}_{tag}.log"
+    tag = tag or ("static" if point is None else point[2])
+    body, names = _deck(fn, Path(meta["netlist"]), meta["ports"], c.vdd, point)
+    log = run / f"{name}_{corner}_{tag}.log"
+    for stop in STOP_RETRIES:
+        b = body.replace(f" {T_STOP}n 0 {TMAX}p\n", f" {stop}n 0 {TMAX}p\n") if point is not None else body
+        deck = write_deck(b, corner, run / f"{name}_{corner}_{tag}.spice", name)
         rc, text = run_logged([need_tool("ngspice"), "-b", deck.name], log, cwd=run, env=env, timeout=3600)
-        v_, failed = parse_measures(text, [n.lower() for n in names])
-        if rc != 0 or failed:
-            k = next(iter(failed), "?")
-            raise ToolError(f"{name} at {corner}: ngspice exit {rc}; measure {k} failed: {failed.get(k)} (log {log})")
-        vals.update(v_)
-    v = vdd = c.vdd
-    res = {"cell": name, "corner": corner, "area": meta["area"], "vdd": vdd,
-           "leak_lo": abs(vals["ileak_lo"]) * v * 1e12, "leak_hi": abs(vals["ileak_hi"]) * v * 1e12}
+        m = _TOO_SMALL.search(text)
+        if not (m and point is not None and float(m.group(1)) * 1e9 >= stop - 0.01):
+            break
+    vals, failed = parse_measures(text, [n.lower() for n in names])
+    if rc != 0 or failed:
+        k = next(iter(failed), "?")
+        raise ToolError(f"{name} at {corner}: ngspice exit {rc}; measure {k} failed: {failed.get(k)} (log {log})")
+    if point is not None:
+        for oe in ("rise", "fall"):
+            v = vals[f"v{oe}_{point[2]}"]
+            rail = c.vdd if oe == "rise" else 0.0
+            if abs(v - rail) > SETTLE * c.vdd:
+                raise ToolError(f"{name} at {corner}, point {point[2]}: output {oe} not settled at the end "
+                                f"of its window ({v:.4g} V, rail {rail:g} V; log {log}): lengthen T_FALL/T_STOP")
+    return vals, time.monotonic() - t0
+
+
+def _points(fn: CellFn, devices: int) -> list:
+    if devices == 0:
+        return []
+    return [None] + ([table_point(fn, i, j) for i in range(7) for j in range(7)] if fn.inputs else [])
+
+
+def assemble(name: str, corner: str, vals: dict, seconds: float, work: Path = WORK) -> dict:
+    """The cell's tables at one corner (a JSON-able dict) from the measures of its runs."""
+    from .spice import CORNERS
+    fn = function(name)
+    meta = json.loads((work / name / "extract.json").read_text())
+    v = CORNERS[corner].vdd
+    res = {"cell": name, "corner": corner, "area": meta["area"], "vdd": v, "ports": meta["ports"],
+           "seconds": seconds, "runs": len(_points(fn, meta["devices"]))}
+    if meta["devices"] == 0:
+        res["leak_lo"] = res["leak_hi"] = 0.0
+        return res
+    res["leak_lo"] = abs(vals["ileak_lo"]) * v * 1e12
+    res["leak_hi"] = abs(vals["ileak_hi"]) * v * 1e12
     if not fn.inputs:
-        res["seconds"] = time.monotonic() - t0
         return res
     L = loads(fn)
     window = (T_FALL - T_RISE - 0.5) * 1e-9
@@ -234,19 +347,33 @@ def characterise(name: str, corner: str, work: Path = WORK) -> dict:
             en.append(row)
         tab[oe] = {"delay": dl, "slew": sl, "energy": en}
     res["tables"] = tab
-    qr = abs(vals["qinrise_00"])
-    qf = abs(vals["qinfall_00"])
-    res["cap_rise"] = qr / v * 1e12
-    res["cap_fall"] = qf / v * 1e12
-    res["seconds"] = time.monotonic() - t0
+    res["cap_rise"] = abs(vals["qinrise_00"]) / v * 1e12
+    res["cap_fall"] = abs(vals["qinfall_00"]) / v * 1e12
     return res
 
 
-def _prepare(name: str, work: Path) -> str:
+def characterise(name: str, corner: str, work: Path = WORK) -> dict:
+    """All runs of one (extracted) cell at one corner, serially."""
+    fn = function(name)
+    meta = json.loads((work / name / "extract.json").read_text())
+    vals, secs = {}, 0.0
+    for pt in _points(fn, meta["devices"]):
+        v, s = simulate(name, corner, pt, work)
+        vals.update(v)
+        secs += s
+    return assemble(name, corner, vals, secs, work)
+
+
+def prepare(name: str, work: Path = WORK) -> str:
+    """Compact and extract one cell into work/<name> (extract.json: netlist, ports, area, devices)."""
     os.environ.setdefault("OMP_NUM_THREADS", "1")
-    netlist, ports, area = extract(name, work)
-    (work / name / "extract.json").write_text(json.dumps({"ports": ports, "area": area}))
+    netlist, ports, area, dev = extract(name, work)
+    (work / name / "extract.json").write_text(
+        json.dumps({"netlist": str(netlist.resolve()), "ports": ports, "area": area, "devices": dev}))
     return name
+
+
+_prepare = prepare
 
 
 # ---------------------------------------------------------------- Liberty text
@@ -260,6 +387,59 @@ def _table(kind: str, tmpl: str, idx2, rows, ind: str) -> list[str]:
         out.append(f'{ind}    "{", ".join(fmt(x) for x in r)}"' + (", \\" if k < len(rows) - 1 else " \\"))
     out += [f"{ind}  );", f"{ind}}}"]
     return out
+
+
+def _pg(ports) -> list[str]:
+    out = []
+    for p, t in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        if p in ports:
+            out += [f"    pg_pin ({p}) {{", f"      voltage_name : {p};", f"      pg_type : {t};", "    }"]
+    return out
+
+
+def cell_text(r: dict) -> list[str]:
+    fn = function(r["cell"])
+    a = fn.inputs[0] if fn.inputs else None
+    lo, hi = r["leak_lo"], r["leak_hi"]
+    L = [f"  cell ({fn.name}) {{", f"    area : {fmt(r['area'])};"]
+    if fn.kind in ("fill", "tap"):
+        L += [f"    cell_footprint : {fn.kind};",
+              f"    cell_leakage_power : {fmt(lo)};", "    dont_touch : true;", "    dont_use : true;"]
+        if fn.kind == "fill":
+            L += ["    is_filler_cell : true;"]
+        L += _pg(r["ports"]) + ["  }"]
+        return L
+    if a:
+        L += [f"    cell_leakage_power : {fmt((lo + hi) / 2)};",
+              "    leakage_power () {", f"      value : {fmt(lo)};", f'      when : "!{a}";', "    }",
+              "    leakage_power () {", f"      value : {fmt(hi)};", f'      when : "{a}";', "    }"]
+    else:
+        L += [f"    cell_leakage_power : {fmt(lo)};"]
+    L += _pg(r["ports"])
+    if a:
+        cap = (r["cap_rise"] + r["cap_fall"]) / 2
+        L += [f"    pin ({a}) {{", "      direction : input;", '      related_power_pin : "VDD";',
+              '      related_ground_pin : "VSS";', f"      capacitance : {fmt(cap)};",
+              f"      rise_capacitance : {fmt(r['cap_rise'])};", f"      fall_capacitance : {fmt(r['cap_fall'])};",
+              "    }"]
+    L += [f"    pin ({fn.output}) {{", "      direction : output;", '      related_power_pin : "VDD";',
+          '      related_ground_pin : "VSS";', f'      function : "{fn.function}";']
+    if a:
+        idx2 = loads(fn)
+        t = r["tables"]
+        L += [f"      max_capacitance : {fmt(idx2[-1])};",
+              "      timing () {", f'        related_pin : "{a}";', f"        timing_sense : {fn.sense};",
+              "        timing_type : combinational;"]
+        L += _table("cell_rise", "delay_7x7", idx2, t["rise"]["delay"], "        ")
+        L += _table("rise_transition", "delay_7x7", idx2, t["rise"]["slew"], "        ")
+        L += _table("cell_fall", "delay_7x7", idx2, t["fall"]["delay"], "        ")
+        L += _table("fall_transition", "delay_7x7", idx2, t["fall"]["slew"], "        ")
+        L += ["      }", "      internal_power () {", f'        related_pin : "{a}";']
+        L += _table("rise_power", "power_7x7", idx2, t["rise"]["energy"], "        ")
+        L += _table("fall_power", "power_7x7", idx2, t["fall"]["energy"], "        ")
+        L += ["      }"]
+    L += ["    }", "  }"]
+    return L
 
 
 def write_lib(corner: str, results: list[dict]) -> str:
@@ -285,6 +465,7 @@ def write_lib(corner: str, results: list[dict]) -> str:
          "  default_inout_pin_cap : 0.002;", "  default_input_pin_cap : 0.002;",
          "  default_output_pin_cap : 0;", "  default_max_transition : 2.5074;",
          "  nom_process : 1;", f"  nom_temperature : {fmt(c.temp)};", f"  nom_voltage : {fmt(c.vdd)};",
+         f"  voltage_map (VDD, {fmt(c.vdd)});", "  voltage_map (VSS, 0);",
          f"  operating_conditions ({name}) {{",
          "    process : 1;", f"    temperature : {fmt(c.temp)};", f"    voltage : {fmt(c.vdd)};", "  }",
          f"  default_operating_conditions : {name};",
@@ -297,58 +478,40 @@ def write_lib(corner: str, results: list[dict]) -> str:
          f'    index_1 ("{", ".join(fmt(s) for s in SLEWS)}");',
          f'    index_2 ("{", ".join(fmt(x) for x in LOADS1)}");', "  }"]
     for r in sorted(results, key=lambda r: r["cell"]):
-        fn = FUNCTIONS[r["cell"]]
-        a = fn.inputs[0] if fn.inputs else None
-        lo, hi = r["leak_lo"], r["leak_hi"]
-        L += [f"  cell ({fn.name}) {{", f"    area : {fmt(r['area'])};"]
-        if a:
-            L += [f"    cell_leakage_power : {fmt((lo + hi) / 2)};",
-                  "    leakage_power () {", f"      value : {fmt(lo)};", f'      when : "!{a}";', "    }",
-                  "    leakage_power () {", f"      value : {fmt(hi)};", f'      when : "{a}";', "    }"]
-        else:
-            L += [f"    cell_leakage_power : {fmt(lo)};"]
-        L += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
-              "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
-        if a:
-            cap = (r["cap_rise"] + r["cap_fall"]) / 2
-            L += [f"    pin ({a}) {{", "      direction : input;", '      related_power_pin : "VDD";',
-                  '      related_ground_pin : "VSS";', f"      capacitance : {fmt(cap)};",
-                  f"      rise_capacitance : {fmt(r['cap_rise'])};", f"      fall_capacitance : {fmt(r['cap_fall'])};",
-                  "    }"]
-        L += [f"    pin ({fn.output}) {{", "      direction : output;", '      related_power_pin : "VDD";',
-              '      related_ground_pin : "VSS";', f'      function : "{fn.function}";']
-        if a:
-            idx2 = loads(fn)
-            t = r["tables"]
-            L += [f"      max_capacitance : {fmt(idx2[-1])};",
-                  "      timing () {", f'        related_pin : "{a}";', f"        timing_sense : {fn.sense};",
-                  "        timing_type : combinational;"]
-            L += _table("cell_rise", "delay_7x7", idx2, t["rise"]["delay"], "        ")
-            L += _table("rise_transition", "delay_7x7", idx2, t["rise"]["slew"], "        ")
-            L += _table("cell_fall", "delay_7x7", idx2, t["fall"]["delay"], "        ")
-            L += _table("fall_transition", "delay_7x7", idx2, t["fall"]["slew"], "        ")
-            L += ["      }", "      internal_power () {", f'        related_pin : "{a}";']
-            L += _table("rise_power", "power_7x7", idx2, t["rise"]["energy"], "        ")
-            L += _table("fall_power", "power_7x7", idx2, t["fall"]["energy"], "        ")
-            L += ["      }"]
-        L += ["    }", "  }"]
+        L += cell_text(r)
     L += ["}", ""]
     return "\n".join(L)
 
 
 # ---------------------------------------------------------------- driver
 
+def _task(name, corner, pt, work):
+    return simulate(name, corner, pt, work)
+
+
 def run(cells: list[str] | None = None, corners=("tt", "ss", "ff"), jobs: int = 4,
         out: Path = LIBDIR, work: Path = WORK) -> tuple[dict[str, Path], list[dict]]:
-    names = cells or available()
-    bad = [n for n in names if n not in FUNCTIONS]
-    if bad:
-        raise ToolError(f"no Liberty function known for {', '.join(bad)} (omsticks.liberty.FUNCTIONS)")
+    names = sorted(cells or available())
+    for n in names:
+        function(n)
+        if not (CELLS / n / f"{n}.stk").is_file():
+            raise ToolError(f"{CELLS / n / (n + '.stk')}: no such stick file")
     work.mkdir(parents=True, exist_ok=True)
     with cf.ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
-        list(ex.map(_prepare, names, [work] * len(names)))
-        futs = {ex.submit(characterise, n, c, work): (n, c) for n in names for c in corners}
-        results = [f.result() for f in cf.as_completed(futs)]
+        list(ex.map(prepare, names, [work] * len(names)))
+        futs = {}
+        for n in names:
+            meta = json.loads((work / n / "extract.json").read_text())
+            for c in corners:
+                for pt in _points(function(n), meta["devices"]):
+                    futs[ex.submit(_task, n, c, pt, work)] = (n, c)
+        acc = {(n, c): ({}, [0.0]) for n in names for c in corners}
+        for f in cf.as_completed(futs):
+            vals, secs = f.result()
+            v, s = acc[futs[f]]
+            v.update(vals)
+            s[0] += secs
+    results = [assemble(n, c, acc[(n, c)][0], acc[(n, c)][1][0], work) for n in names for c in corners]
     out.mkdir(parents=True, exist_ok=True)
     files = {}
     for c in corners:
@@ -366,12 +529,14 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", default="tt,ss,ff")
     a = ap.parse_args(argv)
     try:
+        t0 = time.monotonic()
         files, results = run(a.cells or None, tuple(a.corners.split(",")), a.jobs, Path(a.out))
     except ToolError as e:
         print(f"omsticks.liberty: {e}", file=sys.stderr)
         return 2
     for r in sorted(results, key=lambda r: (r["cell"], r["corner"])):
-        print(f"{r['cell']:<12} {r['corner']}  {r['seconds']:6.1f} s")
+        print(f"{r['cell']:<12} {r['corner']}  {r['runs']:3d} runs  {r['seconds']:6.1f} s")
+    print(f"wall {time.monotonic() - t0:.1f} s with --jobs {a.jobs}")
     for c, p in files.items():
         print(f"wrote {p}")
     return 0
