@@ -45,6 +45,20 @@ def _lef(args) -> int:
     return 0
 
 
+def _lib(args) -> int:
+    from . import compare, liberty, verilog
+    files, results = liberty.run(None, jobs=args.jobs)
+    for r in sorted(results, key=lambda r: (r["cell"], r["corner"])):
+        print(f"{r['cell']:<12} {r['corner']}  {r['runs']:3d} runs  {r['seconds']:6.1f} s")
+    v = liberty.LIBDIR / "omsticks.v"
+    v.write_text(verilog.text())
+    md = liberty.ROOT / "docs" / "compare.md"
+    md.write_text(compare.markdown())
+    for p in list(files.values()) + [v, md]:
+        print(f"wrote {p}")
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="omsticks", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -70,6 +84,9 @@ def parser() -> argparse.ArgumentParser:
     grade.add_parser(sub)
     from . import block
     block.add_parser(sub)
+    lb = sub.add_parser("lib", help="characterise the row cells: lib/*.lib, lib/omsticks.v, docs/compare.md")
+    lb.add_argument("--jobs", type=int, default=2)
+    lb.set_defaults(func=_lib)
     g = sub.add_parser("lef", help="write the LEF MACRO of one compacted cell (with the SITE definitions)")
     g.add_argument("gds")
     g.add_argument("--top", required=True)
