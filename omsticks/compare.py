@@ -17,7 +17,7 @@ from bisect import bisect_right
 from pathlib import Path
 
 from . import kit
-from .liberty import FUNCTIONS, LIBDIR, LIBS, ROOT
+from .liberty import LIBDIR, LIBS, ROOT, function
 from .template import get as template
 
 KIT_LIBS = {"tt": "sg13g2_stdcell_typ_1p20V_25C", "ss": "sg13g2_stdcell_slow_1p08V_125C",
@@ -103,20 +103,21 @@ def rows(corner: str, libdir: Path = LIBDIR) -> list[dict]:
     kits = kit.kit_file(f"{kit.STDCELL}/lib/{KIT_LIBS[corner]}.lib").read_text()
     t = template("row")
     out = []
-    for name in sorted(FUNCTIONS):
+    for name in sorted(set(re.findall(r"^  cell \((\w+)\)", ours, re.M))):
         g = _cell_group(ours, name)
-        if g is None:
-            continue
-        fn = FUNCTIONS[name]
-        kg = _cell_group(kits, fn.kit)
-        a, b = summary(g), summary(kg)
+        fn = function(name)
+        kg = _cell_group(kits, fn.kit) if fn.kit else None
+        a = summary(g)
+        b = summary(kg) if kg is not None else {"area": None, "leak": None}
         kp = (b["cell_rise"][0][3], b["cell_rise"][1][3]) if "cell_rise" in b else None
-        r = {"cell": name, "kit": fn.kit,
-             "sites": round(a["area"] / t.height / t.site), "kit_sites": round(b["area"] / t.height / t.site),
+        r = {"cell": name, "kit": fn.kit or "-",
+             "sites": round(a["area"] / t.height / t.site),
+             "kit_sites": None if b["area"] is None else round(b["area"] / t.height / t.site),
              "leak": a["leak"], "kit_leak": b["leak"], "kp": kp}
-        for tag, (x, y) in (("k", kp), ("p", POINT)):
-            if x is None:
+        for tag, xy in (("k", kp), ("p", POINT)):
+            if xy is None:
                 continue
+            x, y = xy
             r[f"d_{tag}"], r[f"e_{tag}"] = at(a, x, y)
             r[f"kd_{tag}"], r[f"ke_{tag}"] = at(b, x, y)
         out.append(r)
@@ -129,6 +130,11 @@ def _f(v, scale=1.0, nd=1):
 
 def markdown(corners=("tt", "ss", "ff"), libdir: Path = LIBDIR) -> str:
     L = ["# Row cells against the kit's sg13g2_stdcell", "",
+         "The kit's tables were measured by IHP with their own tools and setup; ours by",
+         "`omsticks.liberty` (ngspice on our Magic extraction).  Same corner, same thresholds",
+         "(50 % delay, 20-80 % transition).  om_pchg is compared with sg13g2_inv_4 (same function,",
+         "drive 4); the kit has no tap cell.",
+         "",
          "Written by `python -m omsticks.compare` from `lib/omsticks_*.lib` (our ngspice characterisation",
          "on Magic-extracted netlists) and the kit's Liberty at the same corner.  Delay: the worse of",
          "cell_rise and cell_fall; energy: mean of rise_power and fall_power (internal energy per",
@@ -139,17 +145,29 @@ def markdown(corners=("tt", "ss", "ff"), libdir: Path = LIBDIR) -> str:
             continue
         L += [f"## {c} ({KIT_LIBS[c]})", "",
               "| cell | kit cell | sites | kit sites | kit point (ns, pF) | delay ps | kit ps | ratio | "
-              "delay ps @0.05ns/5fF | kit ps | ratio | energy fJ @0.05/5f | kit fJ | leakage pW | kit pW |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-        for r in rows(c, libdir):
+              "energy fJ | kit fJ | delay ps @0.05ns/5fF | kit ps | ratio | energy fJ @0.05/5f | kit fJ | "
+              "leakage pW | kit pW |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+
+        def ratio(a, b):
+            return "-" if a is None or b is None or not b else f"{a / b:.2f}"
+        rs = rows(c, libdir)
+        for r in rs:
             kp = "-" if not r["kp"] else f"{r['kp'][0]:g}, {r['kp'][1]:g}"
-            def ratio(a, b):
-                return "-" if a is None or b is None or not b else f"{a / b:.2f}"
-            L.append(f"| {r['cell']} | {r['kit']} | {r['sites']} | {r['kit_sites']} | {kp} | "
+            L.append(f"| {r['cell']} | {r['kit']} | {r['sites']} | {_f(r['kit_sites'], nd=0)} | {kp} | "
                      f"{_f(r.get('d_k'), 1e3)} | {_f(r.get('kd_k'), 1e3)} | {ratio(r.get('d_k'), r.get('kd_k'))} | "
+                     f"{_f(r.get('e_k'), 1e3, 2)} | {_f(r.get('ke_k'), 1e3, 2)} | "
                      f"{_f(r.get('d_p'), 1e3)} | {_f(r.get('kd_p'), 1e3)} | {ratio(r.get('d_p'), r.get('kd_p'))} | "
-                     f"{_f(r.get('e_p'), 1e3, 2)} | {_f(r.get('ke_p'), 1e3, 2)} | {r['leak']:.1f} | {r['kit_leak']:.1f} |")
-        L.append("")
+                     f"{_f(r.get('e_p'), 1e3, 2)} | {_f(r.get('ke_p'), 1e3, 2)} | {_f(r['leak'])} | "
+                     f"{_f(r['kit_leak'])} |")
+        cmp_ = [r for r in rs if r["kit_sites"] is not None]
+        wider = [r["cell"] for r in cmp_ if r["sites"] > r["kit_sites"]]
+        timed = [r for r in rs if r.get("d_k") is not None and r.get("kd_k")]
+        slow = [r["cell"] for r in timed if r["d_k"] > 1.10 * r["kd_k"]]
+        L += ["", f"Larger than the kit's cell in sites: {len(wider)} of {len(cmp_)}"
+              + (f" ({', '.join(wider)})" if wider else "") + ".  "
+              f"Delay at the kit point more than 10 % above the kit's: {len(slow)} of {len(timed)}"
+              + (f" ({', '.join(slow)})" if slow else "") + ".", ""]
     return "\n".join(L)
 
 

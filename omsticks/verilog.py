@@ -1,8 +1,9 @@
 """Behavioural Verilog models of the row cells: ``lib/omsticks.v``.
 
-``python -m omsticks.verilog [--out lib/omsticks.v]`` writes one module per cell of
-``omsticks.liberty.FUNCTIONS`` that exists under cells/, from the same function table as the
-Liberty files (so the two cannot disagree).  Power pins are not modelled.  Deterministic
+``python -m omsticks.verilog [--out lib/omsticks.v]`` writes one module per row cell of
+cells/ (``omsticks.liberty.available``), from the same function table as the Liberty files
+(``omsticks.liberty.function``, so the two cannot disagree); fill and tap cells are modules
+without ports.  Power pins are not modelled.  Deterministic
 output (sorted, no dates).
 """
 from __future__ import annotations
@@ -12,7 +13,7 @@ import re
 import sys
 from pathlib import Path
 
-from .liberty import FUNCTIONS, LIBDIR, available
+from .liberty import LIBDIR, available, function
 
 
 def expr(function: str) -> str:
@@ -23,11 +24,13 @@ def expr(function: str) -> str:
 
 
 def module(name: str) -> str:
-    fn = FUNCTIONS[name]
-    ports = list(fn.inputs) + [fn.output]
+    fn = function(name)
+    ports = list(fn.inputs) + ([fn.output] if fn.output else [])
     lines = [f"module {name} ({', '.join(ports)});"]
     lines += [f"  input {p};" for p in fn.inputs]
-    lines += [f"  output {fn.output};", f"  assign {fn.output} = {expr(fn.function)};", "endmodule"]
+    if fn.output:
+        lines += [f"  output {fn.output};", f"  assign {fn.output} = {expr(fn.function)};"]
+    lines += ["endmodule"]
     return "\n".join(lines)
 
 
