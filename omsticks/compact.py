@@ -49,6 +49,7 @@ class Rect:
     pos: tuple = ()           # grid point (row from top, col) for messages
     node: bool = True
     boundary_free: str = ""   # sides that run to the cell edge: "l", "r", "b", "t"
+    rail: bool = False        # a VDD/VSS rail (drawn at the template's rail width)
 
     def box(self, X, Y):
         return (X[self.cl] + self.dl, Y[self.rb] + self.db, X[self.cr] + self.dr, Y[self.rt] + self.dt)
@@ -81,6 +82,7 @@ class Rules:
         self.cnt_a, self.cnt_b, self.cnt_c, self.cnt_d = u(r["Cnt_a"]), u(r["Cnt_b"]), u(r["Cnt_c"]), u(r["Cnt_d"])
         self.cnt_e, self.cnt_f = u(r["Cnt_e"]), u(r["Cnt_f"])
         self.m1_a, self.m1_b, self.m1_c1 = u(r["M1_a"]), u(r["M1_b"]), u(r["M1_c1"])
+        self.m1_e = max(self.m1_b, u(r["M1_e"]))
         self.v1_a, self.v1_b, self.v1_c1 = u(r["V1_a"]), u(r["V1_b"]), u(r["V1_c1"])
         self.m2_a, self.m2_b, self.m2_c1 = u(r["Mn_a"]), u(r["Mn_b"]), u(r["M2_c1"])
         self.psd_c, self.psd_d, self.psd_d1 = u(r["pSD_c"]), u(r["pSD_d"]), u(r["pSD_d1"])
@@ -359,6 +361,7 @@ class Compactor:
                 if (rect.layer == "m1" and rect.rb == rect.rt and rect.rb in rail_rows
                         and self._full_row("metal1", cell.rows - 1 - rect.rb)):
                     rect.db, rect.dt = -hr, hr
+                    rect.rail = True
             # a stick segment that ends in a free node is free on that side too
             free = {(r.layer, r.cl, r.rb): r.boundary_free for r in rects if r.node}
             for rect in rects:
@@ -391,12 +394,14 @@ class Compactor:
         if horizontal:
             if c not in (0, cell.cols - 1):
                 return False
+            if cell.cols == 1:
+                return False   # a one-column cell has no horizontal stick (rails aside)
             cc = 1 if c == 0 else cell.cols - 2
-            return cell.cols == 1 or P[r][cc] != "."
-        if r not in (0, cell.rows - 1):
+            return P[r][cc] != "."
+        if r not in (0, cell.rows - 1) or cell.rows == 1:
             return False
         rr = 1 if r == 0 else cell.rows - 2
-        return cell.rows == 1 or P[rr][c] != "."
+        return P[rr][c] != "."
 
     # -- constraints ------------------------------------------------------------------
     def required(self, a: Rect, b: Rect) -> int | None:
@@ -410,6 +415,8 @@ class Compactor:
                 return None
             if la == "activ":
                 return R.activ_space(a, b)
+            if la == "m1" and (a.rail or b.rail):
+                return R.m1_e     # a rail is a wide line: M1.e over its long parallel run
             return R.space[la]
         pair = {la, lb}
         if pair == {"cont", "poly"}:
@@ -538,12 +545,17 @@ class Compactor:
         R = self.R
         C = self.cell.cols
         half = {k: (v + 1) // 2 for k, v in R.space.items()}
+        half["m1"] = (R.m1_e + 1) // 2   # a neighbour's Metal1 may be a wide line (M1.e)
         for rect in rects:
             s = half[rect.layer]
             if rect.layer == "activ":
                 s = (R.act_b + 1) // 2
                 if rect.cls.lower() == "p":
                     s = max(s, (R.psd_i if rect.cls == "P" else R.psd_c) + (R.psd_b + 1) // 2)
+                if rect.cls == "w":
+                    s_x = max(s, R.nw_e)   # the NWell around an NWell tap stays inside the cell
+                    G.add(self.XL, rect.cl, s_x - rect.dl, "NW.e: NWell tap inside the cell")
+                    G.add(rect.cr, self.XR, rect.dr + s_x, "NW.e: NWell tap inside the cell")
             if "l" not in rect.boundary_free:
                 G.add(self.XL, rect.cl, s - rect.dl, f"{LAYER[rect.layer]} half spacing to the edge")
             if "r" not in rect.boundary_free:
@@ -568,7 +580,7 @@ class Compactor:
                     sp = {"n": R.psd_d, "N": R.psd_j, "w": R.psd_d1}.get(rect.cls, 0)
                     G.add(S, yv(rect.rb), py + sp - rect.db, "pSD tap band: implant spacing above it")
         # NWell edge: pMOS and NWell taps above it, nMOS and substrate taps below it
-        if any(r.layer == "activ" and r.cls.lower() in "pw" for r in rects):
+        if self.t.name == "row" or any(r.layer == "activ" and r.cls.lower() in "pw" for r in rects):
             nwy = R.u(self.t.nwell_y)
             S = G.n - 1
             for rect in rects:
@@ -688,7 +700,7 @@ class Compactor:
             G.add(S, c, off + k * site, "Metal2 column on its track")
             return True
         W = X[-1]
-        w = max(site, math.ceil(W / site) * site)
+        w = max(site * max(1, cell.min_sites), math.ceil(W / site) * site)
         if W != w:
             G.add(S, self.XR, w, "cell width on the site grid")
             return True
@@ -703,6 +715,8 @@ class Compactor:
                 if r.layer == lay:
                     by_comp.setdefault(r.comp, []).append(r)
             for comp_id, rs in sorted(by_comp.items()):
+                if any(r.boundary_free for r in rs):
+                    continue   # drawn out to the cell edge (rails, edge-to-edge lines): long enough
                 reg = db.Region()
                 for r in rs:
                     x1, y1, x2, y2 = r.box(X, Y)
@@ -797,10 +811,16 @@ def compact(cell: StickCell | str | Path, root=None) -> Compacted:
             x1, y1, x2, y2 = (v * g for v in r.box(X, Y))
             enc = R.nw_c if r.cls.lower() == "p" else R.nw_e
             nw_src.insert(db.Box(x1, y1, x2, y2).enlarged(d(enc), d(enc)))
-    if not nw_src.is_empty():
+    if not nw_src.is_empty() or (cp.t and cp.t.name == "row"):
         if cp.t:
-            nwell.insert(db.Box(0, d(R.u(cp.t.nwell_y)), W, H))
-            nwell = (nwell + nw_src).merged()
+            # the same band in every cell: full width, from the NWell edge to NW.e above the
+            # top edge (so that a tap near the edge is enclosed and flipped rows merge)
+            top_nw = H + d(R.nw_e)
+            # a cell narrower than NW.a lets its band overhang both side edges equally, so
+            # that it is wide enough alone; in a row it merges with the neighbours' bands
+            ov = max(0, -(-(d(R.u(R.r["NW_a"])) - W) // 2))
+            nwell.insert(db.Box(-ov, d(R.u(cp.t.nwell_y)), W + ov, top_nw))
+            nwell = ((nwell + nw_src) & db.Region(db.Box(-ov, 0, W + ov, top_nw))).merged()
         else:
             nwell = nw_src.merged().sized(d(R.nw_b) // 2).sized(-(d(R.nw_b) // 2))
     if cp.t and any(r.layer == "activ" and r.cls == "t" for r in rects):
@@ -855,6 +875,9 @@ def compact(cell: StickCell | str | Path, root=None) -> Compacted:
                     # a rectangle inside the metal: the stick's own width across its run
                     core = (pin & db.Region(box)).merged()
                     sub = _largest_rect(core, box, key == "m1", x, y)
+                    # the GDS pin is a rectangle of the labelled stick with the label at its
+                    # centre (Magic makes a port only of that); the LEF pin is all the metal
+                    # joined to it (omsticks.pinaccess.view_from_layout)
                     top.shapes(layout.layer(*L.ld(f"{lay}.pin"))).insert(sub)
                     c = sub.center()
                     top.shapes(layout.layer(*L.ld(f"{lay}.text"))).insert(db.Text(net, db.Trans(c)))

@@ -163,7 +163,8 @@ def _pex_sim(spec, out):
     from .pex import extract_magic, netlist_info
     from .spice import CORNERS, run_bench
     d = out / spec.name
-    px = extract_magic(d / f"{spec.name}.gds", spec.name, _fresh(d / "pex"), cell=spec.name)
+    px = extract_magic(d / f"{spec.name}.gds", spec.name, _fresh(d / "pex"), cell=spec.name,
+                       allow_no_devices=no_devices(spec))
     res = [px]
     if not px.ok or spec.bench is None:
         return res
@@ -179,6 +180,17 @@ def _pex_sim(spec, out):
                 r.reason = "; ".join(bad) + f" [{r.reason}]"
         res.append(r)
     return res
+
+
+def no_devices(spec: CellSpec) -> bool:
+    """A tap or fill cell: its schematic declares NO_DEVICES = True.
+
+    Such a cell has no circuit to compare (KLayout's LVS extracts no circuit from it and
+    netgen refuses an empty cell), so its checks are DRC alone and abutted, the stated DC
+    test on its extracted netlist, and the LVS of the placed block that uses it.
+    """
+    from .netlists import _declares_no_devices, schematic_file
+    return _declares_no_devices(schematic_file(spec.dir))
 
 
 def _xor(spec, out):
@@ -228,6 +240,8 @@ def signoff(names=None, out: Path = ROOT / "build", jobs: int = 2, only: list[st
             continue
         want = lambda k: not only or any(k.startswith(o) for o in only)  # noqa: E731
         for k in STEPS:
+            if k.startswith("lvs") and no_devices(s):
+                continue
             if want(k):
                 tasks.append((k, s, out, None))
         if want("drc"):

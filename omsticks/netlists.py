@@ -145,8 +145,9 @@ def schematic(cell_dir: str | os.PathLike, out_dir: str | os.PathLike,
     pins, devices = parse_spice(raw.read_text(), name, raw)
     if list(pins) != list(ports):
         raise InputError(sch, 0, 0, f"PORTS {list(ports)} differ from the module's ports {pins}")
-    if not devices:
-        raise InputError(sch, 0, 0, f"empty netlist: cell '{name}' has no devices")
+    if not devices and not _declares_no_devices(sch):
+        raise InputError(sch, 0, 0, f"empty netlist: cell '{name}' has no devices "
+                                    f"(a tap or fill cell says so with NO_DEVICES = True)")
     _check_devices(sch, devices)
 
     spice = out / f"{name}.spice"
@@ -154,6 +155,11 @@ def schematic(cell_dir: str | os.PathLike, out_dir: str | os.PathLike,
     spice.write_text(write_spice(name, pins, devices, sch, used))
     cdl.write_text(write_cdl(name, pins, devices, sch, used))
     return Netlists(name, pins, devices, spice, cdl, raw, used, sch)
+
+
+def _declares_no_devices(sch: Path) -> bool:
+    """A tap or fill cell states that it has no devices: ``NO_DEVICES = True``."""
+    return re.search(r"^NO_DEVICES\s*=\s*True\s*(#.*)?$", sch.read_text(), re.M) is not None
 
 
 # ---------------------------------------------------------------- hdl21 path

@@ -61,7 +61,7 @@ def _join_continuations(text: str) -> list[str]:
     return out
 
 
-def _finish(res: Result, netlist: Path, top: str, t0: float) -> Result:
+def _finish(res: Result, netlist: Path, top: str, t0: float, allow_no_devices: bool = False) -> Result:
     """Check the netlist is usable by ngspice with the kit models and fill the result."""
     text = netlist.read_text(errors="replace")
     info = netlist_info(text, top)
@@ -74,7 +74,7 @@ def _finish(res: Result, netlist: Path, top: str, t0: float) -> Result:
     elif info["non_x_devices"]:
         res.reason = ("device lines are not X subckt calls (ngspice needs X for the kit's "
                       f"PSP models): {info['non_x_devices'][0][:80]}")
-    elif not info["devices"]:
+    elif not info["devices"] and not allow_no_devices:
         res.reason = "extracted netlist holds no device"
     else:
         res.ok = True
@@ -85,7 +85,7 @@ def _finish(res: Result, netlist: Path, top: str, t0: float) -> Result:
 
 
 def extract_magic(gds, top: str, run_dir, cell: str | None = None,
-                  timeout: float | None = 3600) -> Result:
+                  timeout: float | None = 3600, allow_no_devices: bool = False) -> Result:
     """Magic ``extract all`` + ``ext2spice cthresh 0`` (coupling and ground caps)."""
     t0 = time.monotonic()
     env = kit_env()
@@ -102,7 +102,7 @@ def extract_magic(gds, top: str, run_dir, cell: str | None = None,
         res.reason = "Magic wrote no netlist" + (f": {errs[-1].strip()}" if errs else "")
         res.seconds = time.monotonic() - t0
         return res
-    return _finish(res, out, top, t0)
+    return _finish(res, out, top, t0, allow_no_devices)
 
 
 def _ngspice_ready(src: Path, dst: Path, top: str) -> None:

@@ -109,11 +109,16 @@ def view_from_layout(gds: str | Path | db.Layout, cell: str, template: str) -> C
                     p = it.trans() * s.text.trans.disp
                     texts.append((s.text.string, db.Point(round(p.x * f), round(p.y * f))))
                 it.next()
+        from .lef import _boxes
         for poly in pins.each():
             box = poly.bbox()
             names = sorted({t for t, p in texts if box.contains(p)})
+            # the pin is all the metal of this layer joined to the pin shape (the GDS pin
+            # shape is a rectangle around the label, which is what Magic needs for a port)
+            whole = v.metal[lay].interacting(db.Region(box))
             for n in names:
-                v.pins.setdefault(n, []).append((lay, box))
+                for b in _boxes(whole) or [box]:
+                    v.pins.setdefault(n, []).append((lay, b))
     return v
 
 

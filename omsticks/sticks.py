@@ -71,6 +71,7 @@ class StickCell:
     devices: list[Device]
     defaults: dict[str, tuple[float, float]]
     net_of: dict[tuple[str, int, int], str] = field(default_factory=dict)  # (layer,r,c) -> net
+    min_sites: int = 0                        # 'sites N': the cell is at least N sites wide
 
     def at(self, plane: str, r: int, c: int) -> str:
         return self.planes[plane][r][c]
@@ -108,6 +109,7 @@ def parse(path: str | Path, text: str | None = None) -> StickCell:
             raise InputError(path, 0, 0, f"cannot read stick file: {e.strerror}") from None
     name = None
     template = "none"
+    min_sites = 0
     pins: list[str] = []
     defaults = {"nmos": (0.50, 0.13), "pmos": (0.74, 0.13)}
     planes: dict[str, list[str]] = {}
@@ -145,6 +147,10 @@ def parse(path: str | Path, text: str | None = None) -> StickCell:
                 if template not in ("slice", "row", "none"):
                     raise InputError(path, lineno, line.find(template) + 1,
                                      f"unknown template '{template}' (slice, row or none)")
+            elif key == "sites" and len(words) == 2:
+                if not words[1].isdigit() or int(words[1]) < 1:
+                    raise InputError(path, lineno, line.find(words[1]) + 1, f"'sites' wants a whole number, got '{words[1]}'")
+                min_sites = int(words[1])
             elif key == "pins":
                 pins = words[1:]
             elif key == "default" and len(words) >= 3 and words[1] in ("nmos", "pmos"):
@@ -192,6 +198,7 @@ def parse(path: str | Path, text: str | None = None) -> StickCell:
                                  f"grid not rectangular: row {i + 1} of [{p}] has {len(row)} columns, expected {cols}")
 
     cell = StickCell(path, name, template, rows, cols, planes, plane_lines, nets, pins, [], defaults)
+    cell.min_sites = min_sites
     _check_symbols(cell)
     cell.devices = _devices(cell, dev_lines)
     _check_structure(cell)

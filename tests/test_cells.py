@@ -18,7 +18,10 @@ def test_every_cell_signs_off(tmp_path):
     results = flow.signoff(out=tmp_path / "build", jobs=jobs)
     names = {s.name for s in flow.cells()}
     assert names and {r.cell for r in results} >= names
-    for step in ("drc", "lvs-klayout", "lvs-netgen", "pex-magic", "xor"):
+    logic = {s.name for s in flow.cells() if not flow.no_devices(s)}
+    for step in ("drc", "pex-magic", "xor"):
         assert {r.cell for r in results if r.step == step} == names, f"{step} missing for some cell"
+    for step in ("lvs-klayout", "lvs-netgen"):
+        assert {r.cell for r in results if r.step == step} == logic, f"{step} missing for some cell"
     bad = [r.line() for r in results if not r.ok]
     assert not bad, "\n".join(bad)
