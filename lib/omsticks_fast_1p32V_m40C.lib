@@ -1,0 +1,775 @@
+/* omsticks_fast_1p32V_m40C: omsticks row cells, NLDM, characterised with ngspice on Magic-extracted
+   netlists at mos_ff 1.32 V -40 C by omsticks.liberty. */
+library (omsticks_fast_1p32V_m40C) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  pulling_resistance_unit : "1kohm";
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  slew_derate_from_library : 1;
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.002;
+  default_input_pin_cap : 0.002;
+  default_output_pin_cap : 0;
+  default_max_transition : 2.5074;
+  nom_process : 1;
+  nom_temperature : -40;
+  nom_voltage : 1.32;
+  voltage_map (VDD, 1.32);
+  voltage_map (VSS, 0);
+  operating_conditions (omsticks_fast_1p32V_m40C) {
+    process : 1;
+    temperature : -40;
+    voltage : 1.32;
+  }
+  default_operating_conditions : omsticks_fast_1p32V_m40C;
+  lu_table_template (delay_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (power_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  cell (om_buf_1) {
+    area : 12.7008;
+    cell_leakage_power : 132.244;
+    leakage_power () {
+      value : 179.385;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 85.1035;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.00357564;
+      rise_capacitance : 0.00357033;
+      fall_capacitance : 0.00358095;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "A";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0331353, 0.0836873, 0.117544, 0.173433, 0.266942, 0.422753, 0.682418", \
+            "0.0579081, 0.109173, 0.143099, 0.199056, 0.292623, 0.448471, 0.708156", \
+            "0.0725583, 0.12495, 0.158996, 0.214918, 0.308469, 0.464311, 0.723997", \
+            "0.0929362, 0.147806, 0.181758, 0.237813, 0.331434, 0.487214, 0.746863", \
+            "0.120526, 0.18124, 0.215241, 0.27123, 0.364824, 0.520803, 0.780371", \
+            "0.157443, 0.229311, 0.264282, 0.321217, 0.415588, 0.571663, 0.831382", \
+            "0.207332, 0.297454, 0.336028, 0.395456, 0.493066, 0.652658, 0.914278" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0108634, 0.0803712, 0.129772, 0.211479, 0.348311, 0.576367, 0.956509", \
+            "0.0135292, 0.0805867, 0.12978, 0.21148, 0.348316, 0.576389, 0.956519", \
+            "0.0163032, 0.081221, 0.130252, 0.211708, 0.348317, 0.576388, 0.956521", \
+            "0.0209898, 0.0822438, 0.130954, 0.212305, 0.34882, 0.576559, 0.956519", \
+            "0.0280676, 0.0856288, 0.132807, 0.213432, 0.34969, 0.577214, 0.956941", \
+            "0.0387502, 0.0950072, 0.139455, 0.218296, 0.353109, 0.579299, 0.957963", \
+            "0.0555544, 0.11594, 0.15642, 0.231951, 0.365533, 0.589909, 0.964827" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0352049, 0.0791111, 0.107719, 0.154884, 0.233766, 0.365187, 0.584188", \
+            "0.0590227, 0.104414, 0.133066, 0.180275, 0.25919, 0.390633, 0.609651", \
+            "0.072347, 0.119245, 0.148226, 0.195439, 0.27431, 0.405729, 0.624709", \
+            "0.0898423, 0.139449, 0.168301, 0.21575, 0.294974, 0.426282, 0.645212", \
+            "0.111577, 0.166944, 0.196049, 0.243474, 0.322546, 0.454255, 0.673322", \
+            "0.136681, 0.20247, 0.233041, 0.281608, 0.361654, 0.493607, 0.712774", \
+            "0.162587, 0.245005, 0.279703, 0.33142, 0.414977, 0.550936, 0.772809" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0102151, 0.0655001, 0.10506, 0.170665, 0.280578, 0.46379, 0.769137", \
+            "0.0128609, 0.06597, 0.105156, 0.170674, 0.28058, 0.463789, 0.769146", \
+            "0.0156657, 0.0671925, 0.106055, 0.171184, 0.280627, 0.463788, 0.769149", \
+            "0.0199638, 0.0686604, 0.107062, 0.172221, 0.281597, 0.464264, 0.769149", \
+            "0.0268014, 0.072863, 0.109691, 0.173599, 0.282767, 0.46536, 0.770073", \
+            "0.0373738, 0.0829944, 0.117582, 0.179619, 0.286957, 0.468021, 0.771762", \
+            "0.054173, 0.103661, 0.135634, 0.195106, 0.301214, 0.48071, 0.780502" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00365879, 0.00417767, 0.00421027, 0.00422809, 0.00423733, 0.00424129, 0.00424525", \
+            "0.00361663, 0.00401887, 0.00409688, 0.00415443, 0.00419377, 0.00421753, 0.00423205", \
+            "0.00410096, 0.00441117, 0.00449645, 0.00456773, 0.00462013, 0.00465577, 0.00467953", \
+            "0.00539476, 0.00554479, 0.0056261, 0.00570345, 0.00576985, 0.00581869, 0.00585169", \
+            "0.0083796, 0.00827178, 0.00833223, 0.00840246, 0.00847189, 0.00853261, 0.00857881", \
+            "0.0148377, 0.0142825, 0.0142926, 0.0143318, 0.0143881, 0.0144462, 0.014499", \
+            "0.0283057, 0.0269679, 0.0268756, 0.0268344, 0.0268357, 0.0268648, 0.0269057" \
+          );
+        }
+        fall_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00976474, 0.0102558, 0.0102877, 0.0103066, 0.0103179, 0.0103247, 0.0103282", \
+            "0.00983694, 0.0103052, 0.0103831, 0.0104385, 0.0104758, 0.0104996, 0.0105139", \
+            "0.0103735, 0.0107577, 0.0108474, 0.0109157, 0.0109662, 0.0109993, 0.0110219", \
+            "0.0117214, 0.011947, 0.0120378, 0.0121216, 0.0121858, 0.0122311, 0.0122611", \
+            "0.0147672, 0.0147181, 0.0147979, 0.0148798, 0.0149547, 0.0150137, 0.0150553", \
+            "0.0212859, 0.0207479, 0.0207858, 0.0208474, 0.0209165, 0.0209807, 0.021033", \
+            "0.0347918, 0.0334114, 0.0333556, 0.0333497, 0.033379, 0.033426, 0.0334764" \
+          );
+        }
+      }
+    }
+  }
+  cell (om_buf_2) {
+    area : 14.5152;
+    cell_leakage_power : 221.934;
+    leakage_power () {
+      value : 299.429;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 144.439;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.00358031;
+      rise_capacitance : 0.00357736;
+      fall_capacitance : 0.00358327;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "A";
+      max_capacitance : 0.6;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.0397068, 0.0919031, 0.125843, 0.181785, 0.275331, 0.431159, 0.690837", \
+            "0.0686553, 0.121336, 0.155327, 0.21133, 0.304928, 0.460797, 0.720497", \
+            "0.087359, 0.141817, 0.175741, 0.231661, 0.325223, 0.481076, 0.74077", \
+            "0.113484, 0.171295, 0.20515, 0.261079, 0.354526, 0.510258, 0.769881", \
+            "0.149164, 0.213743, 0.247481, 0.303129, 0.396481, 0.55224, 0.811628", \
+            "0.197416, 0.273981, 0.308737, 0.364746, 0.45822, 0.613748, 0.873121", \
+            "0.262874, 0.357363, 0.396621, 0.454793, 0.550369, 0.708161, 0.968542" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.0122881, 0.0807347, 0.130039, 0.211724, 0.348546, 0.576606, 0.956726", \
+            "0.0150149, 0.0808477, 0.130043, 0.211724, 0.348546, 0.576613, 0.956738", \
+            "0.018606, 0.0817133, 0.130428, 0.211827, 0.348547, 0.576613, 0.956738", \
+            "0.0243949, 0.0836452, 0.131573, 0.212523, 0.348958, 0.576689, 0.956739", \
+            "0.0330644, 0.088477, 0.134131, 0.213946, 0.349944, 0.57741, 0.957094", \
+            "0.0466377, 0.100709, 0.142361, 0.218952, 0.353016, 0.579331, 0.958146", \
+            "0.0680535, 0.126339, 0.163143, 0.234262, 0.364721, 0.588484, 0.964016" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.043375, 0.0901143, 0.118889, 0.166146, 0.245087, 0.376543, 0.595566", \
+            "0.0715424, 0.11901, 0.147836, 0.19514, 0.274121, 0.405604, 0.624645", \
+            "0.0893855, 0.139081, 0.167987, 0.215192, 0.294115, 0.425564, 0.644586", \
+            "0.113104, 0.166348, 0.195336, 0.242733, 0.321701, 0.45296, 0.671869", \
+            "0.143381, 0.203084, 0.232337, 0.279546, 0.358396, 0.489879, 0.708646", \
+            "0.180196, 0.250751, 0.281673, 0.329638, 0.408782, 0.54008, 0.758862", \
+            "0.222112, 0.30874, 0.344334, 0.395447, 0.47709, 0.611062, 0.831431" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.0123575, 0.0669871, 0.106235, 0.171697, 0.281566, 0.464762, 0.770107", \
+            "0.0149079, 0.0672274, 0.106296, 0.171705, 0.281568, 0.464763, 0.770111", \
+            "0.0185386, 0.0687896, 0.107119, 0.171999, 0.281582, 0.464763, 0.770112", \
+            "0.0241507, 0.0716034, 0.109091, 0.173339, 0.282429, 0.46506, 0.770109", \
+            "0.0329318, 0.0774952, 0.112755, 0.175432, 0.283992, 0.466295, 0.770922", \
+            "0.0463538, 0.090367, 0.122492, 0.182034, 0.28796, 0.468842, 0.772672", \
+            "0.0675918, 0.115167, 0.144237, 0.199482, 0.301965, 0.479955, 0.780166" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.00797208, 0.0090169, 0.009106, 0.0091588, 0.00918916, 0.00920632, 0.00921688", \
+            "0.0078973, 0.00859199, 0.00875752, 0.00888424, 0.00897136, 0.00902812, 0.00906244", \
+            "0.0084037, 0.0088424, 0.00901492, 0.00916408, 0.0092776, 0.0093568, 0.00940828", \
+            "0.00982408, 0.00979834, 0.00994684, 0.0100973, 0.010232, 0.0103349, 0.0104075", \
+            "0.0131754, 0.0123535, 0.0124337, 0.0125499, 0.0126792, 0.0127994, 0.0128904", \
+            "0.0204559, 0.0182907, 0.0182298, 0.0182523, 0.0183262, 0.0184252, 0.0185216", \
+            "0.0354983, 0.0311703, 0.0308411, 0.0306484, 0.0305705, 0.0305758, 0.0306273" \
+          );
+        }
+        fall_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.0138465, 0.0149297, 0.0150208, 0.0150776, 0.0151127, 0.0151338, 0.0151458", \
+            "0.0138294, 0.0146934, 0.0148638, 0.0149888, 0.0150744, 0.0151296, 0.0151635", \
+            "0.0144239, 0.0149904, 0.0151771, 0.0153285, 0.0154396, 0.0155147, 0.0155629", \
+            "0.0159557, 0.0160129, 0.0161877, 0.0163557, 0.0164913, 0.016589, 0.0166553", \
+            "0.0194436, 0.0186196, 0.0187411, 0.0188875, 0.0190329, 0.0191527, 0.0192392", \
+            "0.0268287, 0.0245618, 0.0245598, 0.0246326, 0.0247431, 0.0248588, 0.0249581", \
+            "0.0418969, 0.0373766, 0.0371171, 0.037002, 0.0369919, 0.0370438, 0.0371212" \
+          );
+        }
+      }
+    }
+  }
+  cell (om_buf_4) {
+    area : 19.9584;
+    cell_leakage_power : 401.319;
+    leakage_power () {
+      value : 539.517;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 263.122;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0035836;
+      rise_capacitance : 0.00357955;
+      fall_capacitance : 0.00358765;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "A";
+      max_capacitance : 1.2;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0537671, 0.109564, 0.143724, 0.199793, 0.293418, 0.449304, 0.70901", \
+            "0.0862409, 0.141823, 0.17601, 0.23213, 0.325804, 0.481725, 0.741457", \
+            "0.111378, 0.168815, 0.202847, 0.258884, 0.352527, 0.508436, 0.768165", \
+            "0.146994, 0.208902, 0.242859, 0.29868, 0.392024, 0.547759, 0.807391", \
+            "0.196011, 0.265738, 0.299771, 0.355222, 0.448284, 0.603689, 0.862932", \
+            "0.262735, 0.345023, 0.380747, 0.436231, 0.528776, 0.683656, 0.942549", \
+            "0.353619, 0.45298, 0.494519, 0.552824, 0.646281, 0.8018, 1.06059" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0172183, 0.0837543, 0.132592, 0.214059, 0.350823, 0.57886, 0.958975", \
+            "0.0183173, 0.0838564, 0.132609, 0.214055, 0.35082, 0.578861, 0.958976", \
+            "0.0230081, 0.0847065, 0.132851, 0.214096, 0.350825, 0.578865, 0.958973", \
+            "0.0304358, 0.0881768, 0.134692, 0.214842, 0.351069, 0.578866, 0.958976", \
+            "0.0419484, 0.0958365, 0.139306, 0.217303, 0.352337, 0.579579, 0.959214", \
+            "0.0598656, 0.112703, 0.150979, 0.223963, 0.355856, 0.581665, 0.960409", \
+            "0.0879269, 0.144724, 0.17834, 0.243456, 0.368249, 0.589574, 0.965369" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0606749, 0.112812, 0.142167, 0.189726, 0.26884, 0.4004, 0.619484", \
+            "0.091845, 0.143826, 0.173226, 0.220835, 0.299986, 0.43157, 0.650671", \
+            "0.116885, 0.170547, 0.1999, 0.247451, 0.32657, 0.458141, 0.677237", \
+            "0.15105, 0.20926, 0.238934, 0.286521, 0.365327, 0.496668, 0.715629", \
+            "0.195541, 0.26096, 0.291319, 0.338885, 0.417642, 0.54887, 0.767318", \
+            "0.251591, 0.328083, 0.360659, 0.409063, 0.487621, 0.618297, 0.836603", \
+            "0.319608, 0.411227, 0.449251, 0.501501, 0.58195, 0.713661, 0.932176" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.018454, 0.0723243, 0.110774, 0.175578, 0.285119, 0.468205, 0.773514", \
+            "0.0190093, 0.0723868, 0.110801, 0.175585, 0.285118, 0.468211, 0.773521", \
+            "0.0235305, 0.0735778, 0.111295, 0.175722, 0.285143, 0.46821, 0.773519", \
+            "0.0313052, 0.0783256, 0.114426, 0.177316, 0.285741, 0.468269, 0.773521", \
+            "0.043096, 0.0872915, 0.120814, 0.181394, 0.288169, 0.46965, 0.774118", \
+            "0.0611405, 0.104537, 0.134272, 0.190354, 0.293335, 0.4728, 0.776157", \
+            "0.0889116, 0.135225, 0.162124, 0.212315, 0.308928, 0.483085, 0.782679" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0172671, 0.019044, 0.0193001, 0.0194677, 0.0195759, 0.0196419, 0.0196776", \
+            "0.0172414, 0.018347, 0.0186942, 0.0189753, 0.0191773, 0.0193119, 0.0194004", \
+            "0.0180622, 0.0184025, 0.0187338, 0.0190427, 0.0192921, 0.0194717, 0.0195852", \
+            "0.0201886, 0.0191733, 0.0194109, 0.0196908, 0.0199627, 0.0201818, 0.0203376", \
+            "0.0249873, 0.0216365, 0.0216615, 0.0218147, 0.0220311, 0.0222555, 0.0224364", \
+            "0.0348747, 0.0277916, 0.0274194, 0.0272768, 0.0273045, 0.0274313, 0.0275976", \
+            "0.0543708, 0.0416463, 0.0405441, 0.0398115, 0.0393984, 0.0392347, 0.0392268" \
+          );
+        }
+        fall_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.022815, 0.0246304, 0.024897, 0.0250764, 0.0251933, 0.0252648, 0.0253083", \
+            "0.0228155, 0.0240868, 0.024451, 0.0247324, 0.0249316, 0.0250627, 0.0251458", \
+            "0.0237639, 0.0241743, 0.0245465, 0.0248698, 0.0251184, 0.0252912, 0.0254047", \
+            "0.0261572, 0.0249982, 0.0252971, 0.0256194, 0.0259022, 0.0261177, 0.0262672", \
+            "0.0312612, 0.0275093, 0.0276202, 0.0278422, 0.0281042, 0.0283386, 0.0285196", \
+            "0.0413434, 0.0336446, 0.0333747, 0.0333437, 0.0334579, 0.0336376, 0.0338158", \
+            "0.0607978, 0.0473614, 0.046347, 0.0457711, 0.0455146, 0.0454689, 0.0455377" \
+          );
+        }
+      }
+    }
+  }
+  cell (om_inv_1) {
+    area : 7.2576;
+    cell_leakage_power : 42.5527;
+    leakage_power () {
+      value : 59.342;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 25.7634;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.00351648;
+      rise_capacitance : 0.00352305;
+      fall_capacitance : 0.00350992;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "!A";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0162818, 0.0657714, 0.099649, 0.155549, 0.249069, 0.404892, 0.664563", \
+            "0.0306701, 0.0973571, 0.131274, 0.187258, 0.280865, 0.436751, 0.696471", \
+            "0.0376441, 0.127595, 0.162991, 0.218936, 0.312519, 0.468402, 0.728131", \
+            "0.0461795, 0.171127, 0.220545, 0.282846, 0.376379, 0.532163, 0.791816", \
+            "0.0555227, 0.227756, 0.298767, 0.388968, 0.503473, 0.660465, 0.919891", \
+            "0.0633499, 0.298253, 0.398114, 0.527696, 0.694584, 0.905111, 1.17659", \
+            "0.0650874, 0.382345, 0.520108, 0.701571, 0.940238, 1.24715, 1.63503" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.010002, 0.0795463, 0.128934, 0.210664, 0.347506, 0.575583, 0.955713", \
+            "0.0257845, 0.0831016, 0.129222, 0.210669, 0.347509, 0.575584, 0.955711", \
+            "0.0360941, 0.0984184, 0.137749, 0.212091, 0.347508, 0.575582, 0.955712", \
+            "0.0528789, 0.137591, 0.171788, 0.233478, 0.353518, 0.575585, 0.955711", \
+            "0.0803159, 0.199869, 0.247368, 0.308127, 0.405514, 0.596756, 0.956277", \
+            "0.126935, 0.293874, 0.362198, 0.449353, 0.561058, 0.71822, 1.02064", \
+            "0.209924, 0.439547, 0.536089, 0.66115, 0.822845, 1.02804, 1.29512" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0156859, 0.057529, 0.086092, 0.133231, 0.212104, 0.343516, 0.562511", \
+            "0.0315039, 0.0907961, 0.119415, 0.166625, 0.245565, 0.377029, 0.596059", \
+            "0.0401751, 0.121675, 0.152777, 0.199935, 0.278845, 0.410311, 0.629336", \
+            "0.0520886, 0.166774, 0.211216, 0.266987, 0.345963, 0.477302, 0.696262", \
+            "0.0680239, 0.228772, 0.293246, 0.37456, 0.477319, 0.612143, 0.830789", \
+            "0.0890527, 0.311905, 0.404036, 0.522201, 0.673049, 0.862274, 1.1007", \
+            "0.116994, 0.422102, 0.551654, 0.720036, 0.93866, 1.21692, 1.5662" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00845309, 0.0638484, 0.103549, 0.169191, 0.279115, 0.462325, 0.767682", \
+            "0.0228778, 0.0680275, 0.10419, 0.16919, 0.279115, 0.462323, 0.767682", \
+            "0.0331035, 0.0837033, 0.113573, 0.171572, 0.279112, 0.462327, 0.767683", \
+            "0.0499011, 0.12068, 0.148248, 0.194477, 0.287429, 0.462359, 0.767682", \
+            "0.0777361, 0.179672, 0.218785, 0.268611, 0.341898, 0.488575, 0.770193", \
+            "0.124958, 0.27152, 0.328463, 0.40046, 0.492239, 0.613952, 0.843068", \
+            "0.208739, 0.417373, 0.499866, 0.604691, 0.738607, 0.907542, 1.12353" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00490709, 0.00541637, 0.00546838, 0.00550296, 0.00552514, 0.00553966, 0.00554758", \
+            "0.00528502, 0.00525903, 0.00533123, 0.00540423, 0.00546574, 0.00551062, 0.00554098", \
+            "0.00588167, 0.00539499, 0.0053872, 0.00541439, 0.00545782, 0.00549874, 0.00553174", \
+            "0.00724565, 0.00602872, 0.00582702, 0.00568935, 0.00561358, 0.00558454, 0.00557794", \
+            "0.0102047, 0.00788213, 0.00732549, 0.00681913, 0.00640294, 0.00610198, 0.00590398", \
+            "0.0163811, 0.0125057, 0.0113528, 0.010173, 0.00903766, 0.0080437, 0.00725434", \
+            "0.0290419, 0.023168, 0.0210816, 0.0187742, 0.0163399, 0.0139415, 0.0117516" \
+          );
+        }
+        fall_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.00137335, -0.00084166, -0.000793699, -0.000762337, -0.000742318, -0.000729843, -0.000722039", \
+            "-0.00118066, -0.00106497, -0.000975328, -0.000896147, -0.000834908, -0.000792003, -0.000763566", \
+            "-0.000635531, -0.000997201, -0.000965125, -0.000911599, -0.00085607, -0.000810567, -0.000777311", \
+            "0.000677801, -0.000492262, -0.000636616, -0.000717202, -0.000748192, -0.000751687, -0.000745029", \
+            "0.00358944, 0.0011483, 0.000641344, 0.000212592, -0.000114619, -0.00033868, -0.000482649", \
+            "0.00973269, 0.00546031, 0.00428955, 0.00316243, 0.00214014, 0.00129182, 0.000642742", \
+            "0.0223697, 0.0157665, 0.0134896, 0.011077, 0.00867571, 0.0064407, 0.00449768" \
+          );
+        }
+      }
+    }
+  }
+  cell (om_inv_2) {
+    area : 10.8864;
+    cell_leakage_power : 85.1054;
+    leakage_power () {
+      value : 118.684;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 51.5268;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.00688297;
+      rise_capacitance : 0.0068915;
+      fall_capacitance : 0.00687445;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "!A";
+      max_capacitance : 0.6;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.015291, 0.0648026, 0.0986703, 0.154568, 0.248088, 0.403908, 0.663577", \
+            "0.0281659, 0.0964183, 0.130319, 0.186295, 0.279896, 0.435775, 0.695491", \
+            "0.0343825, 0.126512, 0.162058, 0.217991, 0.311559, 0.467432, 0.727155", \
+            "0.0419067, 0.169636, 0.219382, 0.281909, 0.375436, 0.531208, 0.79085", \
+            "0.0498557, 0.225705, 0.297146, 0.387698, 0.502477, 0.659524, 0.918939", \
+            "0.0558733, 0.295465, 0.395875, 0.525923, 0.693198, 0.904028, 1.17565", \
+            "0.0553901, 0.378584, 0.517067, 0.69913, 0.938301, 1.24563, 1.63385" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.00931198, 0.0783686, 0.127792, 0.209515, 0.346355, 0.574428, 0.954561", \
+            "0.024281, 0.0821267, 0.128115, 0.209504, 0.346351, 0.574428, 0.954558", \
+            "0.0340008, 0.0976617, 0.136787, 0.211002, 0.34635, 0.574431, 0.954557", \
+            "0.0499483, 0.136705, 0.171046, 0.232584, 0.352477, 0.57443, 0.954557", \
+            "0.0763267, 0.198628, 0.246401, 0.307381, 0.404668, 0.595755, 0.95514", \
+            "0.121545, 0.292051, 0.360789, 0.448287, 0.560252, 0.717423, 1.01969", \
+            "0.203021, 0.436988, 0.53408, 0.659596, 0.821662, 1.02716, 1.29437" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.014718, 0.0567026, 0.0852534, 0.132394, 0.211264, 0.342674, 0.561668", \
+            "0.0292318, 0.08999, 0.118594, 0.165802, 0.244735, 0.376194, 0.595221", \
+            "0.0371426, 0.120699, 0.151972, 0.199118, 0.278024, 0.409482, 0.6285", \
+            "0.0479982, 0.165419, 0.210155, 0.266153, 0.345152, 0.476481, 0.695435", \
+            "0.0625133, 0.226883, 0.29177, 0.373406, 0.47642, 0.611337, 0.829973", \
+            "0.08174, 0.309295, 0.401967, 0.520575, 0.671786, 0.861294, 1.09989", \
+            "0.107431, 0.418508, 0.548786, 0.717763, 0.93688, 1.21554, 1.56513" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.00752952, 0.0629477, 0.102616, 0.168258, 0.278185, 0.461403, 0.76676", \
+            "0.0216752, 0.0672932, 0.103328, 0.168262, 0.278188, 0.461404, 0.766755", \
+            "0.0314, 0.0831383, 0.11288, 0.17073, 0.27819, 0.461402, 0.766755", \
+            "0.0473615, 0.120026, 0.147722, 0.193807, 0.286617, 0.461439, 0.766757", \
+            "0.0741249, 0.17865, 0.218032, 0.268024, 0.341284, 0.487804, 0.769306", \
+            "0.119892, 0.270038, 0.327328, 0.399611, 0.491611, 0.613389, 0.842347", \
+            "0.202142, 0.415208, 0.498217, 0.603435, 0.737674, 0.906847, 1.12299" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.00894705, 0.00994794, 0.0100484, 0.0101144, 0.010158, 0.0101844, 0.0102002", \
+            "0.00979548, 0.00966533, 0.00979891, 0.00993619, 0.010051, 0.0101355, 0.0101923", \
+            "0.0110288, 0.0099552, 0.00992695, 0.00996919, 0.0100444, 0.0101184, 0.0101778", \
+            "0.0138163, 0.0112439, 0.0108259, 0.0105368, 0.0103718, 0.0103005, 0.0102794", \
+            "0.0198041, 0.0149785, 0.013846, 0.0128164, 0.011969, 0.0113526, 0.0109447", \
+            "0.0322401, 0.0242631, 0.0219297, 0.0195484, 0.0172596, 0.0152571, 0.0136639", \
+            "0.0576504, 0.0456409, 0.0414301, 0.0367837, 0.0318904, 0.0270738, 0.0226768" \
+          );
+        }
+        fall_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "-0.00329601, -0.00222827, -0.00213511, -0.00207466, -0.00203623, -0.00201242, -0.00199769", \
+            "-0.00280269, -0.00264725, -0.00247744, -0.00232745, -0.0022113, -0.00213016, -0.00207657", \
+            "-0.00165979, -0.0024934, -0.00244205, -0.00234643, -0.00224515, -0.00216145, -0.00210015", \
+            "0.00103899, -0.00145964, -0.00176447, -0.00194027, -0.00201539, -0.0020335, -0.00202863", \
+            "0.00694715, 0.00185229, 0.00081678, -5.84878e-05, -0.000728968, -0.00119154, -0.00149201", \
+            "0.0193281, 0.0105203, 0.00814606, 0.00586815, 0.00380394, 0.00209014, 0.000776479", \
+            "0.0447004, 0.0311968, 0.0265966, 0.0217337, 0.0169033, 0.0124122, 0.00850824" \
+          );
+        }
+      }
+    }
+  }
+  cell (om_inv_4) {
+    area : 14.5152;
+    cell_leakage_power : 170.211;
+    leakage_power () {
+      value : 237.368;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 103.054;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0136583;
+      rise_capacitance : 0.0136764;
+      fall_capacitance : 0.0136403;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "!A";
+      max_capacitance : 1.2;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0153969, 0.0648911, 0.0987603, 0.154658, 0.248178, 0.403998, 0.663667", \
+            "0.0284127, 0.0965052, 0.130406, 0.186383, 0.279985, 0.435865, 0.69558", \
+            "0.0346954, 0.126612, 0.162144, 0.218079, 0.311648, 0.467521, 0.727244", \
+            "0.0423163, 0.169775, 0.219491, 0.281995, 0.375524, 0.531296, 0.790939", \
+            "0.0504064, 0.225897, 0.297297, 0.387817, 0.502569, 0.659611, 0.919027", \
+            "0.0566019, 0.295727, 0.396086, 0.526089, 0.693327, 0.904129, 1.17574", \
+            "0.0563331, 0.37894, 0.517353, 0.699359, 0.938482, 1.24577, 1.63396" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.00939081, 0.0784824, 0.1279, 0.209625, 0.346465, 0.574538, 0.95467", \
+            "0.0244407, 0.0822174, 0.128221, 0.209615, 0.346462, 0.574537, 0.954667", \
+            "0.0342359, 0.0977362, 0.13688, 0.211104, 0.346458, 0.57454, 0.954667", \
+            "0.0502459, 0.13679, 0.171118, 0.23267, 0.352577, 0.57454, 0.954666", \
+            "0.07671, 0.198749, 0.246491, 0.307453, 0.404748, 0.595851, 0.955247", \
+            "0.122074, 0.292227, 0.360924, 0.448387, 0.560329, 0.717499, 1.01978", \
+            "0.203679, 0.437232, 0.534269, 0.659745, 0.821775, 1.02724, 1.29444" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0148116, 0.0567785, 0.0853297, 0.132471, 0.211341, 0.342751, 0.561745", \
+            "0.0294684, 0.0900638, 0.118669, 0.165878, 0.244811, 0.376271, 0.595298", \
+            "0.0374303, 0.120791, 0.152046, 0.199194, 0.2781, 0.409559, 0.628576", \
+            "0.0483896, 0.165546, 0.210253, 0.26623, 0.345227, 0.476556, 0.695511", \
+            "0.0630519, 0.227061, 0.291909, 0.373514, 0.476503, 0.611411, 0.830048", \
+            "0.082447, 0.309542, 0.402161, 0.520728, 0.671904, 0.861385, 1.09997", \
+            "0.108363, 0.418848, 0.549056, 0.717976, 0.937046, 1.21566, 1.56523" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.00757569, 0.0630346, 0.102705, 0.168347, 0.278273, 0.46149, 0.766847", \
+            "0.0217915, 0.0673647, 0.103411, 0.16835, 0.278276, 0.461491, 0.766842", \
+            "0.0315733, 0.0831884, 0.112947, 0.17081, 0.278278, 0.461489, 0.766843", \
+            "0.0476337, 0.12009, 0.147774, 0.193869, 0.286693, 0.461527, 0.766845", \
+            "0.0744716, 0.178747, 0.218104, 0.268077, 0.341342, 0.487879, 0.76939", \
+            "0.120383, 0.270179, 0.327435, 0.39969, 0.491671, 0.613442, 0.842417", \
+            "0.202788, 0.415413, 0.498375, 0.603556, 0.737764, 0.906914, 1.12305" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0179771, 0.0199819, 0.0201839, 0.0203172, 0.020403, 0.0204558, 0.0204849", \
+            "0.0196582, 0.0194117, 0.019681, 0.0199555, 0.0201865, 0.0203568, 0.0204717", \
+            "0.0221163, 0.0199885, 0.0199344, 0.0200202, 0.020172, 0.0203225, 0.0204453", \
+            "0.0276783, 0.0225625, 0.0217296, 0.0211528, 0.0208254, 0.0206855, 0.0206433", \
+            "0.039642, 0.0300258, 0.0277647, 0.0257094, 0.0240172, 0.0227869, 0.0219765", \
+            "0.0644984, 0.048589, 0.0439267, 0.0391695, 0.0345943, 0.0305921, 0.0274017", \
+            "0.115302, 0.0913345, 0.0829182, 0.073632, 0.0638495, 0.0542214, 0.0454329" \
+          );
+        }
+        fall_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "-0.00640938, -0.00427634, -0.00408962, -0.00396837, -0.00389128, -0.00384346, -0.00381384", \
+            "-0.00544302, -0.00511859, -0.00477758, -0.00447625, -0.00424298, -0.00407999, -0.00397225", \
+            "-0.00316796, -0.00481392, -0.00470919, -0.00451613, -0.00431202, -0.00414347, -0.00402002", \
+            "0.00221579, -0.00275058, -0.00335746, -0.00370661, -0.00385474, -0.00388918, -0.00387804", \
+            "0.0140158, 0.00386774, 0.00180061, 5.32024e-05, -0.00128506, -0.00220789, -0.00280676", \
+            "0.0387596, 0.0211954, 0.0164532, 0.0119018, 0.00777682, 0.00435211, 0.0017273", \
+            "0.0894858, 0.0625362, 0.0533448, 0.0436262, 0.0339705, 0.024992, 0.0171872" \
+          );
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,149 @@
+"""Periphery row cells: Liberty, Verilog, docs/compare.md and the re-simulated arc (issue 6)."""
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from omsticks import compare, liberty, verilog
+from omsticks.errors import ToolError
+
+LIBS = [liberty.LIBDIR / f"{n}.lib" for n in liberty.LIBS.values()]
+CELLS = liberty.available()
+TIMED = [n for n in CELLS if liberty.function(n).inputs]
+
+# The re-simulated arc: cell_rise at tt, off the table grid (between index 2 and 3 of both axes),
+# so the check covers the table's interpolation as well as its points.
+RESIM_SLEW = 0.25            # ns
+RESIM_LOAD1 = 0.05           # pF times the drive
+
+
+def within(sim: float, table: float, tol: float = 0.10) -> bool:
+    return abs(sim - table) <= tol * abs(table)
+
+
+def table_rise(lib_text: str, name: str, slew: float, load: float) -> float:
+    s = compare.summary(compare._cell_group(lib_text, name))
+    return compare.interp(s["cell_rise"], slew, load)
+
+
+def halve_rise(lib_text: str, name: str) -> str:
+    """The library text with every cell_rise value of one cell halved."""
+    m = re.search(r"^  cell \(%s\) \{\n.*?^  \}\n" % re.escape(name), lib_text, re.M | re.S)
+    cell = m.group(0)
+    r = re.search(r"cell_rise \(\w+\) \{.*?values \((.*?)\);", cell, re.S)
+
+    def half(v):
+        return f"{float(v.group(0)) / 2:.6g}"
+    vals = re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", half, r.group(1))
+    cell2 = cell[:r.start(1)] + vals + cell[r.end(1):]
+    return lib_text[:m.start()] + cell2 + lib_text[m.end():]
+
+
+@pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.stem)
+def test_sta_reads_liberty_without_warnings(lib, tmp_path):
+    sta = shutil.which("sta")
+    if sta is None:
+        pytest.skip("OpenSTA (sta) not installed")
+    assert lib.is_file(), f"{lib} missing: run omsticks lib"
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text(f"read_liberty {lib}\nputs CELLS=[llength [get_lib_cells */*]]\nexit\n")
+    cp = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                        timeout=120)
+    out = cp.stdout + cp.stderr
+    assert cp.returncode == 0, out
+    assert "warning" not in out.lower() and "error" not in out.lower(), out
+    assert int(out.split("CELLS=")[1].split()[0]) == len(CELLS), out
+
+
+def test_every_row_cell_in_every_view():
+    assert CELLS, "no row cell in cells/"
+    v = (liberty.LIBDIR / "omsticks.v").read_text()
+    for lib in LIBS:
+        text = lib.read_text()
+        assert sorted(re.findall(r"^  cell \((\w+)\)", text, re.M)) == CELLS, lib.name
+    assert sorted(re.findall(r"^module (\w+) ", v, re.M)) == CELLS
+
+
+def test_verilog_equals_committed():
+    assert (liberty.LIBDIR / "omsticks.v").read_text() == verilog.text()
+
+
+def test_compare_md_equals_committed():
+    assert (liberty.ROOT / "docs" / "compare.md").read_text() == compare.markdown()
+
+
+def test_row_cells_from_cell_toml(tmp_path):
+    for name, kind in (("om_inv_3", "row"), ("rl_x", "slice"), ("om_fill_2", "row")):
+        d = tmp_path / name
+        d.mkdir()
+        (d / "cell.toml").write_text(f'kind = "{kind}"\n')
+        (d / f"{name}.stk").write_text("")
+    (tmp_path / "om_nostk").mkdir()
+    (tmp_path / "om_nostk" / "cell.toml").write_text('kind = "row"\n')
+    assert liberty.row_cells(tmp_path) == ["om_fill_2", "om_inv_3"]
+    assert liberty.function("om_inv_3").function == "!A" and liberty.function("om_inv_3").drive == 3
+    assert liberty.function("om_fill_2").kind == "fill" and not liberty.function("om_fill_2").inputs
+
+
+def test_unknown_row_cell_is_an_error_naming_its_toml():
+    with pytest.raises(ToolError, match=r"cells/om_xor2/cell\.toml:1:1: row cell om_xor2"):
+        liberty.function("om_xor2")
+
+
+def test_halving_rewrites_only_that_cells_rise_table():
+    if not TIMED:
+        pytest.skip("no cell with a timing arc")
+    text = LIBS[0].read_text()
+    name = TIMED[0]
+    h = halve_rise(text, name)
+    fn = liberty.function(name)
+    x, y = liberty.SLEWS[3], liberty.loads(fn)[3]
+    assert table_rise(h, name, x, y) == pytest.approx(table_rise(text, name, x, y) / 2, rel=1e-5)
+    s0, s1 = compare.summary(compare._cell_group(text, name)), compare.summary(compare._cell_group(h, name))
+    assert s0["cell_fall"] == s1["cell_fall"]
+    for other in CELLS:
+        if other != name:
+            assert compare._cell_group(text, other) is not None
+            assert re.search(r"^  cell \(%s\) \{\n.*?^  \}\n" % other, text, re.M | re.S).group(0) in h
+
+
+@pytest.fixture(scope="module")
+def resim(tmp_path_factory):
+    """cell_rise of every timed cell at tt, simulated on a fresh compaction and extraction."""
+    work = tmp_path_factory.mktemp("resim")
+    out = {}
+    for name in TIMED:
+        liberty.prepare(name, work)
+        fn = liberty.function(name)
+        point = (RESIM_SLEW, round(RESIM_LOAD1 * fn.drive, 6), "resim", False)
+        vals, _ = liberty.simulate(name, "tt", point, work)
+        out[name] = (vals["drise_resim"] * 1e9, point[1])
+    return out
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("name", TIMED)
+def test_one_arc_resimulated_within_10_percent(name, resim):
+    sim, load = resim[name]
+    table = table_rise(liberty.LIBDIR.joinpath(f"{liberty.LIBS['tt']}.lib").read_text(), name, RESIM_SLEW, load)
+    assert within(sim, table), f"{name}: simulated {sim:.4g} ns, table {table:.4g} ns"
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("name", TIMED)
+def test_halved_liberty_delay_is_caught(name, resim):
+    sim, load = resim[name]
+    text = halve_rise(liberty.LIBDIR.joinpath(f"{liberty.LIBS['tt']}.lib").read_text(), name)
+    table = table_rise(text, name, RESIM_SLEW, load)
+    assert not within(sim, table), f"{name}: halved table {table:.4g} ns passed against {sim:.4g} ns"
+
+
+@pytest.mark.slow
+def test_committed_liberty_equals_regenerated(tmp_path):
+    files, _ = liberty.run(jobs=os.cpu_count() or 2, out=tmp_path / "lib", work=tmp_path / "work")
+    assert sorted(p.name for p in files.values()) == sorted(p.name for p in LIBS)
+    for p in files.values():
+        committed = liberty.LIBDIR / p.name
+        assert committed.read_bytes() == p.read_bytes(), f"{p.name} differs from the committed file"
