@@ -31,14 +31,19 @@ def test_macro_fields(rl):
     rl_block = t[t.index("  PIN RL"):t.index("  END RL")]
     assert "LAYER Metal2 ;" in rl_block
     v = pa.view_from_lef(t, "rl_switch")
-    (lay, box), = v.pins["RL"]
-    assert lay == "Metal2" and round(box.center().x / 1000, 3) in x
-    assert box.bottom == 0 and box.top == round(c.height * 1000)
+    # the pin is all the Metal2 joined to the labelled race line (line and via pad)
+    assert {lay for lay, _ in v.pins["RL"]} == {"Metal2"}
+    import klayout.db as kdb
+    merged = kdb.Region([b for _, b in v.pins["RL"]]).merged()
+    assert merged.count() == 1
+    bb = merged.bbox()
+    assert bb.bottom == 0 and bb.top == round(c.height * 1000)
+    assert round(bb.center().x / 1000, 3) in x
     # OBS holds the via and the rest of the metal, not the pins
     obs = t[t.index("  OBS"):]
     assert "LAYER Via1 ;" in obs and "LAYER Metal1 ;" in obs
-    assert "RECT 0.000 1.525 2.400 1.685" not in obs
-
+    for _, b in v.pins["CLK"]:
+        assert lef._rect(b) not in obs
 
 def test_row_and_block_class(rl):
     gds, _ = rl
