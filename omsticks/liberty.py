@@ -364,12 +364,48 @@ def characterise(name: str, corner: str, work: Path = WORK) -> dict:
     return assemble(name, corner, vals, secs, work)
 
 
+def canonical(text: str) -> str:
+    """The netlist with the element lines of each subckt sorted by what they connect and
+    renamed in that order.  Magic writes the parasitic caps in an order that changes from
+    run to run (seen: the three caps of om_tiehi), which moves ngspice's results in the 7th
+    digit; sorted, the same layout always gives the same deck."""
+    out, body = [], None
+    for line in text.splitlines():
+        s = line.strip()
+        if s.lower().startswith(".subckt"):
+            out.append(line)
+            body = []
+        elif s.lower().startswith(".ends") and body is not None:
+            groups: dict[str, list[str]] = {}
+            for l in body:
+                head, _, rest = l.strip().partition(" ")
+                if head[0].upper() == "C":
+                    f = rest.split()
+                    if len(f) == 3:          # a two-terminal cap: its node order is immaterial
+                        rest = " ".join(sorted(f[:2]) + f[2:])
+                groups.setdefault(head[0].upper(), []).append(rest)
+            for kind in sorted(groups):
+                out += [f"{kind}{k} {rest}" for k, rest in enumerate(sorted(groups[kind]))]
+            out.append(line)
+            body = None
+        elif body is not None and s and not s.startswith("*"):
+            if s.startswith("+"):
+                raise ToolError("continuation lines are not expected in a Magic netlist")
+            body.append(s)
+        elif body is None:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def prepare(name: str, work: Path = WORK) -> str:
-    """Compact and extract one cell into work/<name> (extract.json: netlist, ports, area, devices)."""
+    """Compact and extract one cell into work/<name> (extract.json: netlist, ports, area,
+    devices); the simulated netlist is the canonical copy <name>_sim.spice."""
     os.environ.setdefault("OMP_NUM_THREADS", "1")
     netlist, ports, area, dev = extract(name, work)
+    sim = work / name / f"{name}_sim.spice"
+    sim.write_text(canonical(netlist.read_text()))
     (work / name / "extract.json").write_text(
-        json.dumps({"netlist": str(netlist.resolve()), "ports": ports, "area": area, "devices": dev}))
+        json.dumps({"netlist": str(sim.resolve()), "ports": ports, "area": area, "devices": dev}))
     return name
 
 

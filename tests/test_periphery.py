@@ -147,3 +147,13 @@ def test_committed_liberty_equals_regenerated(tmp_path):
     for p in files.values():
         committed = liberty.LIBDIR / p.name
         assert committed.read_bytes() == p.read_bytes(), f"{p.name} differs from the committed file"
+
+
+def test_canonical_netlist_ignores_magic_element_order():
+    a = (".subckt c A Y VSS VDD\nX0 Y A VSS VSS sg13_lv_nmos w=0.6u l=0.13u\n"
+         "X1 Y A VDD VDD sg13_lv_pmos w=0.9u l=0.13u\nC0 A Y 0.05f\nC1 Y VSS 0.1f\n.ends\n")
+    b = (".subckt c A Y VSS VDD\nX0 Y A VDD VDD sg13_lv_pmos w=0.9u l=0.13u\nC0 VSS Y 0.1f\n"
+         "C1 Y A 0.05f\nX1 Y A VSS VSS sg13_lv_nmos w=0.6u l=0.13u\n.ends\n")
+    assert liberty.canonical(a) == liberty.canonical(b)
+    assert liberty.canonical(a) != liberty.canonical(a.replace("0.1f", "0.2f"))
+    assert liberty.canonical(a).count("\nX") == 2 and liberty.canonical(a).count("\nC") == 2
