@@ -351,7 +351,8 @@ class Compactor:
                     if (rect.layer == "m1" and rect.rb == rect.rt and rect.rb in rail_rows
                             and self._full_row("metal1", r0)):
                         rect.boundary_free += "lr"
-                    if rect.layer == "m1" and rect.node and self._is_edge_stick("metal1", rect, horizontal=True):
+                    if (rect.layer == "m1" and rect.node and self._full_row("metal1", r0)
+                            and self._is_edge_stick("metal1", rect, horizontal=True)):
                         rect.boundary_free += ("l" if rect.cl == 0 else "") + ("r" if rect.cr == cell.cols - 1 else "")
                     if rect.layer == "m2" and rect.node and self._is_edge_stick("metal2", rect, horizontal=False):
                         rect.boundary_free += ("b" if rect.rb == 0 else "") + ("t" if rect.rt == cell.rows - 1 else "")

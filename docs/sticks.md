@@ -64,7 +64,7 @@ A device's W is the height of its diffusion at the gate; its L the width of the 
 
 With `template slice` or `template row`, the top row and the bottom row of `[metal1]`, if
 they are full rows, are the VDD and VSS rails (centred on the cell's top and bottom edges);
-a Metal1 stick that reaches the left or right column runs to the cell edge (clock and
+a full row of Metal1 (every column) runs from the left to the right cell edge (clock and
 precharge lines); a Metal2 stick that reaches the top or bottom row runs to the cell edge
 (race lines) and its column is put on a Metal2 track. The cell width is a multiple of the
 site width. See `docs/template.md`.
