@@ -18,6 +18,18 @@ module om_buf_4 (A, Y);
   assign Y = A;
 endmodule
 
+module om_fill_1 ();
+endmodule
+
+module om_fill_2 ();
+endmodule
+
+module om_fill_4 ();
+endmodule
+
+module om_fill_8 ();
+endmodule
+
 module om_inv_1 (A, Y);
   input A;
   output Y;
@@ -34,4 +46,23 @@ module om_inv_4 (A, Y);
   input A;
   output Y;
   assign Y = ~A;
+endmodule
+
+module om_pchg (CLK, PCHB);
+  input CLK;
+  output PCHB;
+  assign PCHB = ~CLK;
+endmodule
+
+module om_tap ();
+endmodule
+
+module om_tiehi (HI);
+  output HI;
+  assign HI = 1'b1;
+endmodule
+
+module om_tielo (LO);
+  output LO;
+  assign LO = 1'b0;
 endmodule

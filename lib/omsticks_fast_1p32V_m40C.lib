@@ -292,7 +292,7 @@ library (omsticks_fast_1p32V_m40C) {
     area : 19.9584;
     cell_leakage_power : 401.319;
     leakage_power () {
-      value : 539.517;
+      value : 539.516;
       when : "!A";
     }
     leakage_power () {
@@ -407,6 +407,70 @@ library (omsticks_fast_1p32V_m40C) {
           );
         }
       }
+    }
+  }
+  cell (om_fill_1) {
+    area : 1.8144;
+    cell_footprint : fill;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
+  cell (om_fill_2) {
+    area : 3.6288;
+    cell_footprint : fill;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
+  cell (om_fill_4) {
+    area : 7.2576;
+    cell_footprint : fill;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
+  cell (om_fill_8) {
+    area : 14.5152;
+    cell_footprint : fill;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
     }
   }
   cell (om_inv_1) {
@@ -770,6 +834,178 @@ library (omsticks_fast_1p32V_m40C) {
           );
         }
       }
+    }
+  }
+  cell (om_pchg) {
+    area : 16.3296;
+    cell_leakage_power : 186.523;
+    leakage_power () {
+      value : 263.985;
+      when : "!CLK";
+    }
+    leakage_power () {
+      value : 109.062;
+      when : "CLK";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0144684;
+      rise_capacitance : 0.0144941;
+      fall_capacitance : 0.0144427;
+    }
+    pin (PCHB) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "!CLK";
+      max_capacitance : 1.2;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0148462, 0.0595896, 0.0901252, 0.140538, 0.224876, 0.365395, 0.599569", \
+            "0.0268648, 0.0911579, 0.121745, 0.172227, 0.256635, 0.397208, 0.63142", \
+            "0.0323237, 0.119989, 0.153395, 0.203856, 0.288242, 0.428806, 0.663018", \
+            "0.0383636, 0.159984, 0.207591, 0.267366, 0.351965, 0.492448, 0.72659", \
+            "0.0433571, 0.210991, 0.279326, 0.366058, 0.475973, 0.620395, 0.854387", \
+            "0.0435652, 0.272325, 0.368391, 0.492845, 0.653106, 0.855142, 1.11021", \
+            "0.0316256, 0.340543, 0.473242, 0.647603, 0.876585, 1.17101, 1.54318" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.00913638, 0.071118, 0.11571, 0.189472, 0.313011, 0.518907, 0.862063", \
+            "0.0237611, 0.0759158, 0.116505, 0.189483, 0.313017, 0.518906, 0.862057", \
+            "0.0336681, 0.0927073, 0.126795, 0.192159, 0.313017, 0.518903, 0.862055", \
+            "0.0496238, 0.131402, 0.163377, 0.216829, 0.322104, 0.518942, 0.862058", \
+            "0.0761063, 0.191583, 0.236864, 0.294591, 0.380065, 0.547223, 0.864773", \
+            "0.121605, 0.283121, 0.34818, 0.431147, 0.537308, 0.679314, 0.94281", \
+            "0.203595, 0.425984, 0.518178, 0.63713, 0.790788, 0.985823, 1.23563" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0150977, 0.0571127, 0.085683, 0.132834, 0.211712, 0.343128, 0.562125", \
+            "0.0302628, 0.0903419, 0.11897, 0.166203, 0.24515, 0.376625, 0.595663", \
+            "0.0387974, 0.12116, 0.15235, 0.199507, 0.278429, 0.409904, 0.628936", \
+            "0.0510075, 0.166249, 0.210754, 0.2666, 0.345574, 0.476906, 0.695867", \
+            "0.068235, 0.228811, 0.293105, 0.374314, 0.477043, 0.611842, 0.830452", \
+            "0.0929091, 0.314312, 0.405636, 0.523075, 0.673409, 0.86233, 1.1006", \
+            "0.129628, 0.431276, 0.558982, 0.72534, 0.942051, 1.21883, 1.56715" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.00781394, 0.0632012, 0.102881, 0.168522, 0.278447, 0.46166, 0.767017", \
+            "0.0218488, 0.067466, 0.103553, 0.168523, 0.278448, 0.46166, 0.767014", \
+            "0.0314487, 0.0831651, 0.113011, 0.170942, 0.278449, 0.461657, 0.767016", \
+            "0.0474048, 0.119833, 0.147639, 0.193869, 0.286792, 0.461695, 0.767016", \
+            "0.0740966, 0.177812, 0.217414, 0.267666, 0.341178, 0.487913, 0.769531", \
+            "0.119787, 0.267738, 0.325224, 0.397975, 0.490542, 0.612859, 0.842267", \
+            "0.20198, 0.410475, 0.493186, 0.598649, 0.73375, 0.904123, 1.1214" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0193511, 0.0213678, 0.021575, 0.0217136, 0.0218021, 0.0218575, 0.0218839", \
+            "0.0211369, 0.0208253, 0.0210919, 0.0213665, 0.0216001, 0.0217704, 0.0218839", \
+            "0.02376, 0.0214826, 0.0214021, 0.0214708, 0.0216107, 0.0217546, 0.0218707", \
+            "0.0296841, 0.024281, 0.0233821, 0.0227419, 0.022367, 0.0221849, 0.0221215", \
+            "0.0423872, 0.0323264, 0.0299135, 0.0277104, 0.0258769, 0.0245252, 0.0236131", \
+            "0.0687609, 0.0522584, 0.0473084, 0.042241, 0.037353, 0.0330511, 0.0295927", \
+            "0.122623, 0.0979912, 0.0891419, 0.0792947, 0.0688852, 0.0586142, 0.0492079" \
+          );
+        }
+        fall_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "-0.00712868, -0.00480018, -0.00458102, -0.0044376, -0.00434602, -0.00428903, -0.00425377", \
+            "-0.00607286, -0.00576584, -0.00538708, -0.00504157, -0.00476743, -0.00457331, -0.00444395", \
+            "-0.00365611, -0.00541559, -0.00531356, -0.0050994, -0.00486175, -0.00465939, -0.00450866", \
+            "0.00205277, -0.00313586, -0.0038102, -0.00420571, -0.00436965, -0.00439658, -0.0043685", \
+            "0.0145625, 0.00404316, 0.00183523, -6.23966e-05, -0.0015343, -0.00255041, -0.0032015", \
+            "0.0407875, 0.0226431, 0.0176667, 0.0128372, 0.00840095, 0.00467219, 0.00179474", \
+            "0.094546, 0.0667631, 0.0571937, 0.0470174, 0.0368168, 0.0272187, 0.0187752" \
+          );
+        }
+      }
+    }
+  }
+  cell (om_tap) {
+    area : 3.6288;
+    cell_footprint : tap;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
+  cell (om_tiehi) {
+    area : 7.2576;
+    cell_leakage_power : 37.6224;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (HI) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "1";
+    }
+  }
+  cell (om_tielo) {
+    area : 7.2576;
+    cell_leakage_power : 59.9382;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (LO) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "0";
     }
   }
 }

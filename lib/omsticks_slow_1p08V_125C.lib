@@ -409,6 +409,70 @@ library (omsticks_slow_1p08V_125C) {
       }
     }
   }
+  cell (om_fill_1) {
+    area : 1.8144;
+    cell_footprint : fill;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
+  cell (om_fill_2) {
+    area : 3.6288;
+    cell_footprint : fill;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
+  cell (om_fill_4) {
+    area : 7.2576;
+    cell_footprint : fill;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
+  cell (om_fill_8) {
+    area : 14.5152;
+    cell_footprint : fill;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
   cell (om_inv_1) {
     area : 7.2576;
     cell_leakage_power : 239.553;
@@ -770,6 +834,178 @@ library (omsticks_slow_1p08V_125C) {
           );
         }
       }
+    }
+  }
+  cell (om_pchg) {
+    area : 16.3296;
+    cell_leakage_power : 1043.05;
+    leakage_power () {
+      value : 402.077;
+      when : "!CLK";
+    }
+    leakage_power () {
+      value : 1684.02;
+      when : "CLK";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0131781;
+      rise_capacitance : 0.0131817;
+      fall_capacitance : 0.0131744;
+    }
+    pin (PCHB) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "!CLK";
+      max_capacitance : 1.2;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0267335, 0.136519, 0.211746, 0.336041, 0.544092, 0.890795, 1.4686", \
+            "0.0549294, 0.171707, 0.247165, 0.371642, 0.579821, 0.92661, 1.50447", \
+            "0.071247, 0.206915, 0.282427, 0.406984, 0.615241, 0.962093, 1.54", \
+            "0.0922314, 0.278124, 0.353609, 0.478175, 0.686485, 1.0334, 1.61135", \
+            "0.116771, 0.396624, 0.49432, 0.621352, 0.829595, 1.17648, 1.75444", \
+            "0.142143, 0.558615, 0.708277, 0.89021, 1.11626, 1.46303, 2.04078", \
+            "0.161768, 0.766313, 0.995125, 1.27507, 1.61802, 2.03559, 2.61452" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0171914, 0.171478, 0.279024, 0.456894, 0.754716, 1.25109, 2.0784", \
+            "0.0328128, 0.171489, 0.27903, 0.456888, 0.754716, 1.25109, 2.0784", \
+            "0.0486478, 0.172852, 0.27903, 0.456892, 0.754714, 1.25109, 2.0784", \
+            "0.0744275, 0.194179, 0.285735, 0.456891, 0.754717, 1.25109, 2.0784", \
+            "0.114552, 0.270322, 0.339258, 0.481065, 0.756455, 1.25109, 2.0784", \
+            "0.177722, 0.4159, 0.497799, 0.607835, 0.827859, 1.26577, 2.0784", \
+            "0.281219, 0.64627, 0.771086, 0.922692, 1.11556, 1.45191, 2.14236" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0268394, 0.132198, 0.204248, 0.323291, 0.522545, 0.854589, 1.40797", \
+            "0.0565438, 0.168301, 0.240602, 0.359835, 0.559221, 0.89135, 1.44478", \
+            "0.0754278, 0.204473, 0.276823, 0.396138, 0.5956, 0.927787, 1.48126", \
+            "0.102048, 0.277935, 0.350043, 0.469287, 0.668765, 1.00099, 1.55451", \
+            "0.138195, 0.40322, 0.495909, 0.616835, 0.815954, 1.14802, 1.70147", \
+            "0.18675, 0.582979, 0.724674, 0.897176, 1.11191, 1.44297, 1.99583", \
+            "0.252553, 0.832081, 1.04898, 1.31406, 1.63906, 2.03548, 2.58707" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0153218, 0.154299, 0.251215, 0.411514, 0.679922, 1.12727, 1.87286", \
+            "0.0293758, 0.154299, 0.251218, 0.411513, 0.679915, 1.12727, 1.87286", \
+            "0.0446483, 0.155411, 0.251218, 0.411512, 0.679914, 1.12727, 1.87286", \
+            "0.0697994, 0.175263, 0.257238, 0.411511, 0.679914, 1.12727, 1.87286", \
+            "0.109734, 0.24854, 0.307854, 0.433831, 0.681384, 1.12727, 1.87286", \
+            "0.172849, 0.389302, 0.461068, 0.5552, 0.748366, 1.14061, 1.87286", \
+            "0.275955, 0.615035, 0.726218, 0.859711, 1.0269, 1.31686, 1.93211" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0125168, 0.0135014, 0.0135565, 0.01359, 0.0136105, 0.0136224, 0.0134366", \
+            "0.0120323, 0.0131105, 0.0133005, 0.0134377, 0.0135306, 0.01359, 0.013415", \
+            "0.0121205, 0.0128685, 0.0131018, 0.013293, 0.0134334, 0.0135284, 0.0133502", \
+            "0.0125899, 0.0126828, 0.0128826, 0.0130943, 0.0132811, 0.0134226, 0.0132206", \
+            "0.0138839, 0.0128912, 0.0128999, 0.0130003, 0.0131526, 0.013307, 0.0129398", \
+            "0.0169673, 0.0141818, 0.0137757, 0.0135057, 0.0133837, 0.0133783, 0.0121622", \
+            "0.0238403, 0.0180914, 0.0169034, 0.0158461, 0.0149875, 0.0143287, 0.00541221" \
+          );
+        }
+        fall_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "-0.00335691, -0.00227142, -0.00221565, -0.00218103, -0.00215934, -0.00214648, -0.00213951", \
+            "-0.00407651, -0.00274042, -0.00253459, -0.00239006, -0.00229333, -0.00223198, -0.00219462", \
+            "-0.00401036, -0.00302314, -0.00275855, -0.00255074, -0.00240135, -0.00230198, -0.00223902", \
+            "-0.00353239, -0.0032667, -0.00301346, -0.00276633, -0.00256086, -0.00241075, -0.00230969", \
+            "-0.00219266, -0.00309616, -0.00303784, -0.00288897, -0.00270234, -0.00253011, -0.00239692", \
+            "0.000972022, -0.00173153, -0.00213135, -0.0023775, -0.00246691, -0.00244588, -0.00237878", \
+            "0.00794614, 0.00245502, 0.00123367, 0.000139209, -0.000742975, -0.00135504, -0.00172496" \
+          );
+        }
+      }
+    }
+  }
+  cell (om_tap) {
+    area : 3.6288;
+    cell_footprint : tap;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
+  cell (om_tiehi) {
+    area : 7.2576;
+    cell_leakage_power : 4.74676;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (HI) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "1";
+    }
+  }
+  cell (om_tielo) {
+    area : 7.2576;
+    cell_leakage_power : 3.14154;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (LO) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "0";
     }
   }
 }

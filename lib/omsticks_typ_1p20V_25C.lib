@@ -409,6 +409,70 @@ library (omsticks_typ_1p20V_25C) {
       }
     }
   }
+  cell (om_fill_1) {
+    area : 1.8144;
+    cell_footprint : fill;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
+  cell (om_fill_2) {
+    area : 3.6288;
+    cell_footprint : fill;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
+  cell (om_fill_4) {
+    area : 7.2576;
+    cell_footprint : fill;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
+  cell (om_fill_8) {
+    area : 14.5152;
+    cell_footprint : fill;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
   cell (om_inv_1) {
     area : 7.2576;
     cell_leakage_power : 38.4828;
@@ -770,6 +834,178 @@ library (omsticks_typ_1p20V_25C) {
           );
         }
       }
+    }
+  }
+  cell (om_pchg) {
+    area : 16.3296;
+    cell_leakage_power : 166.012;
+    leakage_power () {
+      value : 134.344;
+      when : "!CLK";
+    }
+    leakage_power () {
+      value : 197.68;
+      when : "CLK";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0138045;
+      rise_capacitance : 0.0138184;
+      fall_capacitance : 0.0137905;
+    }
+    pin (PCHB) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "!CLK";
+      max_capacitance : 1.2;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0196226, 0.0899603, 0.138063, 0.217494, 0.350423, 0.571921, 0.941049", \
+            "0.0397348, 0.123502, 0.171761, 0.251345, 0.384391, 0.605973, 0.975161", \
+            "0.0496981, 0.157171, 0.205417, 0.285025, 0.418113, 0.639741, 1.00897", \
+            "0.0618384, 0.216946, 0.273251, 0.352914, 0.485991, 0.707626, 1.07687", \
+            "0.0751093, 0.29928, 0.3829, 0.486184, 0.622406, 0.843987, 1.21316", \
+            "0.0864873, 0.404694, 0.529132, 0.683807, 0.876358, 1.11687, 1.48605", \
+            "0.0893105, 0.53185, 0.712599, 0.942188, 1.23144, 1.58913, 2.0306" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0113317, 0.110936, 0.180556, 0.295699, 0.488486, 0.809807, 1.34534", \
+            "0.0285893, 0.11136, 0.180562, 0.295702, 0.488489, 0.809809, 1.34535", \
+            "0.0410952, 0.120472, 0.182543, 0.2957, 0.48849, 0.809807, 1.34535", \
+            "0.0607047, 0.155649, 0.205333, 0.303481, 0.488488, 0.809809, 1.34535", \
+            "0.0918729, 0.230944, 0.281897, 0.358712, 0.514153, 0.811848, 1.34535", \
+            "0.142698, 0.348038, 0.422799, 0.515886, 0.64212, 0.885084, 1.36075", \
+            "0.229688, 0.526013, 0.63932, 0.778625, 0.95183, 1.17226, 1.54905" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0192368, 0.0822285, 0.125169, 0.196086, 0.314759, 0.512503, 0.842052", \
+            "0.0416664, 0.117413, 0.160519, 0.231575, 0.350353, 0.548174, 0.877769", \
+            "0.0543661, 0.152778, 0.19581, 0.266871, 0.385686, 0.583537, 0.913162", \
+            "0.0720676, 0.215548, 0.267027, 0.338124, 0.456835, 0.654654, 0.984273", \
+            "0.0962574, 0.306156, 0.383029, 0.477623, 0.60014, 0.797629, 1.12706", \
+            "0.129307, 0.431388, 0.546871, 0.689421, 0.866045, 1.08472, 1.41332", \
+            "0.175064, 0.600744, 0.770888, 0.984856, 1.25217, 1.58083, 1.985" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0094554, 0.0925922, 0.150782, 0.247011, 0.408146, 0.676714, 1.12433", \
+            "0.025112, 0.0930939, 0.150772, 0.247002, 0.408148, 0.676703, 1.12433", \
+            "0.0371451, 0.101984, 0.152945, 0.24701, 0.408149, 0.676705, 1.12433", \
+            "0.0564694, 0.136463, 0.175377, 0.255244, 0.408196, 0.676703, 1.12433", \
+            "0.0874687, 0.207554, 0.249577, 0.309599, 0.434636, 0.679563, 1.12433", \
+            "0.138201, 0.320194, 0.383248, 0.460498, 0.560873, 0.75314, 1.14206", \
+            "0.224904, 0.494832, 0.592853, 0.711102, 0.855705, 1.03652, 1.3291" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0155797, 0.0171501, 0.0172665, 0.0173409, 0.0173877, 0.0174165, 0.0174345", \
+            "0.015556, 0.0164877, 0.0167889, 0.0170337, 0.0172137, 0.0173349, 0.0174105", \
+            "0.0161703, 0.0162825, 0.0165465, 0.0168177, 0.0170493, 0.0172233, 0.0173385", \
+            "0.0178108, 0.0165429, 0.0165693, 0.0167085, 0.0169041, 0.0170961, 0.0172425", \
+            "0.021668, 0.0181701, 0.0176589, 0.0173301, 0.0171921, 0.0171969, 0.0172665", \
+            "0.0301305, 0.0231021, 0.0215949, 0.0202557, 0.0191817, 0.0184377, 0.0179745", \
+            "0.0479816, 0.0356817, 0.0324057, 0.0291609, 0.0261105, 0.0234861, 0.0211065" \
+          );
+        }
+        fall_power (power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "-0.00506939, -0.00336579, -0.00325311, -0.003182, -0.00313715, -0.00310901, -0.00309253", \
+            "-0.00551017, -0.00416459, -0.00383194, -0.00357763, -0.00339807, -0.00327896, -0.00320348", \
+            "-0.00496871, -0.00447039, -0.00413143, -0.00382079, -0.00357427, -0.00339799, -0.00328067", \
+            "-0.00340859, -0.00436918, -0.00422875, -0.00399772, -0.00374795, -0.00353479, -0.00337671", \
+            "0.000361904, -0.00293747, -0.00333881, -0.00353831, -0.00356151, -0.00348275, -0.00337681", \
+            "0.00874768, 0.00175678, 0.000335504, -0.000879861, -0.00180109, -0.00239633, -0.00273232", \
+            "0.0265445, 0.0139999, 0.0107635, 0.00761384, 0.00471656, 0.00229181, 0.000450719" \
+          );
+        }
+      }
+    }
+  }
+  cell (om_tap) {
+    area : 3.6288;
+    cell_footprint : tap;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+  }
+  cell (om_tiehi) {
+    area : 7.2576;
+    cell_leakage_power : 13.5233;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (HI) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "1";
+    }
+  }
+  cell (om_tielo) {
+    area : 7.2576;
+    cell_leakage_power : 15.494;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (LO) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "0";
     }
   }
 }
