@@ -496,9 +496,9 @@ library (omsticks_fast_1p32V_m40C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00351648;
-      rise_capacitance : 0.00352305;
-      fall_capacitance : 0.00350992;
+      capacitance : 0.00351649;
+      rise_capacitance : 0.0035228;
+      fall_capacitance : 0.00351017;
     }
     pin (Y) {
       direction : output;
@@ -514,52 +514,52 @@ library (omsticks_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0162818, 0.0657714, 0.099649, 0.155549, 0.249069, 0.404892, 0.664563", \
-            "0.0306701, 0.0973571, 0.131274, 0.187258, 0.280865, 0.436751, 0.696471", \
-            "0.0376441, 0.127595, 0.162991, 0.218936, 0.312519, 0.468402, 0.728131", \
-            "0.0461795, 0.171127, 0.220545, 0.282846, 0.376379, 0.532163, 0.791816", \
-            "0.0555227, 0.227756, 0.298767, 0.388968, 0.503473, 0.660465, 0.919891", \
-            "0.0633499, 0.298253, 0.398114, 0.527696, 0.694584, 0.905111, 1.17659", \
-            "0.0650874, 0.382345, 0.520108, 0.701571, 0.940238, 1.24715, 1.63503" \
+            "0.016156, 0.06565, 0.0995295, 0.15543, 0.24895, 0.404773, 0.664443", \
+            "0.0303398, 0.0972377, 0.131154, 0.187139, 0.280745, 0.436632, 0.696352", \
+            "0.0371958, 0.127453, 0.162872, 0.218817, 0.312399, 0.468283, 0.728012", \
+            "0.0455659, 0.170924, 0.220392, 0.282726, 0.37626, 0.532044, 0.791697", \
+            "0.0546988, 0.227468, 0.298544, 0.388798, 0.503344, 0.660345, 0.919771", \
+            "0.0622659, 0.297855, 0.397798, 0.52745, 0.694397, 0.90497, 1.17647", \
+            "0.0636656, 0.381797, 0.519669, 0.701224, 0.939967, 1.24694, 1.63488" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010002, 0.0795463, 0.128934, 0.210664, 0.347506, 0.575583, 0.955713", \
-            "0.0257845, 0.0831016, 0.129222, 0.210669, 0.347509, 0.575584, 0.955711", \
-            "0.0360941, 0.0984184, 0.137749, 0.212091, 0.347508, 0.575582, 0.955712", \
-            "0.0528789, 0.137591, 0.171788, 0.233478, 0.353518, 0.575585, 0.955711", \
-            "0.0803159, 0.199869, 0.247368, 0.308127, 0.405514, 0.596756, 0.956277", \
-            "0.126935, 0.293874, 0.362198, 0.449353, 0.561058, 0.71822, 1.02064", \
-            "0.209924, 0.439547, 0.536089, 0.66115, 0.822845, 1.02804, 1.29512" \
+            "0.00990473, 0.0793714, 0.128755, 0.210491, 0.347332, 0.575409, 0.955538", \
+            "0.0255261, 0.0829425, 0.129055, 0.210494, 0.347335, 0.575409, 0.955537", \
+            "0.035737, 0.0983001, 0.1376, 0.211923, 0.347333, 0.575406, 0.955537", \
+            "0.0524161, 0.137453, 0.171667, 0.233338, 0.353358, 0.57541, 0.955536", \
+            "0.0797055, 0.199682, 0.247219, 0.308011, 0.405378, 0.596601, 0.956105", \
+            "0.126147, 0.293602, 0.361983, 0.449188, 0.560933, 0.718093, 1.02049", \
+            "0.208889, 0.439156, 0.535783, 0.660912, 0.822664, 1.0279, 1.29501" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0156859, 0.057529, 0.086092, 0.133231, 0.212104, 0.343516, 0.562511", \
-            "0.0315039, 0.0907961, 0.119415, 0.166625, 0.245565, 0.377029, 0.596059", \
-            "0.0401751, 0.121675, 0.152777, 0.199935, 0.278845, 0.410311, 0.629336", \
-            "0.0520886, 0.166774, 0.211216, 0.266987, 0.345963, 0.477302, 0.696262", \
-            "0.0680239, 0.228772, 0.293246, 0.37456, 0.477319, 0.612143, 0.830789", \
-            "0.0890527, 0.311905, 0.404036, 0.522201, 0.673049, 0.862274, 1.1007", \
-            "0.116994, 0.422102, 0.551654, 0.720036, 0.93866, 1.21692, 1.5662" \
+            "0.0155733, 0.0574283, 0.0859906, 0.13313, 0.212003, 0.343416, 0.56241", \
+            "0.0311895, 0.0906937, 0.119314, 0.166525, 0.245464, 0.376929, 0.595959", \
+            "0.0397418, 0.12155, 0.152676, 0.199834, 0.278745, 0.410211, 0.629236", \
+            "0.0515226, 0.166591, 0.211077, 0.266882, 0.345862, 0.477201, 0.696162", \
+            "0.0672282, 0.228511, 0.293046, 0.374407, 0.477204, 0.612043, 0.830689", \
+            "0.0879982, 0.311533, 0.403746, 0.521978, 0.67288, 0.862147, 1.1006", \
+            "0.115602, 0.421584, 0.551243, 0.719715, 0.938413, 1.21673, 1.56606" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00845309, 0.0638484, 0.103549, 0.169191, 0.279115, 0.462325, 0.767682", \
-            "0.0228778, 0.0680275, 0.10419, 0.16919, 0.279115, 0.462323, 0.767682", \
-            "0.0331035, 0.0837033, 0.113573, 0.171572, 0.279112, 0.462327, 0.767683", \
-            "0.0499011, 0.12068, 0.148248, 0.194477, 0.287429, 0.462359, 0.767682", \
-            "0.0777361, 0.179672, 0.218785, 0.268611, 0.341898, 0.488575, 0.770193", \
-            "0.124958, 0.27152, 0.328463, 0.40046, 0.492239, 0.613952, 0.843068", \
-            "0.208739, 0.417373, 0.499866, 0.604691, 0.738607, 0.907542, 1.12353" \
+            "0.00833745, 0.0637135, 0.103409, 0.169051, 0.278975, 0.462186, 0.767542", \
+            "0.0226999, 0.0679131, 0.104058, 0.169051, 0.278975, 0.462185, 0.767542", \
+            "0.0328134, 0.0836051, 0.113462, 0.171442, 0.278973, 0.462188, 0.767543", \
+            "0.0495271, 0.12057, 0.148158, 0.194368, 0.287301, 0.462222, 0.767542", \
+            "0.0772038, 0.179512, 0.21866, 0.268515, 0.341796, 0.488456, 0.770057", \
+            "0.124201, 0.271284, 0.328285, 0.400324, 0.492136, 0.613858, 0.842953", \
+            "0.207758, 0.417038, 0.499606, 0.604494, 0.738461, 0.907429, 1.12344" \
           );
         }
       }
@@ -569,26 +569,26 @@ library (omsticks_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00490709, 0.00541637, 0.00546838, 0.00550296, 0.00552514, 0.00553966, 0.00554758", \
-            "0.00528502, 0.00525903, 0.00533123, 0.00540423, 0.00546574, 0.00551062, 0.00554098", \
-            "0.00588167, 0.00539499, 0.0053872, 0.00541439, 0.00545782, 0.00549874, 0.00553174", \
-            "0.00724565, 0.00602872, 0.00582702, 0.00568935, 0.00561358, 0.00558454, 0.00557794", \
-            "0.0102047, 0.00788213, 0.00732549, 0.00681913, 0.00640294, 0.00610198, 0.00590398", \
-            "0.0163811, 0.0125057, 0.0113528, 0.010173, 0.00903766, 0.0080437, 0.00725434", \
-            "0.0290419, 0.023168, 0.0210816, 0.0187742, 0.0163399, 0.0139415, 0.0117516" \
+            "0.00485429, 0.00536727, 0.00541941, 0.00545412, 0.0054763, 0.00549082, 0.00549874", \
+            "0.00523936, 0.00520992, 0.00528226, 0.00535525, 0.0054169, 0.00546178, 0.00549214", \
+            "0.00583848, 0.00534628, 0.00533849, 0.00536555, 0.00540898, 0.0054499, 0.0054829", \
+            "0.0072068, 0.00598093, 0.00577884, 0.00564064, 0.00556474, 0.0055357, 0.0055291", \
+            "0.0101711, 0.00783593, 0.00727823, 0.00677122, 0.0063541, 0.00605314, 0.00585514", \
+            "0.0163536, 0.0124621, 0.0113073, 0.0101263, 0.00899014, 0.00799618, 0.0072055", \
+            "0.029021, 0.0231283, 0.0210391, 0.0187294, 0.0162937, 0.0138939, 0.0117027" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00137335, -0.00084166, -0.000793699, -0.000762337, -0.000742318, -0.000729843, -0.000722039", \
-            "-0.00118066, -0.00106497, -0.000975328, -0.000896147, -0.000834908, -0.000792003, -0.000763566", \
-            "-0.000635531, -0.000997201, -0.000965125, -0.000911599, -0.00085607, -0.000810567, -0.000777311", \
-            "0.000677801, -0.000492262, -0.000636616, -0.000717202, -0.000748192, -0.000751687, -0.000745029", \
-            "0.00358944, 0.0011483, 0.000641344, 0.000212592, -0.000114619, -0.00033868, -0.000482649", \
-            "0.00973269, 0.00546031, 0.00428955, 0.00316243, 0.00214014, 0.00129182, 0.000642742", \
-            "0.0223697, 0.0157665, 0.0134896, 0.011077, 0.00867571, 0.0064407, 0.00449768" \
+            "-0.0014249, -0.000889186, -0.000841083, -0.000809667, -0.000789628, -0.000777171, -0.000769354", \
+            "-0.00122587, -0.00111268, -0.00102287, -0.000943588, -0.000882279, -0.000839343, -0.000810913", \
+            "-0.000677227, -0.00104457, -0.00101256, -0.000959, -0.000903433, -0.000857914, -0.000824664", \
+            "0.000641257, -0.000538762, -0.000683612, -0.00076442, -0.000795484, -0.000799011, -0.000792374", \
+            "0.00355906, 0.00110344, 0.000595359, 0.000165923, -0.000161651, -0.000385894, -0.000529952", \
+            "0.00970943, 0.00541838, 0.00424548, 0.00311698, 0.00209378, 0.00124496, 0.000595637", \
+            "0.0223538, 0.0157291, 0.013449, 0.0110337, 0.00863074, 0.00639466, 0.00445101" \
           );
         }
       }
@@ -859,9 +859,9 @@ library (omsticks_fast_1p32V_m40C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0144684;
-      rise_capacitance : 0.0144941;
-      fall_capacitance : 0.0144427;
+      capacitance : 0.0144664;
+      rise_capacitance : 0.014492;
+      fall_capacitance : 0.0144407;
     }
     pin (PCHB) {
       direction : output;
@@ -932,26 +932,26 @@ library (omsticks_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0193511, 0.0213678, 0.021575, 0.0217136, 0.0218021, 0.0218575, 0.0218839", \
-            "0.0211369, 0.0208253, 0.0210919, 0.0213665, 0.0216001, 0.0217704, 0.0218839", \
-            "0.02376, 0.0214826, 0.0214021, 0.0214708, 0.0216107, 0.0217546, 0.0218707", \
-            "0.0296841, 0.024281, 0.0233821, 0.0227419, 0.022367, 0.0221849, 0.0221215", \
-            "0.0423872, 0.0323264, 0.0299135, 0.0277104, 0.0258769, 0.0245252, 0.0236131", \
-            "0.0687609, 0.0522584, 0.0473084, 0.042241, 0.037353, 0.0330511, 0.0295927", \
-            "0.122623, 0.0979912, 0.0891419, 0.0792947, 0.0688852, 0.0586142, 0.0492079" \
+            "0.0193491, 0.0213652, 0.0215737, 0.0217123, 0.0218008, 0.0218549, 0.0218839", \
+            "0.021135, 0.0208226, 0.0210906, 0.0213652, 0.0215975, 0.0217691, 0.0218839", \
+            "0.0237581, 0.0214813, 0.0213995, 0.0214694, 0.0216094, 0.0217532, 0.0218707", \
+            "0.0296821, 0.0242797, 0.0233795, 0.0227406, 0.0223644, 0.0221836, 0.0221083", \
+            "0.0423852, 0.0323251, 0.0299108, 0.0277078, 0.0258756, 0.0245239, 0.0236131", \
+            "0.068759, 0.0522571, 0.0473071, 0.0422383, 0.0373504, 0.0330498, 0.0295927", \
+            "0.122621, 0.0979885, 0.0891392, 0.0792934, 0.0688838, 0.0586116, 0.0492079" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "-0.00712868, -0.00480018, -0.00458102, -0.0044376, -0.00434602, -0.00428903, -0.00425377", \
-            "-0.00607286, -0.00576584, -0.00538708, -0.00504157, -0.00476743, -0.00457331, -0.00444395", \
-            "-0.00365611, -0.00541559, -0.00531356, -0.0050994, -0.00486175, -0.00465939, -0.00450866", \
-            "0.00205277, -0.00313586, -0.0038102, -0.00420571, -0.00436965, -0.00439658, -0.0043685", \
-            "0.0145625, 0.00404316, 0.00183523, -6.23966e-05, -0.0015343, -0.00255041, -0.0032015", \
-            "0.0407875, 0.0226431, 0.0176667, 0.0128372, 0.00840095, 0.00467219, 0.00179474", \
-            "0.094546, 0.0667631, 0.0571937, 0.0470174, 0.0368168, 0.0272187, 0.0187752" \
+            "-0.00712671, -0.00479822, -0.00457906, -0.00443564, -0.00434406, -0.00428706, -0.0042518", \
+            "-0.00607089, -0.00576387, -0.00538511, -0.0050396, -0.00476547, -0.00457133, -0.00444199", \
+            "-0.00365415, -0.00541361, -0.00531159, -0.00509743, -0.00485977, -0.00465742, -0.00450669", \
+            "0.00205474, -0.00313389, -0.00380823, -0.00420374, -0.00436767, -0.00439461, -0.00436652", \
+            "0.0145645, 0.00404512, 0.0018372, -6.04277e-05, -0.00153234, -0.00254843, -0.00319954", \
+            "0.0407895, 0.022645, 0.0176686, 0.0128392, 0.00840292, 0.00467416, 0.0017967", \
+            "0.0945479, 0.0667651, 0.0571956, 0.0470194, 0.0368188, 0.0272207, 0.0187772" \
           );
         }
       }

@@ -496,9 +496,9 @@ library (omsticks_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00321524;
-      rise_capacitance : 0.00321631;
-      fall_capacitance : 0.00321417;
+      capacitance : 0.00321519;
+      rise_capacitance : 0.00321623;
+      fall_capacitance : 0.00321415;
     }
     pin (Y) {
       direction : output;
@@ -514,52 +514,52 @@ library (omsticks_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0304171, 0.151985, 0.235375, 0.373163, 0.603798, 0.988136, 1.62866", \
-            "0.0609021, 0.187167, 0.270819, 0.408813, 0.639594, 1.02403, 1.66462", \
-            "0.0798786, 0.222401, 0.30612, 0.444211, 0.675086, 1.05961, 1.70024", \
-            "0.105078, 0.293748, 0.377413, 0.515521, 0.746465, 1.13105, 1.77175", \
-            "0.136047, 0.41975, 0.520532, 0.659009, 0.889873, 1.27444, 1.91517", \
-            "0.171358, 0.594919, 0.749077, 0.937065, 1.17731, 1.56167, 2.20218", \
-            "0.207164, 0.823948, 1.05988, 1.34892, 1.70364, 2.13714, 2.77737" \
+            "0.0300803, 0.15169, 0.235081, 0.372868, 0.603503, 0.987842, 1.62837", \
+            "0.060391, 0.186869, 0.270523, 0.408519, 0.6393, 1.02374, 1.66432", \
+            "0.07914, 0.222106, 0.305825, 0.443916, 0.674791, 1.05931, 1.69995", \
+            "0.103997, 0.293451, 0.377117, 0.515227, 0.74617, 1.13075, 1.77146", \
+            "0.13446, 0.419331, 0.520223, 0.658714, 0.889578, 1.27415, 1.91487", \
+            "0.169143, 0.59428, 0.748604, 0.936716, 1.17701, 1.56138, 2.20189", \
+            "0.204107, 0.822975, 1.05916, 1.34838, 1.70324, 2.13685, 2.77707" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0212257, 0.192203, 0.31137, 0.508446, 0.838446, 1.38845, 2.30514", \
-            "0.0354392, 0.19221, 0.311367, 0.508449, 0.838443, 1.38845, 2.30513", \
-            "0.0523963, 0.192637, 0.311366, 0.508449, 0.838446, 1.38845, 2.30514", \
-            "0.079979, 0.210289, 0.315325, 0.508448, 0.838446, 1.38845, 2.30514", \
-            "0.123057, 0.281765, 0.362319, 0.525823, 0.838607, 1.38845, 2.30514", \
-            "0.189987, 0.432189, 0.517578, 0.641011, 0.896205, 1.39556, 2.30514", \
-            "0.298208, 0.670496, 0.799583, 0.957488, 1.16364, 1.5561, 2.34723" \
+            "0.0207534, 0.191786, 0.310949, 0.508027, 0.838024, 1.38803, 2.30471", \
+            "0.0351744, 0.191787, 0.310942, 0.508028, 0.838023, 1.38803, 2.30471", \
+            "0.0519864, 0.192225, 0.310948, 0.508026, 0.838025, 1.38803, 2.30471", \
+            "0.0794018, 0.209945, 0.314931, 0.508028, 0.838023, 1.38803, 2.30471", \
+            "0.122112, 0.281518, 0.362001, 0.525449, 0.838188, 1.38803, 2.30471", \
+            "0.188565, 0.431845, 0.517311, 0.640724, 0.895851, 1.39515, 2.30471", \
+            "0.296194, 0.669957, 0.799186, 0.957193, 1.16337, 1.55577, 2.34685" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.028434, 0.133464, 0.2055, 0.324536, 0.523785, 0.855826, 1.4092", \
-            "0.0591426, 0.169663, 0.241923, 0.361126, 0.56049, 0.892605, 1.44603", \
-            "0.079084, 0.205871, 0.278181, 0.397454, 0.596886, 0.929051, 1.48251", \
-            "0.107131, 0.279327, 0.351426, 0.470641, 0.670087, 1.00229, 1.55578", \
-            "0.144639, 0.405159, 0.497392, 0.618179, 0.81729, 1.14933, 1.70276", \
-            "0.193494, 0.585308, 0.726555, 0.898672, 1.11316, 1.44425, 1.99711", \
-            "0.256383, 0.833359, 1.05035, 1.31542, 1.64031, 2.03655, 2.58821" \
+            "0.0281533, 0.13321, 0.205246, 0.324282, 0.523531, 0.855572, 1.40895", \
+            "0.0586866, 0.169407, 0.241669, 0.360872, 0.560235, 0.89235, 1.44577", \
+            "0.0784245, 0.205615, 0.277926, 0.3972, 0.596632, 0.928796, 1.48225", \
+            "0.10612, 0.279072, 0.351171, 0.470387, 0.669833, 1.00203, 1.55552", \
+            "0.143171, 0.404778, 0.497109, 0.617926, 0.817036, 1.14908, 1.7025", \
+            "0.191389, 0.58472, 0.726122, 0.898353, 1.11291, 1.444, 1.99685", \
+            "0.253453, 0.832464, 1.04968, 1.31492, 1.63995, 2.03628, 2.58795" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0170579, 0.156163, 0.253087, 0.41338, 0.681785, 1.12914, 1.87473", \
-            "0.0307072, 0.156155, 0.253085, 0.413382, 0.681781, 1.12914, 1.87473", \
-            "0.0466029, 0.157184, 0.253084, 0.413383, 0.68178, 1.12914, 1.87473", \
-            "0.073129, 0.176679, 0.258929, 0.413384, 0.68178, 1.12914, 1.87473", \
-            "0.115507, 0.249789, 0.309206, 0.435454, 0.683207, 1.12914, 1.87473", \
-            "0.1824, 0.391854, 0.462817, 0.55661, 0.749953, 1.14239, 1.87473", \
-            "0.290763, 0.621072, 0.730507, 0.862572, 1.02874, 1.31856, 1.93387" \
+            "0.0167147, 0.155816, 0.252743, 0.41304, 0.681442, 1.12879, 1.87439", \
+            "0.0304736, 0.155818, 0.25274, 0.413041, 0.681438, 1.12879, 1.87439", \
+            "0.0462693, 0.156861, 0.252738, 0.413041, 0.681438, 1.12879, 1.87439", \
+            "0.0726031, 0.176422, 0.258615, 0.413042, 0.68144, 1.1288, 1.87439", \
+            "0.114663, 0.249593, 0.308966, 0.435162, 0.682875, 1.1288, 1.87439", \
+            "0.181106, 0.391563, 0.462595, 0.556398, 0.749679, 1.14207, 1.87439", \
+            "0.288859, 0.620613, 0.730174, 0.862326, 1.02856, 1.31831, 1.93357" \
           );
         }
       }
@@ -569,26 +569,26 @@ library (omsticks_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00324418, 0.00347026, 0.00348376, 0.00349218, 0.00349704, 0.00350028, 0.0033696", \
-            "0.00310003, 0.00337068, 0.00341831, 0.00345266, 0.00347544, 0.00349056, 0.00335232", \
-            "0.00311234, 0.00330837, 0.00336712, 0.00341529, 0.0034506, 0.00347436, 0.00332532", \
-            "0.00321083, 0.00325642, 0.00330869, 0.00336345, 0.00341172, 0.00344736, 0.00326808", \
-            "0.00349759, 0.00329444, 0.00330254, 0.00333224, 0.00337392, 0.00341496, 0.00313416", \
-            "0.00419547, 0.00358247, 0.00349359, 0.003437, 0.00341604, 0.00342036, 0.00269568", \
-            "0.0057746, 0.00447498, 0.00420423, 0.00396414, 0.00377136, 0.0035964, -0.000616676" \
+            "0.0032076, 0.00343754, 0.00345104, 0.00345946, 0.00346464, 0.00346788, 0.0033372", \
+            "0.00306602, 0.00333785, 0.00338559, 0.00341993, 0.00344304, 0.00345816, 0.00331992", \
+            "0.0030792, 0.00327543, 0.00333429, 0.00338256, 0.0034182, 0.00344196, 0.00329292", \
+            "0.00317905, 0.00322348, 0.00327586, 0.00333072, 0.00337824, 0.00341496, 0.00323568", \
+            "0.00346773, 0.00326182, 0.00326981, 0.00329962, 0.00334152, 0.00338148, 0.00310176", \
+            "0.00416869, 0.0035504, 0.00346119, 0.00340449, 0.00338364, 0.00338688, 0.00266328", \
+            "0.00575202, 0.00444366, 0.00417226, 0.00393196, 0.00373896, 0.003564, -0.000644756" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000550284, -0.000324018, -0.000311936, -0.000304393, -0.000299613, -0.000296768, -0.000295269", \
-            "-0.000745409, -0.000428124, -0.000382282, -0.000350337, -0.000328995, -0.000315519, -0.000307346", \
-            "-0.000742646, -0.000493502, -0.000432896, -0.000386151, -0.000352846, -0.000330881, -0.000317072", \
-            "-0.000643715, -0.000554425, -0.000493011, -0.000435356, -0.000388596, -0.000354966, -0.000332631", \
-            "-0.000344624, -0.000526388, -0.00050604, -0.00046693, -0.000421805, -0.000381943, -0.000351947", \
-            "0.000378919, -0.000226011, -0.000311432, -0.000360267, -0.000374065, -0.000365322, -0.000348456", \
-            "0.0019928, 0.000728411, 0.000448259, 0.000201082, 6.08098e-06, -0.000126094, -0.00020491" \
+            "-0.000585993, -0.000355741, -0.000343622, -0.000336067, -0.0003313, -0.000328441, -0.000326939", \
+            "-0.000779105, -0.000460035, -0.000414056, -0.000382047, -0.000360703, -0.000347213, -0.000339016", \
+            "-0.000774994, -0.000525473, -0.000464712, -0.000417885, -0.000384562, -0.00036258, -0.000348743", \
+            "-0.000674595, -0.000586364, -0.00052485, -0.000467112, -0.000420322, -0.000386669, -0.000364304", \
+            "-0.000373628, -0.000558091, -0.000537797, -0.000498671, -0.000453539, -0.000413646, -0.000383624", \
+            "0.000352619, -0.000257215, -0.000342912, -0.000391884, -0.000405754, -0.000396996, -0.000380128", \
+            "0.00197018, 0.000698054, 0.000417324, 0.000169781, -2.54258e-05, -0.000157699, -0.000236526" \
           );
         }
       }
@@ -859,9 +859,9 @@ library (omsticks_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0131781;
-      rise_capacitance : 0.0131817;
-      fall_capacitance : 0.0131744;
+      capacitance : 0.013176;
+      rise_capacitance : 0.0131796;
+      fall_capacitance : 0.0131724;
     }
     pin (PCHB) {
       direction : output;
@@ -932,26 +932,26 @@ library (omsticks_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0125168, 0.0135014, 0.0135565, 0.01359, 0.0136105, 0.0136224, 0.0134366", \
-            "0.0120323, 0.0131105, 0.0133005, 0.0134377, 0.0135306, 0.01359, 0.013415", \
-            "0.0121205, 0.0128685, 0.0131018, 0.013293, 0.0134334, 0.0135284, 0.0133502", \
-            "0.0125899, 0.0126828, 0.0128826, 0.0130943, 0.0132811, 0.0134226, 0.0132206", \
-            "0.0138839, 0.0128912, 0.0128999, 0.0130003, 0.0131526, 0.013307, 0.0129398", \
-            "0.0169673, 0.0141818, 0.0137757, 0.0135057, 0.0133837, 0.0133783, 0.0121622", \
-            "0.0238403, 0.0180914, 0.0169034, 0.0158461, 0.0149875, 0.0143287, 0.00541221" \
+            "0.0125154, 0.0135003, 0.0135543, 0.0135889, 0.0136094, 0.0136213, 0.0134366", \
+            "0.012031, 0.0131094, 0.0132995, 0.0134366, 0.0135295, 0.0135889, 0.013415", \
+            "0.0121192, 0.0128675, 0.0131007, 0.0132908, 0.0134323, 0.0135273, 0.0133502", \
+            "0.0125886, 0.0126817, 0.0128815, 0.0130932, 0.01328, 0.0134215, 0.0132206", \
+            "0.0138827, 0.0128901, 0.0128988, 0.0129992, 0.0131515, 0.0133059, 0.0129398", \
+            "0.0169661, 0.0141807, 0.0137747, 0.0135047, 0.0133815, 0.0133761, 0.0121622", \
+            "0.023839, 0.0180903, 0.0169023, 0.015845, 0.0149864, 0.0143265, 0.00541221" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "-0.00335691, -0.00227142, -0.00221565, -0.00218103, -0.00215934, -0.00214648, -0.00213951", \
-            "-0.00407651, -0.00274042, -0.00253459, -0.00239006, -0.00229333, -0.00223198, -0.00219462", \
-            "-0.00401036, -0.00302314, -0.00275855, -0.00255074, -0.00240135, -0.00230198, -0.00223902", \
-            "-0.00353239, -0.0032667, -0.00301346, -0.00276633, -0.00256086, -0.00241075, -0.00230969", \
-            "-0.00219266, -0.00309616, -0.00303784, -0.00288897, -0.00270234, -0.00253011, -0.00239692", \
-            "0.000972022, -0.00173153, -0.00213135, -0.0023775, -0.00246691, -0.00244588, -0.00237878", \
-            "0.00794614, 0.00245502, 0.00123367, 0.000139209, -0.000742975, -0.00135504, -0.00172496" \
+            "-0.00335559, -0.0022701, -0.00221434, -0.00217971, -0.00215803, -0.00214516, -0.0021382", \
+            "-0.00407519, -0.00273909, -0.00253327, -0.00238874, -0.00229201, -0.00223067, -0.0021933", \
+            "-0.00400904, -0.00302182, -0.00275723, -0.00254942, -0.00240003, -0.00230066, -0.0022377", \
+            "-0.00353107, -0.00326538, -0.00301214, -0.00276501, -0.00255954, -0.00240943, -0.00230837", \
+            "-0.00219134, -0.00309484, -0.00303652, -0.00288763, -0.00270102, -0.00252879, -0.0023956", \
+            "0.000973339, -0.00173022, -0.00213003, -0.00237619, -0.00246559, -0.00244456, -0.00237746", \
+            "0.00794747, 0.00245634, 0.00123499, 0.000140527, -0.000741658, -0.00135372, -0.00172364" \
           );
         }
       }
@@ -992,7 +992,7 @@ library (omsticks_slow_1p08V_125C) {
   }
   cell (om_tielo) {
     area : 7.2576;
-    cell_leakage_power : 3.14154;
+    cell_leakage_power : 3.14153;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;

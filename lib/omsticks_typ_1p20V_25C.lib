@@ -475,7 +475,7 @@ library (omsticks_typ_1p20V_25C) {
   }
   cell (om_inv_1) {
     area : 7.2576;
-    cell_leakage_power : 38.4828;
+    cell_leakage_power : 38.4829;
     leakage_power () {
       value : 31.5207;
       when : "!A";
@@ -496,9 +496,9 @@ library (omsticks_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00336587;
-      rise_capacitance : 0.00336841;
-      fall_capacitance : 0.00336333;
+      capacitance : 0.00336545;
+      rise_capacitance : 0.00336822;
+      fall_capacitance : 0.00336268;
     }
     pin (Y) {
       direction : output;
@@ -514,52 +514,52 @@ library (omsticks_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0218026, 0.0998138, 0.153162, 0.241268, 0.388709, 0.634388, 1.04382", \
-            "0.0446054, 0.133335, 0.186867, 0.275146, 0.422723, 0.668502, 1.078", \
-            "0.0565651, 0.167042, 0.220562, 0.308869, 0.456501, 0.702339, 1.11188", \
-            "0.0717886, 0.230027, 0.288598, 0.376881, 0.524492, 0.770343, 1.17991", \
-            "0.0899304, 0.319163, 0.405656, 0.512839, 0.661233, 0.906987, 1.31648", \
-            "0.10942, 0.435445, 0.564273, 0.724577, 0.92452, 1.18066, 1.59001", \
-            "0.12617, 0.579962, 0.767459, 1.00576, 1.30595, 1.67751, 2.13759" \
+            "0.0215771, 0.0996252, 0.152974, 0.24108, 0.388521, 0.6342, 1.04363", \
+            "0.0441646, 0.133146, 0.186677, 0.274957, 0.422534, 0.668314, 1.07781", \
+            "0.0559459, 0.166854, 0.220373, 0.308681, 0.456313, 0.702151, 1.11169", \
+            "0.0709348, 0.229788, 0.288409, 0.376692, 0.524304, 0.770155, 1.17972", \
+            "0.0887669, 0.318806, 0.405389, 0.512639, 0.661045, 0.906799, 1.31629", \
+            "0.107827, 0.434919, 0.563873, 0.724278, 0.924298, 1.18048, 1.58982", \
+            "0.124043, 0.579204, 0.766871, 1.00531, 1.30562, 1.67726, 2.1374" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0135244, 0.124254, 0.201395, 0.328977, 0.542625, 0.8987, 1.49217", \
-            "0.0309169, 0.124287, 0.201389, 0.328981, 0.542627, 0.898694, 1.49217", \
-            "0.0443332, 0.131511, 0.202267, 0.328984, 0.542623, 0.898694, 1.49217", \
-            "0.065344, 0.163891, 0.221662, 0.333874, 0.542626, 0.898694, 1.49217", \
-            "0.0982552, 0.240978, 0.294369, 0.38294, 0.561417, 0.89897, 1.49217", \
-            "0.151343, 0.362325, 0.440142, 0.53765, 0.678361, 0.958566, 1.4998", \
-            "0.240941, 0.545977, 0.664024, 0.809235, 0.990455, 1.22654, 1.6628" \
+            "0.0132802, 0.123978, 0.201124, 0.328707, 0.542352, 0.898428, 1.49189", \
+            "0.0306258, 0.124019, 0.201119, 0.328706, 0.542354, 0.898422, 1.49189", \
+            "0.0439901, 0.13128, 0.202, 0.328711, 0.542352, 0.89842, 1.49189", \
+            "0.0648017, 0.163706, 0.221443, 0.333618, 0.542353, 0.898422, 1.49189", \
+            "0.0974833, 0.240759, 0.294201, 0.382731, 0.561175, 0.898699, 1.49189", \
+            "0.150238, 0.362003, 0.439904, 0.537466, 0.678167, 0.958335, 1.49954", \
+            "0.239455, 0.545491, 0.663657, 0.808964, 0.990252, 1.22636, 1.66259" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0201127, 0.0829142, 0.12584, 0.196746, 0.315415, 0.513156, 0.842704", \
-            "0.0435389, 0.118159, 0.161237, 0.232275, 0.351035, 0.548842, 0.878429", \
-            "0.0569079, 0.153535, 0.196554, 0.267593, 0.386385, 0.58422, 0.913832", \
-            "0.0751314, 0.216526, 0.267787, 0.338849, 0.457547, 0.655349, 0.984954", \
-            "0.0992812, 0.307314, 0.38398, 0.478382, 0.600819, 0.798314, 1.12773", \
-            "0.130628, 0.431964, 0.547547, 0.69011, 0.866684, 1.08528, 1.41393", \
-            "0.170733, 0.597994, 0.769234, 0.984109, 1.25203, 1.58103, 1.98533" \
+            "0.0199453, 0.0827619, 0.125688, 0.196595, 0.315264, 0.513005, 0.842552", \
+            "0.0431552, 0.118007, 0.161086, 0.232123, 0.350883, 0.548691, 0.878278", \
+            "0.0563465, 0.153383, 0.196402, 0.267441, 0.386234, 0.584069, 0.91368", \
+            "0.0743424, 0.216316, 0.267629, 0.338698, 0.457395, 0.655198, 0.984803", \
+            "0.0981806, 0.306996, 0.383743, 0.478206, 0.600668, 0.798163, 1.12758", \
+            "0.129112, 0.431489, 0.54719, 0.689846, 0.866489, 1.08513, 1.41378", \
+            "0.168675, 0.597298, 0.768701, 0.983707, 1.25174, 1.58081, 1.98517" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0102134, 0.0936334, 0.151816, 0.24805, 0.409191, 0.677751, 1.12537", \
-            "0.0262406, 0.0940923, 0.151822, 0.248051, 0.409186, 0.677745, 1.12537", \
-            "0.0389615, 0.102855, 0.153922, 0.248045, 0.409188, 0.677743, 1.12537", \
-            "0.0594522, 0.137138, 0.17619, 0.25619, 0.409234, 0.677746, 1.12537", \
-            "0.0921753, 0.208878, 0.250498, 0.310434, 0.435563, 0.680577, 1.12537", \
-            "0.145378, 0.323266, 0.385426, 0.461948, 0.561886, 0.75411, 1.14306", \
-            "0.235264, 0.501615, 0.598338, 0.715113, 0.858345, 1.03815, 1.33029" \
+            "0.0100028, 0.0934221, 0.151613, 0.247846, 0.408984, 0.677547, 1.12516", \
+            "0.026037, 0.0938974, 0.151616, 0.247845, 0.408979, 0.677539, 1.12516", \
+            "0.0386285, 0.102686, 0.153726, 0.247838, 0.408983, 0.677538, 1.12516", \
+            "0.0589712, 0.137021, 0.176038, 0.256007, 0.409028, 0.67754, 1.12516", \
+            "0.0914791, 0.208711, 0.250369, 0.310294, 0.435387, 0.680378, 1.12516", \
+            "0.14437, 0.323009, 0.385235, 0.461805, 0.561758, 0.753946, 1.14287", \
+            "0.233861, 0.501212, 0.598046, 0.714897, 0.858187, 1.03803, 1.33014" \
           );
         }
       }
@@ -569,26 +569,26 @@ library (omsticks_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00400785, 0.00437497, 0.00440401, 0.00442261, 0.00443485, 0.00444085, 0.00444445", \
-            "0.00395743, 0.00420397, 0.00427993, 0.00434185, 0.00438685, 0.00441805, 0.00443605", \
-            "0.00408835, 0.00414565, 0.00421441, 0.00428449, 0.00434365, 0.00438805, 0.00441685", \
-            "0.00445445, 0.00419305, 0.00420697, 0.00424777, 0.00430165, 0.00435325, 0.00439045", \
-            "0.00533244, 0.00455677, 0.00444469, 0.00437629, 0.00435325, 0.00436405, 0.00438445", \
-            "0.00728617, 0.00568573, 0.00534097, 0.00503617, 0.00479485, 0.00463285, 0.00452245", \
-            "0.0114469, 0.00858673, 0.00782977, 0.00707965, 0.00637525, 0.00577405, 0.00508885" \
+            "0.00396256, 0.00433453, 0.00436357, 0.00438217, 0.00439405, 0.00440125, 0.00440365", \
+            "0.00391657, 0.00416329, 0.00423949, 0.00430153, 0.00434725, 0.00437725, 0.00439645", \
+            "0.00404926, 0.00410497, 0.00417385, 0.00424405, 0.00430405, 0.00434845, 0.00437725", \
+            "0.00441773, 0.00415273, 0.00416653, 0.00420733, 0.00426085, 0.00431245, 0.00435085", \
+            "0.00529927, 0.00451717, 0.00440461, 0.00433609, 0.00431365, 0.00432445, 0.00434365", \
+            "0.00725781, 0.00564709, 0.00530161, 0.00499633, 0.00475405, 0.00459205, 0.00448285", \
+            "0.011424, 0.00854977, 0.00779161, 0.00704053, 0.00633565, 0.00573445, 0.00504925" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000915594, -0.000545553, -0.000521049, -0.000505545, -0.000495747, -0.000489556, -0.000485902", \
-            "-0.00106178, -0.000725293, -0.00064972, -0.00059278, -0.000553044, -0.000526752, -0.00051017", \
-            "-0.000949718, -0.000799856, -0.00071923, -0.00064777, -0.0005922, -0.000552968, -0.000527067", \
-            "-0.00060188, -0.000788528, -0.000748426, -0.000690765, -0.000631999, -0.000583411, -0.000548157", \
-            "0.000259894, -0.000475971, -0.000559336, -0.000595894, -0.00059446, -0.000573147, -0.000548154", \
-            "0.00220195, 0.00059208, 0.000267264, -5.06619e-06, -0.000206673, -0.000334164, -0.00040554", \
-            "0.00635562, 0.00342117, 0.00266221, 0.0019299, 0.00126492, 0.000716624, 0.000305471" \
+            "-0.000959998, -0.000584761, -0.000560182, -0.000544651, -0.000534848, -0.000528679, -0.000525003", \
+            "-0.00110187, -0.000764768, -0.000688998, -0.000631954, -0.000592171, -0.000565887, -0.000549283", \
+            "-0.00098799, -0.000839319, -0.000758542, -0.000686972, -0.000631342, -0.000592112, -0.000566198", \
+            "-0.000637585, -0.000827743, -0.000787665, -0.000729964, -0.000671149, -0.000622562, -0.000587272", \
+            "0.000227926, -0.000514584, -0.000598267, -0.000634966, -0.000633572, -0.000612284, -0.000587258", \
+            "0.00217483, 0.000554548, 0.000229029, -4.37622e-05, -0.000245606, -0.000373202, -0.000444615", \
+            "0.00633438, 0.00338555, 0.00262521, 0.00189197, 0.00122644, 0.000677819, 0.000266501" \
           );
         }
       }
@@ -859,9 +859,9 @@ library (omsticks_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0138045;
-      rise_capacitance : 0.0138184;
-      fall_capacitance : 0.0137905;
+      capacitance : 0.0138025;
+      rise_capacitance : 0.0138164;
+      fall_capacitance : 0.0137885;
     }
     pin (PCHB) {
       direction : output;
@@ -932,26 +932,26 @@ library (omsticks_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0155797, 0.0171501, 0.0172665, 0.0173409, 0.0173877, 0.0174165, 0.0174345", \
-            "0.015556, 0.0164877, 0.0167889, 0.0170337, 0.0172137, 0.0173349, 0.0174105", \
-            "0.0161703, 0.0162825, 0.0165465, 0.0168177, 0.0170493, 0.0172233, 0.0173385", \
-            "0.0178108, 0.0165429, 0.0165693, 0.0167085, 0.0169041, 0.0170961, 0.0172425", \
-            "0.021668, 0.0181701, 0.0176589, 0.0173301, 0.0171921, 0.0171969, 0.0172665", \
-            "0.0301305, 0.0231021, 0.0215949, 0.0202557, 0.0191817, 0.0184377, 0.0179745", \
-            "0.0479816, 0.0356817, 0.0324057, 0.0291609, 0.0261105, 0.0234861, 0.0211065" \
+            "0.015578, 0.0171489, 0.0172653, 0.0173397, 0.0173865, 0.0174153, 0.0174345", \
+            "0.0155545, 0.0164865, 0.0167865, 0.0170313, 0.0172113, 0.0173325, 0.0174105", \
+            "0.0161686, 0.0162813, 0.0165441, 0.0168153, 0.0170481, 0.0172221, 0.0173385", \
+            "0.0178091, 0.0165417, 0.0165681, 0.0167073, 0.0169029, 0.0170937, 0.0172425", \
+            "0.0216664, 0.0181689, 0.0176577, 0.0173277, 0.0171909, 0.0171957, 0.0172665", \
+            "0.0301288, 0.0231009, 0.0215937, 0.0202545, 0.0191793, 0.0184365, 0.0179745", \
+            "0.0479799, 0.0356805, 0.0324045, 0.0291597, 0.0261093, 0.0234849, 0.0211065" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "-0.00506939, -0.00336579, -0.00325311, -0.003182, -0.00313715, -0.00310901, -0.00309253", \
-            "-0.00551017, -0.00416459, -0.00383194, -0.00357763, -0.00339807, -0.00327896, -0.00320348", \
-            "-0.00496871, -0.00447039, -0.00413143, -0.00382079, -0.00357427, -0.00339799, -0.00328067", \
-            "-0.00340859, -0.00436918, -0.00422875, -0.00399772, -0.00374795, -0.00353479, -0.00337671", \
-            "0.000361904, -0.00293747, -0.00333881, -0.00353831, -0.00356151, -0.00348275, -0.00337681", \
-            "0.00874768, 0.00175678, 0.000335504, -0.000879861, -0.00180109, -0.00239633, -0.00273232", \
-            "0.0265445, 0.0139999, 0.0107635, 0.00761384, 0.00471656, 0.00229181, 0.000450719" \
+            "-0.00506777, -0.00336416, -0.00325149, -0.00318037, -0.00313553, -0.00310738, -0.00309089", \
+            "-0.00550855, -0.00416296, -0.00383031, -0.00357599, -0.00339645, -0.00327734, -0.00320186", \
+            "-0.00496709, -0.00446876, -0.00412981, -0.00381916, -0.00357263, -0.00339637, -0.00327904", \
+            "-0.00340697, -0.00436756, -0.00422711, -0.00399609, -0.00374633, -0.00353314, -0.00337509", \
+            "0.000363531, -0.00293584, -0.00333718, -0.00353668, -0.00355989, -0.00348113, -0.00337517", \
+            "0.00874931, 0.0017584, 0.000337131, -0.000878233, -0.00179945, -0.00239471, -0.00273069", \
+            "0.0265461, 0.0140015, 0.0107651, 0.00761547, 0.00471819, 0.00229343, 0.000452346" \
           );
         }
       }
