@@ -366,7 +366,6 @@ report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -digits 3
 puts "OM_WNS [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "OM_WHS [sta::format_time [sta::worst_slack_cmd min] 4]"
-puts "OM_UNCONSTRAINED [llength [sta::find_unconstrained_paths]]"
 exit
 """
 

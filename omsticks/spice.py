@@ -119,7 +119,9 @@ def run_bench(deck_body: str, corner: str, run_dir, name: str, cell: str | None 
         raise ToolError(f"{name}: empty deck body")
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, run_dir / ".spiceinit")
+    # the kit's .spiceinit, plus one ngspice thread: ngspice runs 2 OpenMP threads whatever
+    # OMP_NUM_THREADS says, and their spin-waits slow parallel runs on a loaded machine
+    (run_dir / ".spiceinit").write_text(spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
     deck = write_deck(deck_body, corner, run_dir / f"{name}_{corner}.spice", name)
     names = measures_in(deck_body)
     log = run_dir / f"{name}_{corner}.log"
