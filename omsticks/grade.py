@@ -19,6 +19,14 @@ The grader copies the submission's regular files into a fresh work folder under
 ``lvs``         the layout against the *lab's own* netlist: KLayout deck and Magic + netgen
 ``sim``         Magic extraction with parasitics, the lab's bench at each corner
                 (points split over the corners)
+``skew``        (labs whose lab.toml names ``skew_from``) the submission's extracted cell in
+                omsticks.race's skew deck must resolve, TL first and FL first, the project's
+                measured minimum skew at ``skew_corner``, read from ``skew_from`` (written by
+                ``python -m omsticks.race skew``).  The figure is used only if it belongs to
+                the lab's reference as it compacts today (the digest of its extracted
+                netlist); otherwise, or if the file is missing, the grader measures it on the
+                reference first (same search) and writes the file; a reference that resolves
+                no skew fails the check with the reason.  No number is ever typed in.
 ``pin_access``  LEF written from the layout; every signal pin has >= 2 legal Metal2 access
                 points on the declared tracks, counted on the LEF and on the layout, equal
 ==============  ==========================================================================
@@ -42,6 +50,7 @@ import json
 import os
 import re
 import shutil
+import subprocess
 import sys
 import tempfile
 import time
@@ -54,7 +63,7 @@ from .errors import ToolError
 ROOT = Path(__file__).resolve().parent.parent
 LABS = ROOT / "labs"
 MAX_BYTES = 256 * 1024
-CHECKS = ("compaction", "netlist", "drc", "lvs", "sim", "pin_access")
+CHECKS = ("compaction", "netlist", "drc", "lvs", "sim", "skew", "pin_access")
 ALLOWED_IMPORTS = {"hdl21", "hdl21.prefix", "ihp_hdl21", "ihp_hdl21.primitives"}
 FORBIDDEN_NAMES = {"open", "exec", "eval", "compile", "__import__", "globals", "locals", "vars",
                    "getattr", "setattr", "delattr", "input", "breakpoint", "help", "exit", "quit",
@@ -76,6 +85,8 @@ class Lab:
     directions: dict[str, str]
     points: dict[str, int]
     title: str = ""
+    skew_from: Path | None = None
+    skew_corner: str = "ss"
 
 
 @dataclass
@@ -99,10 +110,13 @@ def load_lab(n: int, labs: Path = LABS) -> Lab:
     unknown = set(pts) - set(CHECKS)
     if unknown or not pts:
         raise ToolError(f"{f}: [points] must name checks among {', '.join(CHECKS)} (got {sorted(pts)})")
+    if "skew" in pts and "skew_from" not in t:
+        raise ToolError(f"{f}: [points] has 'skew' but no skew_from (the measured skew file)")
     return Lab(int(t.get("lab", n)), d, t["cell"], t.get("kind", "slice"), list(t["submit"]),
                list(t.get("optional", [])), d / t["netlist"], d / t["bench"],
                list(t.get("corners", ["tt", "ss"])), list(t.get("arrays", [])),
-               dict(t.get("directions", {})), pts, t.get("title", ""))
+               dict(t.get("directions", {})), pts, t.get("title", ""),
+               ROOT / t["skew_from"] if "skew_from" in t else None, t.get("skew_corner", "ss"))
 
 
 # ------------------------------------------------------------------ intake
@@ -260,11 +274,18 @@ def _drc_task(lab, gds, work, what):
     return r
 
 
-def _sim_task(lab, gds, work):
+def _pex_task(lab, gds, work):
+    from .pex import extract_magic
+    return extract_magic(gds, lab.cell, work / "pex", cell=lab.cell)
+
+
+def _sim_task(lab, f_px, work):
     from .flow import CellSpec, bench_deck, evaluate
-    from .pex import extract_magic, netlist_info
+    from .pex import netlist_info
     from .spice import CORNERS, run_bench
-    px = extract_magic(gds, lab.cell, work / "pex", cell=lab.cell)
+    px = f_px.result()
+    if isinstance(px, Exception):
+        raise px
     if not px.ok:
         return [px]
     netlist = Path(px.outputs["netlist"])
@@ -280,6 +301,73 @@ def _sim_task(lab, gds, work):
                 r.ok, r.reason = False, "; ".join(bad) + f" [{r.reason}]"
         out.append(r)
     return out
+
+
+def skew_target(lab: Lab, work: Path, jobs: int = 2):
+    """The project's measured minimum skew at the lab's corner: (seconds, where from, the
+    extracted rl_switch the skew deck uses) or (None, why not, ...).  Read from ``lab.skew_from`` when it belongs to the reference as it
+    extracts today; else measured on the reference (omsticks.race.min_skew) and written."""
+    from . import race
+    ref = {lab.cell: race.extract_stk(lab.dir / "reference" / f"{lab.cell}.stk", work / "race_ref")}
+    ref.update(race.extract_all(work / "race_ref", names=["rl_switch"]))
+    digests = {n: race.netlist_digest(ref[n].netlist) for n in (lab.cell, "rl_switch")}
+    sw = ref["rl_switch"]
+    p = lab.skew_from
+    shown = p.relative_to(ROOT) if p.is_relative_to(ROOT) else p
+    why = f"{shown} missing"
+    if p.is_file():
+        try:
+            data = json.loads(p.read_text())
+            row = next((r for r in data["corners"] if r["corner"] == lab.skew_corner), None)
+        except (ValueError, KeyError, TypeError) as e:
+            data, row, why = None, None, f"{shown} unreadable ({type(e).__name__}: {e})"
+        if data is not None:
+            if row is None:
+                why = f"{shown} has no {lab.skew_corner} row"
+            elif data.get("netlists") != digests:
+                why = f"{shown} was measured on another layout of the reference (netlist digests differ)"
+            elif row["min_skew_s"] is None:
+                return None, f"{shown}: the reference resolves no skew at {lab.skew_corner}: {row.get('reason')}", sw
+            else:
+                return row["min_skew_s"], f"{shown}", sw
+    try:
+        data = race.measure_skew(ref, [lab.skew_corner], jobs, 0.05e-12, run_root=work / "race_ref" / "runs")
+    except ToolError as e:
+        return None, f"{why}; measuring it on the reference failed: {e}", sw
+    data["measured_by"] = "omsticks.grade (the reference, because " + why + ")"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    tmp = p.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_text(json.dumps(data, indent=2) + "\n")
+    os.replace(tmp, p)
+    row = data["corners"][0]
+    if row["min_skew_s"] is None:
+        return None, f"{why}; the reference resolves no skew at {lab.skew_corner}: {row.get('reason')}", sw
+    return row["min_skew_s"], f"{shown} (measured now on the reference: {why})", sw
+
+
+def _skew_task(lab, f_px, f_target, work):
+    """(ok, reason): the submission's extracted cell resolves the target skew both ways."""
+    from . import race
+    px = f_px.result()
+    if isinstance(px, Exception):
+        return False, f"not run: extraction: {px}"
+    if not px.ok:
+        return False, f"not run: extraction: {px.reason}"
+    tgt = f_target.result()
+    if isinstance(tgt, Exception):
+        return False, f"no target skew: {tgt}"
+    s, src, sw = tgt
+    if s is None:
+        return False, f"no target skew: {src}"
+    ex = {"rl_switch": sw,
+          lab.cell: race.Extracted(lab.cell, Path(px.outputs["netlist"]), list(px.outputs["ports"]))}
+    got, secs = race.skew_decisions(ex, lab.skew_corner, s, work / "skew")
+    want = {"TL first": "T", "FL first": "F"}
+    name = {"T": "TL won", "F": "FL won", "?": "undecided"}
+    detail = ", ".join(f"{k}: {name[v]}" for k, v in got.items())
+    ok = got == want
+    head = f"{s * 1e12:.2f} ps at {lab.skew_corner} (from {src}): {detail}"
+    return ok, head if ok else f"does not resolve {head} (want TL first: TL won, FL first: FL won)"
 
 
 def _pin_access(lab, gds, work, ports):
@@ -336,19 +424,25 @@ def grade(lab: Lab, sub: str | Path, work: Path | None = None, jobs: int = 2,
     put("netlist", r is None, str(r) if r is not None else
         f"{len(ref.devices)} device(s), ports {' '.join(ref.pins)} as the lab's netlist")
     if gds is None:
-        for k in ("drc", "lvs", "sim", "pin_access"):
-            put(k, False, "not run: no layout (compaction failed)")
+        for k in ("drc", "lvs", "sim", "skew", "pin_access"):
+            if k in lab.points:
+                put(k, False, "not run: no layout (compaction failed)")
     else:
         from .lvs import run_lvs_klayout, run_lvs_netgen
+        # tasks that wait on another future are submitted after it (FIFO: no deadlock)
         with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+            f_px = ex.submit(_safe, _pex_task, lab, gds, work)
+            f_tgt = ex.submit(_safe, skew_target, lab, work, jobs) if "skew" in lab.points else None
             f_drc = [ex.submit(_safe, _drc_task, lab, gds, work, w) for w in ["cell"] + lab.arrays]
             f_lvs = [ex.submit(_safe, run_lvs_klayout, gds, lab.cell, ref.cdl, work / "lvs", lab.cell),
                      ex.submit(_safe, run_lvs_netgen, gds, lab.cell, ref.spice, work / "lvs_netgen", lab.cell)]
-            f_sim = ex.submit(_safe, _sim_task, lab, gds, work)
+            f_sim = ex.submit(_safe, _sim_task, lab, f_px, work)
+            f_skew = ex.submit(_safe, _skew_task, lab, f_px, f_tgt, work) if f_tgt else None
             f_pa = ex.submit(_safe, _pin_access, lab, gds, work, list(ref.pins))
             drc = [f.result() for f in f_drc]
             lvs = [f.result() for f in f_lvs]
             sim = f_sim.result()
+            skew = f_skew.result() if f_skew else None
             pa = f_pa.result()
 
         def why_not(rs, names):
@@ -375,6 +469,10 @@ def grade(lab: Lab, sub: str | Path, work: Path | None = None, jobs: int = 2,
             put("sim", len(okc) == len(corners),
                 "; ".join(f"{r.step} {'PASS' if r.ok else 'FAIL'}: {r.reason}" for r in corners),
                 frac=len(okc) / max(1, len(corners)))
+        if isinstance(skew, Exception):
+            put("skew", False, str(skew))
+        elif skew is not None:
+            put("skew", skew[0], skew[1])
         if isinstance(pa, Exception):
             put("pin_access", False, str(pa))
         else:
@@ -444,6 +542,17 @@ def datasheet(lab_no: int, out: str | Path, jobs: int = 2) -> Path:
     checks, info = grade(lab, sub, out / "work", jobs)
     if not all(c.points == c.max for c in checks):
         raise ToolError("the reference does not score full marks:\n" + table(checks))
+    if cfg.get("generator"):
+        # the lab's own page: its generator reads the lab's measurements (build/labN/*.json)
+        gen = lab.dir / cfg["generator"]
+        if not gen.is_file():
+            raise ToolError(f"{lab.dir / 'lab.toml'}: [datasheet] generator {cfg['generator']} not found")
+        _render_png(Path(info["gds"]), lab.cell, out / f"{lab.cell}.png")
+        shutil.copyfile(info["lef"], out / f"{lab.cell}.lef")
+        p = subprocess.run([sys.executable, str(gen), str(out)], capture_output=True, text=True, cwd=ROOT)
+        if p.returncode != 0:
+            raise ToolError(f"{gen.relative_to(ROOT)} exited {p.returncode}: {(p.stderr or p.stdout).strip()}")
+        return out / "datasheet.md"
     work, gds = Path(info["work"]), Path(info["gds"])
     png = _render_png(gds, lab.cell, out / f"{lab.cell}.png")
     netlist = next((work / "pex").glob("*_pex.spice"))

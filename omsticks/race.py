@@ -62,20 +62,53 @@ class Extracted:
     ports: list[str]
 
 
+def extract_stk(stk: Path, out: Path) -> Extracted:
+    """Compact one stick file (cell named as the file) and extract it with Magic."""
+    from . import compact
+    stk = Path(stk)
+    name = stk.stem
+    d = Path(out) / name
+    c = compact.compact(stk)
+    gds = d / f"{name}.gds"
+    compact.write_gds(c.layout, gds)
+    return extract_gds(gds, name, d / "pex")
+
+
+def extract_gds(gds: Path, name: str, run_dir: Path) -> Extracted:
+    from .pex import extract_magic
+    px = extract_magic(gds, name, run_dir, cell=name)
+    if not px.ok:
+        raise ToolError(f"{name}: extraction failed: {px.reason}")
+    return Extracted(name, Path(px.outputs["netlist"]), list(px.outputs["ports"]))
+
+
 def extract_all(out: Path = OUT, names=CELLS) -> dict[str, Extracted]:
     """Compact each cell from its stick file and extract it with Magic (parasitic caps)."""
     from . import flow
-    from .pex import extract_magic
     res = {}
     for spec in flow.cells(list(names)):
-        d = out / "cells"
+        d = Path(out) / "cells"
         flow.build(spec, d)
-        px = extract_magic(d / spec.name / f"{spec.name}.gds", spec.name,
-                           d / spec.name / "pex", cell=spec.name)
-        if not px.ok:
-            raise ToolError(f"{spec.name}: extraction failed: {px.reason}")
-        res[spec.name] = Extracted(spec.name, Path(px.outputs["netlist"]), list(px.outputs["ports"]))
+        res[spec.name] = extract_gds(d / spec.name / f"{spec.name}.gds", spec.name, d / spec.name / "pex")
     return res
+
+
+def netlist_digest(path: Path) -> str:
+    """sha256 of an extracted netlist in a canonical form (which layout a figure belongs to):
+    comments and element names dropped, capacitor ends sorted, lines sorted -- Magic writes
+    the same netlist with its lines and capacitor ends in a different order run to run."""
+    import hashlib
+    out = []
+    for l in Path(path).read_text(errors="replace").splitlines():
+        t = l.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0][0] in "Cc" and len(t) >= 4:
+            t = ["C"] + sorted(t[1:3]) + t[3:]
+        elif t[0][0] in "XxRrMm":
+            t = [t[0][0].upper()] + t[1:]
+        out.append(" ".join(t))
+    return hashlib.sha256("\n".join(sorted(out)).encode()).hexdigest()
 
 
 def _inst(name: str, ex: Extracted, nets: dict[str, str]) -> str:
@@ -199,15 +232,21 @@ def _decide(meas: dict, vdd: float) -> str:
 
 
 # ----------------------------------------------------------------------------- skew
+def skew_decisions(ex, corner, s, run_root) -> tuple[dict, float]:
+    """Run both signs of skew s; ({'TL first': 'T'|'F'|'?', 'FL first': ...}, seconds)."""
+    got, secs = {}, 0.0
+    for sign, label in ((1, "TL first"), (-1, "FL first")):
+        body, _ = skew_deck(ex, sign * s)
+        r = run_ngspice(body, corner, Path(run_root) / corner, f"skew_{corner}_{sign * s * 1e15:+.0f}fs")
+        secs += r["seconds"]
+        got[label] = _decide(r["meas"], r["vdd"])
+    return got, secs
+
+
 def _skew_point(ex, corner, s, run_root) -> tuple[float, bool, float]:
     """Both signs of skew s; (s, resolved, seconds)."""
-    ok, secs = True, 0.0
-    for sign, want in ((1, "T"), (-1, "F")):
-        body, _ = skew_deck(ex, sign * s)
-        r = run_ngspice(body, corner, run_root / corner, f"skew_{corner}_{sign * s * 1e15:+.0f}fs")
-        secs += r["seconds"]
-        ok = ok and _decide(r["meas"], r["vdd"]) == want
-    return s, ok, secs
+    got, secs = skew_decisions(ex, corner, s, run_root)
+    return s, got == {"TL first": "T", "FL first": "F"}, secs
 
 
 def min_skew(ex, corner: str, jobs: int = 4, hi: float = 50e-12, tol: float = 0.05e-12,
@@ -256,49 +295,101 @@ def wilson(k: int, n: int, z: float = 1.959963984540054) -> tuple[float, float]:
     return lo, hi
 
 
-def _mc_sample(ex, corner, delay, seed, run_root):
+def _mc_sample(ex, corner, delay, seed, run_root, timeout: float = 3600):
+    """One sample: (winner 'T'|'F'|'?'|'E' (ngspice error), seconds, tap4, error text).
+
+    The decision is kept beside the deck (``s<seed>.json``, keyed by the deck's text), so a
+    run that was stopped resumes without redoing finished samples."""
     body, _ = mc_deck(ex, delay)
     tag = "cdl" if delay == "cdl" else f"{delay * 1e12:g}ps"
-    r = run_ngspice(body, corner, run_root / f"mc_{corner}_{tag}", f"s{seed}", seed=seed)
-    return _decide(r["meas"], r["vdd"]), r["seconds"], r["meas"].get("tap4")
+    d = Path(run_root) / f"mc_{corner}_{tag}"
+    import hashlib
+    nets = "|".join(netlist_digest(e.netlist) for e in ex.values())   # the layouts, not just paths
+    key = hashlib.sha256(f"{corner}|{seed}|{body}|{nets}".encode()).hexdigest()
+    done = d / f"s{seed}.json"
+    if done.is_file():
+        try:
+            j = json.loads(done.read_text())
+            if j.get("key") == key and j["winner"] != "E":
+                return j["winner"], j["seconds"], j["tap4"], None
+        except (ValueError, KeyError):
+            pass
+    try:
+        r = run_ngspice(body, corner, d, f"s{seed}", seed=seed, timeout=timeout)
+        out = (_decide(r["meas"], r["vdd"]), r["seconds"], r["meas"].get("tap4"), None)
+    except (ToolError, subprocess.TimeoutExpired, OSError) as e:
+        out = ("E", 0.0, None, str(e).splitlines()[0][:300])
+    d.mkdir(parents=True, exist_ok=True)
+    done.write_text(json.dumps({"key": key, "winner": out[0], "seconds": out[1], "tap4": out[2],
+                                "error": out[3]}) + "\n")
+    return out
+
+
+def _summary(corners, delays, results, seed0, samples_asked) -> list[dict]:
+    points = []
+    for c in corners:
+        for d in delays:
+            rs = [results[(c, d, seed0 + i)] for i in range(samples_asked) if (c, d, seed0 + i) in results]
+            good = [r for r in rs if r[0] != "E"]
+            n = len(good)
+            pt = {"corner": c, "taps": "rl_cdl" if d == "cdl" else "ideal",
+                  "tap_delay_s": d if d != "cdl" else None,
+                  "samples": n, "samples_asked": samples_asked,
+                  "errors": len(rs) - n, "first_error": next((r[3] for r in rs if r[0] == "E"), None)}
+            if n:
+                fails = sum(1 for w, _, _, _ in good if w != "F")
+                lo, hi = wilson(fails, n)
+                secs = [t for _, t, _, _ in good]
+                pt.update({"failures": fails, "undecided": sum(1 for w, *_ in good if w == "?"),
+                           "rate": fails / n, "wilson95": [lo, hi],
+                           "sample_seconds_mean": sum(secs) / n, "sample_seconds_max": max(secs)})
+            taps = [t4 / 4 for _, _, t4, _ in good if t4 is not None]
+            if d == "cdl" and taps:
+                m = sum(taps) / len(taps)
+                pt["tap_delay_s"] = m
+                pt["tap_delay_sigma_s"] = math.sqrt(sum((t - m) ** 2 for t in taps) / max(1, len(taps) - 1))
+            points.append(pt)
+    return points
 
 
 def monte_carlo(ex, corners, delays, samples: int, jobs: int = 8, seed0: int = 1,
-                run_root: Path = OUT / "runs") -> dict:
-    """Failure rate per corner and tap delay; one process per sample, own seed."""
+                run_root: Path = OUT / "runs", budget: float | None = None,
+                progress=None, timeout: float = 3600) -> dict:
+    """Failure rate per corner and tap delay; one process per sample, own seed.
+
+    Samples are run seed by seed across all points (so every point has about as many when
+    ``budget`` seconds of wall time stop the run early); ``progress(done, total, partial)``
+    is called as samples finish.  A sample ngspice fails on is counted under ``errors``,
+    not as a pass or a failure."""
     t0 = time.monotonic()
-    points = []
-    tasks = []
-    for c in corners:
-        for d in delays:
-            for i in range(samples):
-                tasks.append((c, d, seed0 + i))
+    tasks = [(c, d, seed0 + i) for i in range(samples) for c in corners for d in delays]
     results: dict = {}
+    stopped = False
     with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futs = {pool.submit(_mc_sample, ex, c, d, s, run_root): (c, d, s) for c, d, s in tasks}
-        for f in cf.as_completed(futs):
-            results[futs[f]] = f.result()
-    for c in corners:
-        for d in delays:
-            rs = [results[(c, d, seed0 + i)] for i in range(samples)]
-            fails = sum(1 for w, _, _ in rs if w != "F")
-            undecided = sum(1 for w, _, _ in rs if w == "?")
-            lo, hi = wilson(fails, samples)
-            secs = [t for _, t, _ in rs]
-            taps = [t4 / 4 for _, _, t4 in rs if t4 is not None]
-            pt = {"corner": c, "taps": "rl_cdl" if d == "cdl" else "ideal",
-                  "tap_delay_s": (sum(taps) / len(taps) if taps else None) if d == "cdl" else d,
-                  "samples": samples, "failures": fails, "undecided": undecided,
-                  "rate": fails / samples, "wilson95": [lo, hi],
-                  "sample_seconds_mean": sum(secs) / len(secs), "sample_seconds_max": max(secs)}
-            if taps:
-                m = sum(taps) / len(taps)
-                pt["tap_delay_sigma_s"] = math.sqrt(sum((t - m) ** 2 for t in taps) / max(1, len(taps) - 1))
-            points.append(pt)
+        it = iter(tasks)
+        running: dict = {}
+        while True:
+            while len(running) < 2 * jobs and not stopped:
+                if budget is not None and time.monotonic() - t0 > budget:
+                    stopped = True
+                    break
+                t = next(it, None)
+                if t is None:
+                    break
+                running[pool.submit(_mc_sample, ex, *t, run_root, timeout)] = t
+            if not running:
+                break
+            done, _ = cf.wait(running, return_when=cf.FIRST_COMPLETED)
+            for f in done:
+                results[running.pop(f)] = f.result()
+            if progress:
+                progress(len(results), len(tasks), results)
     return {"pattern": {k: v[2] for k, v in PATTERN.items()},
             "lines": {k: v[0] for k, v in PATTERN.items()} | {"termination": TERM[0]},
-            "full_run": samples >= FULL_SAMPLES, "points": points,
-            "seconds": time.monotonic() - t0, "jobs": jobs}
+            "full_run": all(p["samples"] >= FULL_SAMPLES for p in _summary(corners, delays, results, seed0, samples)),
+            "stopped_by_budget": stopped, "budget_s": budget,
+            "points": _summary(corners, delays, results, seed0, samples),
+            "seconds": time.monotonic() - t0, "jobs": jobs, "seed0": seed0}
 
 
 # ----------------------------------------------------------------------------- CLI
@@ -307,6 +398,18 @@ def _write(name: str, data: dict, out: Path = OUT) -> Path:
     p = out / name
     p.write_text(json.dumps(data, indent=2) + "\n")
     return p
+
+
+def measure_skew(ex, corners, jobs: int, tol: float, run_root: Path = OUT / "runs") -> dict:
+    """min_skew at each corner (corners in parallel, ``jobs`` split over them), with the
+    digests of the extracted netlists the figures belong to."""
+    t0 = time.monotonic()
+    per_jobs = max(1, jobs // len(corners))
+    with cf.ThreadPoolExecutor(max_workers=min(len(corners), jobs)) as pool:
+        per = list(pool.map(lambda c: min_skew(ex, c, jobs=per_jobs, tol=tol, run_root=run_root), corners))
+    return {"corners": per, "pad_switches_per_line": PAD, "window_s": WINDOW, "jobs": jobs,
+            "netlists": {n: netlist_digest(ex[n].netlist) for n in ("rl_wtac", "rl_switch")},
+            "seconds": time.monotonic() - t0}
 
 
 def main(argv=None) -> int:
@@ -323,21 +426,31 @@ def main(argv=None) -> int:
     b.add_argument("--samples", type=int, default=FULL_SAMPLES)
     b.add_argument("--jobs", type=int, default=os.cpu_count() or 4)
     b.add_argument("--seed", type=int, default=1)
+    b.add_argument("--budget", type=float, default=None,
+                   help="minutes of wall time: start no sample after this (the JSON says so)")
+    b.add_argument("--timeout", type=float, default=3600, help="seconds one ngspice sample may take")
+    b.add_argument("--out", default="mc.json", help="file name under build/lab2")
     args = ap.parse_args(argv)
     t0 = time.monotonic()
     ex = extract_all()
     t_ex = time.monotonic() - t0
     if args.cmd == "skew":
-        per = [min_skew(ex, c, jobs=max(1, args.jobs // len(args.corners)), tol=args.tol * 1e-12)
-               for c in args.corners] if args.jobs < len(args.corners) else None
-        if per is None:
-            with cf.ThreadPoolExecutor(max_workers=len(args.corners)) as pool:
-                per = list(pool.map(lambda c: min_skew(ex, c, jobs=max(1, args.jobs // len(args.corners)),
-                                                       tol=args.tol * 1e-12), args.corners))
-        data = {"corners": per, "pad_switches_per_line": PAD, "window_s": WINDOW,
-                "extract_seconds": t_ex, "seconds": time.monotonic() - t0}
+        bad = [c for c in args.corners if c not in CORNERS]
+        if bad:
+            ap.error(f"unknown corner(s) {bad}")
+        data = measure_skew(ex, args.corners, args.jobs, args.tol * 1e-12)
+        data["extract_seconds"] = t_ex
+        old = OUT / "skew.json"
+        if old.is_file():     # keep other corners measured on the same layouts
+            try:
+                prev = json.loads(old.read_text())
+            except ValueError:
+                prev = {}
+            if prev.get("netlists") == data["netlists"]:
+                keep = [r for r in prev.get("corners", []) if r["corner"] not in args.corners]
+                data["corners"] = keep + data["corners"]
         p = _write("skew.json", data)
-        for r in per:
+        for r in data["corners"]:
             v = r["min_skew_s"]
             print(f"{r['corner']}: min skew {'not resolved' if v is None else f'{v * 1e12:.3f} ps'} "
                   f"({r['sims']} sims, {r['seconds']:.1f} s)")
@@ -345,13 +458,29 @@ def main(argv=None) -> int:
         if args.samples < 1:
             ap.error("--samples must be >= 1")
         delays = ["cdl" if d == "cdl" else float(d) * 1e-12 for d in args.delays]
-        data = monte_carlo(ex, args.corners, delays, args.samples, jobs=args.jobs, seed0=args.seed)
+        last = [time.monotonic()]
+
+        def progress(done, total, results):
+            if time.monotonic() - last[0] > 60 or done == total:
+                last[0] = time.monotonic()
+                errs = sum(1 for r in results.values() if r[0] == "E")
+                print(f"mc: {done}/{total} samples, {errs} errors, {time.monotonic() - t0:.0f} s", flush=True)
+                _write(args.out.replace(".json", ".partial.json"),
+                       {"done": done, "total": total,
+                        "points": _summary(args.corners, delays, results, args.seed, args.samples)})
+
+        data = monte_carlo(ex, args.corners, delays, args.samples, jobs=args.jobs, seed0=args.seed,
+                           budget=None if args.budget is None else args.budget * 60, progress=progress,
+                           timeout=args.timeout)
         data["extract_seconds"] = t_ex
-        p = _write("mc.json" if args.samples >= FULL_SAMPLES else "mc_small.json", data)
+        data["netlists"] = {n: netlist_digest(ex[n].netlist) for n in CELLS}
+        p = _write(args.out, data)
         for pt in data["points"]:
             d = pt["tap_delay_s"]
-            print(f"{pt['corner']} {pt['taps']:>6} {('?' if d is None else f'{d * 1e12:6.1f} ps')}: "
-                  f"{pt['failures']}/{pt['samples']} fail, 95% CI [{pt['wilson95'][0]:.4f}, {pt['wilson95'][1]:.4f}]")
+            res = (f"{pt['failures']}/{pt['samples']} fail, 95% CI [{pt['wilson95'][0]:.4f}, {pt['wilson95'][1]:.4f}]"
+                   if pt["samples"] else "no samples")
+            print(f"{pt['corner']} {pt['taps']:>6} {('?' if d is None else f'{d * 1e12:6.1f} ps')}: {res}"
+                  + (f"; {pt['errors']} ngspice errors (first: {pt['first_error']})" if pt["errors"] else ""))
     print(f"wrote {p}")
     return 0
 

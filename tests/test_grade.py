@@ -21,12 +21,13 @@ CASES = Path(__file__).parent / "cases" / "lab1"
 pytestmark = pytest.mark.slow
 
 
-def _grade(src: Path, tmp: Path, name: str | None = None):
+def _grade(src: Path, tmp: Path, name: str | None = None, lab: int = 1):
     sub = tmp / (name or src.name)
     shutil.copytree(src, sub, symlinks=True)
-    before = sorted(p.name for p in LAB.rglob("*"))
-    rc = grade.run(1, sub, work=tmp / "work", jobs=2)
-    assert sorted(p.name for p in LAB.rglob("*")) == before        # never writes into labs/
+    d = ROOT / "labs" / f"lab{lab}"
+    before = sorted(p.name for p in d.rglob("*"))
+    rc = grade.run(lab, sub, work=tmp / "work", jobs=2)
+    assert sorted(p.name for p in d.rglob("*")) == before        # never writes into labs/
     rows = json.loads((sub / "grade.json").read_text())
     return rc, {r["check"]: r for r in rows}
 
@@ -38,7 +39,7 @@ def _lost(rows):
 def test_reference_full_marks(tmp_path, capsys):
     rc, rows = _grade(LAB / "reference", tmp_path)
     assert rc == 0, rows
-    assert set(rows) == set(grade.CHECKS)
+    assert set(rows) == set(grade.load_lab(1).points) == set(grade.CHECKS) - {"skew"}
     assert all(r["points"] == r["max"] > 0 for r in rows.values())
     assert sum(r["max"] for r in rows.values()) == 100
     out = capsys.readouterr().out
@@ -122,3 +123,64 @@ def test_schematic_safety_unit():
     f = CASES / "sch_imports_os" / "rl_switch_sch.py"
     assert "imports 'os'" in grade.schematic_safety(f, "x.py")
     assert grade.schematic_safety(LAB / "reference" / "rl_switch_sch.py", "x.py") is None
+
+
+# ------------------------------------------------------------------ Lab 2 (the WTAC, with the skew check)
+LAB2 = ROOT / "labs" / "lab2"
+
+
+def _skew_file():
+    """The project's measured skew file as the grader reads it (measured by the grader on
+    the reference if it was missing or belongs to another layout)."""
+    return json.loads(grade.load_lab(2).skew_from.read_text())
+
+
+def test_lab2_reference_full_marks_and_resolves_the_measured_skew(tmp_path, capsys):
+    rc, rows = _grade(LAB2 / "reference", tmp_path, lab=2)
+    assert rc == 0, rows
+    assert set(rows) == set(grade.CHECKS)
+    assert sum(r["max"] for r in rows.values()) == 100
+    assert all(r["points"] == r["max"] > 0 for r in rows.values())
+    # the figure the check used is the one in the file, printed as measured there
+    ss = next(r for r in _skew_file()["corners"] if r["corner"] == "ss")
+    assert f"{ss['min_skew_s'] * 1e12:.2f} ps at ss" in rows["skew"]["reason"]
+    assert "TL first: TL won, FL first: FL won" in rows["skew"]["reason"]
+
+
+def test_lab2_skeleton_partial_with_reasons(tmp_path):
+    rc, rows = _grade(LAB2 / "skeleton", tmp_path, lab=2)
+    assert rc == 1
+    got = sum(r["points"] for r in rows.values())
+    assert 0 < got < 100
+    assert rows["compaction"]["points"] == rows["compaction"]["max"]
+    # no cross-coupled pair: the netlist, LVS and the skew check all lose their points
+    assert _lost(rows) >= {"netlist", "lvs", "skew"}
+    assert "devices differ" in rows["netlist"]["reason"]
+    assert "does not resolve" in rows["skew"]["reason"] and "ps at ss" in rows["skew"]["reason"]
+    for k in _lost(rows):
+        assert rows[k]["reason"]
+
+
+def test_lab2_skew_target_reads_file_only_for_its_layout(tmp_path):
+    """A file for the reference's current layout is read as is (here: one saying the
+    reference resolves nothing, which fails with that reason, never a typed number)."""
+    from omsticks import race
+    lab = grade.load_lab(2)
+    ref = race.extract_stk(LAB2 / "reference" / "rl_wtac.stk", tmp_path / "x")
+    sw = race.extract_all(tmp_path / "x", names=["rl_switch"])["rl_switch"]
+    f = tmp_path / "skew.json"
+    f.write_text(json.dumps({"corners": [{"corner": "ss", "min_skew_s": None, "reason": "planted"}],
+                             "netlists": {"rl_wtac": race.netlist_digest(ref.netlist),
+                                          "rl_switch": race.netlist_digest(sw.netlist)}}))
+    lab.skew_from = f
+    v, why, _ = grade.skew_target(lab, tmp_path / "w")
+    assert v is None and "resolves no skew at ss: planted" in why
+
+
+def test_lab_with_skew_points_needs_a_skew_file(tmp_path):
+    d = tmp_path / "lab7"
+    d.mkdir()
+    text = (LAB2 / "lab.toml").read_text()
+    (d / "lab.toml").write_text("\n".join(l for l in text.splitlines() if not l.startswith("skew_from")))
+    with pytest.raises(Exception, match="no skew_from"):
+        grade.load_lab(7, tmp_path)
