@@ -369,7 +369,7 @@ def _run_check(check: str, spec: flow.CellSpec, out: Path, arg=None) -> list[Res
         if check == "lef":
             return [_lef_check(spec, out)]
         if check == "liberty":
-            raise ToolError("no Liberty re-simulation hook in omsticks.damage yet")
+            return [_liberty_check(spec, out)]
         if check == "sim-swapped":
             return _sim_swapped(spec, out, arg)
         raise ToolError(f"unknown check {check}")
@@ -391,6 +391,11 @@ def verdict(check: str, rs: list[Result], rule: str | None = None) -> tuple[bool
         r = rs[0]
         if r.ok:
             return False, "pin access passed: " + r.reason
+        return True, r.reason
+    if check == "liberty":
+        r = rs[0]
+        if r.ok:
+            return False, "re-simulated arc within the table: " + r.reason
         return True, r.reason
     if check == "lvs":
         r = rs[0]
@@ -431,7 +436,36 @@ CHECKS = {   # damage -> [(check on the damaged copy, the same check on the unda
     "swap": [("lvs", "lvs"), ("sim-swapped", "sim")],
     "cut": [("lvs", "lvs")],
     "lefpin": [("lef", "lef")],
+    "liberty": [("liberty", "liberty")],
 }
+
+
+def _liberty_tt() -> Path:
+    from . import liberty
+    return liberty.LIBDIR / f"{liberty.LIBS['tt']}.lib"
+
+
+def damage_liberty(spec: flow.CellSpec, d: Path) -> dict:
+    """A copy of the committed tt Liberty with this cell's rise delays halved."""
+    from . import liberty
+    if spec.kind != "row" or spec.name not in liberty.available() or not liberty.function(spec.name).inputs:
+        return {}
+    lib = _liberty_tt()
+    if not lib.is_file():
+        return {}
+    dst = d / spec.name / f"{spec.name}.lib"
+    dst.write_text(liberty.halve_rise(lib.read_text(), spec.name))
+    return {"what": f"cell_rise of {spec.name} halved in {lib.name}", "lib": str(dst)}
+
+
+def _liberty_check(spec: flow.CellSpec, out: Path) -> Result:
+    """The re-simulation check: the damaged copy's Liberty if there is one, else the committed."""
+    from . import liberty
+    lib = out / spec.name / f"{spec.name}.lib"
+    text = (lib if lib.is_file() else _liberty_tt()).read_text()
+    r = liberty.arc_check(spec.name, text, work=out / spec.name / "liberty_work")
+    r.step = "liberty"
+    return r
 
 
 @dataclass
@@ -480,6 +514,7 @@ TIERS = {
     "cut": [lambda s, d: damage_cut(_gds(s, d), True),
             lambda s, d: damage_cut(_gds(s, d), False)],
     "lefpin": [lambda s, d: damage_lefpin(_gds(s, d), s.name, s.kind, d / s.name / f"{s.name}.lef")],
+    "liberty": [damage_liberty],
 }
 NEEDS = {"lefpin": ("lef", "pinaccess"), "liberty": ("liberty",)}
 

@@ -580,3 +580,57 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ---------------------------------------------------------------- the re-simulation check
+# One rising arc per timed cell at tt, off the table grid (between index 2 and 3 of both
+# axes), re-simulated on a fresh compaction and extraction, must land within 10 % of the
+# table's interpolated value.  CI runs it on the committed files and on a damaged copy.
+RESIM_SLEW = 0.25            # ns
+RESIM_LOAD1 = 0.05           # pF times the drive
+RESIM_TOL = 0.10
+
+
+def within(sim: float, table: float, tol: float = RESIM_TOL) -> bool:
+    return abs(sim - table) <= tol * abs(table)
+
+
+def table_rise(lib_text: str, name: str, slew: float, load: float) -> float:
+    from . import compare
+    s = compare.summary(compare._cell_group(lib_text, name))
+    return compare.interp(s["cell_rise"], slew, load)
+
+
+def halve_rise(lib_text: str, name: str) -> str:
+    """The library text with every cell_rise value of one cell halved (a planted fault)."""
+    m = re.search(r"^  cell \(%s\) \{\n.*?^  \}\n" % re.escape(name), lib_text, re.M | re.S)
+    cell = m.group(0)
+    r = re.search(r"cell_rise \(\w+\) \{.*?values \((.*?)\);", cell, re.S)
+
+    def half(v):
+        return f"{float(v.group(0)) / 2:.6g}"
+    vals = re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", half, r.group(1))
+    cell2 = cell[:r.start(1)] + vals + cell[r.end(1):]
+    return lib_text[:m.start()] + cell2 + lib_text[m.end():]
+
+
+def resim_rise(name: str, work: Path = WORK) -> tuple[float, float]:
+    """(simulated cell_rise in ns, load in pF) at the re-simulation point, at tt."""
+    prepare(name, work)
+    fn = function(name)
+    point = (RESIM_SLEW, round(RESIM_LOAD1 * fn.drive, 6), "resim", False)
+    vals, _ = simulate(name, "tt", point, work)
+    return vals["drise_resim"] * 1e9, point[1]
+
+
+def arc_check(name: str, lib_text: str, work: Path = WORK, sim: tuple[float, float] | None = None):
+    """Result: the re-simulated arc of ``name`` against the table in ``lib_text``."""
+    import time as _t
+    from .result import Result
+    t0 = _t.monotonic()
+    ns, load = sim or resim_rise(name, work)
+    table = table_rise(lib_text, name, RESIM_SLEW, load)
+    ok = within(ns, table)
+    return Result(name, "liberty-arc", ok, _t.monotonic() - t0,
+                  reason=f"cell_rise at {RESIM_SLEW} ns / {load} pF: simulated {ns:.4g} ns, table {table:.4g} ns "
+                         f"({(table - ns) / ns * 100:+.1f} %, limit {RESIM_TOL * 100:.0f} %)")

@@ -13,32 +13,8 @@ LIBS = [liberty.LIBDIR / f"{n}.lib" for n in liberty.LIBS.values()]
 CELLS = liberty.available()
 TIMED = [n for n in CELLS if liberty.function(n).inputs]
 
-# The re-simulated arc: cell_rise at tt, off the table grid (between index 2 and 3 of both axes),
-# so the check covers the table's interpolation as well as its points.
-RESIM_SLEW = 0.25            # ns
-RESIM_LOAD1 = 0.05           # pF times the drive
-
-
-def within(sim: float, table: float, tol: float = 0.10) -> bool:
-    return abs(sim - table) <= tol * abs(table)
-
-
-def table_rise(lib_text: str, name: str, slew: float, load: float) -> float:
-    s = compare.summary(compare._cell_group(lib_text, name))
-    return compare.interp(s["cell_rise"], slew, load)
-
-
-def halve_rise(lib_text: str, name: str) -> str:
-    """The library text with every cell_rise value of one cell halved."""
-    m = re.search(r"^  cell \(%s\) \{\n.*?^  \}\n" % re.escape(name), lib_text, re.M | re.S)
-    cell = m.group(0)
-    r = re.search(r"cell_rise \(\w+\) \{.*?values \((.*?)\);", cell, re.S)
-
-    def half(v):
-        return f"{float(v.group(0)) / 2:.6g}"
-    vals = re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", half, r.group(1))
-    cell2 = cell[:r.start(1)] + vals + cell[r.end(1):]
-    return lib_text[:m.start()] + cell2 + lib_text[m.end():]
+RESIM_SLEW, RESIM_LOAD1 = liberty.RESIM_SLEW, liberty.RESIM_LOAD1
+within, table_rise, halve_rise = liberty.within, liberty.table_rise, liberty.halve_rise
 
 
 @pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.stem)
