@@ -85,10 +85,54 @@ and a constraint is added for each pair that is too close, until none is. Minimu
 pads; templates fix rails, tracks, the NWell edge and the tap band. When constraints
 contradict, the error names the chain of rules that conflict.
 
+## The library
+
+| cell | what | template | width |
+|---|---|---|---|
+| `rl_switch` | Lab 1: a clock-gated nMOS on a race line (a ROM bit) | slice | 4 sites |
+| `rl_wtac` | Lab 2: winner-take-all circuit (precharge, cross-coupled pair, keepers) | slice | see `omsticks compact` |
+| `rl_cdl` | clock distribution line tap delay (two inverters) | slice | |
+| `rl_term` | termination switch at the race line's far end | slice | |
+| `om_inv_1/2/4`, `om_buf_1/2/4` | periphery inverters and buffers | row | `docs/compare.md` |
+| `om_pchg` | clocked precharge driver (PCHB = !CLK, drive 4) | row | |
+| `om_tiehi`, `om_tielo`, `om_tap`, `om_fill_1/2/4/8` | tie, tap and fill cells | row | |
+
+Every cell is rebuilt from its stick file by the sign-off and must pass: the kit's DRC alone
+and in abutment arrays, LVS with the kit's KLayout deck and with Magic + netgen against its
+hand-written hdl21 schematic, its bench on the Magic-extracted netlist at tt and ss, and the
+XOR originality check. Tap and fill cells (`NO_DEVICES = True` in their schematic) have no
+circuit to compare; their checks are DRC, a stated DC test on the extracted netlist and the
+LVS of the placed block that uses them.
+
+Views: `lib/omsticks.lef` is written by `omsticks lef`; Liberty at typ 1.20 V 25 C, slow
+1.08 V 125 C and fast 1.32 V -40 C in `lib/` (`omsticks lib`, NLDM 7x7 on the kit's own
+table axes, from ngspice on Magic extractions); Verilog models in `lib/omsticks.v`;
+`docs/compare.md` compares area, delay, energy and leakage with the kit's cells.
+
+## Labs and grading
+
+`labs/lab1/` (switch bitcell) and `labs/lab2/` (WTAC) hold a skeleton for students, the
+reference, a rubric with points per check and a datasheet template filled at build time.
+`omsticks grade --lab N DIR` (or `make grade LAB=N SUBMISSION=DIR`) grades a submission in a
+copy, prints a table of checks with points and reasons, writes `DIR/grade.json` and exits 0
+only with full marks. `make lab1` grades the reference and writes `build/labs/lab1/datasheet.md`
+with a picture rendered from the layout and the measured delay and energy.
+
+## CI gate
+
+`make test` (what `.ci/run` calls) rebuilds every cell and runs every check above, the
+OpenROAD block (`omsticks block`: every row cell placed and routed with our own site, fill,
+tie and tap cells, no kit cell; merged GDS through the kit's DRC and LVS; OpenSTA on our
+Liberty), the Liberty checks (OpenSTA reads every file without warnings, committed files
+equal regenerated ones, one arc per cell re-simulated within 10 %), and the damage suite
+(`omsticks damage`): a spacing cut below M1.b (DRC), the only contact of a node removed
+(LVS and simulation), two inputs of an asymmetric cell swapped (LVS and simulation), an
+inner node cut (LVS), a LEF pin moved off its shape (pin access) and a Liberty delay halved
+(re-simulation) must each be caught.
+
 ## Measured
 
-Sign-off of the clean control device (`bench/bench_signoff.py`, median of 3,
-this 8-core machine):
+Sign-off of the clean control device (`bench/bench_signoff.py`, median of 3, 8 cores, idle):
 
 | step | seconds |
 |---|---:|
@@ -99,11 +143,33 @@ this 8-core machine):
 | Extraction klayout-pex 2.5D | 3.17 |
 | ngspice transient (tt, 3 ns) | 0.16 |
 
-Compaction (`bench/bench_compact.py`): 7-8 ms per cell for `rl_switch` and `om_inv_1`. One
-nMOS (W = 0.3 um, L = 0.13 um) with two contacts: bounding box of Activ, GatPoly and Cont
-1.086 um2 compacted against 1.352 um2 for the device drawn by hand in
+Compaction (`bench/bench_compact.py`): 7-8 ms per small cell, under 1 s for the largest
+(`rl_wtac`). One nMOS (W = 0.3 um, L = 0.13 um) with two contacts: bounding box of Activ,
+GatPoly and Cont 1.086 um2 compacted against 1.352 um2 for the device drawn by hand in
 `tests/cases/controls.py` (ratio 0.80; the hand-drawn device has a larger gate pad).
 
-Cells (template cells are 3.78 um high): `rl_switch` 2.40 um wide (5 sites), `om_inv_1`
-2.40 um (5 sites; the kit's `sg13g2_inv_1` is 2 sites: our compactor keeps half-spacing
-margins at every cell edge and does not yet share diffusion with the neighbour).
+Grading one Lab 1 submission (`bench/bench_grade.py`): about 27 s on 2 cores.
+Characterisation of the 14 row cells at 3 corners (`bench/bench_liberty.py`): 6.0 min on 2
+cores, 2.5-3.7 min with `--jobs 8` on a loaded 8-core machine.
+The periphery block (`bench/bench_block.py`, 931 instances of our 14 row cells): route 39 s,
+DRC 40 s, LVS 5 s on 8 cores; 94 s in all on 2 cores.
+
+Against the kit (`docs/compare.md`, tt): inverters 3-4 % slower at the kit's table point,
+buffers 10-12 % slower; every logic cell is wider than the kit's (inverter 4 sites against
+3, buffer 1 7 against 4): each of our cells carries its own substrate and NWell taps and the
+compactor keeps half-spacing margins at every cell edge. Leakage is 25-40 % below the kit's
+figures at tt.
+
+## Kit and tool behaviours found here
+
+- ngspice runs two OpenMP threads whatever `OMP_NUM_THREADS` says; under load their
+  spin-waits made a 0.35 s run take 44 s. Every deck's `.spiceinit` adds `set num_threads=1`.
+- Magic makes a port of a label only if the pin shape under it is a plain rectangle; our GDS
+  pin is the labelled stick's rectangle, and the LEF pin is all the metal joined to it.
+- Magic writes parasitic caps in a different order from run to run; the Liberty flow sorts
+  the netlist first so that regenerated files are byte-identical.
+- KLayout's LVS extracts no circuit from a cell without devices, and netgen refuses an empty
+  cell: tap and fill cells are checked as described above.
+- `lctime` is not served by the package index here; `omsticks/liberty.py` drives ngspice
+  itself. `liberty-parser` reads Liberty for `docs/compare.md`. matplotlib is not installed,
+  so Lab 2's datasheet has no plot yet.
