@@ -54,7 +54,9 @@ def _lib(args) -> int:
     v.write_text(verilog.text())
     md = liberty.ROOT / "docs" / "compare.md"
     md.write_text(compare.markdown())
-    for p in list(files.values()) + [v, md]:
+    from . import lef
+    lf = lef.write(lef.LIBRARY_LEF, lef.library_lef(Path(args.out)))
+    for p in list(files.values()) + [v, md, lf]:
         print(f"wrote {p}")
     return 0
 
@@ -84,8 +86,9 @@ def parser() -> argparse.ArgumentParser:
     grade.add_parser(sub)
     from . import block
     block.add_parser(sub)
-    lb = sub.add_parser("lib", help="characterise the row cells: lib/*.lib, lib/omsticks.v, docs/compare.md")
+    lb = sub.add_parser("lib", help="the library views: lib/*.lib (characterised), lib/omsticks.v, lib/omsticks.lef, docs/compare.md")
     lb.add_argument("--jobs", type=int, default=2)
+    lb.add_argument("--out", default="build", help="where the cells are rebuilt for the LEF")
     lb.set_defaults(func=_lib)
     g = sub.add_parser("lef", help="write the LEF MACRO of one compacted cell (with the SITE definitions)")
     g.add_argument("gds")

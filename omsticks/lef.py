@@ -102,3 +102,24 @@ def write(path: str | Path, text: str) -> Path:
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(text)
     return p
+
+
+LIBRARY_LEF = Path(__file__).resolve().parent.parent / "lib" / "omsticks.lef"
+
+
+def library_lef(build_dir: str | Path) -> str:
+    """The LEF of every cell of the library (SITE definitions and one MACRO per cell).
+
+    Cells are rebuilt from their stick files into ``build_dir``; pin directions come from
+    the hand-written schematics (a port that reaches only gates is an INPUT, one on a drain
+    or source an OUTPUT)."""
+    from . import flow, netlists
+    from .block import directions
+    macros = []
+    for spec in flow.cells():
+        flow.build(spec, Path(build_dir))
+        n = netlists.schematic(spec.dir, Path(build_dir) / spec.name / "sch")
+        dirs = directions(n.pins, n.devices) if n.devices else {}
+        gds = Path(build_dir) / spec.name / f"{spec.name}.gds"
+        macros.append(macro_lef(gds, spec.name, spec.kind, dirs))
+    return lef_file(macros)
