@@ -5,17 +5,23 @@ KLayout deck and Magic+netgen against the hdl21 schematics, Magic extraction and
 benches at tt and ss, XOR against the kit's cells) and fails on any failed step.
 """
 import os
+import time
 from pathlib import Path
 
 import pytest
 
 from omsticks import flow
 
+from conftest import SUMMARY
+
 
 @pytest.mark.slow
 def test_every_cell_signs_off(tmp_path):
     jobs = int(os.environ.get("OMSTICKS_JOBS", os.cpu_count() or 2))
+    t0 = time.monotonic()
     results = flow.signoff(out=tmp_path / "build", jobs=jobs)
+    SUMMARY.parent.mkdir(parents=True, exist_ok=True)
+    SUMMARY.write_text(flow.summary(results, time.monotonic() - t0) + "\n")
     names = {s.name for s in flow.cells()}
     assert names and {r.cell for r in results} >= names
     logic = {s.name for s in flow.cells() if not flow.no_devices(s)}
