@@ -11,7 +11,7 @@
     parallel (``OMP_NUM_THREADS=1`` per ngspice) until the bracket is narrower than ``tol``.
     Writes ``build/lab2/skew.json``.
 
-``python -m omsticks.race mc [--samples N] [--corners ...] [--delays ...] [--jobs N]``
+``python -m omsticks.race mc [--samples N] [--corners ...] [--delays ...] [--jobs N] [--budget MIN]``
     Monte Carlo with the kit's ``mos_<corner>_mismatch`` sections, one ngspice process per
     sample with its own ``.option seed``.  Input pattern {A,B,C,D,E} = {0,1,1,1,1} on taps
     1..5 of the CDL, the termination on tap 6.  False line: A (off), B, E; true line: C, D,
@@ -19,8 +19,13 @@
     first).  Correct: FL wins (OUT low, OUTB high).  Tap delays: ideal ramps ``d`` apart
     (``--delays`` in ps) and the real chain of extracted rl_cdl cells (``cdl``).  Reports the
     failure count, rate and its 95 % Wilson interval per corner and tap delay.  Writes
-    ``build/lab2/mc.json``.  The full run uses >= 500 samples per point (``FULL_SAMPLES``);
-    fewer are allowed with ``--samples`` (tests, quick looks) and are marked in the JSON.
+    ``build/lab2/mc.json`` (``mc.partial.json`` every minute while it runs).  The full run
+    is the default, >= 500 samples per point (``FULL_SAMPLES``); it runs unattended for hours:
+    samples go seed by seed over all points, each finished sample is kept beside its deck
+    (keyed by deck, seed and the extracted netlists' digests) so a stopped run resumes where
+    it was, an ngspice failure is counted under ``errors`` (not as a pass or a failure), and
+    ``--budget`` stops starting samples after that many minutes (the JSON says so and gives
+    the count per point; ``full_run`` is true only with >= 500 at every point).
 
 Every number written comes from a simulation run here; nothing is typed in.
 """

@@ -1,6 +1,7 @@
 """omsticks.race: measured properties of the WTAC on the Magic-extracted cells.
 
-Slow: compacts and extracts four cells and runs ngspice (a few minutes at ss near the limit).
+Slow: compacts and extracts four cells and runs ngspice; sized for 2 cores (jobs=2, a coarse
+1.5 ps bracket, 4 MC samples): the study itself runs from ``python -m omsticks.race``.
 """
 import json
 import math
@@ -34,11 +35,11 @@ def test_large_skew_resolves_both_ways_at_ss(ex, tmp_path):
 
 
 def test_min_skew_at_ss_is_positive_finite_and_brackets(ex, tmp_path):
-    r = race.min_skew(ex, "ss", jobs=4, tol=1e-12, run_root=tmp_path)
+    r = race.min_skew(ex, "ss", jobs=2, tol=1.5e-12, run_root=tmp_path)
     v = r["min_skew_s"]
     assert v is not None and math.isfinite(v) and v > 0
     lo, hi = r["bracket_s"]
-    assert lo < hi and hi - lo <= 1e-12
+    assert lo < hi and hi - lo <= 1.5e-12
     # the reported minimum resolves; a skew below the bracket's lower end does not
     assert race._skew_point(ex, "ss", hi, tmp_path)[1]
     # the bracket's lower end is a measured failure (0 only if none was found)
@@ -47,10 +48,10 @@ def test_min_skew_at_ss_is_positive_finite_and_brackets(ex, tmp_path):
 
 
 def test_small_mc_counts_consistent_with_ci(ex, tmp_path):
-    n = 6
-    d = race.monte_carlo(ex, ["tt"], [20e-12], samples=n, jobs=4, run_root=tmp_path)
+    n = 4
+    d = race.monte_carlo(ex, ["tt"], [20e-12], samples=n, jobs=2, run_root=tmp_path)
     (pt,) = d["points"]
-    assert pt["samples"] == n and 0 <= pt["failures"] <= n
+    assert pt["samples"] + pt["errors"] == n and 0 <= pt["failures"] <= pt["samples"] > 0
     lo, hi = pt["wilson95"]
     assert lo <= pt["rate"] <= hi
     assert d["full_run"] is False
@@ -68,3 +69,22 @@ def test_unknown_corner_is_an_error(ex, tmp_path):
     body, _ = race.skew_deck(ex, 10e-12)
     with pytest.raises(Exception, match="unknown corner"):
         race.run_ngspice(body, "xx", tmp_path, "x")
+
+
+def test_mc_resumes_from_finished_samples_and_budget_stops_early(ex, tmp_path):
+    a = race.monte_carlo(ex, ["tt"], [20e-12], samples=2, jobs=2, run_root=tmp_path)
+    t = race.time.monotonic()
+    b = race.monte_carlo(ex, ["tt"], [20e-12], samples=2, jobs=2, run_root=tmp_path)
+    assert race.time.monotonic() - t < 5          # read back, not re-simulated
+    assert a["points"][0]["failures"] == b["points"][0]["failures"]
+    c = race.monte_carlo(ex, ["tt"], [20e-12], samples=50, jobs=2, run_root=tmp_path / "c", budget=0)
+    assert c["stopped_by_budget"] and c["points"][0]["samples"] == 0 and c["full_run"] is False
+
+
+def test_netlist_digest_ignores_magic_line_and_cap_order(tmp_path):
+    a, b = tmp_path / "a.spice", tmp_path / "b.spice"
+    a.write_text("* x\n.subckt c A B\nC0 A B 1f\nC1 B 0 2f\nX0 A B 0 0 n w=1u\n.ends\n")
+    b.write_text("* y\n.subckt c A B\nC0 B 0 2f\nX3 A B 0 0 n w=1u\nC7 B A 1f\n.ends\n")
+    assert race.netlist_digest(a) == race.netlist_digest(b)
+    b.write_text(b.read_text().replace("1f", "1.1f"))
+    assert race.netlist_digest(a) != race.netlist_digest(b)

@@ -1,4 +1,4 @@
-"""Lab 2 datasheet: fill datasheet.md.in from build/lab2/skew.json and mc.json (or mc_small.json).
+"""Lab 2 datasheet: fill datasheet.md.in from build/lab2/skew.json and mc.json.
 
     .venv/bin/python labs/lab2/datasheet.py OUT_DIR
 
@@ -20,7 +20,7 @@ BUILD = ROOT / "build" / "lab2"
 def main(out: str) -> int:
     lab = tomllib.loads((HERE / "lab.toml").read_text())
     sk = BUILD / "skew.json"
-    mc = BUILD / "mc.json" if (BUILD / "mc.json").is_file() else BUILD / "mc_small.json"
+    mc = BUILD / "mc.json"
     for p in (sk, mc):
         if not p.is_file():
             print(f"{p}: missing; run python -m omsticks.race {'skew' if p == sk else 'mc'}", file=sys.stderr)
@@ -36,11 +36,16 @@ def main(out: str) -> int:
     mrows = []
     for p in m["points"]:
         d = p["tap_delay_s"]
-        mrows.append(f"| {p['corner']} | {p['taps']} | {'-' if d is None else f'{d * 1e12:.1f}'} | {p['samples']} "
+        dd = "-" if d is None else f"{d * 1e12:.1f}"
+        if not p["samples"]:
+            mrows.append(f"| {p['corner']} | {p['taps']} | {dd} | 0 | - | - | - |")
+            continue
+        mrows.append(f"| {p['corner']} | {p['taps']} | {dd} | {p['samples']} "
                      f"| {p['failures']} | {p['rate']:.3f} | {p['wilson95'][0]:.3f} .. {p['wilson95'][1]:.3f} |")
     n = min(p["samples"] for p in m["points"])
-    note = (f"{n} samples per point (full run)." if m["full_run"] else
-            f"only {n} samples per point: a quick run, not the full (>= 500) run.")
+    note = (f"at least {n} samples per point (full run)." if m["full_run"] else
+            f"as few as {n} samples per point: short of the full (>= 500 per point) run"
+            + (" (stopped by its wall-time budget)." if m.get("stopped_by_budget") else "."))
     png = BUILD / "mc.png"
     plot = f"![failure rate vs tap delay]({png.name})" if png.is_file() else \
         "(no plot: matplotlib is not in the project's environment)"
