@@ -300,7 +300,7 @@ def wilson(k: int, n: int, z: float = 1.959963984540054) -> tuple[float, float]:
     return lo, hi
 
 
-def _mc_sample(ex, corner, delay, seed, run_root, timeout: float = 3600):
+def _mc_sample(ex, corner, delay, seed, run_root, timeout: float = 3600, nets: str | None = None):
     """One sample: (winner 'T'|'F'|'?'|'E' (ngspice error), seconds, tap4, error text).
 
     The decision is kept beside the deck (``s<seed>.json``, keyed by the deck's text), so a
@@ -309,7 +309,8 @@ def _mc_sample(ex, corner, delay, seed, run_root, timeout: float = 3600):
     tag = "cdl" if delay == "cdl" else f"{delay * 1e12:g}ps"
     d = Path(run_root) / f"mc_{corner}_{tag}"
     import hashlib
-    nets = "|".join(netlist_digest(e.netlist) for e in ex.values())   # the layouts, not just paths
+    if nets is None:   # the layouts, not just their paths
+        nets = "|".join(netlist_digest(e.netlist) for e in ex.values())
     key = hashlib.sha256(f"{corner}|{seed}|{body}|{nets}".encode()).hexdigest()
     done = d / f"s{seed}.json"
     if done.is_file():
@@ -370,6 +371,7 @@ def monte_carlo(ex, corners, delays, samples: int, jobs: int = 8, seed0: int = 1
     tasks = [(c, d, seed0 + i) for i in range(samples) for c in corners for d in delays]
     results: dict = {}
     stopped = False
+    nets = "|".join(netlist_digest(e.netlist) for e in ex.values())
     with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
         it = iter(tasks)
         running: dict = {}
@@ -381,7 +383,7 @@ def monte_carlo(ex, corners, delays, samples: int, jobs: int = 8, seed0: int = 1
                 t = next(it, None)
                 if t is None:
                     break
-                running[pool.submit(_mc_sample, ex, *t, run_root, timeout)] = t
+                running[pool.submit(_mc_sample, ex, *t, run_root, timeout, nets)] = t
             if not running:
                 break
             done, _ = cf.wait(running, return_when=cf.FIRST_COMPLETED)
@@ -437,7 +439,9 @@ def main(argv=None) -> int:
     b.add_argument("--out", default="mc.json", help="file name under build/lab2")
     args = ap.parse_args(argv)
     t0 = time.monotonic()
-    ex = extract_all()
+    # each command extracts into its own folder: a skew run never rewrites the netlists a
+    # long Monte Carlo run is reading (and vice versa)
+    ex = extract_all(OUT / f"cells_{args.cmd}")
     t_ex = time.monotonic() - t0
     if args.cmd == "skew":
         bad = [c for c in args.corners if c not in CORNERS]
