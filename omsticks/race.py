@@ -311,7 +311,9 @@ def _mc_sample(ex, corner, delay, seed, run_root, timeout: float = 3600, nets: s
     import hashlib
     if nets is None:   # the layouts, not just their paths
         nets = "|".join(netlist_digest(e.netlist) for e in ex.values())
-    key = hashlib.sha256(f"{corner}|{seed}|{body}|{nets}".encode()).hexdigest()
+    # keyed by what is simulated, not where the netlists lie: include lines give way to digests
+    text = "\n".join(l for l in body.splitlines() if not l.startswith(".include"))
+    key = hashlib.sha256(f"{corner}|{seed}|{text}|{nets}".encode()).hexdigest()
     done = d / f"s{seed}.json"
     if done.is_file():
         try:
