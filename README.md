@@ -160,6 +160,17 @@ buffers 10-12 % slower; every logic cell is wider than the kit's (inverter 4 sit
 compactor keeps half-spacing margins at every cell edge. Leakage is 25-40 % below the kit's
 figures at tt.
 
+Lab 2 (`omsticks/race.py`, on Magic-extracted `rl_wtac` and `rl_switch`, written to
+`build/lab2/skew.json` by the build, never typed in): the smallest true/false race-line skew the
+WTAC resolves both ways is 15.45 ps at ss (1.08 V, 125 C), 9.03 ps at tt and 5.92 ps at ff on
+the current layouts; the issue's aim of 10 ps at ss is not met yet. Monte Carlo with the
+kit's mismatch sections, pattern {A,B,C,D,E} = {0,1,1,1,1}, about 35 samples per point so far
+(the study wants 500: `python -m omsticks.race mc --samples 500 --jobs N` runs it unattended and
+resumes): tt with ideal 20 ps taps 1/35 failures (95 % Wilson interval 0.005-0.145), tt with
+the `rl_cdl` chain (76.5 ps per tap) 0/35 (0-0.099), ss with ideal 20 ps taps 35/35
+(0.901-1.0), ss with the `rl_cdl` chain (123 ps per tap) 0/34 (0-0.102). Three switches on one
+line beat two earlier ones when the taps are close, as the kit notes warn.
+
 ## Kit and tool behaviours found here
 
 - ngspice runs two OpenMP threads whatever `OMP_NUM_THREADS` says; under load their
