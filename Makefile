@@ -41,7 +41,7 @@ $(KPEXVENV)/.ok:
 	touch $@
 
 test: setup
-	$(PY) -m pytest -q -n $(JOBS) tests
+	$(PY) -m pytest -q -n $(JOBS) --durations=15 tests
 
 cells: setup
 	$(OMS) build --jobs $(JOBS) --out $(BUILD)
