@@ -18,6 +18,8 @@ export PDK := ihp-sg13g2
 export OMSTICKS_HDL_PYTHON := $(abspath $(HDLVENV))/bin/python
 export OMSTICKS_KPEX := $(abspath $(KPEXVENV))/bin/kpex
 
+
+.PHONY: study
 .PHONY: all setup test drc lvs pex sim cells signoff clean bench lib block damage grade
 all: setup signoff
 
@@ -41,7 +43,12 @@ $(KPEXVENV)/.ok:
 	touch $@
 
 test: setup
-	$(PY) -m pytest -q -n $(JOBS) --durations=15 tests
+	$(PY) -m pytest -q -n $(JOBS) --durations=15 -m "not study" tests
+
+# the Lab 2 race study: skew searches near metastability at ss and Monte Carlo samples
+# (tens of minutes on 2 cores), kept out of the CI gate's time budget
+study: setup
+	$(PY) -m pytest -q -n $(JOBS) --durations=15 -m study tests
 
 cells: setup
 	$(OMS) build --jobs $(JOBS) --out $(BUILD)

@@ -135,6 +135,7 @@ def _skew_file():
     return json.loads(grade.load_lab(2).skew_from.read_text())
 
 
+@pytest.mark.study
 def test_lab2_reference_full_marks_and_resolves_the_measured_skew(tmp_path, capsys):
     rc, rows = _grade(LAB2 / "reference", tmp_path, lab=2)
     assert rc == 0, rows
@@ -147,6 +148,7 @@ def test_lab2_reference_full_marks_and_resolves_the_measured_skew(tmp_path, caps
     assert "TL first: TL won, FL first: FL won" in rows["skew"]["reason"]
 
 
+@pytest.mark.study
 def test_lab2_skeleton_partial_with_reasons(tmp_path):
     rc, rows = _grade(LAB2 / "skeleton", tmp_path, lab=2)
     assert rc == 1

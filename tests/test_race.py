@@ -28,12 +28,14 @@ def test_wilson_interval_contains_rate_and_narrows():
         race.wilson(0, 0)
 
 
+@pytest.mark.study
 def test_large_skew_resolves_both_ways_at_ss(ex, tmp_path):
     # 40 ps is far above any limit the search reports (it starts its bracket at 50 ps)
     s, ok, _ = race._skew_point(ex, "ss", 40e-12, tmp_path)
     assert ok
 
 
+@pytest.mark.study
 def test_min_skew_at_ss_is_positive_finite_and_brackets(ex, tmp_path):
     r = race.min_skew(ex, "ss", jobs=2, tol=1.5e-12, run_root=tmp_path)
     v = r["min_skew_s"]
@@ -47,6 +49,7 @@ def test_min_skew_at_ss_is_positive_finite_and_brackets(ex, tmp_path):
         assert not race._skew_point(ex, "ss", lo, tmp_path)[1]
 
 
+@pytest.mark.study
 def test_small_mc_counts_consistent_with_ci(ex, tmp_path):
     n = 4
     d = race.monte_carlo(ex, ["tt"], [20e-12], samples=n, jobs=2, run_root=tmp_path)
@@ -58,6 +61,7 @@ def test_small_mc_counts_consistent_with_ci(ex, tmp_path):
     json.dumps(d)  # serialisable as written to build/lab2
 
 
+@pytest.mark.study
 def test_mc_seeds_draw_different_devices(ex, tmp_path):
     body, _ = race.mc_deck(ex, 10e-12)
     a = race.run_ngspice(body, "tt", tmp_path, "a", seed=11)["meas"]
@@ -71,6 +75,7 @@ def test_unknown_corner_is_an_error(ex, tmp_path):
         race.run_ngspice(body, "xx", tmp_path, "x")
 
 
+@pytest.mark.study
 def test_mc_resumes_from_finished_samples_and_budget_stops_early(ex, tmp_path):
     a = race.monte_carlo(ex, ["tt"], [20e-12], samples=2, jobs=2, run_root=tmp_path)
     t = race.time.monotonic()
