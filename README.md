@@ -20,7 +20,10 @@ needs Python 3.12). Nothing built is committed: GDS, extraction and simulation o
 to `build/`.
 
 Other targets: `make drc`, `make lvs`, `make pex`, `make sim` (one sign-off step for every
-cell), `make bench`, `make grade LAB=N SUBMISSION=DIR`, `make clean`.
+cell), `make lib` (Liberty, Verilog, LEF, docs/compare.md), `make block` (the OpenROAD block),
+`make damage`, `make labN` (grade lab N's reference, write its datasheet), `make grade LAB=N
+SUBMISSION=DIR`, `make study` (the Lab 2 race study: skew searches at ss and Monte Carlo
+tests, tens of minutes on 2 cores, kept out of `make test`), `make bench`, `make clean`.
 
 ## Commands
 
