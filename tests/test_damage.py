@@ -168,8 +168,7 @@ def test_cut_splits_one_metal1_shape(suite):
 def _needs(dmg):
     miss = damage.missing_modules(dmg)
     if miss:
-        pytest.skip(f"{', '.join(miss)} missing (another developer writes it): damage '{dmg}' "
-                    "cannot be checked yet; run_damages reports it as NOT CAUGHT")
+        pytest.fail(f"{', '.join(miss)} missing: damage '{dmg}' cannot be checked, so it is not caught")
 
 
 def test_lef_pin_moved_caught_by_pin_access(suite):

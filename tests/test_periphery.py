@@ -21,7 +21,7 @@ within, table_rise, halve_rise = liberty.within, liberty.table_rise, liberty.hal
 def test_sta_reads_liberty_without_warnings(lib, tmp_path):
     sta = shutil.which("sta")
     if sta is None:
-        pytest.skip("OpenSTA (sta) not installed")
+        pytest.fail("OpenSTA (sta) not installed: the Liberty files cannot be checked")
     assert lib.is_file(), f"{lib} missing: run omsticks lib"
     tcl = tmp_path / "read.tcl"
     tcl.write_text(f"read_liberty {lib}\nputs CELLS=[llength [get_lib_cells */*]]\nexit\n")
