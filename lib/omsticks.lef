@@ -917,15 +917,15 @@ MACRO rl_wtac
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.960 2.370 1.220 2.420 ;
-        RECT 1.530 2.370 1.790 2.420 ;
-        RECT 4.885 2.370 5.145 2.420 ;
-        RECT 5.455 2.370 5.715 2.420 ;
-        RECT 0.000 2.420 7.200 2.580 ;
-        RECT 0.960 2.580 1.220 2.630 ;
-        RECT 1.530 2.580 1.790 2.630 ;
-        RECT 4.885 2.580 5.145 2.630 ;
-        RECT 5.455 2.580 5.715 2.630 ;
+        RECT 0.875 1.980 1.135 2.030 ;
+        RECT 1.445 1.980 1.705 2.030 ;
+        RECT 4.885 1.980 5.145 2.030 ;
+        RECT 5.455 1.980 5.715 2.030 ;
+        RECT 0.000 2.030 7.200 2.190 ;
+        RECT 0.875 2.190 1.135 2.240 ;
+        RECT 1.445 2.190 1.705 2.240 ;
+        RECT 4.885 2.190 5.145 2.240 ;
+        RECT 5.455 2.190 5.715 2.240 ;
     END
   END CLK
   PIN FL
@@ -934,9 +934,9 @@ MACRO rl_wtac
     PORT
       LAYER Metal2 ;
         RECT 5.855 0.440 6.145 0.730 ;
-        RECT 5.900 0.730 6.100 2.875 ;
-        RECT 5.855 2.875 6.145 3.165 ;
-        RECT 5.900 3.165 6.100 3.780 ;
+        RECT 5.900 0.730 6.100 2.870 ;
+        RECT 5.855 2.870 6.145 3.160 ;
+        RECT 5.900 3.160 6.100 3.780 ;
     END
   END FL
   PIN OUT
@@ -946,10 +946,10 @@ MACRO rl_wtac
       LAYER Metal2 ;
         RECT 4.460 0.000 4.660 1.040 ;
         RECT 4.415 1.040 4.705 1.330 ;
-        RECT 4.460 1.330 4.660 1.950 ;
-        RECT 4.415 1.950 4.705 2.240 ;
-        RECT 4.460 2.240 4.660 2.875 ;
-        RECT 4.415 2.875 4.705 3.165 ;
+        RECT 4.460 1.330 4.660 2.370 ;
+        RECT 4.415 2.370 4.705 2.660 ;
+        RECT 4.460 2.660 4.660 2.870 ;
+        RECT 4.415 2.870 4.705 3.160 ;
     END
   END OUT
   PIN OUTB
@@ -961,8 +961,8 @@ MACRO rl_wtac
         RECT 2.015 1.040 2.305 1.330 ;
         RECT 2.060 1.330 2.260 1.560 ;
         RECT 2.015 1.560 2.305 1.850 ;
-        RECT 2.060 1.850 2.260 2.875 ;
-        RECT 2.015 2.875 2.305 3.165 ;
+        RECT 2.060 1.850 2.260 2.870 ;
+        RECT 2.015 2.870 2.305 3.160 ;
     END
   END OUTB
   PIN TL
@@ -971,9 +971,9 @@ MACRO rl_wtac
     PORT
       LAYER Metal2 ;
         RECT 0.575 0.440 0.865 0.730 ;
-        RECT 0.620 0.730 0.820 2.875 ;
-        RECT 0.575 2.875 0.865 3.165 ;
-        RECT 0.620 3.165 0.820 3.780 ;
+        RECT 0.620 0.730 0.820 2.870 ;
+        RECT 0.575 2.870 0.865 3.160 ;
+        RECT 0.620 3.160 0.820 3.780 ;
     END
   END TL
   PIN VDD
@@ -982,14 +982,14 @@ MACRO rl_wtac
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.245 2.890 1.505 3.150 ;
-        RECT 3.160 2.890 3.420 3.150 ;
-        RECT 5.170 2.890 5.430 3.150 ;
-        RECT 6.435 2.890 6.695 3.150 ;
-        RECT 1.295 3.150 1.455 3.560 ;
-        RECT 3.210 3.150 3.370 3.560 ;
-        RECT 5.220 3.150 5.380 3.560 ;
-        RECT 6.485 3.150 6.645 3.560 ;
+        RECT 1.160 2.885 1.420 3.145 ;
+        RECT 3.075 2.885 3.335 3.145 ;
+        RECT 5.170 2.885 5.430 3.145 ;
+        RECT 6.435 2.885 6.695 3.145 ;
+        RECT 1.210 3.145 1.370 3.560 ;
+        RECT 3.125 3.145 3.285 3.560 ;
+        RECT 5.220 3.145 5.380 3.560 ;
+        RECT 6.485 3.145 6.645 3.560 ;
         RECT 0.000 3.560 7.200 4.000 ;
     END
   END VDD
@@ -1000,48 +1000,48 @@ MACRO rl_wtac
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 7.200 0.220 ;
-        RECT 3.160 0.220 3.420 0.385 ;
+        RECT 3.075 0.220 3.335 0.385 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.575 0.440 0.865 0.505 ;
       RECT 5.855 0.440 6.145 0.505 ;
-      RECT 0.575 0.505 2.980 0.665 ;
-      RECT 3.600 0.505 6.145 0.665 ;
+      RECT 0.575 0.505 2.895 0.665 ;
+      RECT 3.515 0.505 6.145 0.665 ;
       RECT 0.575 0.665 0.865 0.730 ;
-      RECT 2.820 0.665 2.980 1.055 ;
-      RECT 3.600 0.665 3.760 1.055 ;
+      RECT 2.735 0.665 2.895 1.055 ;
+      RECT 3.515 0.665 3.675 1.055 ;
       RECT 5.855 0.665 6.145 0.730 ;
       RECT 2.000 1.040 2.320 1.330 ;
       RECT 4.400 1.040 4.720 1.330 ;
-      RECT 2.770 1.055 3.030 1.315 ;
-      RECT 3.550 1.055 3.810 1.315 ;
+      RECT 2.685 1.055 2.945 1.315 ;
+      RECT 3.465 1.055 3.725 1.315 ;
       RECT 2.015 1.560 2.305 1.625 ;
-      RECT 3.835 1.575 4.095 1.625 ;
-      RECT 2.015 1.625 4.095 1.785 ;
+      RECT 3.750 1.575 4.010 1.625 ;
+      RECT 2.015 1.625 4.010 1.785 ;
       RECT 2.015 1.785 2.305 1.850 ;
-      RECT 3.835 1.785 4.095 1.835 ;
-      RECT 4.415 1.950 4.705 2.015 ;
-      RECT 2.485 1.965 2.745 2.015 ;
-      RECT 2.485 2.015 4.705 2.175 ;
-      RECT 2.485 2.175 2.745 2.225 ;
-      RECT 4.415 2.175 4.705 2.240 ;
-      RECT 0.560 2.875 0.880 3.165 ;
-      RECT 2.000 2.875 2.320 3.165 ;
-      RECT 4.400 2.875 4.720 3.165 ;
-      RECT 5.840 2.875 6.160 3.165 ;
+      RECT 3.750 1.785 4.010 1.835 ;
+      RECT 4.415 2.370 4.705 2.435 ;
+      RECT 2.400 2.385 2.660 2.435 ;
+      RECT 2.400 2.435 4.705 2.595 ;
+      RECT 2.400 2.595 2.660 2.645 ;
+      RECT 4.415 2.595 4.705 2.660 ;
+      RECT 0.560 2.870 0.880 3.160 ;
+      RECT 2.000 2.870 2.320 3.160 ;
+      RECT 4.400 2.870 4.720 3.160 ;
+      RECT 5.840 2.870 6.160 3.160 ;
     LAYER Via1 ;
       RECT 0.625 0.490 0.815 0.680 ;
       RECT 5.905 0.490 6.095 0.680 ;
       RECT 2.065 1.090 2.255 1.280 ;
       RECT 4.465 1.090 4.655 1.280 ;
       RECT 2.065 1.610 2.255 1.800 ;
-      RECT 4.465 2.000 4.655 2.190 ;
-      RECT 0.625 2.925 0.815 3.115 ;
-      RECT 2.065 2.925 2.255 3.115 ;
-      RECT 4.465 2.925 4.655 3.115 ;
-      RECT 5.905 2.925 6.095 3.115 ;
+      RECT 4.465 2.420 4.655 2.610 ;
+      RECT 0.625 2.920 0.815 3.110 ;
+      RECT 2.065 2.920 2.255 3.110 ;
+      RECT 4.465 2.920 4.655 3.110 ;
+      RECT 5.905 2.920 6.095 3.110 ;
   END
 END rl_wtac
 END LIBRARY
