@@ -45,7 +45,6 @@ import concurrent.futures as cf
 import json
 import os
 import re
-import shutil
 import sys
 import time
 import tomllib
@@ -76,7 +75,6 @@ STOP_RETRIES = (T_STOP, T_STOP + 0.5, T_STOP + 1.3)
 _TOO_SMALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 
 LIBS = {"tt": "omsticks_typ_1p20V_25C", "ss": "omsticks_slow_1p08V_125C", "ff": "omsticks_fast_1p32V_m40C"}
-SPICEINIT_EXTRA = "\n* omsticks.liberty: one thread per run (ngspice's default is 2)\nset num_threads=1\n"
 
 
 @dataclass(frozen=True)
@@ -266,9 +264,8 @@ def table_point(fn: CellFn, i: int, j: int):
 def simulate(name: str, corner: str, point, work: Path = WORK, tag: str | None = None) -> tuple[dict, float]:
     """One ngspice run of one cell (already extracted into work/<name>) at one corner:
     (measures, seconds).  point: None (static) or (slew ns, load pF, tag, with_pin_cap)."""
-    from . import kit
     from .drc import kit_env, need_tool, run_logged
-    from .spice import CORNERS, parse_measures, write_deck
+    from .spice import CORNERS, parse_measures, write_deck, write_spiceinit
     t0 = time.monotonic()
     fn = function(name)
     d = work / name
@@ -276,12 +273,7 @@ def simulate(name: str, corner: str, point, work: Path = WORK, tag: str | None =
     c = CORNERS[corner]
     run = d / f"sim_{corner}"
     run.mkdir(parents=True, exist_ok=True)
-    init = run / ".spiceinit"
-    want = kit.kit_file(kit.SPICEINIT).read_text() + SPICEINIT_EXTRA
-    if not init.is_file() or init.read_text() != want:
-        tmp = run / f".spiceinit.{os.getpid()}"
-        tmp.write_text(want)
-        tmp.replace(init)
+    write_spiceinit(run)
     env = kit_env()
     env["OMP_NUM_THREADS"] = "1"
     tag = tag or ("static" if point is None else point[2])

@@ -11,6 +11,10 @@
     parallel (``OMP_NUM_THREADS=1`` per ngspice) until the bracket is narrower than ``tol``.
     Writes ``build/lab2/skew.json``.
 
+``python -m omsticks.race plot``
+    ``build/lab2/mc.png`` from ``build/lab2/mc.json`` (failure rate against tap delay per
+    corner, with the 95 % intervals); ``mc`` writes it too.
+
 ``python -m omsticks.race mc [--samples N] [--corners ...] [--delays ...] [--jobs N] [--budget MIN]``
     Monte Carlo with the kit's ``mos_<corner>_mismatch`` sections, one ngspice process per
     sample with its own ``.option seed``.  Input pattern {A,B,C,D,E} = {0,1,1,1,1} on taps
@@ -36,7 +40,6 @@ import concurrent.futures as cf
 import json
 import math
 import os
-import shutil
 import subprocess
 import time
 from dataclasses import dataclass
@@ -45,7 +48,7 @@ from pathlib import Path
 from . import kit
 from .drc import kit_env, need_tool
 from .errors import ToolError
-from .spice import CORNERS, MODEL_LIB, parse_measures
+from .spice import CORNERS, MODEL_LIB, parse_measures, write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "lab2"
@@ -57,6 +60,12 @@ T_FIRE = 400e-12     # first switch gate ramp starts here
 T_EDGE = 20e-12      # gate ramp rise time
 WINDOW = 1.5e-9      # time given to the WTAC after the last relevant gate
 HI, LO = 0.8, 0.2    # decided levels, fractions of vdd
+SKEW_STEP = 0.5e-12  # ngspice step of the skew search (races within a picosecond)
+# Monte Carlo step: 2 ps gave the same winner as 0.5 ps in 360 of 360 paired samples
+# (tt/ss/ff, tap delays 5-40 ps, the contested points included) at a quarter of the time;
+# every mc run re-checks it (``step_check`` in mc.json: the most contested point of each
+# corner re-run at SKEW_STEP, disagreements counted).
+MC_STEP = 2e-12
 
 
 # ----------------------------------------------------------------------------- netlists
@@ -151,7 +160,7 @@ def skew_deck(ex: dict[str, Extracted], skew: float) -> tuple[str, float]:
     lines.append(_inst("st", ex["rl_switch"], {"RL": "TL", "CLK": "GT", "VDD": "VDD", "VSS": "VSS"}))
     lines.append(_inst("sf", ex["rl_switch"], {"RL": "FL", "CLK": "GF", "VDD": "VDD", "VSS": "VSS"}))
     lines += _pads(ex)
-    lines += [f".tran 0.5p {t_end:.6e}",
+    lines += [f".tran {SKEW_STEP * 1e12:g}p {t_end:.6e}",
               f".meas tran vout FIND v(OUT) AT={t_end - 1e-12:.6e}",
               f".meas tran voutb FIND v(OUTB) AT={t_end - 1e-12:.6e}"]
     return "\n".join(lines) + "\n", t_end
@@ -162,8 +171,9 @@ PATTERN = {"A": ("FL", 1, 0), "B": ("FL", 2, 1), "C": ("TL", 3, 1), "D": ("TL", 
 TERM = ("TL", 6)
 
 
-def mc_deck(ex: dict[str, Extracted], delay) -> tuple[str, float]:
-    """Deck body for one MC sample; ``delay`` in seconds (ideal taps) or 'cdl' (rl_cdl chain)."""
+def mc_deck(ex: dict[str, Extracted], delay, step: float = MC_STEP) -> tuple[str, float]:
+    """Deck body for one MC sample; ``delay`` in seconds (ideal taps) or 'cdl' (rl_cdl chain);
+    ``step`` the largest ngspice time step."""
     lines = [f".include {ex[n].netlist}" for n in CELLS]
     lines += ["Vdd VDD 0 {vdd}", "Vss VSS 0 0", _ramp("CLK", T_PRE)]
     if delay == "cdl":
@@ -182,7 +192,7 @@ def mc_deck(ex: dict[str, Extracted], delay) -> tuple[str, float]:
     lines.append(_inst("term", ex["rl_term"], {"RL": TERM[0], "CLK": f"TAP{TERM[1]}", "VDD": "VDD", "VSS": "VSS"}))
     lines += _wtac_lines(ex)
     t_end = t_last + WINDOW
-    lines += [f".tran 0.5p {t_end:.6e}",
+    lines += [f".tran {step * 1e12:g}p {t_end:.6e}",
               f".meas tran vout FIND v(OUT) AT={t_end - 1e-12:.6e}",
               f".meas tran voutb FIND v(OUTB) AT={t_end - 1e-12:.6e}"]
     if delay == "cdl":
@@ -201,9 +211,7 @@ def run_ngspice(body: str, corner: str, run_dir: Path, name: str, seed: int | No
     section = c.section + ("_mismatch" if seed is not None else "")
     models = kit.kit_file(kit.MODELS_DIR) / MODEL_LIB
     run_dir.mkdir(parents=True, exist_ok=True)
-    init = run_dir / ".spiceinit"
-    if not init.exists():
-        shutil.copy(kit.kit_file(kit.SPICEINIT), init)
+    write_spiceinit(run_dir)
     head = f"* {name} at {corner} ({section}, {c.vdd} V, {c.temp} C)\n"
     if seed is not None:
         head += f".option seed={seed}\n"
@@ -300,13 +308,14 @@ def wilson(k: int, n: int, z: float = 1.959963984540054) -> tuple[float, float]:
     return lo, hi
 
 
-def _mc_sample(ex, corner, delay, seed, run_root, timeout: float = 3600, nets: str | None = None):
+def _mc_sample(ex, corner, delay, seed, run_root, timeout: float = 3600, nets: str | None = None,
+               step: float = MC_STEP):
     """One sample: (winner 'T'|'F'|'?'|'E' (ngspice error), seconds, tap4, error text).
 
     The decision is kept beside the deck (``s<seed>.json``, keyed by the deck's text), so a
     run that was stopped resumes without redoing finished samples."""
-    body, _ = mc_deck(ex, delay)
-    tag = "cdl" if delay == "cdl" else f"{delay * 1e12:g}ps"
+    body, _ = mc_deck(ex, delay, step)
+    tag = ("cdl" if delay == "cdl" else f"{delay * 1e12:g}ps") + ("" if step == MC_STEP else f"_step{step * 1e12:g}p")
     d = Path(run_root) / f"mc_{corner}_{tag}"
     import hashlib
     if nets is None:   # the layouts, not just their paths
@@ -362,7 +371,7 @@ def _summary(corners, delays, results, seed0, samples_asked) -> list[dict]:
 
 def monte_carlo(ex, corners, delays, samples: int, jobs: int = 8, seed0: int = 1,
                 run_root: Path = OUT / "runs", budget: float | None = None,
-                progress=None, timeout: float = 3600) -> dict:
+                progress=None, timeout: float = 3600, check_samples: int = 40) -> dict:
     """Failure rate per corner and tap delay; one process per sample, own seed.
 
     Samples are run seed by seed across all points (so every point has about as many when
@@ -393,12 +402,87 @@ def monte_carlo(ex, corners, delays, samples: int, jobs: int = 8, seed0: int = 1
                 results[running.pop(f)] = f.result()
             if progress:
                 progress(len(results), len(tasks), results)
+    t_sweep = time.monotonic() - t0
+    check = step_check(ex, corners, delays, results, seed0, check_samples, jobs, run_root, timeout, nets) \
+        if check_samples else None
     return {"pattern": {k: v[2] for k, v in PATTERN.items()},
             "lines": {k: v[0] for k, v in PATTERN.items()} | {"termination": TERM[0]},
             "full_run": all(p["samples"] >= FULL_SAMPLES for p in _summary(corners, delays, results, seed0, samples)),
             "stopped_by_budget": stopped, "budget_s": budget,
             "points": _summary(corners, delays, results, seed0, samples),
-            "seconds": time.monotonic() - t0, "jobs": jobs, "seed0": seed0}
+            "step_s": MC_STEP, "step_check": check,
+            "seconds": time.monotonic() - t0, "sweep_seconds": t_sweep, "jobs": jobs, "seed0": seed0}
+
+
+def step_check(ex, corners, delays, results, seed0: int, n: int, jobs: int, run_root, timeout, nets) -> list[dict]:
+    """Re-run the first ``n`` seeds of each corner's most contested point (failure rate
+    nearest one half) at SKEW_STEP and count the samples whose winner differs from the
+    MC_STEP run: the evidence that the coarser Monte Carlo step decides races the same way."""
+    picks = []
+    for c in corners:
+        best = None
+        for d in delays:
+            ws = [results[(c, d, seed0 + i)][0] for i in range(n) if (c, d, seed0 + i) in results]
+            ws = [w for w in ws if w != "E"]
+            if ws:
+                r = sum(w != "F" for w in ws) / len(ws)
+                if best is None or abs(r - 0.5) < abs(best[1] - 0.5):
+                    best = (d, r)
+        if best:
+            picks.append((c, best[0]))
+    tasks = [(c, d, seed0 + i) for c, d in picks for i in range(n) if (c, d, seed0 + i) in results]
+    with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
+        fine = dict(zip(tasks, pool.map(lambda t: _mc_sample(ex, *t, run_root, timeout, nets, SKEW_STEP), tasks)))
+    out = []
+    for c, d in picks:
+        ks = [t for t in tasks if t[:2] == (c, d) and fine[t][0] != "E" and results[t][0] != "E"]
+        out.append({"corner": c, "taps": "rl_cdl" if d == "cdl" else "ideal",
+                    "tap_delay_s": None if d == "cdl" else d, "samples": len(ks),
+                    "failures_coarse": sum(results[t][0] != "F" for t in ks),
+                    "failures_fine": sum(fine[t][0] != "F" for t in ks),
+                    "disagreements": sum(results[t][0] != fine[t][0] for t in ks),
+                    "fine_step_s": SKEW_STEP, "fine_sample_seconds_mean": sum(fine[t][1] for t in ks) / max(1, len(ks))})
+    return out
+
+
+# ----------------------------------------------------------------------------- plot
+def plot_mc(data: dict, png: Path) -> Path:
+    """Failure rate against tap delay, one line per corner, 95 % Wilson intervals as error
+    bars; the rl_cdl chain's points sit at their measured mean tap delay (open markers).
+    Only points with samples are drawn.  matplotlib (Agg) writes ``png``."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=120)
+    corners = list(dict.fromkeys(p["corner"] for p in data["points"]))
+    for k, c in enumerate(corners):
+        col = f"C{k}"
+        pts = [p for p in data["points"] if p["corner"] == c and p["samples"]]
+        for taps, mk, fill in (("ideal", "o", col), ("rl_cdl", "s", "none")):
+            sel = sorted((p for p in pts if p["taps"] == taps and p["tap_delay_s"]),
+                         key=lambda p: p["tap_delay_s"])
+            if not sel:
+                continue
+            x = [p["tap_delay_s"] * 1e12 for p in sel]
+            y = [p["rate"] for p in sel]
+            err = [[p["rate"] - p["wilson95"][0] for p in sel], [p["wilson95"][1] - p["rate"] for p in sel]]
+            ax.errorbar(x, y, yerr=err, marker=mk, mfc=fill, color=col, capsize=3,
+                        ls="-" if taps == "ideal" else "none",
+                        label=f"{c}" + (" (rl_cdl chain)" if taps == "rl_cdl" else " (ideal taps)"))
+    n = min((p["samples"] for p in data["points"]), default=0)
+    ax.set_xscale("log")
+    ax.set_xlabel("CDL tap delay (ps)")
+    ax.set_ylabel("failure rate (true line wins)")
+    ax.set_ylim(-0.03, 1.03)
+    ax.set_title(f"Pattern {{A..E}} = 01111, >= {n} samples per point, 95 % Wilson CI", fontsize=9)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    png = Path(png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png)
+    plt.close(fig)
+    return png
 
 
 # ----------------------------------------------------------------------------- CLI
@@ -439,7 +523,18 @@ def main(argv=None) -> int:
                    help="minutes of wall time: start no sample after this (the JSON says so)")
     b.add_argument("--timeout", type=float, default=3600, help="seconds one ngspice sample may take")
     b.add_argument("--out", default="mc.json", help="file name under build/lab2")
+    b.add_argument("--check", type=int, default=40,
+                   help="seeds of each corner's most contested point re-run at the skew search's step (0: none)")
+    pl = sub.add_parser("plot", help="build/lab2/mc.png from build/lab2/mc.json")
+    pl.add_argument("--json", default=str(OUT / "mc.json"))
+    pl.add_argument("--png", default=str(OUT / "mc.png"))
     args = ap.parse_args(argv)
+    if args.cmd == "plot":
+        src = Path(args.json)
+        if not src.is_file():
+            raise ToolError(f"{src}: missing; run python -m omsticks.race mc first")
+        print(f"wrote {plot_mc(json.loads(src.read_text()), Path(args.png))}")
+        return 0
     t0 = time.monotonic()
     # each command extracts into its own folder: a skew run never rewrites the netlists a
     # long Monte Carlo run is reading (and vice versa)
@@ -482,10 +577,14 @@ def main(argv=None) -> int:
 
         data = monte_carlo(ex, args.corners, delays, args.samples, jobs=args.jobs, seed0=args.seed,
                            budget=None if args.budget is None else args.budget * 60, progress=progress,
-                           timeout=args.timeout)
+                           timeout=args.timeout, check_samples=args.check)
         data["extract_seconds"] = t_ex
         data["netlists"] = {n: netlist_digest(ex[n].netlist) for n in CELLS}
         p = _write(args.out, data)
+        print(f"wrote {plot_mc(data, (OUT / args.out).with_suffix('.png'))}")
+        for ck in data["step_check"] or []:
+            print(f"step check {ck['corner']} {ck['taps']} {ck['tap_delay_s']}: {ck['disagreements']} of "
+                  f"{ck['samples']} samples decided differently at {SKEW_STEP * 1e12:g} ps")
         for pt in data["points"]:
             d = pt["tap_delay_s"]
             res = (f"{pt['failures']}/{pt['samples']} fail, 95% CI [{pt['wilson95'][0]:.4f}, {pt['wilson95'][1]:.4f}]"

@@ -21,7 +21,7 @@ from __future__ import annotations
 
 import math
 import re
-import shutil
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -109,19 +109,33 @@ def write_deck(deck_body: str, corner: str, path: Path, name: str) -> Path:
     return path
 
 
+def write_spiceinit(run_dir) -> Path:
+    """The kit's ``.spiceinit`` (it loads the PSP103 OSDI models) plus ``set num_threads=1``
+    in ``run_dir``: ngspice runs two OpenMP threads whatever OMP_NUM_THREADS says, and their
+    spin-waits slow parallel runs on a loaded machine.  Written atomically and only when it
+    differs, so parallel runs in one folder never read a half-written file."""
+    import os
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    init = run_dir / ".spiceinit"
+    want = kit.kit_file(kit.SPICEINIT).read_text().rstrip("\n") + "\nset num_threads=1\n"
+    if not init.is_file() or init.read_text() != want:
+        tmp = run_dir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        tmp.write_text(want)
+        tmp.replace(init)
+    return init
+
+
 def run_bench(deck_body: str, corner: str, run_dir, name: str, cell: str | None = None,
               timeout: float | None = 3600) -> Result:
     t0 = time.monotonic()
     env = kit_env()
     ngspice = need_tool("ngspice")
-    spiceinit = kit.kit_file(kit.SPICEINIT)
     if not deck_body.strip():
         raise ToolError(f"{name}: empty deck body")
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    # the kit's .spiceinit, plus one ngspice thread: ngspice runs 2 OpenMP threads whatever
-    # OMP_NUM_THREADS says, and their spin-waits slow parallel runs on a loaded machine
-    (run_dir / ".spiceinit").write_text(spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
+    write_spiceinit(run_dir)
     deck = write_deck(deck_body, corner, run_dir / f"{name}_{corner}.spice", name)
     names = measures_in(deck_body)
     log = run_dir / f"{name}_{corner}.log"

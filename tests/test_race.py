@@ -93,3 +93,30 @@ def test_netlist_digest_ignores_magic_line_and_cap_order(tmp_path):
     assert race.netlist_digest(a) == race.netlist_digest(b)
     b.write_text(b.read_text().replace("1f", "1.1f"))
     assert race.netlist_digest(a) != race.netlist_digest(b)
+
+
+def test_mc_step_check_reruns_contested_point_at_the_fine_step(ex, tmp_path):
+    # 40 ps taps at tt are far from the limit: both steps must give the same winners
+    d = race.monte_carlo(ex, ["tt"], [40e-12], samples=3, jobs=2, run_root=tmp_path, check_samples=3)
+    (ck,) = d["step_check"]
+    assert ck["samples"] == 3 and ck["fine_step_s"] == race.SKEW_STEP < d["step_s"] == race.MC_STEP
+    assert ck["failures_coarse"] == d["points"][0]["failures"]
+    assert ck["disagreements"] == 0
+    # the fine runs are separate decks (their own folder), not the cached coarse samples
+    assert list(tmp_path.glob("mc_tt_40ps_step0.5p/s1.spice"))
+    assert ".tran 0.5p" in (tmp_path / "mc_tt_40ps_step0.5p" / "s1.spice").read_text()
+    assert ".tran 2p" in (tmp_path / "mc_tt_40ps" / "s1.spice").read_text()
+
+
+def test_plot_mc_draws_every_corner_with_samples(tmp_path):
+    pts = []
+    for c in ("tt", "ss"):
+        for d, k in ((10e-12, 3), (20e-12, 0)):
+            pts.append({"corner": c, "taps": "ideal", "tap_delay_s": d, "samples": 4, "rate": k / 4,
+                        "wilson95": list(race.wilson(k, 4))})
+        pts.append({"corner": c, "taps": "rl_cdl", "tap_delay_s": 80e-12, "samples": 4, "rate": 0.0,
+                    "wilson95": list(race.wilson(0, 4))})
+    png = race.plot_mc({"points": pts}, tmp_path / "mc.png")
+    import matplotlib.image as mpimg
+    img = mpimg.imread(png)
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and img.shape[0] > 300 and img.shape[1] > 600
