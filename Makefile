@@ -20,7 +20,7 @@ export OMSTICKS_KPEX := $(abspath $(KPEXVENV))/bin/kpex
 
 
 .PHONY: study
-.PHONY: all setup test drc lvs pex sim cells signoff clean bench lib block damage grade
+.PHONY: all setup test drc lvs pex sim cells signoff clean bench lib block damage grade skew mc cdl
 all: setup signoff
 
 setup: $(VENV)/.ok $(HDLVENV)/.ok $(KPEXVENV)/.ok
@@ -49,6 +49,17 @@ test: setup
 # (tens of minutes on 2 cores), kept out of the CI gate's time budget
 study: setup
 	$(PY) -m pytest -q -n $(JOBS) --durations=15 -m study tests
+
+# Lab 2 measurements (build/lab2/*.json, read by `make lab2`'s datasheet): the WTAC's
+# smallest resolved skew at ss/tt/ff, the Monte Carlo failure rate (>= 500 samples per
+# point, 5 corners, tap delays 5-40 ps and the rl_cdl chain; about 25 min on 8 cores),
+# and the CDL choice (rl_cdl chain against a kit rppd ladder)
+skew: setup
+	$(PY) -m omsticks.race skew --jobs $(JOBS)
+mc: setup
+	$(PY) -m omsticks.race mc --samples 500 --jobs $(JOBS) --delays 5 10 15 20 30 40 cdl
+cdl: setup
+	$(PY) -m omsticks.cdlstudy --samples 500 --jobs $(JOBS)
 
 cells: setup
 	$(OMS) build --jobs $(JOBS) --out $(BUILD)

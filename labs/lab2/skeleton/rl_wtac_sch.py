@@ -14,8 +14,8 @@ from ihp_hdl21 import IhpMosParams
 from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
 
 # Sizes: the one place to change them (the stick file must match).
-W_PRE = 0.60 * µ      # precharge pMOS (race lines and outputs)
-W_KEEP = 0.60 * µ     # cross-coupled pMOS keepers
+W_PRE = 0.56 * µ      # precharge pMOS (race lines and outputs)
+W_KEEP = 0.56 * µ     # cross-coupled pMOS keepers
 W_N = 0.60 * µ        # cross-coupled nMOS
 L = 0.13 * µ
 
