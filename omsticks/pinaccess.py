@@ -24,7 +24,8 @@ overlapping) to the pin's own shapes.  A signal pin with no legal point is repor
 
 The same count runs on two views of a cell -- the layout (``*.pin`` shapes, labels on
 ``*.text``, all Metal1/Via1/Metal2) and its LEF (PIN ports and OBS) -- and the two sets
-of points must agree (``check``).  All rule values come from ``omsticks.kit``.
+of points must agree, and so must each pin's shapes, layer by layer (``check``).  All rule
+values come from ``omsticks.kit``.
 """
 from __future__ import annotations
 
@@ -289,6 +290,27 @@ def problems(v: CellView, expect: list[str] | None = None) -> list[str]:
     return bad
 
 
+def shape_differences(layout_view: CellView, lef_view: CellView) -> list[str]:
+    """Each pin's shapes, layer by layer, must cover the same area in the LEF as in the
+    layout (a LEF rectangle off the layout's metal is a port a router lands on in vain,
+    even where the access-point counts still agree); one line per pin and layer that
+    differs, with the first differing box."""
+    bad = []
+    for net in sorted(set(layout_view.pins) | set(lef_view.pins)):
+        for lay in ("Metal1", "Metal2"):
+            ra = db.Region([b for l, b in layout_view.pins.get(net, []) if l == lay]).merged()
+            rb = db.Region([b for l, b in lef_view.pins.get(net, []) if l == lay]).merged()
+            x = ra ^ rb
+            if not x.is_empty():
+                b = x.bbox()
+                where = f"({b.left * DBU:.3f},{b.bottom * DBU:.3f})-({b.right * DBU:.3f},{b.top * DBU:.3f})"
+                lef_only = not (rb - ra).is_empty()
+                bad.append(f"pin {net}: {lay} shape differs between LEF and layout around {where} "
+                           f"({'LEF has metal the layout lacks' if lef_only else 'LEF lacks layout metal'}; "
+                           f"regenerate the LEF from the layout)")
+    return bad
+
+
 def check(layout_view: CellView, lef_view: CellView, expect: list[str] | None = None,
           cell: str | None = None) -> Result:
     """Pin access counted on the layout and on the LEF; both must pass and agree."""
@@ -305,6 +327,7 @@ def check(layout_view: CellView, lef_view: CellView, expect: list[str] | None = 
             bad.append(f"pin {net}: LEF and layout disagree ({len(sb)} vs {len(sa)} points; "
                        f"layout only {', '.join(map(str, only_a[:3])) or '-'}; "
                        f"LEF only {', '.join(map(str, only_b[:3])) or '-'})")
+    bad += shape_differences(layout_view, lef_view)
     counts = {n: len(p) for n, p in a.items()}
     ok = not bad
     reason = ("; ".join(bad) if bad else

@@ -97,3 +97,22 @@ def test_missing_pin_is_named(cell):
     lv = pa.view_from_layout(gds, "rl_switch", "slice")
     del lv.pins["RL"]
     assert "pin RL missing" in pa.problems(lv, PORTS)
+
+
+def test_lef_sliver_off_the_layout_metal_fails_though_counts_agree(tmp_path):
+    # rl_wtac's CLK pin is a full-width Metal1 bar plus small pad rectangles: moving one pad
+    # rectangle along the bar leaves every access point where it was, but the LEF then
+    # claims metal the layout does not have
+    stk = ROOT / "cells" / "rl_wtac" / "rl_wtac.stk"
+    gds = compact.write_gds(compact.compact(stk).layout, tmp_path / "rl_wtac.gds")
+    text = lef.lef_file([lef.macro_lef(gds, "rl_wtac", "slice")])
+    lv = pa.view_from_layout(gds, "rl_wtac", "slice")
+    assert pa.check(lv, pa.view_from_lef(text, "rl_wtac")).ok
+    from omsticks.damage import damage_lefpin
+    info = damage_lefpin(gds, "rl_wtac", "slice", tmp_path / "bad.lef")   # moves one CLK pad rectangle
+    assert info["pin"] == "CLK"
+    bad = (tmp_path / "bad.lef").read_text()
+    fv = pa.view_from_lef(bad, "rl_wtac")
+    r = pa.check(lv, fv)
+    assert r.outputs["layout"] == r.outputs["lef"]          # the counts alone would pass
+    assert not r.ok and "pin CLK: Metal1 shape differs" in r.reason

@@ -22,8 +22,10 @@ to `build/`.
 Other targets: `make drc`, `make lvs`, `make pex`, `make sim` (one sign-off step for every
 cell), `make lib` (Liberty, Verilog, LEF, docs/compare.md), `make block` (the OpenROAD block),
 `make damage`, `make labN` (grade lab N's reference, write its datasheet), `make grade LAB=N
-SUBMISSION=DIR`, `make study` (the Lab 2 race study: skew searches at ss and Monte Carlo
-tests, tens of minutes on 2 cores, kept out of `make test`), `make bench`, `make clean`.
+SUBMISSION=DIR`, `make skew`, `make mc`, `make cdl` (the Lab 2 measurements that `make lab2`'s
+datasheet reads: skew limits, the 17,500-sample Monte Carlo, about 25 minutes on 8 cores,
+and the CDL study), `make study` (the Lab 2 race tests: skew searches at ss and Monte Carlo,
+kept out of `make test`), `make bench`, `make clean`.
 
 ## Commands
 
@@ -164,20 +166,43 @@ compactor keeps half-spacing margins at every cell edge. Leakage is 25-40 % belo
 figures at tt.
 
 Lab 2 (`omsticks/race.py`, on Magic-extracted `rl_wtac` and `rl_switch`, written to
-`build/lab2/skew.json` by the build, never typed in): the smallest true/false race-line skew the
-WTAC resolves both ways is 15.45 ps at ss (1.08 V, 125 C), 9.03 ps at tt and 5.92 ps at ff on
-the current layouts; the issue's aim of 10 ps at ss is not met yet. Monte Carlo with the
-kit's mismatch sections, pattern {A,B,C,D,E} = {0,1,1,1,1}, about 35 samples per point so far
-(the study wants 500: `python -m omsticks.race mc --samples 500 --jobs N` runs it unattended and
-resumes): tt with ideal 20 ps taps 1/35 failures (95 % Wilson interval 0.005-0.145), tt with
-the `rl_cdl` chain (76.5 ps per tap) 0/35 (0-0.099), ss with ideal 20 ps taps 35/35
-(0.901-1.0), ss with the `rl_cdl` chain (123 ps per tap) 0/34 (0-0.102). Three switches on one
-line beat two earlier ones when the taps are close, as the kit notes warn.
+`build/lab2/*.json` by `make skew mc cdl`, read by `make lab2` into its datasheet, never typed
+in). The smallest true/false race-line skew the WTAC resolves both ways is 7.02 ps at ss
+(1.08 V, 125 C), 4.09 ps at tt and 2.74 ps at ff (aim: 10 ps at ss). The first layout
+resolved 15.45 ps at ss: its two gate crossovers both ran below the CLK line and the one on
+OUT lay beside it (0.45 fF CLK-OUT against 0.12 fF CLK-OUTB), so CLK's rising edge lifted OUT
+and biased the WTAC towards TL; on that netlist, setting CLK-OUT equal to CLK-OUTB alone gave
+3.5 ps. `rl_wtac` now has the CLK line between the two crossovers (0.45 against 0.40 fF) and
+0.56 um pMOS so that three Metal1 rows fit the slice.
+
+Monte Carlo with the kit's `mos_<corner>_mismatch` sections, pattern {A,B,C,D,E} =
+{0,1,1,1,1} (three switches on the true line against two earlier ones on the false line),
+500 samples at each of 5 corners x 7 tap delays (ideal taps 5-40 ps and the extracted
+`rl_cdl` chain); failure rate with its 95 % Wilson interval (the table and plot are in the
+Lab 2 datasheet). With the `rl_cdl` chain (76.5 ps per tap at tt, 123.2 at ss, 49.6 at ff,
+74.7 at sf, 78.2 at fs) 0/500 fail at every corner (interval 0-0.0076). With ideal taps the
+failure rate falls from 1 to 0 between 5 and 40 ps; it crosses 50 % between 10 and 15 ps at
+tt, 20 and 30 ps at ss, 5 and 10 ps at ff and 10 and 15 ps at fs, and is 242/500 at 15 ps at sf
+(ss: 20 ps 366/500, 30 ps 5/500, 40 ps 0/500). Three switches beat two earlier ones when the taps are close, as the kit notes warn.
+17,500 samples took 1,280 s on 7 parallel ngspice jobs (0.51 s a sample on average, 2.33 s
+the slowest) with a 2 ps ngspice step; each run re-checks each corner's most contested point
+at the skew search's 0.5 ps step (50 samples each, 0 of 250 decided differently).
+
+Clock distribution line (`python -m omsticks.cdlstudy`, build/lab2/cdl.json): the `rl_cdl`
+delay element (two inverters a tap) against a ladder of the kit's `rppd` resistor solved to
+the same tt tap delay (schematic-level resistor: the stick format has no resistor). At ss,
+500 mismatch samples each: the ladder shifts less from tt (+10.6 % against +60.4 %) and
+matches better (sigma/mean 0.83 % against 2.42 % a tap), but its taps 2-5 differ by 2.38x
+(rl_cdl 1.001x) and its switch-gate edges take 891 ps (rl_cdl 83 ps), more than ten times
+its tap delay. Even spacing and sharp gate edges are what the race needs, so the library
+keeps the delay element and Lab 2's Monte Carlo measures its corner shift with the chain.
 
 ## Kit and tool behaviours found here
 
 - ngspice runs two OpenMP threads whatever `OMP_NUM_THREADS` says; under load their
-  spin-waits made a 0.35 s run take 44 s. Every deck's `.spiceinit` adds `set num_threads=1`.
+  spin-waits made a 0.35 s run take 44 s. Every deck's `.spiceinit` adds `set num_threads=1`
+  (`omsticks.spice.write_spiceinit`, used by every ngspice caller; `omsticks.race` had
+  missed it, and its Monte Carlo samples took 5-18 s each instead of 0.4-1.3 s).
 - Magic makes a port of a label only if the pin shape under it is a plain rectangle; our GDS
   pin is the labelled stick's rectangle, and the LEF pin is all the metal joined to it.
 - Magic writes parasitic caps in a different order from run to run; the Liberty flow sorts
@@ -185,5 +210,5 @@ line beat two earlier ones when the taps are close, as the kit notes warn.
 - KLayout's LVS extracts no circuit from a cell without devices, and netgen refuses an empty
   cell: tap and fill cells are checked as described above.
 - `lctime` is not served by the package index here; `omsticks/liberty.py` drives ngspice
-  itself. `liberty-parser` reads Liberty for `docs/compare.md`. matplotlib is not installed,
-  so Lab 2's datasheet has no plot yet.
+  itself. `liberty-parser` reads Liberty for `docs/compare.md`. matplotlib (Agg) draws the
+  Lab 2 Monte Carlo plot (`build/lab2/mc.png`).
