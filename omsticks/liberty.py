@@ -58,8 +58,31 @@ CELLS = ROOT / "cells"
 LIBDIR = ROOT / "lib"
 WORK = ROOT / "build" / "liberty"
 
-SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)       # ns, the kit's index_1
-LOADS1 = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)            # pF, the kit's drive-1 index_2
+KIT_TYP_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_AXES_CELL = "sg13g2_inv_1"     # its delay tables give our axes: slews and drive-1 loads
+
+
+def kit_axes() -> tuple[tuple[float, ...], tuple[float, ...]]:
+    """(input slews in ns, drive-1 loads in pF): index_1 and index_2 of the first delay
+    table of the kit's sg13g2_inv_1 in its typical Liberty, read from the kit at run time."""
+    global _AXES
+    if _AXES is None:
+        from . import kit
+        path = kit.kit_file(KIT_TYP_LIB)
+        text = path.read_text(errors="replace")
+        i = text.find(f"cell ({KIT_AXES_CELL})")
+        if i < 0:
+            raise ToolError(f"{path}: no cell ({KIT_AXES_CELL}) to read the table axes from")
+        m1 = re.compile(r'index_1\s*\(\s*"([^"]+)"\s*\)').search(text, i)
+        m2 = re.compile(r'index_2\s*\(\s*"([^"]+)"\s*\)').search(text, i)
+        if not (m1 and m2):
+            raise ToolError(f"{path}: cell ({KIT_AXES_CELL}) has no index_1/index_2")
+        _AXES = (tuple(float(x) for x in m1.group(1).split(",")),
+                 tuple(float(x) for x in m2.group(1).split(",")))
+    return _AXES
+
+
+_AXES = None
 T_RISE = 0.5     # ns
 T_FALL = 10.0    # ns
 T_STOP = 20.0    # ns
@@ -159,7 +182,7 @@ def available() -> list[str]:
 
 
 def loads(fn: CellFn) -> tuple[float, ...]:
-    return tuple(round(c * fn.drive, 6) for c in LOADS1)
+    return tuple(round(c * fn.drive, 6) for c in kit_axes()[1])
 
 
 def fmt(v: float) -> str:
@@ -258,7 +281,7 @@ def _deck(fn: CellFn, netlist: Path, ports: list[str], vdd: float, point=None) -
 
 
 def table_point(fn: CellFn, i: int, j: int):
-    return (SLEWS[i], loads(fn)[j], f"{i}{j}", i == 0 and j == 0)
+    return (kit_axes()[0][i], loads(fn)[j], f"{i}{j}", i == 0 and j == 0)
 
 
 def simulate(name: str, corner: str, point, work: Path = WORK, tag: str | None = None) -> tuple[dict, float]:
@@ -408,7 +431,7 @@ _prepare = prepare
 
 def _table(kind: str, tmpl: str, idx2, rows, ind: str) -> list[str]:
     out = [f"{ind}{kind} ({tmpl}) {{",
-           f'{ind}  index_1 ("{", ".join(fmt(s) for s in SLEWS)}");',
+           f'{ind}  index_1 ("{", ".join(fmt(s) for s in kit_axes()[0])}");',
            f'{ind}  index_2 ("{", ".join(fmt(c) for c in idx2)}");',
            f"{ind}  values ( \\"]
     for k, r in enumerate(rows):
@@ -499,12 +522,12 @@ def write_lib(corner: str, results: list[dict]) -> str:
          f"  default_operating_conditions : {name};",
          "  lu_table_template (delay_7x7) {",
          "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
-         f'    index_1 ("{", ".join(fmt(s) for s in SLEWS)}");',
-         f'    index_2 ("{", ".join(fmt(x) for x in LOADS1)}");', "  }",
+         f'    index_1 ("{", ".join(fmt(s) for s in kit_axes()[0])}");',
+         f'    index_2 ("{", ".join(fmt(x) for x in kit_axes()[1])}");', "  }",
          "  power_lut_template (power_7x7) {",
          "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
-         f'    index_1 ("{", ".join(fmt(s) for s in SLEWS)}");',
-         f'    index_2 ("{", ".join(fmt(x) for x in LOADS1)}");', "  }"]
+         f'    index_1 ("{", ".join(fmt(s) for s in kit_axes()[0])}");',
+         f'    index_2 ("{", ".join(fmt(x) for x in kit_axes()[1])}");', "  }"]
     for r in sorted(results, key=lambda r: r["cell"]):
         L += cell_text(r)
     L += ["}", ""]

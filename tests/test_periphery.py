@@ -75,7 +75,7 @@ def test_halving_rewrites_only_that_cells_rise_table():
     name = TIMED[0]
     h = halve_rise(text, name)
     fn = liberty.function(name)
-    x, y = liberty.SLEWS[3], liberty.loads(fn)[3]
+    x, y = liberty.kit_axes()[0][3], liberty.loads(fn)[3]
     assert table_rise(h, name, x, y) == pytest.approx(table_rise(text, name, x, y) / 2, rel=1e-5)
     s0, s1 = compare.summary(compare._cell_group(text, name)), compare.summary(compare._cell_group(h, name))
     assert s0["cell_fall"] == s1["cell_fall"]
@@ -133,3 +133,16 @@ def test_canonical_netlist_ignores_magic_element_order():
     assert liberty.canonical(a) == liberty.canonical(b)
     assert liberty.canonical(a) != liberty.canonical(a.replace("0.1f", "0.2f"))
     assert liberty.canonical(a).count("\nX") == 2 and liberty.canonical(a).count("\nC") == 2
+
+
+def test_table_axes_are_read_from_the_kit_liberty():
+    # an independent reader (liberty-parser) of the kit's own file gives the same axes
+    from liberty.parser import parse_liberty
+    from omsticks import kit
+    lib = parse_liberty(kit.kit_file(liberty.KIT_TYP_LIB).read_text())
+    (cell,) = [g for g in lib.get_groups("cell") if g.args[0] == liberty.KIT_AXES_CELL]
+    tables = [t for p in cell.get_groups("pin") for tm in p.get_groups("timing") for t in tm.get_groups("cell_rise")]
+    slews, loads = liberty.kit_axes()
+    assert list(slews) == [float(x) for x in tables[0].get_array("index_1")[0]]
+    assert list(loads) == [float(x) for x in tables[0].get_array("index_2")[0]]
+    assert len(slews) == len(loads) == 7 and list(slews) == sorted(slews)
