@@ -43,10 +43,10 @@ $(KPEXVENV)/.ok:
 	touch $@
 
 test: setup
-	$(PY) -m pytest -q -n $(JOBS) --durations=15 -m "not study" tests
+	$(PY) -m pytest -q -n $(JOBS) --durations=15 tests
 
-# the Lab 2 race study: skew searches near metastability at ss and Monte Carlo samples
-# (tens of minutes on 2 cores), kept out of the CI gate's time budget
+# the Lab 2 race tests alone (skew searches at ss, Monte Carlo, the Lab 2 grader's skew
+# check): about 2 minutes on 4 cores; part of `make test` too
 study: setup
 	$(PY) -m pytest -q -n $(JOBS) --durations=15 -m study tests
 

@@ -24,8 +24,8 @@ cell), `make lib` (Liberty, Verilog, LEF, docs/compare.md), `make block` (the Op
 `make damage`, `make labN` (grade lab N's reference, write its datasheet), `make grade LAB=N
 SUBMISSION=DIR`, `make skew`, `make mc`, `make cdl` (the Lab 2 measurements that `make lab2`'s
 datasheet reads: skew limits, the 17,500-sample Monte Carlo, about 25 minutes on 8 cores,
-and the CDL study), `make study` (the Lab 2 race tests: skew searches at ss and Monte Carlo,
-kept out of `make test`), `make bench`, `make clean`.
+and the CDL study), `make study` (the Lab 2 race tests alone: skew searches at ss, Monte Carlo
+and the Lab 2 grader's skew check; `make test` runs them too), `make bench`, `make clean`.
 
 ## Commands
 
@@ -132,8 +132,10 @@ Liberty), the Liberty checks (OpenSTA reads every file without warnings, committ
 equal regenerated ones, one arc per cell re-simulated within 10 %), and the damage suite
 (`omsticks damage`): a spacing cut below M1.b (DRC), the only contact of a node removed
 (LVS and simulation), two inputs of an asymmetric cell swapped (LVS and simulation), an
-inner node cut (LVS), a LEF pin moved off its shape (pin access) and a Liberty delay halved
-(re-simulation) must each be caught.
+inner node cut (LVS), a LEF pin moved off its shape (pin access: access points and pin shapes
+compared between LEF and layout) and a Liberty delay halved (re-simulation) must each be
+caught. The Lab 2 race tests (skew search at ss, small Monte Carlo runs, the Lab 2 grader's
+skew check on the reference and the skeleton) run in the gate too.
 
 ## Measured
 
