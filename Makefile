@@ -59,7 +59,7 @@ skew: setup
 mc: setup
 	$(PY) -m omsticks.race mc --samples 500 --jobs $(JOBS) --delays 5 10 15 20 30 40 cdl
 cdl: setup
-	$(PY) -m omsticks.cdlstudy --samples 500 --jobs $(JOBS)
+	$(PY) -m omsticks.race.cdl --samples 500 --jobs $(JOBS)
 
 cells: setup
 	$(OMS) build --jobs $(JOBS) --out $(BUILD)

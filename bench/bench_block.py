@@ -7,7 +7,7 @@ import os
 import time
 from pathlib import Path
 
-from omsticks import block
+from omsticks.signoff import block
 
 ap = argparse.ArgumentParser()
 ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)

@@ -16,7 +16,8 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from omsticks import compact, kit  # noqa: E402
+from omsticks.layout import compact
+from omsticks import kit  # noqa: E402
 
 
 def _area_of(layout: db.Layout, top: db.Cell, layers=("Activ", "GatPoly", "Metal1", "Cont")) -> float:

@@ -1,4 +1,4 @@
-"""Characterisation time per cell and corner (omsticks.liberty), run in parallel across cells.
+"""Characterisation time per cell and corner (omsticks.views.liberty), run in parallel across cells.
 
     .venv/bin/python bench/bench_liberty.py [--jobs N] [CELL...]
 
@@ -13,7 +13,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from omsticks import liberty  # noqa: E402
+from omsticks.views import liberty  # noqa: E402
 
 
 def main() -> int:

@@ -14,7 +14,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from omsticks import race  # noqa: E402
+from omsticks.race import mc, wtac  # noqa: E402
 
 
 def main():
@@ -23,10 +23,10 @@ def main():
     ap.add_argument("--jobs", type=int, default=8)
     a = ap.parse_args()
     t0 = time.monotonic()
-    ex = race.extract_all()
+    ex = wtac.extract_all()
     t_ex = time.monotonic() - t0
-    d = race.monte_carlo(ex, ["tt", "ss"], [10e-12, "cdl"], a.samples, jobs=a.jobs,
-                         run_root=race.OUT / "bench_runs")
+    d = mc.monte_carlo(ex, ["tt", "ss"], [10e-12, "cdl"], a.samples, jobs=a.jobs,
+                         run_root=wtac.OUT / "bench_runs")
     rows = []
     for pt in d["points"]:
         rows.append({k: pt[k] for k in ("corner", "taps", "samples", "sample_seconds_mean", "sample_seconds_max")})
@@ -35,8 +35,8 @@ def main():
     n = sum(p["samples"] for p in d["points"])
     out = {"extract_seconds": t_ex, "sweep_seconds": d["seconds"], "samples": n, "jobs": a.jobs, "points": rows}
     print(f"extraction {t_ex:.1f} s; sweep of {n} samples on {a.jobs} jobs: {d['seconds']:.1f} s wall")
-    race.OUT.mkdir(parents=True, exist_ok=True)
-    (race.OUT / "bench_race.json").write_text(json.dumps(out, indent=2) + "\n")
+    wtac.OUT.mkdir(parents=True, exist_ok=True)
+    (wtac.OUT / "bench_race.json").write_text(json.dumps(out, indent=2) + "\n")
 
 
 if __name__ == "__main__":

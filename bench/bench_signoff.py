@@ -18,10 +18,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from omsticks.drc import run_drc  # noqa: E402
-from omsticks.lvs import run_lvs_klayout, run_lvs_netgen  # noqa: E402
-from omsticks.pex import extract_kpex, extract_magic  # noqa: E402
-from omsticks.spice import run_bench  # noqa: E402
+from omsticks.signoff.drc import run_drc  # noqa: E402
+from omsticks.signoff.lvs import run_lvs_klayout, run_lvs_netgen  # noqa: E402
+from omsticks.signoff.pex import extract_kpex, extract_magic  # noqa: E402
+from omsticks.signoff.spice import run_bench  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("signoff_controls",
                                                ROOT / "tests" / "cases" / "controls.py")

@@ -1,4 +1,4 @@
-// omsticks row cells: behavioural models (written by omsticks.verilog)
+// omsticks row cells: behavioural models (written by omsticks.views.verilog)
 `timescale 1ns/1ps
 module om_buf_1 (A, Y);
   input A;

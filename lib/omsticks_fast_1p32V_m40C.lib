@@ -1,5 +1,5 @@
 /* omsticks_fast_1p32V_m40C: omsticks row cells, NLDM, characterised with ngspice on Magic-extracted
-   netlists at mos_ff 1.32 V -40 C by omsticks.liberty. */
+   netlists at mos_ff 1.32 V -40 C by omsticks.views.liberty. */
 library (omsticks_fast_1p32V_m40C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);

@@ -1,5 +1,5 @@
 /* omsticks_slow_1p08V_125C: omsticks row cells, NLDM, characterised with ngspice on Magic-extracted
-   netlists at mos_ss 1.08 V 125 C by omsticks.liberty. */
+   netlists at mos_ss 1.08 V 125 C by omsticks.views.liberty. */
 library (omsticks_slow_1p08V_125C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);

@@ -1,5 +1,5 @@
 /* omsticks_typ_1p20V_25C: omsticks row cells, NLDM, characterised with ngspice on Magic-extracted
-   netlists at mos_tt 1.20 V 25 C by omsticks.liberty. */
+   netlists at mos_tt 1.20 V 25 C by omsticks.views.liberty. */
 library (omsticks_typ_1p20V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);

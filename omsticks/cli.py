@@ -5,11 +5,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from .errors import ToolError
+from omsticks.errors import ToolError
 
 
 def _compact(args) -> int:
-    from . import compact
+    from omsticks.layout import compact
     c = compact.compact(args.stk)
     out = args.output or Path(args.stk).with_suffix(".gds")
     compact.write_gds(c.layout, out)
@@ -18,7 +18,8 @@ def _compact(args) -> int:
 
 
 def _signoff(args) -> int:
-    from . import flow
+    from omsticks import catalog
+    from omsticks.signoff import flow
     rs = flow.signoff(args.cells or None, Path(args.out), args.jobs, args.only)
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
@@ -27,16 +28,17 @@ def _signoff(args) -> int:
 
 
 def _build(args) -> int:
-    from . import flow
+    from omsticks import catalog
+    from omsticks.signoff import flow
     ok = True
-    for s in flow.cells(args.cells or None):
-        rs = flow.build(s, Path(args.out))
+    for s in catalog.cells(args.cells or None):
+        rs = catalog.build(s, Path(args.out))
         ok &= all(r.ok for r in rs)
     return 0 if ok else 1
 
 
 def _lef(args) -> int:
-    from . import lef
+    from omsticks.views import lef
     text = lef.lef_file([lef.macro_lef(args.gds, args.top, args.kind)])
     if args.output:
         lef.write(args.output, text)
@@ -46,7 +48,9 @@ def _lef(args) -> int:
 
 
 def _lib(args) -> int:
-    from . import compare, liberty, verilog
+    from omsticks.views import compare
+    from omsticks.views import liberty
+    from omsticks.views import verilog
     files, results = liberty.run(None, jobs=args.jobs)
     for r in sorted(results, key=lambda r: (r["cell"], r["corner"])):
         print(f"{r['cell']:<12} {r['corner']}  {r['runs']:3d} runs  {r['seconds']:6.1f} s")
@@ -54,7 +58,7 @@ def _lib(args) -> int:
     v.write_text(verilog.text())
     md = liberty.ROOT / "docs" / "compare.md"
     md.write_text(compare.markdown())
-    from . import lef
+    from omsticks.views import lef
     lf = lef.write(lef.LIBRARY_LEF, lef.library_lef(Path(args.out)))
     for p in list(files.values()) + [v, md, lf]:
         print(f"wrote {p}")
@@ -77,14 +81,15 @@ def parser() -> argparse.ArgumentParser:
             s.add_argument("--only", action="append", help="only steps starting with this (drc, lvs, pex, xor)")
             s.add_argument("--report", help="write the summary table to this file (e.g. reports/signoff.md)")
         s.set_defaults(func=fn)
-    from . import signoff_cli, xorcheck
+    from omsticks.signoff import cli as signoff_cli
+    from omsticks.signoff import xorcheck
     signoff_cli.add_parsers(sub)
     xorcheck.add_parser(sub)
-    from . import damage
+    from omsticks.signoff import damage
     damage.add_parser(sub)
-    from . import grade
-    grade.add_parser(sub)
-    from . import block
+    from omsticks.labs import cli as labs_cli
+    labs_cli.add_parser(sub)
+    from omsticks.signoff import block
     block.add_parser(sub)
     lb = sub.add_parser("lib", help="the library views: lib/*.lib (characterised), lib/omsticks.v, lib/omsticks.lef, docs/compare.md")
     lb.add_argument("--jobs", type=int, default=2)

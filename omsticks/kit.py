@@ -20,7 +20,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from .errors import ToolError
+from omsticks.errors import ToolError
 
 KIT = "ihp-sg13g2"
 

@@ -7,13 +7,14 @@ from pathlib import Path
 
 import pytest
 
-from omsticks import block, flow
+from omsticks.signoff import block
+from omsticks import catalog
 
 pytestmark = pytest.mark.slow
 
 
 def _row_cells():
-    return sorted(s.name for s in flow.cells() if s.kind == "row")
+    return sorted(s.name for s in catalog.cells() if s.kind == "row")
 
 
 def test_verilog_is_generated_from_the_cell_list():
@@ -30,7 +31,7 @@ def test_verilog_is_generated_from_the_cell_list():
 
 
 def test_directions_from_the_schematic():
-    from omsticks.netlists import Device
+    from omsticks.schematic.netlists import Device
     ds = [Device("mn", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", 1, 0.13),
           Device("mp", "sg13_lv_pmos", "Y", "A", "VDD", "VDD", 1, 0.13)]
     assert block.directions(["A", "Y", "VDD", "VSS"], ds) == \

@@ -1,7 +1,7 @@
-"""omsticks.cdlstudy: the rl_cdl delay element against a kit rppd ladder, measured properties.
+"""omsticks.race.cdl: the rl_cdl delay element against a kit rppd ladder, measured properties.
 
 The slow tests run one small study (4 Monte Carlo samples per line, 2 jobs, about 30 s) in a
-temporary folder; the study itself runs from ``python -m omsticks.cdlstudy``.
+temporary folder; the study itself runs from ``python -m omsticks.race.cdl``.
 """
 import json
 import math
@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from omsticks import cdlstudy, race
+from omsticks.race import cdl as cdlstudy
+from omsticks.race import wtac
 
 
 # ----------------------------------------------------------------------------- fast
@@ -29,7 +30,7 @@ def _fake_ex(tmp_path):
     for name, ports in (("rl_cdl", ["VDD", "VSS", "CIN", "COUT"]), ("rl_switch", ["VDD", "CLK", "VSS", "RL"])):
         p = tmp_path / f"{name}.spice"
         p.write_text(f".subckt {name} {' '.join(ports)}\n.ends\n")
-        ex[name] = race.Extracted(name, p, ports)
+        ex[name] = wtac.Extracted(name, p, ports)
     return ex
 
 
@@ -78,7 +79,7 @@ def test_solved_rppd_length_matches_cdl_tap_delay_at_tt(study):
     lad_tt = _nom(data, "rppd", "tt")["mean_tap_delay_s"]
     assert abs(lad_tt / cdl_tt - 1) <= cdlstudy.SOLVE_TOL
     # re-simulated independently of the solver at the solved length
-    ex = race.extract_all(d, names=("rl_cdl", "rl_switch"))
+    ex = wtac.extract_all(d, names=("rl_cdl", "rl_switch"))
     r = cdlstudy.run_line(ex, "rppd", "tt", d / "check", "again", length=data["rppd"]["length_m"])
     assert abs(r["mean_tap_delay_s"] / cdl_tt - 1) <= cdlstudy.SOLVE_TOL
 

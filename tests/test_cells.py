@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from omsticks import flow
+from omsticks import catalog
+from omsticks.signoff import flow
 
 from conftest import SUMMARY
 
@@ -22,9 +23,9 @@ def test_every_cell_signs_off(tmp_path):
     results = flow.signoff(out=tmp_path / "build", jobs=jobs)
     SUMMARY.parent.mkdir(parents=True, exist_ok=True)
     SUMMARY.write_text(flow.summary(results, time.monotonic() - t0) + "\n")
-    names = {s.name for s in flow.cells()}
+    names = {s.name for s in catalog.cells()}
     assert names and {r.cell for r in results} >= names
-    logic = {s.name for s in flow.cells() if not flow.no_devices(s)}
+    logic = {s.name for s in catalog.cells() if not catalog.no_devices(s)}
     for step in ("drc", "pex-magic", "xor"):
         assert {r.cell for r in results if r.step == step} == names, f"{step} missing for some cell"
     for step in ("lvs-klayout", "lvs-netgen"):

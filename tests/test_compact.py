@@ -8,7 +8,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from omsticks import compact, kit, sticks, template
+from omsticks.layout import compact
+from omsticks import kit
+from omsticks.layout import sticks
+from omsticks.layout import template
 from omsticks.errors import InputError, ToolError
 
 ROOT = Path(__file__).resolve().parent.parent

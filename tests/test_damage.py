@@ -10,7 +10,8 @@ import os
 import klayout.db as db
 import pytest
 
-from omsticks import damage, kit
+from omsticks.signoff import damage
+from omsticks import kit
 
 os.environ.setdefault("OMSTICKS_HDL_PYTHON", str(damage.flow.ROOT / ".venv-hdl" / "bin" / "python"))
 
@@ -119,7 +120,7 @@ def test_swap_caught_by_bench(suite):
     r = _one(suite, "swap", "sim-swapped")
     _caught_and_control_clean(r)
     a, b = _pair(suite, r)
-    from omsticks.pex import netlist_info
+    from omsticks.signoff.pex import netlist_info
     px = r.outputs["results"][0]
     ports = netlist_info(open(px.outputs["netlist"]).read(), r.cell)["ports"]
     deck = r.outputs["results"][1].outputs["deck"]

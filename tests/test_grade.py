@@ -13,7 +13,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from omsticks import compact, grade
+from omsticks.layout import compact
+from omsticks.labs import checks, grade, intake
 
 ROOT = Path(__file__).resolve().parent.parent
 LAB = ROOT / "labs" / "lab1"
@@ -121,8 +122,8 @@ def test_missing_folder_and_cli_exit_codes(tmp_path):
 
 def test_schematic_safety_unit():
     f = CASES / "sch_imports_os" / "rl_switch_sch.py"
-    assert "imports 'os'" in grade.schematic_safety(f, "x.py")
-    assert grade.schematic_safety(LAB / "reference" / "rl_switch_sch.py", "x.py") is None
+    assert "imports 'os'" in intake.schematic_safety(f, "x.py")
+    assert intake.schematic_safety(LAB / "reference" / "rl_switch_sch.py", "x.py") is None
 
 
 # ------------------------------------------------------------------ Lab 2 (the WTAC, with the skew check)
@@ -166,16 +167,16 @@ def test_lab2_skeleton_partial_with_reasons(tmp_path):
 def test_lab2_skew_target_reads_file_only_for_its_layout(tmp_path):
     """A file for the reference's current layout is read as is (here: one saying the
     reference resolves nothing, which fails with that reason, never a typed number)."""
-    from omsticks import race
+    from omsticks.race import wtac
     lab = grade.load_lab(2)
-    ref = race.extract_stk(LAB2 / "reference" / "rl_wtac.stk", tmp_path / "x")
-    sw = race.extract_all(tmp_path / "x", names=["rl_switch"])["rl_switch"]
+    ref = wtac.extract_stk(LAB2 / "reference" / "rl_wtac.stk", tmp_path / "x")
+    sw = wtac.extract_all(tmp_path / "x", names=["rl_switch"])["rl_switch"]
     f = tmp_path / "skew.json"
     f.write_text(json.dumps({"corners": [{"corner": "ss", "min_skew_s": None, "reason": "planted"}],
-                             "netlists": {"rl_wtac": race.netlist_digest(ref.netlist),
-                                          "rl_switch": race.netlist_digest(sw.netlist)}}))
+                             "netlists": {"rl_wtac": wtac.netlist_digest(ref.netlist),
+                                          "rl_switch": wtac.netlist_digest(sw.netlist)}}))
     lab.skew_from = f
-    v, why, _ = grade.skew_target(lab, tmp_path / "w")
+    v, why, _ = checks.skew_target(lab, tmp_path / "w")
     assert v is None and "resolves no skew at ss: planted" in why
 
 

@@ -5,7 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from omsticks import compact, lef, pinaccess as pa, template as tmpl
+from omsticks.layout import compact
+from omsticks.views import lef
+from omsticks.views import pins
+from omsticks.layout import template as tmpl
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -30,7 +33,7 @@ def test_macro_fields(rl):
     x = [x for x in tmpl.get("slice").tracks(c.width)]
     rl_block = t[t.index("  PIN RL"):t.index("  END RL")]
     assert "LAYER Metal2 ;" in rl_block
-    v = pa.view_from_lef(t, "rl_switch")
+    v = pins.view_from_lef(t, "rl_switch")
     # the pin is all the Metal2 joined to the labelled race line (line and via pad)
     assert {lay for lay, _ in v.pins["RL"]} == {"Metal2"}
     import klayout.db as kdb
@@ -69,13 +72,13 @@ def test_site_fragment_from_template():
 
 def test_lef_metal_equals_layout_metal(rl):
     gds, _ = rl
-    lv = pa.view_from_layout(gds, "rl_switch", "slice")
-    fv = pa.view_from_lef(lef.lef_file([lef.macro_lef(gds, "rl_switch")]), "rl_switch")
-    for k in pa.METALS:
+    lv = pins.view_from_layout(gds, "rl_switch", "slice")
+    fv = pins.view_from_lef(lef.lef_file([lef.macro_lef(gds, "rl_switch")]), "rl_switch")
+    for k in pins.METALS:
         assert (lv.metal[k] ^ fv.metal[k]).is_empty(), k
 
 
 def test_bad_lef_names_line():
     from omsticks.errors import InputError
     with pytest.raises(InputError, match=r"x.lef:3:"):
-        pa.view_from_lef("MACRO a\n  PIN A\n  RECT 1 2 3 ;\nEND a\n", path="x.lef")
+        pins.view_from_lef("MACRO a\n  PIN A\n  RECT 1 2 3 ;\nEND a\n", path="x.lef")

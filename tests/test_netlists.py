@@ -1,4 +1,4 @@
-"""Schematic netlists from cells/<name>/<name>_sch.py (omsticks.netlists)."""
+"""Schematic netlists from cells/<name>/<name>_sch.py (omsticks.schematic.netlists)."""
 from __future__ import annotations
 
 import os
@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from omsticks import netlists
+from omsticks.schematic import netlists
 from omsticks.errors import InputError, ToolError
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -6,7 +6,9 @@ import subprocess
 
 import pytest
 
-from omsticks import compare, liberty, verilog
+from omsticks.views import compare, functions
+from omsticks.views import liberty
+from omsticks.views import verilog
 from omsticks.errors import ToolError
 
 LIBS = [liberty.LIBDIR / f"{n}.lib" for n in liberty.LIBS.values()]
@@ -58,7 +60,7 @@ def test_row_cells_from_cell_toml(tmp_path):
         (d / f"{name}.stk").write_text("")
     (tmp_path / "om_nostk").mkdir()
     (tmp_path / "om_nostk" / "cell.toml").write_text('kind = "row"\n')
-    assert liberty.row_cells(tmp_path) == ["om_fill_2", "om_inv_3"]
+    assert functions.row_cells(tmp_path) == ["om_fill_2", "om_inv_3"]
     assert liberty.function("om_inv_3").function == "!A" and liberty.function("om_inv_3").drive == 3
     assert liberty.function("om_fill_2").kind == "fill" and not liberty.function("om_fill_2").inputs
 

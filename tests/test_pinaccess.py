@@ -6,7 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from omsticks import compact, lef, pinaccess as pa, template as tmpl
+from omsticks.layout import compact
+from omsticks.views import lef
+from omsticks.signoff import pinaccess as pa
+from omsticks.views import pins
+from omsticks.layout import template as tmpl
 
 ROOT = Path(__file__).resolve().parent.parent
 STK = ROOT / "cells" / "rl_switch" / "rl_switch.stk"
@@ -24,8 +28,8 @@ def cell(tmp_path_factory):
 
 def test_clean_cell_passes_and_views_agree(cell):
     gds, text = cell
-    lv = pa.view_from_layout(gds, "rl_switch", "slice")
-    fv = pa.view_from_lef(text, "rl_switch")
+    lv = pins.view_from_layout(gds, "rl_switch", "slice")
+    fv = pins.view_from_lef(text, "rl_switch")
     r = pa.check(lv, fv, PORTS)
     assert r.ok, r.reason
     a, b = r.outputs["layout"], r.outputs["lef"]
@@ -40,7 +44,7 @@ def test_clean_cell_passes_and_views_agree(cell):
 
 def test_clk_points_avoid_the_race_line_track(cell):
     gds, _ = cell
-    lv = pa.view_from_layout(gds, "rl_switch", "slice")
+    lv = pins.view_from_layout(gds, "rl_switch", "slice")
     rl_x = {p.x for p in pa.access_points(lv)["RL"]}
     assert len(rl_x) == 1
     # a Via1 landing on CLK under the race line would short CLK to RL on Metal2
@@ -63,8 +67,8 @@ def _move_pin(text: str, pin: str, dx: float) -> str:
 def test_planted_fault_lef_pin_moved_off_its_track_fails(cell, dx):
     gds, text = cell
     bad = _move_pin(text, "RL", dx)
-    lv = pa.view_from_layout(gds, "rl_switch", "slice")
-    r = pa.check(lv, pa.view_from_lef(bad, "rl_switch"), PORTS)
+    lv = pins.view_from_layout(gds, "rl_switch", "slice")
+    r = pa.check(lv, pins.view_from_lef(bad, "rl_switch"), PORTS)
     assert not r.ok
     assert "pin RL" in r.reason and "disagree" in r.reason
     assert "LEF: pin RL reachable only through Metal1" in r.reason
@@ -76,14 +80,14 @@ def test_planted_fault_metal1_pin_moved_in_lef_disagrees(cell):
     block = m.group(1)
     bad = text.replace(block, block.replace("RECT 0.000 1.525", "RECT 0.000 1.825").replace("2.400 1.685", "2.400 1.985"))
     assert bad != text
-    r = pa.check(pa.view_from_layout(gds, "rl_switch", "slice"), pa.view_from_lef(bad, "rl_switch"), PORTS)
+    r = pa.check(pins.view_from_layout(gds, "rl_switch", "slice"), pins.view_from_lef(bad, "rl_switch"), PORTS)
     assert not r.ok and "pin CLK: LEF and layout disagree" in r.reason
 
 
 def test_pin_reachable_only_through_metal1_fails(cell):
     """Metal2 over the whole CLK line (another net) leaves CLK no Metal2 landing."""
     gds, text = cell
-    lv = pa.view_from_layout(gds, "rl_switch", "slice")
+    lv = pins.view_from_layout(gds, "rl_switch", "slice")
     import klayout.db as db
     lv.metal["Metal2"] = (lv.metal["Metal2"] + db.Region(db.Box(0, 1300, lv.width, 1900))).merged()
     # the blocker touches RL's Metal2: to CLK it is another net's metal
@@ -94,7 +98,7 @@ def test_pin_reachable_only_through_metal1_fails(cell):
 
 def test_missing_pin_is_named(cell):
     gds, text = cell
-    lv = pa.view_from_layout(gds, "rl_switch", "slice")
+    lv = pins.view_from_layout(gds, "rl_switch", "slice")
     del lv.pins["RL"]
     assert "pin RL missing" in pa.problems(lv, PORTS)
 
@@ -106,13 +110,13 @@ def test_lef_sliver_off_the_layout_metal_fails_though_counts_agree(tmp_path):
     stk = ROOT / "cells" / "rl_wtac" / "rl_wtac.stk"
     gds = compact.write_gds(compact.compact(stk).layout, tmp_path / "rl_wtac.gds")
     text = lef.lef_file([lef.macro_lef(gds, "rl_wtac", "slice")])
-    lv = pa.view_from_layout(gds, "rl_wtac", "slice")
-    assert pa.check(lv, pa.view_from_lef(text, "rl_wtac")).ok
-    from omsticks.damage import damage_lefpin
+    lv = pins.view_from_layout(gds, "rl_wtac", "slice")
+    assert pa.check(lv, pins.view_from_lef(text, "rl_wtac")).ok
+    from omsticks.signoff.damage import damage_lefpin
     info = damage_lefpin(gds, "rl_wtac", "slice", tmp_path / "bad.lef")   # moves one CLK pad rectangle
     assert info["pin"] == "CLK"
     bad = (tmp_path / "bad.lef").read_text()
-    fv = pa.view_from_lef(bad, "rl_wtac")
+    fv = pins.view_from_lef(bad, "rl_wtac")
     r = pa.check(lv, fv)
     assert r.outputs["layout"] == r.outputs["lef"]          # the counts alone would pass
     assert not r.ok and "pin CLK: Metal1 shape differs" in r.reason

@@ -12,12 +12,12 @@ import klayout.db as db
 import pytest
 
 from omsticks import kit
-from omsticks.drc import FORBIDDEN_FLAGS, run_drc
+from omsticks.signoff.drc import FORBIDDEN_FLAGS, run_drc
 from omsticks.errors import ToolError
-from omsticks.lvs import run_lvs_klayout, run_lvs_netgen
-from omsticks.pex import extract_kpex, extract_magic
-from omsticks.spice import CORNERS, run_bench
-from omsticks import signoff_cli
+from omsticks.signoff.lvs import run_lvs_klayout, run_lvs_netgen
+from omsticks.signoff.pex import extract_kpex, extract_magic
+from omsticks.signoff.spice import CORNERS, run_bench
+from omsticks.signoff import cli as signoff_cli
 
 _spec = importlib.util.spec_from_file_location(
     "signoff_controls", Path(__file__).parent / "cases" / "controls.py")

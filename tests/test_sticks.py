@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from omsticks import sticks
+from omsticks.layout import sticks
 from omsticks.errors import InputError
 
 CASES = Path(__file__).parent / "cases" / "sticks"

@@ -2,7 +2,8 @@
 import re
 from pathlib import Path
 
-from omsticks import compact, template
+from omsticks.layout import compact
+from omsticks.layout import template
 
 DOC = (Path(__file__).resolve().parent.parent / "docs" / "template.md").read_text()
 

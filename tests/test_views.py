@@ -3,7 +3,9 @@ import os
 
 import pytest
 
-from omsticks import flow, lef, pinaccess
+from omsticks import catalog
+from omsticks.views import lef
+from omsticks.views import pins
 
 
 @pytest.mark.slow
@@ -14,8 +16,8 @@ def test_committed_lef_equals_regenerated(tmp_path):
 
 def test_every_cell_has_a_macro_on_its_site():
     text = lef.LIBRARY_LEF.read_text()
-    for spec in flow.cells():
-        v = pinaccess.view_from_lef(text, spec.name)
+    for spec in catalog.cells():
+        v = pins.view_from_lef(text, spec.name)
         assert v is not None and v.width > 0 and v.height > 0, spec.name
         site = "omsticks_row" if spec.kind == "row" else "omsticks_slice"
         block = text[text.index(f"MACRO {spec.name}\n"):text.index(f"END {spec.name}\n")]

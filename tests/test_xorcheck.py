@@ -8,7 +8,8 @@ import time
 import klayout.db as db
 import pytest
 
-from omsticks import kit, xorcheck
+from omsticks import kit
+from omsticks.signoff import xorcheck
 
 
 def _kit_layout() -> db.Layout:

@@ -3,7 +3,7 @@
 Stage 1 (nMOS 0.60 um, pMOS 0.90 um) drives the inner node Z; stage 2 is
 1 finger of nMOS 0.60 um and pMOS 0.90 um.
 
-Written by hand, not derived from the layout.  Read by omsticks.netlists
+Written by hand, not derived from the layout.  Read by omsticks.schematic.netlists
 (see its docstring for the rules).
 """
 import hdl21 as h

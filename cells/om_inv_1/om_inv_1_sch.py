@@ -2,7 +2,7 @@
 
 1.2 V sg13_lv devices at minimum length; the pMOS is 1.5x the nMOS to
 roughly balance rise and fall.  Written by hand, not derived from the layout.
-Read by omsticks.netlists (see its docstring for the rules).
+Read by omsticks.schematic.netlists (see its docstring for the rules).
 """
 import hdl21 as h
 from hdl21.prefix import µ

@@ -2,7 +2,7 @@
 
 4 fingers of the om_inv_1 devices (nMOS 0.60 um, pMOS 0.90 um each) in parallel.
 
-Written by hand, not derived from the layout.  Read by omsticks.netlists
+Written by hand, not derived from the layout.  Read by omsticks.schematic.netlists
 (see its docstring for the rules).
 """
 import hdl21 as h

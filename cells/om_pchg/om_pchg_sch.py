@@ -9,7 +9,7 @@ um a finger against 0.90): the edge that matters is PCHB rising, which must turn
 every precharge pMOS off before the clock line fires the switches; the bench
 drives 50 fF (a long precharge line).
 
-Written by hand, not derived from the layout.  Read by omsticks.netlists
+Written by hand, not derived from the layout.  Read by omsticks.schematic.netlists
 (see its docstring for the rules).
 """
 import hdl21 as h

@@ -3,7 +3,7 @@
 Ports VDD and VSS only.  This cell has no logic: its stated DC test (the bench)
 checks that the extracted netlist draws no DC current from VDD to VSS.
 
-Written by hand, not derived from the layout.  Read by omsticks.netlists
+Written by hand, not derived from the layout.  Read by omsticks.schematic.netlists
 (see its docstring for the rules).
 """
 import hdl21 as h

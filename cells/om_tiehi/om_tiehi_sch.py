@@ -4,7 +4,7 @@ A diode-connected nMOS (gate = drain = X) holds X at VSS; the pMOS gated by X
 holds HI at VDD.  No gate of the cell connects to a rail, so a transient on the
 rails cannot reach a driven gate through HI.
 
-Written by hand, not derived from the layout.  Read by omsticks.netlists
+Written by hand, not derived from the layout.  Read by omsticks.schematic.netlists
 (see its docstring for the rules).
 """
 import hdl21 as h

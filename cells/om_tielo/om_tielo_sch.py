@@ -3,7 +3,7 @@
 A diode-connected pMOS (gate = drain = X) holds X at VDD; the nMOS gated by X
 holds LO at VSS.
 
-Written by hand, not derived from the layout.  Read by omsticks.netlists
+Written by hand, not derived from the layout.  Read by omsticks.schematic.netlists
 (see its docstring for the rules).
 """
 import hdl21 as h

@@ -2,7 +2,7 @@
 
 Two inverters in series, CIN -> Y1 -> COUT: the tap delay is the pair's delay and COUT
 fires the switches of the next tap and the next element.  Written by hand, not derived
-from the layout.  Read by omsticks.netlists.
+from the layout.  Read by omsticks.schematic.netlists.
 """
 import hdl21 as h
 from hdl21.prefix import µ

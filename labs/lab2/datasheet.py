@@ -12,7 +12,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
-from omsticks.spice import CORNERS  # noqa: E402
+from omsticks.signoff.spice import CORNERS  # noqa: E402
 
 BUILD = ROOT / "build" / "lab2"
 
@@ -22,7 +22,7 @@ def main(out: str) -> int:
     sk = BUILD / "skew.json"
     mc = BUILD / "mc.json"
     cd = BUILD / "cdl.json"
-    how = {sk: "python -m omsticks.race skew", mc: "python -m omsticks.race mc", cd: "python -m omsticks.cdlstudy"}
+    how = {sk: "python -m omsticks.race skew", mc: "python -m omsticks.race mc", cd: "python -m omsticks.race.cdl"}
     for p in (sk, mc, cd):
         if not p.is_file():
             print(f"{p}: missing; run {how[p]}", file=sys.stderr)

@@ -6,7 +6,7 @@ PT (VDD to OUTB, gate OUT) and PF (VDD to OUT, gate OUTB): a cross-coupled latch
 sources are the race lines.  The line that falls first by a threshold turns its nMOS on,
 pulls its output low, turns the other nMOS off (the later line is cut off from the other
 output) and the other keeper on.  TL first gives OUTB = 0, OUT = 1.
-Written by hand, not derived from the layout.  Read by omsticks.netlists.
+Written by hand, not derived from the layout.  Read by omsticks.schematic.netlists.
 """
 import hdl21 as h
 from hdl21.prefix import µ

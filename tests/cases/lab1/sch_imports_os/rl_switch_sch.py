@@ -2,7 +2,7 @@
 
 A clock-gated nMOS on a race line: when the clock tap CLK rises, the switch
 discharges the precharged race line RL to VSS.  Written by hand, not derived
-from the layout.  Read by omsticks.netlists (see its docstring for the rules).
+from the layout.  Read by omsticks.schematic.netlists (see its docstring for the rules).
 """
 import os
 import hdl21 as h

@@ -1,0 +1,189 @@
+"""The unattended grader: ``omsticks grade --lab N DIR``.
+
+The lab (``labs.lab``), the intake of a submission (``labs.intake``) and each check
+(``labs.checks``) live apart; this module runs them and scores the result.
+
+A lab is a folder ``labs/labN/`` with ``lab.toml`` (what a submission holds, the points
+of each check), ``reference/`` (the reference stick file and the lab's own netlist),
+``skeleton/`` (what students get) and the bench the grader runs.  A submission is a
+folder with the files ``lab.toml`` names under ``submit`` (and may hold the ones under
+``optional``: a hand-finished ``<cell>.gds``).
+
+The grader copies the submission's regular files into a fresh work folder under
+``build/grade/`` (never into ``labs/`` or the submission), then runs the checks:
+
+==============  ==========================================================================
+``compaction``  the stick file parses and compacts; its cell name and template are the lab's;
+                a submitted GDS holds only kit layers, one top cell named as the lab's cell,
+                and no copy of a kit cell (XOR)
+``netlist``     the submitted schematic netlists, is named as the lab's cell, has the lab's
+                ports and the same devices (model, size, port connections) as the lab's netlist
+``drc``         the kit's DRC deck (no density) on the cell and on each abutment array
+``lvs``         the layout against the *lab's own* netlist: KLayout deck and Magic + netgen
+``sim``         Magic extraction with parasitics, the lab's bench at each corner
+                (points split over the corners)
+``skew``        (labs whose lab.toml names ``skew_from``) the submission's extracted cell in
+                omsticks.race's skew deck must resolve, TL first and FL first, the project's
+                measured minimum skew at ``skew_corner``, read from ``skew_from`` (written by
+                ``python -m omsticks.race skew``).  The figure is used only if it belongs to
+                the lab's reference as it compacts today (the digest of its extracted
+                netlist); otherwise, or if the file is missing, the grader measures it on the
+                reference first (same search) and writes the file; a reference that resolves
+                no skew fails the check with the reason.  No number is ever typed in.
+``pin_access``  LEF written from the layout; every signal pin has >= 2 legal Metal2 access
+                points on the declared tracks, counted on the LEF and on the layout, equal
+==============  ==========================================================================
+
+A check that cannot run (a missing file, a stick syntax error, no layout) gets zero
+points and a reason; the grader never ends in a traceback.  It prints a table, writes
+``DIR/grade.json`` (a list of ``{check, points, max, reason}``) and exits 0 only with
+full marks.
+
+Rejected before anything runs (the file's points are withheld, with the reason): a
+submitted file that is a symlink, not a regular file, resolves outside the submission
+folder, or is larger than ``MAX_BYTES``; a schematic that imports anything but hdl21 /
+ihp-hdl21, calls ``open``/``exec``/``eval``/``__import__``/... or touches ``_``-names (it
+is executed, so it may not reach files); a stick file whose cell name is not the lab's.
+"""
+
+from __future__ import annotations
+
+import concurrent.futures as cf
+import json
+import shutil
+import sys
+import tempfile
+import time
+from dataclasses import asdict
+from pathlib import Path
+
+from omsticks.errors import ToolError
+from omsticks.labs import checks
+from omsticks.labs.intake import intake
+from omsticks.labs.lab import CHECKS, Check, Lab, load_lab
+from omsticks.paths import ROOT
+
+
+def _safe(fn, *a):
+    try:
+        return fn(*a)
+    except ToolError as e:
+        return e
+    except Exception as e:  # noqa: BLE001 - a bad submission never ends in a traceback
+        return RuntimeError(f"grader could not run this check: {type(e).__name__}: {e}")
+
+
+def grade(lab: Lab, sub: str | Path, work: Path | None = None, jobs: int = 2,
+          stream=sys.stdout) -> tuple[list[Check], dict]:
+    """Grade one submission folder; return the checks and the measured outputs."""
+    from omsticks.schematic import netlists
+    t0 = time.monotonic()
+    sub = Path(sub)
+    base = Path(work) if work else ROOT / "build" / "grade"
+    base.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix=f"lab{lab.number}_", dir=base)).resolve()
+    src = work / "src"
+    res: dict[str, Check] = {}
+    info: dict = {"work": str(work)}
+
+    def put(name, ok, reason, frac=None):
+        mx = lab.points.get(name, 0)
+        pts = mx * (frac if frac is not None else (1.0 if ok else 0.0))
+        res[name] = Check(name, round(pts, 2), mx, reason)
+
+    if not sub.is_dir():
+        for k in lab.points:
+            put(k, False, f"submission folder {sub} does not exist")
+        return [res[k] for k in CHECKS if k in res], info
+    rejected = intake(lab, sub, src / lab.cell)
+    # the lab's own netlist, in a folder named as the cell
+    ref_dir = work / "lab" / lab.cell
+    ref_dir.mkdir(parents=True)
+    shutil.copyfile(lab.netlist, ref_dir / f"{lab.cell}_sch.py")
+    ref = netlists.schematic(ref_dir, work / "sch_lab")
+
+    r = _safe(checks.compaction, lab, src, work, rejected)
+    gds, why = (None, str(r)) if isinstance(r, Exception) else r
+    put("compaction", gds is not None, why)
+    r = _safe(checks.netlist, lab, src, work, rejected, ref)
+    put("netlist", r is None, str(r) if r is not None else
+        f"{len(ref.devices)} device(s), ports {' '.join(ref.pins)} as the lab's netlist")
+    if gds is None:
+        for k in ("drc", "lvs", "sim", "skew", "pin_access"):
+            if k in lab.points:
+                put(k, False, "not run: no layout (compaction failed)")
+    else:
+        from omsticks.signoff.lvs import run_lvs_klayout, run_lvs_netgen
+        # tasks that wait on another future are submitted after it (FIFO: no deadlock)
+        with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+            f_px = ex.submit(_safe, checks.pex_task, lab, gds, work)
+            f_tgt = ex.submit(_safe, checks.skew_target, lab, work, jobs) if "skew" in lab.points else None
+            f_drc = [ex.submit(_safe, checks.drc_task, lab, gds, work, w) for w in ["cell"] + lab.arrays]
+            f_lvs = [ex.submit(_safe, run_lvs_klayout, gds, lab.cell, ref.cdl, work / "lvs", lab.cell),
+                     ex.submit(_safe, run_lvs_netgen, gds, lab.cell, ref.spice, work / "lvs_netgen", lab.cell)]
+            f_sim = ex.submit(_safe, checks.sim_task, lab, f_px, work)
+            f_skew = ex.submit(_safe, checks.skew_task, lab, f_px, f_tgt, work) if f_tgt else None
+            f_pa = ex.submit(_safe, checks.pin_access, lab, gds, work, list(ref.pins))
+            drc = [f.result() for f in f_drc]
+            lvs = [f.result() for f in f_lvs]
+            sim = f_sim.result()
+            skew = f_skew.result() if f_skew else None
+            pa = f_pa.result()
+
+        def why_not(rs, names):
+            out = []
+            for nm, r in zip(names, rs):
+                if isinstance(r, Exception):
+                    out.append(f"{nm}: {r}")
+                elif not r.ok:
+                    first = f" (first: {r.violations[0]})" if r.violations else ""
+                    out.append(f"{nm}: {r.reason}{first}")
+            return out
+        bad = why_not(drc, ["cell"] + lab.arrays)
+        put("drc", not bad, "; ".join(bad) or f"0 violations on the cell and {', '.join(lab.arrays) or 'no'} arrays")
+        bad = why_not(lvs, ["klayout", "netgen"])
+        put("lvs", not bad, "; ".join(bad) or "layout matches the lab's netlist (KLayout and netgen)")
+        if isinstance(sim, Exception):
+            put("sim", False, str(sim))
+        elif not sim[0].ok:
+            put("sim", False, f"extraction: {sim[0].reason}")
+        else:
+            corners = sim[1:]
+            okc = [r for r in corners if r.ok]
+            info["meas"] = {r.step: r.outputs.get("meas", {}) for r in corners}
+            put("sim", len(okc) == len(corners),
+                "; ".join(f"{r.step} {'PASS' if r.ok else 'FAIL'}: {r.reason}" for r in corners),
+                frac=len(okc) / max(1, len(corners)))
+        if isinstance(skew, Exception):
+            put("skew", False, str(skew))
+        elif skew is not None:
+            put("skew", skew[0], skew[1])
+        if isinstance(pa, Exception):
+            put("pin_access", False, str(pa))
+        else:
+            put("pin_access", pa.ok, pa.reason)
+            info["lef"] = str(work / f"{lab.cell}.lef")
+    info["gds"] = str(gds) if gds else None
+    info["seconds"] = round(time.monotonic() - t0, 1)
+    return [res[k] for k in CHECKS if k in lab.points], info
+
+
+def table(checks: list[Check]) -> str:
+    w = max(len(c.check) for c in checks)
+    lines = [f"{'check':<{w}}  points  reason", f"{'-' * w}  ------  ------"]
+    for c in checks:
+        lines.append(f"{c.check:<{w}}  {c.points:>3g}/{c.max:<3g} {c.reason}")
+    tot, mx = sum(c.points for c in checks), sum(c.max for c in checks)
+    lines.append(f"{'total':<{w}}  {tot:>3g}/{mx:<3g}")
+    return "\n".join(lines)
+
+
+def run(lab_no: int, sub: str | Path, work=None, jobs: int = 2, write_json: bool = True) -> int:
+    lab = load_lab(lab_no)
+    checks, info = grade(lab, sub, work, jobs)
+    print(table(checks))
+    print(f"graded in {info.get('seconds', 0):.1f} s (work folder {info['work']})")
+    if write_json and Path(sub).is_dir() and not Path(sub).is_symlink():
+        (Path(sub) / "grade.json").write_text(json.dumps([asdict(c) for c in checks], indent=1) + "\n")
+    full = all(c.points == c.max for c in checks)
+    return 0 if full else 1

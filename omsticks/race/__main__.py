@@ -1,0 +1,141 @@
+"""``python -m omsticks.race skew|mc|plot``: the Lab 2 measurements, written to build/lab2/*.json.
+
+``python -m omsticks.race skew [--corners tt ss ff] [--jobs N]``
+    For each corner, the smallest skew between a true-line and a false-line discharge
+    that the WTAC (cells/rl_wtac) resolves correctly.  Two extracted rl_switch cells fire
+    on TL and FL with gate ramps ``skew`` apart; each line also carries ``PAD`` switches
+    that stay off (a column's load).  A skew ``s`` is *resolved* when TL first by ``s``
+    gives OUT high / OUTB low and FL first by ``s`` gives OUT low / OUTB high, both within
+    ``WINDOW`` after the later gate (levels: above 0.8 vdd, below 0.2 vdd).  The search
+    brackets the limit in [0, ``hi``] and shrinks it in rounds of ``jobs`` skews run in
+    parallel (``OMP_NUM_THREADS=1`` per ngspice) until the bracket is narrower than ``tol``.
+    Writes ``build/lab2/skew.json``.
+
+``python -m omsticks.race plot``
+    ``build/lab2/mc.png`` from ``build/lab2/mc.json`` (failure rate against tap delay per
+    corner, with the 95 % intervals); ``mc`` writes it too.
+
+``python -m omsticks.race mc [--samples N] [--corners ...] [--delays ...] [--jobs N] [--budget MIN]``
+    Monte Carlo with the kit's ``mos_<corner>_mismatch`` sections, one ngspice process per
+    sample with its own ``.option seed``.  Input pattern {A,B,C,D,E} = {0,1,1,1,1} on taps
+    1..5 of the CDL, the termination on tap 6.  False line: A (off), B, E; true line: C, D,
+    termination (three switches on the true line against two on the false line, which fires
+    first).  Correct: FL wins (OUT low, OUTB high).  Tap delays: ideal ramps ``d`` apart
+    (``--delays`` in ps) and the real chain of extracted rl_cdl cells (``cdl``).  Reports the
+    failure count, rate and its 95 % Wilson interval per corner and tap delay.  Writes
+    ``build/lab2/mc.json`` (``mc.partial.json`` every minute while it runs).  The full run
+    is the default, >= 500 samples per point (``FULL_SAMPLES``); it runs unattended for hours:
+    samples go seed by seed over all points, each finished sample is kept beside its deck
+    (keyed by deck, seed and the extracted netlists' digests) so a stopped run resumes where
+    it was, an ngspice failure is counted under ``errors`` (not as a pass or a failure), and
+    ``--budget`` stops starting samples after that many minutes (the JSON says so and gives
+    the count per point; ``full_run`` is true only with >= 500 at every point).
+
+Every number written comes from a simulation run here; nothing is typed in.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import time
+from pathlib import Path
+
+from omsticks.errors import ToolError
+from omsticks.race.mc import FULL_SAMPLES, _summary, monte_carlo, plot_mc
+from omsticks.race.wtac import CELLS, OUT, SKEW_STEP, _write, extract_all, measure_skew, netlist_digest
+from omsticks.signoff.spice import CORNERS
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m omsticks.race", description=__doc__.split("\n")[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    a = sub.add_parser("skew")
+    a.add_argument("--corners", nargs="+", default=["ss", "tt", "ff"])
+    a.add_argument("--jobs", type=int, default=os.cpu_count() or 4)
+    a.add_argument("--tol", type=float, default=0.05, help="bracket width in ps")
+    b = sub.add_parser("mc")
+    b.add_argument("--corners", nargs="+", default=["tt", "ss", "ff", "sf", "fs"])
+    b.add_argument("--delays", nargs="+", default=["2.5", "5", "10", "20", "cdl"],
+                   help="tap delays in ps, or 'cdl' for the extracted rl_cdl chain")
+    b.add_argument("--samples", type=int, default=FULL_SAMPLES)
+    b.add_argument("--jobs", type=int, default=os.cpu_count() or 4)
+    b.add_argument("--seed", type=int, default=1)
+    b.add_argument("--budget", type=float, default=None,
+                   help="minutes of wall time: start no sample after this (the JSON says so)")
+    b.add_argument("--timeout", type=float, default=3600, help="seconds one ngspice sample may take")
+    b.add_argument("--out", default="mc.json", help="file name under build/lab2")
+    b.add_argument("--check", type=int, default=40,
+                   help="seeds of each corner's most contested point re-run at the skew search's step (0: none)")
+    pl = sub.add_parser("plot", help="build/lab2/mc.png from build/lab2/mc.json")
+    pl.add_argument("--json", default=str(OUT / "mc.json"))
+    pl.add_argument("--png", default=str(OUT / "mc.png"))
+    args = ap.parse_args(argv)
+    if args.cmd == "plot":
+        src = Path(args.json)
+        if not src.is_file():
+            raise ToolError(f"{src}: missing; run python -m omsticks.race mc first")
+        print(f"wrote {plot_mc(json.loads(src.read_text()), Path(args.png))}")
+        return 0
+    t0 = time.monotonic()
+    # each command extracts into its own folder: a skew run never rewrites the netlists a
+    # long Monte Carlo run is reading (and vice versa)
+    ex = extract_all(OUT / f"cells_{args.cmd}")
+    t_ex = time.monotonic() - t0
+    if args.cmd == "skew":
+        bad = [c for c in args.corners if c not in CORNERS]
+        if bad:
+            ap.error(f"unknown corner(s) {bad}")
+        data = measure_skew(ex, args.corners, args.jobs, args.tol * 1e-12)
+        data["extract_seconds"] = t_ex
+        old = OUT / "skew.json"
+        if old.is_file():     # keep other corners measured on the same layouts
+            try:
+                prev = json.loads(old.read_text())
+            except ValueError:
+                prev = {}
+            if prev.get("netlists") == data["netlists"]:
+                keep = [r for r in prev.get("corners", []) if r["corner"] not in args.corners]
+                data["corners"] = keep + data["corners"]
+        p = _write("skew.json", data)
+        for r in data["corners"]:
+            v = r["min_skew_s"]
+            print(f"{r['corner']}: min skew {'not resolved' if v is None else f'{v * 1e12:.3f} ps'} "
+                  f"({r['sims']} sims, {r['seconds']:.1f} s)")
+    else:
+        if args.samples < 1:
+            ap.error("--samples must be >= 1")
+        delays = ["cdl" if d == "cdl" else float(d) * 1e-12 for d in args.delays]
+        last = [time.monotonic()]
+
+        def progress(done, total, results):
+            if time.monotonic() - last[0] > 60 or done == total:
+                last[0] = time.monotonic()
+                errs = sum(1 for r in results.values() if r[0] == "E")
+                print(f"mc: {done}/{total} samples, {errs} errors, {time.monotonic() - t0:.0f} s", flush=True)
+                _write(args.out.replace(".json", ".partial.json"),
+                       {"done": done, "total": total,
+                        "points": _summary(args.corners, delays, results, args.seed, args.samples)})
+
+        data = monte_carlo(ex, args.corners, delays, args.samples, jobs=args.jobs, seed0=args.seed,
+                           budget=None if args.budget is None else args.budget * 60, progress=progress,
+                           timeout=args.timeout, check_samples=args.check)
+        data["extract_seconds"] = t_ex
+        data["netlists"] = {n: netlist_digest(ex[n].netlist) for n in CELLS}
+        p = _write(args.out, data)
+        print(f"wrote {plot_mc(data, (OUT / args.out).with_suffix('.png'))}")
+        for ck in data["step_check"] or []:
+            print(f"step check {ck['corner']} {ck['taps']} {ck['tap_delay_s']}: {ck['disagreements']} of "
+                  f"{ck['samples']} samples decided differently at {SKEW_STEP * 1e12:g} ps")
+        for pt in data["points"]:
+            d = pt["tap_delay_s"]
+            res = (f"{pt['failures']}/{pt['samples']} fail, 95% CI [{pt['wilson95'][0]:.4f}, {pt['wilson95'][1]:.4f}]"
+                   if pt["samples"] else "no samples")
+            print(f"{pt['corner']} {pt['taps']:>6} {('?' if d is None else f'{d * 1e12:6.1f} ps')}: {res}"
+                  + (f"; {pt['errors']} ngspice errors (first: {pt['first_error']})" if pt["errors"] else ""))
+    print(f"wrote {p}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

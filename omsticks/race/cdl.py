@@ -1,0 +1,387 @@
+"""Clock distribution line: delay element (rl_cdl) against a kit poly-resistor ladder (rppd).
+
+``python -m omsticks.race.cdl [--samples N] [--jobs N] [--seed S] [--out FILE]``
+
+Two six-tap lines, each tap loaded by one Magic-extracted rl_switch gate (port CLK; its RL
+is tied to VDD, so the gate sees its overlap capacitance to a fixed node), both driven at
+TAP0 by an ideal ramp (``wtac.T_EDGE`` rise time):
+
+* ``rl_cdl``: a chain of six Magic-extracted rl_cdl cells (two inverters a tap).
+* ``rppd``: an RC ladder of six of the kit's ``rppd`` resistors (the subcircuit of
+  ``resistors_mod.lib``, its default width; corners from ``cornerRES.lib``).  This is a
+  schematic-level resistor: the stick format has no resistor, so there is no layout and no
+  extracted wiring around it.  The segment length is solved by bisection (on log length) so
+  that the ladder's nominal tt mean tap delay equals the rl_cdl chain's measured one.
+
+Tap k's delay is t50(TAPk) - t50(TAPk-1) on the rising edge (t50(TAP0) is measured on the
+ramp); the figures use taps 1..5 (tap 6 is the line's open end).  Slew is the 10-90 % rise
+time at each switch gate.  At ss, for both lines: (a) the corner shift of the mean tap
+delay tt -> ss (nominal models), (b) the mismatch sigma/mean of the tap delay over Monte
+Carlo samples (one ngspice process per sample with its own ``.option seed``; MOS draws from
+``mos_ss_mismatch``, rppd draws from ``res_wcs_mismatch``), (c) the tap non-uniformity
+max/min over taps 1..5, (d) the slew at the switch gates.  Writes ``build/lab2/cdl.json``.
+Every number in it comes from a simulation run here or is read from the kit's files.
+"""
+from __future__ import annotations
+
+import argparse
+import concurrent.futures as cf
+import json
+import math
+import re
+import subprocess
+import time
+from pathlib import Path
+
+from omsticks import kit
+from omsticks.race import wtac
+from omsticks.errors import ToolError
+from omsticks.signoff.spice import write_spiceinit
+
+OUT = wtac.OUT
+RUNS = OUT / "cdl"           # this study's own folder (extraction and ngspice runs)
+NTAPS = 6
+FIG_TAPS = range(1, 6)       # taps whose delays make the figures (tap 6: the open end)
+RES_LIB = "cornerRES.lib"
+RES_MOD = "resistors_mod.lib"
+# corner of the MOS models -> section of cornerRES.lib (checked against the file at run time)
+RES_SECTION = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}
+SOLVE_TOL = 0.005            # relative: solved rppd tap delay vs rl_cdl's, at tt
+LOAD = "one extracted rl_switch gate (CLK) per tap, its RL tied to VDD"
+MC_SECTIONS = {"rl_cdl": "mos_ss_mismatch (MOS mismatch, agauss per instance)",
+               "rppd": "mos_ss_mismatch for the switch loads + res_wcs_mismatch for the resistors"}
+
+
+# ----------------------------------------------------------------------------- kit files
+def res_lib() -> Path:
+    return kit.kit_file(kit.MODELS_DIR) / RES_LIB
+
+
+def res_sections() -> dict[str, dict[str, str]]:
+    """Sections of cornerRES.lib and the ``.param`` values each sets (as written in the file)."""
+    secs: dict[str, dict[str, str]] = {}
+    cur = None
+    for line in res_lib().read_text().splitlines():
+        t = line.strip()
+        m = re.match(r"\.lib\s+(\S+)\s*$", t, re.I)
+        if m:
+            cur = m.group(1)
+            secs[cur] = {}
+            continue
+        if re.match(r"\.endl", t, re.I):
+            cur = None
+            continue
+        m = re.match(r"\.param\s+(\w+)\s*=\s*(\S+)", t, re.I)
+        if cur and m:
+            secs[cur][m.group(1)] = m.group(2)
+    return secs
+
+
+def res_section(corner: str, mismatch: bool = False) -> str:
+    if corner not in RES_SECTION:
+        raise ToolError(f"no rppd corner for MOS corner '{corner}' (one of {', '.join(RES_SECTION)})")
+    s = RES_SECTION[corner] + ("_mismatch" if mismatch else "")
+    if s not in res_sections():
+        raise ToolError(f"{res_lib()}: no section '{s}'")
+    return s
+
+
+def rppd_default_w() -> float:
+    """The rppd subcircuit's default width, read from resistors_mod.lib."""
+    text = (kit.kit_file(kit.MODELS_DIR) / RES_MOD).read_text()
+    m = re.search(r"^\.subckt\s+rppd\b.*?\n\.param\b(.*?)\n(?!\+)", text, re.I | re.M | re.S)
+    if not m:
+        raise ToolError(f"{RES_MOD}: no .subckt rppd with a .param line")
+    w = re.search(r"\bw\s*=\s*([0-9.eE+-]+)", m.group(1))
+    if not w:
+        raise ToolError(f"{RES_MOD}: rppd has no default w")
+    return float(w.group(1))
+
+
+# ----------------------------------------------------------------------------- decks
+def _loads_and_measures(ex, t_end: float) -> list[str]:
+    lines = []
+    for k in range(1, NTAPS + 1):
+        lines.append(wtac._inst(f"ld{k}", ex["rl_switch"],
+                                {"RL": "VDD", "CLK": f"TAP{k}", "VDD": "VDD", "VSS": "VSS"}))
+    lines.append(f".tran 0.5p {t_end:.6e}")
+    for k in range(0, NTAPS + 1):
+        lines.append(f".meas tran t{k} WHEN v(TAP{k})={{vdd/2}} RISE=1")
+    for k in range(1, NTAPS + 1):
+        lines.append(f".meas tran sl{k} TRIG v(TAP{k}) VAL={{0.1*vdd}} RISE=1 "
+                     f"TARG v(TAP{k}) VAL={{0.9*vdd}} RISE=1")
+    return lines
+
+
+def cdl_deck(ex, t_end: float) -> str:
+    """Six extracted rl_cdl taps in a chain, each output loaded by one rl_switch gate."""
+    lines = [f".include {ex[n].netlist}" for n in ("rl_cdl", "rl_switch")]
+    lines += ["Vdd VDD 0 {vdd}", "Vss VSS 0 0", wtac._ramp("TAP0", wtac.T_FIRE)]
+    for k in range(1, NTAPS + 1):
+        lines.append(wtac._inst(f"cdl{k}", ex["rl_cdl"], {"CIN": f"TAP{k - 1}", "COUT": f"TAP{k}",
+                                                        "VDD": "VDD", "VSS": "VSS"}))
+    return "\n".join(lines + _loads_and_measures(ex, t_end)) + "\n"
+
+
+def ladder_deck(ex, length: float, section: str, t_end: float) -> str:
+    """RC ladder of six kit rppd resistors (schematic level, default width, length ``length``),
+    driven by an ideal ramp at TAP0, each node loaded by one rl_switch gate."""
+    lines = [f".lib {res_lib()} {section}", f".include {ex['rl_switch'].netlist}",
+             f".param lseg={length:.6e}",
+             "Vdd VDD 0 {vdd}", "Vss VSS 0 0", wtac._ramp("TAP0", wtac.T_FIRE)]
+    for k in range(1, NTAPS + 1):
+        lines.append(f"Xr{k} TAP{k - 1} TAP{k} VSS rppd l={{lseg}}")
+    return "\n".join(lines + _loads_and_measures(ex, t_end)) + "\n"
+
+
+# ----------------------------------------------------------------------------- one run
+def prepare(run_dir: Path) -> None:
+    """The kit's .spiceinit plus ``set num_threads=1`` (omsticks.signoff.spice.write_spiceinit)."""
+    write_spiceinit(run_dir)
+
+
+def taps_of(meas: dict) -> dict:
+    """Per-tap delays and slews, and the figures over FIG_TAPS, from one run's measures."""
+    t = [meas[f"t{k}"] for k in range(NTAPS + 1)]
+    d = [t[k] - t[k - 1] for k in range(1, NTAPS + 1)]
+    sl = [meas[f"sl{k}"] for k in range(1, NTAPS + 1)]
+    fd = [d[k - 1] for k in FIG_TAPS]
+    fs = [sl[k - 1] for k in FIG_TAPS]
+    return {"tap_delays_s": d, "slews_s": sl,
+            "mean_tap_delay_s": sum(fd) / len(fd),
+            "nonuniformity": max(fd) / min(fd),
+            # without tap 1, whose input is the ideal ramp rather than a tap's own slew
+            "nonuniformity_2_5": max(fd[1:]) / min(fd[1:]),
+            "slew_mean_s": sum(fs) / len(fs), "slew_max_s": max(fs)}
+
+
+def run_line(ex, line: str, corner: str, run_dir: Path, name: str, length: float | None = None,
+             seed: int | None = None, t_end: float = 2e-9, tries: int = 4) -> dict:
+    """Simulate one line; the window doubles if a tap has not crossed by its end."""
+    prepare(run_dir)
+    for i in range(tries):
+        if line == "rl_cdl":
+            body = cdl_deck(ex, t_end)
+        elif line == "rppd":
+            body = ladder_deck(ex, length, res_section(corner, seed is not None), t_end)
+        else:
+            raise ToolError(f"unknown line '{line}'")
+        try:
+            r = wtac.run_ngspice(body, corner, run_dir, name, seed=seed)
+        except ToolError:
+            if i == tries - 1:
+                raise
+            t_end *= 2
+            continue
+        out = taps_of(r["meas"])
+        out.update({"seconds": r["seconds"], "t_end_s": t_end})
+        return out
+    raise AssertionError("unreachable")
+
+
+def window_for(nominal: dict) -> float:
+    """A transient window with room for a slow sample: three times the nominal line's span."""
+    return wtac.T_FIRE + 3 * sum(nominal["tap_delays_s"]) + 200e-12
+
+
+# ----------------------------------------------------------------------------- solver
+def solve_length(ex, target: float, run_dir: Path, lo: float = 0.5e-6, hi: float = 20e-6,
+                 tol: float = SOLVE_TOL, max_iter: int = 40) -> dict:
+    """Bisection on log(length) until the ladder's nominal tt mean tap delay is within
+    ``tol`` (relative) of ``target``.  The bracket widens until it contains the target."""
+    hist = []
+
+    def f(L):
+        r = run_line(ex, "rppd", "tt", run_dir, f"solve_{len(hist)}", length=L)
+        hist.append({"length_m": L, "mean_tap_delay_s": r["mean_tap_delay_s"], "seconds": r["seconds"]})
+        return r
+
+    r_lo, r_hi = f(lo), f(hi)
+    while r_lo["mean_tap_delay_s"] > target:
+        lo /= 2
+        r_lo = f(lo)
+        if lo < 1e-8:
+            raise ToolError("rppd solver: even a 10 nm segment is slower than the target")
+    while r_hi["mean_tap_delay_s"] < target:
+        hi *= 2
+        r_hi = f(hi)
+        if hi > 1e-2:
+            raise ToolError("rppd solver: even a 1 cm segment is faster than the target")
+    best = min((r_lo, lo), (r_hi, hi), key=lambda x: abs(x[0]["mean_tap_delay_s"] - target))
+    for _ in range(max_iter):
+        if abs(best[0]["mean_tap_delay_s"] - target) <= tol * target:
+            break
+        mid = math.sqrt(lo * hi)
+        r = f(mid)
+        if r["mean_tap_delay_s"] < target:
+            lo = mid
+        else:
+            hi = mid
+        if abs(r["mean_tap_delay_s"] - target) < abs(best[0]["mean_tap_delay_s"] - target):
+            best = (r, mid)
+    r, L = best
+    err = (r["mean_tap_delay_s"] - target) / target
+    if abs(err) > tol:
+        raise ToolError(f"rppd solver: no length within {tol:.1%} after {len(hist)} runs (best {err:+.2%})")
+    return {"length_m": L, "target_s": target, "got_s": r["mean_tap_delay_s"], "rel_err": err,
+            "tol": tol, "runs": len(hist), "history": hist, "result": r}
+
+
+# ----------------------------------------------------------------------------- Monte Carlo
+def _stats(xs: list[float]) -> tuple[float, float]:
+    n = len(xs)
+    m = sum(xs) / n
+    s = math.sqrt(sum((x - m) ** 2 for x in xs) / (n - 1)) if n > 1 else float("nan")
+    return m, s
+
+
+def mc_summary(samples: list[dict]) -> dict:
+    """Mismatch figures over samples (each a ``taps_of`` dict): per-tap mean, sigma and
+    sigma/mean over FIG_TAPS, the sigma/mean of the line's mean tap delay, and the spread of
+    non-uniformity and slew."""
+    per = []
+    for k in FIG_TAPS:
+        m, s = _stats([x["tap_delays_s"][k - 1] for x in samples])
+        per.append({"tap": k, "mean_s": m, "sigma_s": s, "sigma_over_mean": s / m})
+    mm, ms = _stats([x["mean_tap_delay_s"] for x in samples])
+    som = [p["sigma_over_mean"] for p in per]
+    nu = [x["nonuniformity"] for x in samples]
+    return {"samples": len(samples), "per_tap": per,
+            "tap_sigma_over_mean_mean": sum(som) / len(som), "tap_sigma_over_mean_max": max(som),
+            "mean_tap_delay_s": mm, "mean_tap_delay_sigma_s": ms, "mean_tap_delay_sigma_over_mean": ms / mm,
+            "nonuniformity_mean": sum(nu) / len(nu), "nonuniformity_max": max(nu),
+            "slew_mean_s": sum(x["slew_mean_s"] for x in samples) / len(samples),
+            "slew_max_s": max(x["slew_max_s"] for x in samples),
+            "seconds_per_sample_mean": sum(x["seconds"] for x in samples) / len(samples),
+            "seconds_per_sample_max": max(x["seconds"] for x in samples)}
+
+
+def monte_carlo(ex, line: str, corner: str, run_dir: Path, n: int, seed0: int, jobs: int,
+                t_end: float, length: float | None = None) -> tuple[dict, list[str]]:
+    """n samples, seeds seed0.., ``jobs`` ngspice processes at a time; errors are kept apart."""
+    prepare(run_dir)        # once here: run_ngspice would copy .spiceinit from each thread
+    got, errors = [], []
+
+    def one(seed):
+        return run_line(ex, line, corner, run_dir, f"mc_s{seed}", length=length, seed=seed, t_end=t_end)
+
+    with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futs = {pool.submit(one, seed0 + i): seed0 + i for i in range(n)}
+        for f in cf.as_completed(futs):
+            try:
+                got.append(f.result())
+            except (ToolError, subprocess.TimeoutExpired, OSError) as e:
+                errors.append(f"seed {futs[f]}: {str(e).splitlines()[0][:200]}")
+    if len(got) < 2:
+        raise ToolError(f"{line} {corner} MC: {len(got)} good samples of {n}; first error: {errors[:1]}")
+    return mc_summary(got), errors
+
+
+# ----------------------------------------------------------------------------- study
+def spread(nom_tt: dict, nom_ss: dict, mc: dict) -> dict:
+    """The four spread figures at ss for one line."""
+    return {"corner_shift": nom_ss["mean_tap_delay_s"] / nom_tt["mean_tap_delay_s"] - 1,
+            "mismatch_tap_sigma_over_mean": mc["tap_sigma_over_mean_mean"],
+            "mismatch_tap_sigma_over_mean_max": mc["tap_sigma_over_mean_max"],
+            "mismatch_mean_tap_delay_sigma_over_mean": mc["mean_tap_delay_sigma_over_mean"],
+            "nonuniformity_ss": nom_ss["nonuniformity"],
+            "nonuniformity_ss_mc_max": mc["nonuniformity_max"],
+            "nonuniformity_ss_taps_2_5": nom_ss["nonuniformity_2_5"],
+            "slew_ss_mean_s": nom_ss["slew_mean_s"], "slew_ss_max_s": nom_ss["slew_max_s"]}
+
+
+def _line(label: str, r: dict) -> str:
+    d = " ".join(f"{x * 1e12:.1f}" for x in r["tap_delays_s"][:5])
+    return (f"{label}: mean tap {r['mean_tap_delay_s'] * 1e12:.2f} ps (taps 1..5: {d} ps), "
+            f"max/min {r['nonuniformity']:.3f} (taps 2..5: {r['nonuniformity_2_5']:.3f}), slew mean {r['slew_mean_s'] * 1e12:.1f} ps "
+            f"max {r['slew_max_s'] * 1e12:.1f} ps, {r['seconds']:.2f} s")
+
+
+def study(samples: int = 100, jobs: int = 2, seed0: int = 1, root: Path = RUNS, say=print) -> dict:
+    t0 = time.monotonic()
+    ex = wtac.extract_all(root, names=("rl_cdl", "rl_switch"))
+    nom = {}
+    for c in ("tt", "ss"):
+        nom[("rl_cdl", c)] = r = run_line(ex, "rl_cdl", c, root / "runs" / f"rl_cdl_{c}", "nominal")
+        say(_line(f"rl_cdl {c} nominal", r))
+    sol = solve_length(ex, nom[("rl_cdl", "tt")]["mean_tap_delay_s"], root / "runs" / "solve")
+    L = sol["length_m"]
+    say(f"rppd solve: length {L * 1e6:.3f} um (w {rppd_default_w() * 1e6:g} um), tt mean tap "
+        f"{sol['got_s'] * 1e12:.2f} ps vs rl_cdl {sol['target_s'] * 1e12:.2f} ps ({sol['rel_err']:+.2%}, "
+        f"{sol['runs']} runs)")
+    for c in ("tt", "ss"):
+        nom[("rppd", c)] = r = run_line(ex, "rppd", c, root / "runs" / f"rppd_{c}", "nominal", length=L)
+        say(_line(f"rppd {c} nominal (schematic-level resistor, {res_section(c)})", r))
+    mcs, errs = {}, {}
+    for line in ("rl_cdl", "rppd"):
+        mcs[line], errs[line] = monte_carlo(ex, line, "ss", root / "runs" / f"{line}_ss", samples, seed0, jobs,
+                                            window_for(nom[(line, "ss")]), length=L if line == "rppd" else None)
+        m = mcs[line]
+        say(f"{line} ss MC: {m['samples']}/{samples} samples ({len(errs[line])} errors), tap sigma/mean "
+            f"{m['tap_sigma_over_mean_mean']:.3%} (max {m['tap_sigma_over_mean_max']:.3%}), mean tap "
+            f"{m['mean_tap_delay_s'] * 1e12:.2f} ps, {m['seconds_per_sample_mean']:.2f} s/sample "
+            f"(max {m['seconds_per_sample_max']:.2f})")
+    secs = res_sections()
+    data = {
+        "taps": NTAPS, "figure_taps": list(FIG_TAPS), "load": LOAD,
+        "drive": f"ideal ramp at TAP0, {wtac.T_EDGE:.3g} s rise",
+        "tap_delay": "t50(TAPk) - t50(TAPk-1), rising edge; slew: 10-90 % rise time at the switch gate",
+        "netlists": {n: wtac.netlist_digest(ex[n].netlist) for n in ("rl_cdl", "rl_switch")},
+        "rppd": {"level": "schematic-level resistor (kit rppd subcircuit); no layout: the stick format has no resistor",
+                 "w_m": rppd_default_w(), "length_m": L,
+                 "sections": {c: res_section(c) for c in ("tt", "ss")},
+                 "rsh_rppd_in_section": {c: secs[res_section(c)].get("rsh_rppd") for c in ("tt", "ss")},
+                 "mismatch_models": "res_*_mismatch (resistors_mod_mismatch.lib): per-instance gauss draws, "
+                                    "redrawn by .option seed; res_typ_stat (resistors_stat.lib) draws one global "
+                                    "value for all instances (process, not mismatch) and has no ss variant: not used"},
+        "solver": {k: v for k, v in sol.items() if k != "result"},
+        "nominal": [{"line": l, "corner": c, **r} for (l, c), r in nom.items()],
+        "mc_ss": {l: {"models": MC_SECTIONS[l], **mcs[l], "errors": errs[l]} for l in mcs},
+        "spread_ss": {l: spread(nom[(l, "tt")], nom[(l, "ss")], mcs[l]) for l in mcs},
+        "samples_asked": samples, "seed0": seed0, "jobs": jobs,
+        "seconds_per_sample": {l: mcs[l]["seconds_per_sample_mean"] for l in mcs},
+        "seconds": time.monotonic() - t0,
+    }
+    data["supports"] = verdict(data["spread_ss"])
+    return data
+
+
+def verdict(sp: dict) -> dict:
+    """Which line spreads less at ss, figure by figure (smaller magnitude wins)."""
+    keys = {"corner_shift": lambda s: abs(s["corner_shift"]),
+            "mismatch": lambda s: s["mismatch_tap_sigma_over_mean"],
+            "nonuniformity": lambda s: s["nonuniformity_ss"],
+            "slew": lambda s: s["slew_ss_max_s"]}
+    return {k: min(sp, key=lambda l: f(sp[l])) for k, f in keys.items()}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m omsticks.race.cdl", description=__doc__.split("\n")[0])
+    ap.add_argument("--samples", type=int, default=100, help="Monte Carlo samples per line at ss")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
+    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--out", default=str(OUT / "cdl.json"))
+    ap.add_argument("--root", default=str(RUNS), help="folder for extraction and ngspice runs")
+    a = ap.parse_args(argv)
+    if a.samples < 2 or a.jobs < 1:
+        ap.error("--samples must be >= 2 and --jobs >= 1")
+    try:
+        data = study(a.samples, a.jobs, a.seed, Path(a.root))
+    except ToolError as e:
+        print(f"cdlstudy: {e}")
+        return 2
+    for l, s in data["spread_ss"].items():
+        print(f"{l} spread at ss: corner shift {s['corner_shift']:+.2%}, mismatch sigma/mean "
+              f"{s['mismatch_tap_sigma_over_mean']:.3%}, max/min {s['nonuniformity_ss']:.3f} "
+              f"(taps 2..5: {s['nonuniformity_ss_taps_2_5']:.3f}), "
+              f"slew max {s['slew_ss_max_s'] * 1e12:.1f} ps")
+    print(f"smaller spread at ss: {data['supports']}")
+    p = Path(a.out)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(data, indent=2) + "\n")
+    print(f"wrote {p}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

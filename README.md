@@ -45,17 +45,20 @@ it (file:line:column for stick files) and exit code 2.
 
 ## Where things are
 
+The package is split by concern; modules import downwards only (`tests/test_package.py`
+reads every import, lazy ones too, and fails on any circle).
+
 | path | what |
 |---|---|
 | `omsticks/kit.py` | the kit's layer table (`sg13g2.lyp`) and rule table (the DRC deck's JSON and `sg13g2_maximal.drc`), read at run time |
-| `omsticks/sticks.py` | the stick-file parser and its checks ([docs/sticks.md](docs/sticks.md)) |
-| `omsticks/compact.py` | the compactor: virtual grid, constraint graph, longest path |
-| `omsticks/template.py` | the slice and row templates ([docs/template.md](docs/template.md)) |
-| `omsticks/netlists.py` | schematics: hdl21 files to SPICE (X lines) and CDL (M lines) |
-| `omsticks/drc.py`, `lvs.py`, `pex.py`, `spice.py` | sign-off wrappers, one `Result` type (`result.py`) |
-| `omsticks/flow.py` | build and sign-off of every cell, in parallel, with a summary table |
-| `omsticks/abut.py` | abutment arrays for DRC |
-| `omsticks/xorcheck.py` | the originality check against `sg13g2_stdcell` |
+| `omsticks/catalog.py` | the cells as data: lists `cells/<name>/` (`CellSpec`), builds one (compaction + schematic netlists) |
+| `omsticks/paths.py`, `errors.py`, `result.py`, `cli.py` | project folders; `ToolError`/`InputError`; the one `Result` line type; the `omsticks` command |
+| `omsticks/layout/` | `sticks.py` (stick-file parser, [docs/sticks.md](docs/sticks.md)), `compact.py` (the compactor), `template.py` (slice and row templates, [docs/template.md](docs/template.md)), `abut.py` (abutment arrays) |
+| `omsticks/schematic/` | `netlists.py` (hdl21 files to SPICE X lines and CDL M lines), `hdl_netlist.py` (runs in the hdl venv) |
+| `omsticks/signoff/` | one wrapper per kit tool: `drc.py`, `lvs.py`, `pex.py`, `spice.py`, `xorcheck.py` (shared helpers in `tools.py`); `flow.py` (every cell's sign-off in parallel), `pinaccess.py` (access points, LEF against layout), `damage.py` (planted faults that must be caught), `block.py` (the OpenROAD block), `cli.py` (`omsticks drc/lvs/pex`) |
+| `omsticks/views/` | `pins.py` (a cell's pins and metal from its layout or LEF), `lef.py`, `liberty.py` (characterisation), `functions.py` (what each row cell computes), `verilog.py`, `compare.py` (against `sg13g2_stdcell`) |
+| `omsticks/race/` | race-circuit simulations on extracted cells: `wtac.py` (extraction, skew deck and search), `mc.py` (mismatch Monte Carlo), `cdl.py` (CDL element study), `python -m omsticks.race` |
+| `omsticks/labs/` | `lab.py` (`labs/labN/lab.toml` as data), `intake.py` (submission files, schematic screening), `checks.py` (one function per graded check), `grade.py` (runs and scores them), `datasheet.py` (page and picture), `cli.py` |
 | `cells/<name>/` | one cell: `<name>.stk`, `<name>_sch.py` (hdl21), `<name>_tb.sp`, `cell.toml` |
 | `labs/labN/` | lab packages (skeleton, reference, rubric, datasheet) |
 | `tests/` | pytest; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
@@ -67,7 +70,7 @@ it (file:line:column for stick files) and exit code 2.
   netlist fallback: it is the kit's own DRC/LVS engine, so what we draw is read the same way.
 - **hdl21 + ihp-hdl21** (7.0.0, installed from PyPI into `.venv-hdl`) write the schematic
   netlists. Schematic netlists are written by hand in hdl21 (`cells/<name>/<name>_sch.py`,
-  defining `CELL` and `PORTS`), never derived from layout. `omsticks.netlists.schematic()`
+  defining `CELL` and `PORTS`), never derived from layout. `omsticks.schematic.netlists.schematic()`
   runs them in the hdl venv, where ihp-hdl21 compiles them to `sg13_lv_nmos`/`sg13_lv_pmos`
   and hdl21 writes SPICE; from that the project writes `<name>.spice` (X lines, for ngspice
   and netgen) and `<name>.cdl` (M lines, for the kit's KLayout LVS deck). Without hdl21 (or
@@ -167,7 +170,7 @@ buffers 10-12 % slower; every logic cell is wider than the kit's (inverter 4 sit
 compactor keeps half-spacing margins at every cell edge. Leakage is 25-40 % below the kit's
 figures at tt.
 
-Lab 2 (`omsticks/race.py`, on Magic-extracted `rl_wtac` and `rl_switch`, written to
+Lab 2 (`omsticks/race/`, on Magic-extracted `rl_wtac` and `rl_switch`, written to
 `build/lab2/*.json` by `make skew mc cdl`, read by `make lab2` into its datasheet, never typed
 in). The smallest true/false race-line skew the WTAC resolves both ways is 7.02 ps at ss
 (1.08 V, 125 C), 4.09 ps at tt and 2.74 ps at ff (aim: 10 ps at ss). The first layout
@@ -190,7 +193,7 @@ tt, 20 and 30 ps at ss, 5 and 10 ps at ff and 10 and 15 ps at fs, and is 242/500
 the slowest) with a 2 ps ngspice step; each run re-checks each corner's most contested point
 at the skew search's 0.5 ps step (50 samples each, 0 of 250 decided differently).
 
-Clock distribution line (`python -m omsticks.cdlstudy`, build/lab2/cdl.json): the `rl_cdl`
+Clock distribution line (`python -m omsticks.race.cdl`, build/lab2/cdl.json): the `rl_cdl`
 delay element (two inverters a tap) against a ladder of the kit's `rppd` resistor solved to
 the same tt tap delay (schematic-level resistor: the stick format has no resistor). At ss,
 500 mismatch samples each: the ladder shifts less from tt (+10.6 % against +60.4 %) and
@@ -203,7 +206,7 @@ keeps the delay element and Lab 2's Monte Carlo measures its corner shift with t
 
 - ngspice runs two OpenMP threads whatever `OMP_NUM_THREADS` says; under load their
   spin-waits made a 0.35 s run take 44 s. Every deck's `.spiceinit` adds `set num_threads=1`
-  (`omsticks.spice.write_spiceinit`, used by every ngspice caller; `omsticks.race` had
+  (`omsticks.signoff.spice.write_spiceinit`, used by every ngspice caller; `omsticks.race` had
   missed it, and its Monte Carlo samples took 5-18 s each instead of 0.4-1.3 s).
 - Magic makes a port of a label only if the pin shape under it is a plain rectangle; our GDS
   pin is the labelled stick's rectangle, and the LEF pin is all the metal joined to it.
@@ -211,6 +214,6 @@ keeps the delay element and Lab 2's Monte Carlo measures its corner shift with t
   the netlist first so that regenerated files are byte-identical.
 - KLayout's LVS extracts no circuit from a cell without devices, and netgen refuses an empty
   cell: tap and fill cells are checked as described above.
-- `lctime` is not served by the package index here; `omsticks/liberty.py` drives ngspice
+- `lctime` is not served by the package index here; `omsticks/views/liberty.py` drives ngspice
   itself. `liberty-parser` reads Liberty for `docs/compare.md`. matplotlib (Agg) draws the
   Lab 2 Monte Carlo plot (`build/lab2/mc.png`).

@@ -1,11 +1,11 @@
 # Row cells against the kit's sg13g2_stdcell
 
 The kit's tables were measured by IHP with their own tools and setup; ours by
-`omsticks.liberty` (ngspice on our Magic extraction).  Same corner, same thresholds
+`omsticks.views.liberty` (ngspice on our Magic extraction).  Same corner, same thresholds
 (50 % delay, 20-80 % transition).  om_pchg is compared with sg13g2_inv_4 (same function,
 drive 4); the kit has no tap cell.
 
-Written by `python -m omsticks.compare` from `lib/omsticks_*.lib` (our ngspice characterisation
+Written by `python -m omsticks.views.compare` from `lib/omsticks_*.lib` (our ngspice characterisation
 on Magic-extracted netlists) and the kit's Liberty at the same corner.  Delay: the worse of
 cell_rise and cell_fall; energy: mean of rise_power and fall_power (internal energy per
 transition).  *kit point*: the centre (index 3, 3) of the kit cell's 7x7 table.  Ratio = ours / kit.
