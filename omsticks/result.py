@@ -12,9 +12,11 @@ class Violation:
     x: float           # um, a point of the marker
     y: float
     message: str = ""
+    cell: str = ""     # the cell whose coordinates x, y are in ("" = the top cell checked)
 
     def __str__(self) -> str:
-        return f"{self.rule} at ({self.x:.3f}, {self.y:.3f}) um {self.message}".rstrip()
+        where = f" in {self.cell}" if self.cell else ""
+        return f"{self.rule} at ({self.x:.3f}, {self.y:.3f}) um{where} {self.message}".rstrip()
 
 
 @dataclass

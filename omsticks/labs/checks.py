@@ -103,20 +103,22 @@ def netlist(lab, src, work, rejected, ref):
     return None
 
 
-def drc_task(lab, gds, work, what):
+def drc(lab, gds, work) -> list:
+    """The kit's DRC deck on the cell and on each of the lab's abutment arrays, in one run
+    (``omsticks.signoff.drcbatch``); one Result per layout, cell first."""
     from omsticks.layout import abut
-    from omsticks.signoff.drc import run_drc
-    import klayout.db as db
-    if what == "cell":
-        return run_drc(gds, lab.cell, work / "drc", cell=lab.cell)
-    ly = db.Layout()
-    c = abut.load(gds, ly)
-    nx, ny = (int(v) for v in what.split("x"))
-    top = abut.grid(ly, f"{lab.cell}_{what}", c, nx, ny)
-    g = abut.write(ly, top, work / f"{top.name}.gds")
-    r = run_drc(g, top.name, work / f"drc_{what}", cell=lab.cell)
-    r.step = f"drc-{what}"
-    return r
+    from omsticks.signoff.drcbatch import Batch
+    b = Batch()
+    c = b.load(gds)
+    b.add(lab.cell, "drc", c)
+    for what in lab.arrays:
+        nx, ny = (int(v) for v in what.split("x"))
+        b.add(lab.cell, f"drc-{what}", abut.grid(b.layout, f"{lab.cell}_{what}", c, nx, ny))
+    rs = b.run(work / "drc_batch")
+    if len(rs) > len(b.placements):      # markers outside every placement: the cell fails
+        rs[0].ok = False
+        rs[0].reason = f"{rs[0].reason}; {rs[-1].reason}"
+    return rs[:len(b.placements)]
 
 
 def pex_task(lab, gds, work):

@@ -118,13 +118,14 @@ def grade(lab: Lab, sub: str | Path, work: Path | None = None, jobs: int = 2,
         with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
             f_px = ex.submit(_safe, checks.pex_task, lab, gds, work)
             f_tgt = ex.submit(_safe, checks.skew_target, lab, work, jobs) if "skew" in lab.points else None
-            f_drc = [ex.submit(_safe, checks.drc_task, lab, gds, work, w) for w in ["cell"] + lab.arrays]
+            f_drc = ex.submit(_safe, checks.drc, lab, gds, work)
             f_lvs = [ex.submit(_safe, run_lvs_klayout, gds, lab.cell, ref.cdl, work / "lvs", lab.cell),
                      ex.submit(_safe, run_lvs_netgen, gds, lab.cell, ref.spice, work / "lvs_netgen", lab.cell)]
             f_sim = ex.submit(_safe, checks.sim_task, lab, f_px, work)
             f_skew = ex.submit(_safe, checks.skew_task, lab, f_px, f_tgt, work) if f_tgt else None
             f_pa = ex.submit(_safe, checks.pin_access, lab, gds, work, list(ref.pins))
-            drc = [f.result() for f in f_drc]
+            drc = f_drc.result()
+            drc = [drc] * (1 + len(lab.arrays)) if isinstance(drc, Exception) else drc
             lvs = [f.result() for f in f_lvs]
             sim = f_sim.result()
             skew = f_skew.result() if f_skew else None

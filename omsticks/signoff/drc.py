@@ -62,7 +62,7 @@ def parse_lyrdb(paths, limit: int | None = MAX_VIOLATIONS) -> tuple[dict[str, in
             if limit is None or len(viols) < limit:
                 vals = [v.text or "" for v in it.iter("value")]
                 x, y = _marker_point(vals[0]) if vals else (float("nan"), float("nan"))
-                viols.append(Violation(cat, x, y, desc.get(cat, "")))
+                viols.append(Violation(cat, x, y, desc.get(cat, ""), (it.findtext("cell") or "").strip()))
     return counts, viols
 
 

@@ -9,8 +9,11 @@ once on it: the same ``run_drc.py``, whole, ``--no_density``, no rule dropped.
 (read from the rule table at run time: the latch-up distances LU.a/LU.b, the Metal slot
 rules), so no rule can see two placements at once: a tap in one placement never serves an
 nMOS in another, and no spacing or enclosure couples them.  Each marker is given to the
-placement whose bounding box, grown by half the gap, holds the marker's first point; a
-marker that lands in no placement fails the whole batch (nothing is dropped).
+placement it lies in: the deck runs in deep mode and reports a marker in the cell it lies in,
+so a marker in a placement's own cell belongs to that placement, one in a cell that several
+placements hold (a cell alone and its arrays) to each of them, and one in the batch's top
+cell to the placement whose bounding box, grown by half the gap, holds it.  A marker that
+belongs to no placement fails the whole batch (nothing is dropped).
 
 ``tests/test_drcbatch.py`` plants an error in every placement of a batch (and a tapless
 nMOS beside a tapped cell for LU.b) and checks that each is reported in its own placement.
@@ -51,6 +54,7 @@ class Placement:
     step: str          # "drc", "drc-1x8", "drc-taps", ...
     top: db.Cell       # a cell of the batch layout
     box: db.Box | None = None   # where it was put (dbu), set by ``place``
+    shift: db.Vector | None = None   # the placement's displacement (dbu)
 
 
 class Batch:
@@ -63,12 +67,26 @@ class Batch:
         self._loaded: dict[Path, db.Cell] = {}
 
     def load(self, gds: str | Path) -> db.Cell:
-        """A one-cell GDS read into the batch once (later calls return the same cell)."""
-        from omsticks.layout import abut
+        """A one-cell GDS copied into the batch once (later calls return the same cell); a
+        top cell whose name is taken already gets a suffix, so two files never merge."""
         gds = Path(gds).resolve()
-        if gds not in self._loaded:
-            self._loaded[gds] = abut.load(gds, self.layout)
-        return self._loaded[gds]
+        if gds in self._loaded:
+            return self._loaded[gds]
+        if not gds.is_file():
+            raise ToolError(f"{gds}: GDS file missing")
+        src = db.Layout()
+        src.read(str(gds))
+        tops = src.top_cells()
+        if len(tops) != 1:
+            raise ToolError(f"{gds}: {len(tops)} top cells, want one")
+        name, n = tops[0].name, 0
+        while self.layout.has_cell(name):
+            n += 1
+            name = f"{tops[0].name}__{n}"
+        cell = self.layout.create_cell(name)
+        cell.copy_tree(tops[0])
+        self._loaded[gds] = cell
+        return cell
 
     def add(self, cell: str, step: str, top: db.Cell) -> Placement:
         p = Placement(cell, step, top)
@@ -93,17 +111,26 @@ class Batch:
             t = db.Trans(db.Vector(x - b.left, y - b.bottom))
             top.insert(db.CellInstArray(p.top.cell_index(), t))
             p.box = b.transformed(t)
+            p.shift = t.disp
             x += b.width() + gap
             row_h = max(row_h, b.height())
         return top
 
-    def owner(self, x_um: float, y_um: float) -> Placement | None:
-        half = round(gap_um() / self.layout.dbu) // 2
-        pt = db.Point(round(x_um / self.layout.dbu), round(y_um / self.layout.dbu))
+    def owners(self, v: Violation) -> list[Placement]:
+        """The placements a marker belongs to.  The deck runs in deep mode and reports a
+        marker in the cell it lies in, in that cell's coordinates: a marker in the batch's
+        top cell belongs to the placement whose box (grown by half the gap) holds it; one in
+        any other cell belongs to every placement whose hierarchy holds that cell (each of
+        them, checked alone, would report it)."""
+        if v.cell in ("", TOP):
+            half = round(gap_um() / self.layout.dbu) // 2
+            pt = db.Point(round(v.x / self.layout.dbu), round(v.y / self.layout.dbu))
+            return [p for p in self.placements if p.box.enlarged(half, half).contains(pt)][:1]
+        out = []
         for p in self.placements:
-            if p.box.enlarged(half, half).contains(pt):
-                return p
-        return None
+            if v.cell == p.top.name or v.cell in {self.layout.cell(c).name for c in p.top.called_cells()}:
+                out.append(p)
+        return out
 
     def run(self, run_dir: str | Path, mp: int | None = None) -> list[Result]:
         """One kit DRC run on all placements; one Result per placement (plus one for
@@ -114,41 +141,45 @@ class Batch:
         t0 = time.monotonic()
         run_dir = Path(run_dir).resolve()
         run_dir.mkdir(parents=True, exist_ok=True)
-        top = self.place()
+        self.place()
         gds = write_gds(self.layout, run_dir / f"{TOP}.gds")
         r = run_drc(gds, TOP, run_dir / "drc", cell=TOP, mp=mp)
         secs = time.monotonic() - t0
         out: dict[int, Result] = {}
         for i, p in enumerate(self.placements):
-            out[i] = Result(p.cell, p.step, r.ok or bool(r.outputs.get("reports")), secs, log=r.log,
+            out[i] = Result(p.cell, p.step, True, secs, log=r.log,
                             outputs={"batch": str(gds), "box_um": [v * self.layout.dbu for v in
                                      (p.box.left, p.box.bottom, p.box.right, p.box.top)]})
-        if not r.outputs.get("reports"):           # the deck did not run: every placement fails
+        if not r.outputs.get("reports") or (not r.ok and not sum(r.counts.values())):
+            # the deck did not run, or exited in error with an empty report: every placement fails
             for res in out.values():
                 res.ok, res.reason = False, r.reason
             return list(out.values())
         _, viols = parse_lyrdb(r.outputs["reports"], limit=None)
         stray: list[Violation] = []
         for v in viols:
-            p = self.owner(v.x, v.y)
-            if p is None:
+            owners = self.owners(v)
+            if not owners:
                 stray.append(v)
                 continue
-            res = out[self.placements.index(p)]
-            res.ok = False
-            res.counts[v.rule] = res.counts.get(v.rule, 0) + 1
-            b = p.box
-            local = Violation(v.rule, v.x - b.left * self.layout.dbu, v.y - b.bottom * self.layout.dbu, v.message)
-            if len(res.violations) < MAX_VIOLATIONS:
-                res.violations.append(local)
-        for res in out.values():
+            for p in owners:
+                res = out[self.placements.index(p)]
+                res.ok = False
+                res.counts[v.rule] = res.counts.get(v.rule, 0) + 1
+                if v.cell in ("", TOP):      # into the placement's own coordinates
+                    local = Violation(v.rule, v.x - p.shift.x * self.layout.dbu, v.y - p.shift.y * self.layout.dbu,
+                                      v.message, p.top.name)
+                else:
+                    local = v
+                if len(res.violations) < MAX_VIOLATIONS:
+                    res.violations.append(local)
+        for i, res in out.items():
             n = sum(res.counts.values())
             if n == 0:
                 res.reason = "0 violations (full deck, no density; one batch run)"
             else:
                 top_rules = sorted(res.counts.items(), key=lambda kv: -kv[1])
-                res.reason = (f"{n} violations: " + ", ".join(f"{k} x{c}" for k, c in top_rules[:6])
-                              + " (places relative to the placement's lower left)")
+                res.reason = f"{n} violations: " + ", ".join(f"{k} x{c}" for k, c in top_rules[:6])
         results = list(out.values())
         if stray:
             results.append(Result(TOP, "drc-batch", False, secs, log=r.log, violations=stray[:MAX_VIOLATIONS],

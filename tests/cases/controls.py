@@ -43,8 +43,8 @@ def _len_for_area(area: float, width: float, grid: float) -> float:
 
 
 def build_layout(variant: str = "clean") -> tuple[db.Layout, Geometry]:
-    """Build the control layout; variant in ('clean', 'spacing', 'nocontact')."""
-    if variant not in ("clean", "spacing", "nocontact"):
+    """Build the control layout; variant in ('clean', 'spacing', 'nocontact', 'notap')."""
+    if variant not in ("clean", "spacing", "nocontact", "notap"):
         raise ValueError(variant)
     L = kit.layers()
     R = kit.rules()
@@ -109,6 +109,9 @@ def build_layout(variant: str = "clean") -> tuple[db.Layout, Geometry]:
     gm1y0 = round(gcy0 - endcap, 6)
     box(m1, gcx0, gm1y0, gcx1, round(gm1y0 + m1len, 6))
     pin("G", gcx0, gm1y0, gcx1, round(gm1y0 + m1len, 6))
+
+    if variant == "notap":          # no substrate tap at all: LU.b must fire
+        return ly, Geometry(w=w, l=lch)
 
     # ptap on the left: Activ under pSD, contact, Metal1 pad labelled B
     tap_h = max(_len_for_area(R["Act.d"], cnt + 2 * cenc, g), cnt + 2 * cenc)
