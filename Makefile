@@ -20,7 +20,7 @@ export OMSTICKS_KPEX := $(abspath $(KPEXVENV))/bin/kpex
 
 
 .PHONY: study
-.PHONY: all setup test drc lvs pex sim cells signoff clean bench lib block damage grade skew mc cdl
+.PHONY: all setup test drc lvs pex sim cells signoff clean bench lib block damage grade skew mc cdl release unmet
 all: setup signoff
 
 setup: $(VENV)/.ok $(HDLVENV)/.ok $(KPEXVENV)/.ok
@@ -95,6 +95,14 @@ grade: setup
 bench: setup
 	$(PY) bench/bench_signoff.py
 	$(PY) bench/bench_compact.py
+
+# the figures the project aims for and does not reach yet (docs/unmet.md)
+unmet: setup
+	$(PY) -c "from omsticks import release; print(release.render(release.read()))"
+
+# tag a release: refused while docs/unmet.md lists any figure
+release: setup
+	$(PY) -m omsticks.release $(TAG)
 
 clean:
 	rm -rf $(BUILD)

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import CPUS, require_tool
+
 from omsticks.signoff import block
 from omsticks import catalog
 
@@ -38,11 +40,12 @@ def test_directions_from_the_schematic():
         {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
 
-@pytest.mark.skipif(not shutil.which("openroad") or not os.environ.get("FLOW_HOME", "/opt/orfs/flow"),
-                    reason="OpenROAD-flow-scripts not installed")
 def test_block_places_routes_and_signs_off(tmp_path_factory):
+    require_tool("openroad", "OpenROAD (https://github.com/The-OpenROAD-Project/OpenROAD), with ORFS at $FLOW_HOME")
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    assert (flow_home / "Makefile").is_file(), f"OpenROAD-flow-scripts not found at FLOW_HOME={flow_home}"
     out = Path(os.environ.get("OMSTICKS_BLOCK_OUT") or tmp_path_factory.mktemp("block"))
-    rs = block.run_block(out, jobs=os.cpu_count() or 2)
+    rs = block.run_block(out, jobs=CPUS)
     steps = {r.step: r for r in rs}
     for s in ("block-synth", "block-place", "block-route", "block-drc", "block-lvs", "block-sta"):
         assert s in steps, f"step {s} did not run: " + "; ".join(r.line() for r in rs)

@@ -13,12 +13,12 @@ import pytest
 from omsticks import catalog
 from omsticks.signoff import flow
 
-from conftest import SUMMARY
+from conftest import CPUS, SUMMARY
 
 
 @pytest.mark.slow
 def test_every_cell_signs_off(tmp_path):
-    jobs = int(os.environ.get("OMSTICKS_JOBS", os.cpu_count() or 2))
+    jobs = int(os.environ.get("OMSTICKS_JOBS", CPUS))
     t0 = time.monotonic()
     results = flow.signoff(out=tmp_path / "build", jobs=jobs)
     SUMMARY.parent.mkdir(parents=True, exist_ok=True)

@@ -10,6 +10,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import require_tool
+
 from omsticks.schematic import netlists
 from omsticks.errors import InputError, ToolError
 
@@ -27,8 +29,23 @@ def _hdl_python() -> str | None:
 
 
 HDL_PY = _hdl_python()
-needs_hdl = pytest.mark.skipif(HDL_PY is None, reason="no hdl21 venv (set OMSTICKS_HDL_PYTHON)")
-BACKENDS = [pytest.param("hdl21", marks=needs_hdl), "klayout"]
+BACKENDS = ["hdl21", "klayout"]
+
+
+@pytest.fixture
+def hdl_venv():
+    """The hdl21 path is what the project ships: without its venv a test fails, saying how."""
+    if HDL_PY is None:
+        pytest.fail("no hdl21 venv: run `make setup` (creates .venv-hdl with pip install hdl21 "
+                    "ihp-hdl21) or set OMSTICKS_HDL_PYTHON", pytrace=False)
+    return HDL_PY
+
+
+@pytest.fixture(autouse=True)
+def _hdl_backend_needs_the_venv(request):
+    spec = getattr(request.node, "callspec", None)
+    if spec is not None and spec.params.get("backend") == "hdl21":
+        request.getfixturevalue("hdl_venv")
 
 
 @pytest.fixture(autouse=True)
@@ -74,7 +91,7 @@ def test_rl_switch_spice_has_x_lines(tmp_path, backend):
     assert _device_lines(sp, "M") == []
 
 
-@needs_hdl
+@pytest.mark.usefixtures("hdl_venv")
 def test_hdl21_path_really_runs_hdl21(tmp_path):
     r = netlists.schematic(CELLS / "rl_switch", tmp_path)       # auto picks hdl21
     assert r.backend == "hdl21"
@@ -83,7 +100,7 @@ def test_hdl21_path_really_runs_hdl21(tmp_path):
     assert re.search(r"^xmsw$", raw, re.M | re.I)
 
 
-@needs_hdl
+@pytest.mark.usefixtures("hdl_venv")
 @pytest.mark.parametrize("cell", ["rl_switch", "om_inv_1"])
 def test_both_paths_give_the_same_circuit(tmp_path, cell):
     a = netlists.schematic(CELLS / cell, tmp_path / "hdl", backend="hdl21")
@@ -169,10 +186,10 @@ def _ngspice_op(tmp_path: Path, spice: Path, body: str, probes: list[str]) -> li
 
 
 @pytest.mark.slow
-@pytest.mark.skipif(NGSPICE is None or not (KIT / "libs.tech/ngspice/models").is_dir(),
-                    reason="ngspice or the kit's models missing")
 @pytest.mark.parametrize("backend", BACKENDS)
 def test_spice_simulates_in_ngspice(tmp_path, backend):
+    require_tool("ngspice", "apt-get install ngspice (ngspice 45 with OSDI)")
+    assert (KIT / "libs.tech/ngspice/models").is_dir(), f"the kit's ngspice models are missing under {KIT}"
     inv = netlists.schematic(CELLS / "om_inv_1", tmp_path / "inv", backend=backend)
     res = _ngspice_op(tmp_path / "inv", inv.spice,
                       "X1 a y vdd 0 om_inv_1\nVdd vdd 0 1.2\nVa a 0 0\n"
@@ -217,3 +234,19 @@ def test_missing_schematic_file(tmp_path):
 def test_unknown_backend(tmp_path):
     with pytest.raises(ToolError, match="unknown netlist backend 'magic'"):
         netlists.schematic(CELLS / "rl_switch", tmp_path, backend="magic")
+
+
+@pytest.mark.usefixtures("hdl_venv")
+def test_hdl21_cache_gives_the_same_netlist_and_a_changed_file_netlists_anew(tmp_path, monkeypatch):
+    monkeypatch.setenv("OMSTICKS_CACHE", str(tmp_path / "cache"))
+    cell = tmp_path / "rl_switch"
+    shutil.copytree(CELLS / "rl_switch", cell)
+    a = netlists.schematic(cell, tmp_path / "a", backend="hdl21")
+    assert len(list((tmp_path / "cache" / "hdl21").iterdir())) == 1
+    b = netlists.schematic(cell, tmp_path / "b", backend="hdl21")          # from the cache
+    assert a.raw.read_text() == b.raw.read_text() and a.devices == b.devices
+    sch = cell / "rl_switch_sch.py"
+    sch.write_text(sch.read_text().replace("W_SWITCH = 0.50", "W_SWITCH = 0.70"))
+    c = netlists.schematic(cell, tmp_path / "c", backend="hdl21")
+    assert len(list((tmp_path / "cache" / "hdl21").iterdir())) == 2
+    assert [d.w for d in c.devices] != [d.w for d in a.devices]

@@ -101,7 +101,7 @@ def test_subpackages_by_concern():
     assert {d.name for d in PKG.iterdir() if (d / "__init__.py").is_file()} == SUBPACKAGES
     top = {f.stem for f in PKG.glob("*.py")} - {"__init__"}
     # the top level keeps only what every concern shares, and the command line
-    assert top == {"catalog", "cli", "errors", "kit", "paths", "result"}
+    assert top == {"catalog", "cli", "errors", "kit", "paths", "release", "result"}
 
 
 @pytest.mark.parametrize("sub", sorted(SUBPACKAGES))

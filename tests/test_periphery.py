@@ -6,6 +6,8 @@ import subprocess
 
 import pytest
 
+from conftest import CPUS
+
 from omsticks.views import compare, functions
 from omsticks.views import liberty
 from omsticks.views import verilog
@@ -71,8 +73,7 @@ def test_unknown_row_cell_is_an_error_naming_its_toml():
 
 
 def test_halving_rewrites_only_that_cells_rise_table():
-    if not TIMED:
-        pytest.skip("no cell with a timing arc")
+    assert TIMED, "no row cell with a timing arc"
     text = LIBS[0].read_text()
     name = TIMED[0]
     h = halve_rise(text, name)
@@ -120,7 +121,7 @@ def test_halved_liberty_delay_is_caught(name, resim):
 
 @pytest.mark.slow
 def test_committed_liberty_equals_regenerated(tmp_path):
-    files, _ = liberty.run(jobs=os.cpu_count() or 2, out=tmp_path / "lib", work=tmp_path / "work")
+    files, _ = liberty.run(jobs=CPUS, out=tmp_path / "lib", work=tmp_path / "work")
     assert sorted(p.name for p in files.values()) == sorted(p.name for p in LIBS)
     for p in files.values():
         committed = liberty.LIBDIR / p.name
