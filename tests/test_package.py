@@ -110,3 +110,41 @@ def test_every_module_imports(sub):
     for m in modules(PKG, "omsticks"):
         if m.startswith(f"omsticks.{sub}") and not m.endswith("hdl_netlist") and not m.endswith("__main__"):
             importlib.import_module(m)
+
+
+def module_attribute_errors(files, pkg: str = "omsticks") -> list[str]:
+    """``alias.name`` uses, where ``alias`` is an imported module of the package, that name
+    nothing the module defines (a function moved away in a refactor and still called)."""
+    import importlib
+    bad = []
+    for f in files:
+        tree = ast.parse(Path(f).read_text(), str(f))
+        aliases = {}
+        for node in ast.walk(tree):
+            if isinstance(node, ast.ImportFrom) and node.module and node.module.startswith(pkg) and not node.level:
+                for a in node.names:
+                    full = f"{node.module}.{a.name}"
+                    try:
+                        importlib.import_module(full)
+                    except ImportError:
+                        continue
+                    aliases[a.asname or a.name] = full
+        for node in ast.walk(tree):
+            if isinstance(node, ast.Attribute) and isinstance(node.value, ast.Name) and node.value.id in aliases:
+                mod = importlib.import_module(aliases[node.value.id])
+                if not hasattr(mod, node.attr):
+                    bad.append(f"{f}:{node.lineno}: {aliases[node.value.id]} has no '{node.attr}'")
+    return bad
+
+
+def test_every_module_attribute_used_exists():
+    files = [f for f in sorted(PKG.rglob("*.py")) if f.name != "hdl_netlist.py"]
+    files += sorted((ROOT / "tests").glob("*.py")) + sorted((ROOT / "bench").glob("*.py"))
+    assert len(files) > 50
+    assert module_attribute_errors(files) == []
+
+
+def test_a_call_to_a_moved_function_is_found(tmp_path):
+    f = tmp_path / "uses_moved.py"
+    f.write_text("from omsticks.signoff import flow\n\ndef g(s, o):\n    return flow._drc(s, o)\n")
+    assert module_attribute_errors([f]) == [f"{f}:4: omsticks.signoff.flow has no '_drc'"]

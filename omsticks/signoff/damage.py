@@ -367,7 +367,7 @@ def _run_check(check: str, spec: catalog.CellSpec, out: Path, arg=None) -> list[
     t0 = time.monotonic()
     try:
         if check == "drc":
-            return flow._drc(spec, out)
+            return flow.drc_cell(spec, out)
         if check == "lvs":
             return flow._lvs(spec, out)
         if check == "sim":

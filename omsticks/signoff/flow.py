@@ -30,6 +30,13 @@ def _fresh(p: Path) -> Path:
     return p
 
 
+def drc_cell(spec: CellSpec, out: Path) -> list[Result]:
+    """The kit's DRC deck on one cell alone (the damage suite's check of a damaged copy)."""
+    from omsticks.signoff.drc import run_drc
+    d = out / spec.name
+    return [run_drc(d / f"{spec.name}.gds", spec.name, _fresh(d / "drc"), cell=spec.name)]
+
+
 def drc_batch(specs: list[CellSpec], out: Path) -> list[Result]:
     """Every cell alone, each abutment array of it and, for a tapless cell, tap|cell|tap:
     all in one run of the kit's DRC deck (``omsticks.signoff.drcbatch``), one result each."""
