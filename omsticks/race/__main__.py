@@ -1,37 +1,17 @@
 """``python -m omsticks.race skew|mc|plot``: the Lab 2 measurements, written to build/lab2/*.json.
 
-``python -m omsticks.race skew [--corners tt ss ff] [--jobs N]``
-    For each corner, the smallest skew between a true-line and a false-line discharge
-    that the WTAC (cells/rl_wtac) resolves correctly.  Two extracted rl_switch cells fire
-    on TL and FL with gate ramps ``skew`` apart; each line also carries ``PAD`` switches
-    that stay off (a column's load).  A skew ``s`` is *resolved* when TL first by ``s``
-    gives OUT high / OUTB low and FL first by ``s`` gives OUT low / OUTB high, both within
-    ``WINDOW`` after the later gate (levels: above 0.8 vdd, below 0.2 vdd).  The search
-    brackets the limit in [0, ``hi``] and shrinks it in rounds of ``jobs`` skews run in
-    parallel (``OMP_NUM_THREADS=1`` per ngspice) until the bracket is narrower than ``tol``.
-    Writes ``build/lab2/skew.json``.
+``skew [--corners tt ss ff] [--jobs N] [--tol PS]``
+    the WTAC's smallest resolved race-line skew per corner (``omsticks.race.wtac``),
+    build/lab2/skew.json;
+``mc [--samples N] [--corners ...] [--delays ...] [--jobs N] [--budget MIN]``
+    mismatch Monte Carlo of the {0,1,1,1,1} race (``omsticks.race.mc``), build/lab2/mc.json
+    and mc.png;
+``plot``
+    build/lab2/mc.png from build/lab2/mc.json.
 
-``python -m omsticks.race plot``
-    ``build/lab2/mc.png`` from ``build/lab2/mc.json`` (failure rate against tap delay per
-    corner, with the 95 % intervals); ``mc`` writes it too.
-
-``python -m omsticks.race mc [--samples N] [--corners ...] [--delays ...] [--jobs N] [--budget MIN]``
-    Monte Carlo with the kit's ``mos_<corner>_mismatch`` sections, one ngspice process per
-    sample with its own ``.option seed``.  Input pattern {A,B,C,D,E} = {0,1,1,1,1} on taps
-    1..5 of the CDL, the termination on tap 6.  False line: A (off), B, E; true line: C, D,
-    termination (three switches on the true line against two on the false line, which fires
-    first).  Correct: FL wins (OUT low, OUTB high).  Tap delays: ideal ramps ``d`` apart
-    (``--delays`` in ps) and the real chain of extracted rl_cdl cells (``cdl``).  Reports the
-    failure count, rate and its 95 % Wilson interval per corner and tap delay.  Writes
-    ``build/lab2/mc.json`` (``mc.partial.json`` every minute while it runs).  The full run
-    is the default, >= 500 samples per point (``FULL_SAMPLES``); it runs unattended for hours:
-    samples go seed by seed over all points, each finished sample is kept beside its deck
-    (keyed by deck, seed and the extracted netlists' digests) so a stopped run resumes where
-    it was, an ngspice failure is counted under ``errors`` (not as a pass or a failure), and
-    ``--budget`` stops starting samples after that many minutes (the JSON says so and gives
-    the count per point; ``full_run`` is true only with >= 500 at every point).
-
-Every number written comes from a simulation run here; nothing is typed in.
+Each command extracts the race cells into its own folder (a skew run never rewrites the
+netlists a long Monte Carlo run is reading).  Every number written comes from a simulation
+run here; nothing is typed in.
 """
 from __future__ import annotations
 
