@@ -43,7 +43,7 @@ $(KPEXVENV)/.ok:
 	touch $@
 
 test: setup
-	$(PY) -m pytest -q -n $(JOBS) --durations=15 tests
+	$(PY) -m pytest -q -n $(JOBS) --dist loadfile --durations=15 tests
 
 # the Lab 2 race tests alone (skew searches at ss, Monte Carlo, the Lab 2 grader's skew
 # check): about 2 minutes on 4 cores; part of `make test` too
