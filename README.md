@@ -140,6 +140,34 @@ compared between LEF and layout) and a Liberty delay halved (re-simulation) must
 caught. The Lab 2 race tests (skew search at ss, small Monte Carlo runs, the Lab 2 grader's
 skew check on the reference and the skeleton) run in the gate too.
 
+Rules of the gate:
+
+- **No test is skipped.** A missing tool, venv or kit file fails the test that needs it,
+  naming it and how to install it; `tests/conftest.py` turns any skip into a failure and
+  refuses `skip`/`skipif`/`xfail` markers (`tests/test_no_skip.py` tries both on an inner run).
+- **One list of unmet figures.** `docs/unmet.md` holds every figure the project aims for and
+  does not reach yet (figure, aim, measured, command). The run prints it at its end;
+  `tests/test_unmet.py` checks the row-cell rows against the committed Liberty both ways (a
+  figure above the kit's must be listed, a met one must go). **No release (git tag) is cut
+  while the list holds a row:** `make release TAG=vX.Y.Z` refuses (`make unmet` prints it).
+- **The kit's DRC deck runs once for all layouts of the sign-off.** Its start-up (8-10 s)
+  was most of the sign-off time, 54 times over. `omsticks/signoff/drcbatch.py` places every
+  cell alone, every abutment array and every tap sandwich in one top cell, 70 um apart (twice
+  the largest length among the kit's rules of the layers we draw, read from the rule table:
+  no rule can see two placements), runs the whole deck once (`--no_density`, no rule
+  dropped) and gives each marker back to its layout by the cell the deep-mode deck reports it
+  in (or, in the top cell, by position); a marker that belongs to no layout fails the batch.
+  `tests/test_drcbatch.py` plants an M1.b error in every placement and finds each in its own,
+  at its place, and an nMOS without a tap beside tapped cells still fails LU.b alone. The
+  grader runs a submission's cell and arrays the same way (one DRC run instead of three).
+- **hdl21 netlists are cached by content.** Starting the hdl venv costs 1.5-2 s of CPU per
+  cell and the cells are netlisted by many tests; `build/cache/hdl21/` keeps hdl21's output
+  keyed by the schematic file's bytes, the helper's source and the venv's interpreter (a clean
+  clone starts empty; `make clean` removes it; `tests/test_netlists.py` checks a hit equals a
+  fresh run and an edited file netlists anew).
+- Tests run with `pytest-xdist --dist loadfile` on `nproc` workers; tests size their own
+  pools by the cores the process may use (`os.sched_getaffinity`, which `taskset` sets).
+
 ## Measured
 
 Sign-off of the clean control device (`bench/bench_signoff.py`, median of 3, 8 cores, idle):
