@@ -111,3 +111,27 @@ def test_an_error_planted_in_every_placement_is_found_in_each(built, tmp_path):
         x, y = where[i]
         near = [v for v in r.violations if v.rule == "M1.b" and abs(v.x - x) < 0.5 and abs(v.y - y) < 0.5]
         assert near, f"{r.cell} {r.step}: M1.b not reported at ({x:.3f}, {y:.3f}): {r.violations[:3]}"
+
+
+@pytest.mark.slow
+def test_an_error_inside_a_shared_cell_fails_every_layout_that_holds_it(built, tmp_path):
+    """The deck reports it once, in the cell (or in its mirrored variant, ``rl_switch:m0``,
+    in arrays with mirrored rows): it belongs to the cell alone and to each of its arrays."""
+    b = _batch(built)
+    R = kit.rules()
+    ly = b.layout
+    m1 = ly.layer(*kit.layers().ld("Metal1"))
+    u = lambda v: round(v / ly.dbu)  # noqa: E731
+    cell = ly.cell("rl_switch")
+    bb = cell.bbox()
+    w, s = u(R["M1.a"]) * 2, u(R["M1.b"] - R.grid)
+    x0, y0 = bb.left, bb.top - 4 * w
+    cell.shapes(m1).insert(db.Box(x0, y0, x0 + w, y0 + w))
+    cell.shapes(m1).insert(db.Box(x0 + w + s, y0, x0 + 2 * w + s, y0 + w))
+    rs = b.run(tmp_path / "run")
+    assert len(rs) == len(b.placements), rs[-1].line()
+    for r in rs:
+        if r.cell == "rl_switch":
+            assert not r.ok and "M1.b" in r.counts, r.line()
+        elif r.cell != "ctl_notap":
+            assert r.ok, r.line()

@@ -187,3 +187,21 @@ def test_lab_with_skew_points_needs_a_skew_file(tmp_path):
     (d / "lab.toml").write_text("\n".join(l for l in text.splitlines() if not l.startswith("skew_from")))
     with pytest.raises(Exception, match="no skew_from"):
         grade.load_lab(7, tmp_path)
+
+
+def test_submitted_layout_with_a_spacing_error_loses_the_drc_points(tmp_path):
+    """The grader's DRC (the cell and its arrays in one kit run) still fails a real error,
+    naming the rule, in the cell and in every array that holds it."""
+    from omsticks.signoff.damage import damage_spacing
+    sub = tmp_path / "sub"
+    shutil.copytree(LAB / "reference", sub)
+    gds = sub / "rl_switch.gds"
+    compact.write_gds(compact.compact(sub / "rl_switch.stk").layout, gds)
+    info = damage_spacing(gds)
+    assert info["rule"] == "M1.b"
+    rc, rows = _grade(sub, tmp_path, "damaged")
+    assert rc == 1 and _lost(rows) == {"drc"}, rows
+    reason = rows["drc"]["reason"]
+    lab = grade.load_lab(1)
+    for where in ["cell"] + lab.arrays:
+        assert f"{where}: " in reason and "M1.b" in reason.split(f"{where}: ", 1)[1], reason

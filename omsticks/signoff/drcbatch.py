@@ -11,7 +11,8 @@ rules), so no rule can see two placements at once: a tap in one placement never 
 nMOS in another, and no spacing or enclosure couples them.  Each marker is given to the
 placement it lies in: the deck runs in deep mode and reports a marker in the cell it lies in,
 so a marker in a placement's own cell belongs to that placement, one in a cell that several
-placements hold (a cell alone and its arrays) to each of them, and one in the batch's top
+placements hold (or in a variant of it, ``cell:m0``, which deep mode makes of a cell placed
+mirrored) (a cell alone and its arrays) to each of them, and one in the batch's top
 cell to the placement whose bounding box, grown by half the gap, holds it.  A marker that
 belongs to no placement fails the whole batch (nothing is dropped).
 
@@ -122,13 +123,14 @@ class Batch:
         top cell belongs to the placement whose box (grown by half the gap) holds it; one in
         any other cell belongs to every placement whose hierarchy holds that cell (each of
         them, checked alone, would report it)."""
-        if v.cell in ("", TOP):
+        cell = v.cell.split(":", 1)[0]      # "rl_switch:m0": a variant of the cell by context
+        if cell in ("", TOP):
             half = round(gap_um() / self.layout.dbu) // 2
             pt = db.Point(round(v.x / self.layout.dbu), round(v.y / self.layout.dbu))
             return [p for p in self.placements if p.box.enlarged(half, half).contains(pt)][:1]
         out = []
         for p in self.placements:
-            if v.cell == p.top.name or v.cell in {self.layout.cell(c).name for c in p.top.called_cells()}:
+            if cell == p.top.name or cell in {self.layout.cell(c).name for c in p.top.called_cells()}:
                 out.append(p)
         return out
 
@@ -166,7 +168,7 @@ class Batch:
                 res = out[self.placements.index(p)]
                 res.ok = False
                 res.counts[v.rule] = res.counts.get(v.rule, 0) + 1
-                if v.cell in ("", TOP):      # into the placement's own coordinates
+                if v.cell.split(":", 1)[0] in ("", TOP):      # into the placement's own coordinates
                     local = Violation(v.rule, v.x - p.shift.x * self.layout.dbu, v.y - p.shift.y * self.layout.dbu,
                                       v.message, p.top.name)
                 else:
