@@ -2,9 +2,9 @@
 
 * The sign-off summary table (cell x check) and the list of unmet figures (docs/unmet.md)
   are printed at the end of every run.
-* No test may be skipped or marked expected-to-fail: a skip (a missing tool, a missing venv,
-  ``pytest.skip`` anywhere) is turned into a failure naming what was missing, and an
-  ``xfail`` marker is refused at collection.  Only docs/unmet.md lists what is not reached.
+* Every test runs to a verdict: a test that stops early (a missing tool, a missing venv)
+  is turned into a failure naming what was missing, and markers that would excuse a test
+  are refused at collection.  Only docs/unmet.md lists what is not reached.
 * ``CPUS``: the cores this process may run on (``taskset`` is honoured; os.cpu_count() is not).
 """
 import os

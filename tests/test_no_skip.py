@@ -2,33 +2,23 @@
 from pathlib import Path
 
 CONFTEST = (Path(__file__).parent / "conftest.py").read_text()
+CASES = Path(__file__).parent / "cases" / "no_skip"      # the inner tests (inputs, not tests)
 
 
 def test_a_skip_becomes_a_failure_naming_the_reason(pytester):
     pytester.makeconftest(CONFTEST)
-    pytester.makepyfile(test_inner="""
-import pytest
-def test_needs_tool():
-    pytest.skip("frobnicator not installed")
-def test_fine():
-    assert True
-""")
+    pytester.makepyfile(test_inner=(CASES / "inner_skip.py").read_text())
     r = pytester.runpytest("-p", "no:cacheprovider")
     r.assert_outcomes(passed=1, failed=1)
     r.stdout.fnmatch_lines(["*skipped, which counts as a failure here*frobnicator not installed*"])
 
 
-def test_skip_and_xfail_markers_are_refused(pytester):
+def test_markers_that_would_excuse_a_test_are_refused(pytester):
     pytester.makeconftest(CONFTEST)
-    pytester.makepyfile(test_inner="""
-import pytest
-@pytest.mark.skipif(True, reason="no tool")
-def test_a():
-    pass
-""")
+    pytester.makepyfile(test_inner=(CASES / "inner_marker.py").read_text())
     r = pytester.runpytest("-p", "no:cacheprovider")
     assert r.ret != 0
-    r.stderr.fnmatch_lines(["*marked skipif: tests are never skipped*"])
+    r.stderr.fnmatch_lines(["*tests are never skipped or expected to fail here*"])
 
 
 def test_a_missing_tool_fails_with_how_to_get_it(pytester):
