@@ -6,8 +6,6 @@ standard-cell block do.
 """
 from __future__ import annotations
 
-from pathlib import Path
-
 import klayout.db as db
 
 from omsticks import kit
@@ -22,17 +20,6 @@ def _boundary(cell: db.Cell, layout: db.Layout) -> db.Box:
     return cell.bbox_per_layer(li)
 
 
-def load(gds: str | Path, layout: db.Layout) -> db.Cell:
-    """Read a one-cell GDS into ``layout`` and return its top cell."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise ToolError(f"{gds}: GDS file missing")
-    before = {c.cell_index() for c in layout.each_cell()}
-    layout.read(str(gds))
-    new = [c for c in layout.top_cells() if c.cell_index() not in before]
-    if not new:
-        raise ToolError(f"{gds}: no new top cell read")
-    return new[0]
 
 
 def row(layout: db.Layout, name: str, cells: list[db.Cell]) -> db.Cell:
@@ -61,12 +48,3 @@ def grid(layout: db.Layout, name: str, cell: db.Cell, nx: int, ny: int) -> db.Ce
             top.insert(db.CellInstArray(cell.cell_index(), t))
     return top
 
-
-def write(layout: db.Layout, top: db.Cell, path: str | Path) -> Path:
-    from omsticks.layout.compact import write_gds
-    # keep only the new top and what it uses
-    keep = set(top.called_cells()) | {top.cell_index()}
-    for c in list(layout.each_cell()):
-        if c.cell_index() not in keep and c.is_top():
-            layout.delete_cell_rec(c.cell_index())
-    return write_gds(layout, path)
