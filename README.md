@@ -166,7 +166,7 @@ Rules of the gate:
   clone starts empty; `make clean` removes it; `tests/test_netlists.py` checks a hit equals a
   fresh run and an edited file netlists anew).
 - **Time, measured from a clean clone** (`python3 bench/bench_gate.py --cpus 0,1`: clone,
-  venvs from PyPI, `taskset -c 0,1 bash .ci/run`): **16.1 min on 2 cores** (967 s, of which
+  venvs from PyPI, `taskset -c 0,1 bash .ci/run`): **15.5 min on 2 cores** (932 s, of which
   about 95 s is creating the three venvs; 202 tests passed), and 7.4 min on 6 cores
   (`--cpus 2-7`, 447 s, one commit earlier, run beside a 2-core run of 16.3 min). The
   issue's earlier figure was 43 min on 2 cores. Slowest on 2 cores: the Liberty regeneration
