@@ -426,7 +426,10 @@ class Compactor:
             if c not in (0, cell.cols - 1):
                 return False
             if cell.cols == 1:
-                return False   # a one-column cell has no horizontal stick (rails aside)
+                # a one-column cell has no horizontal stick (rails aside), unless the row
+                # is a line that a 'line' directive names (it runs edge to edge)
+                lines = {a.net for a in cell.aligns if a.kind == "line"}
+                return cell.net_of.get(("m1", r, c)) in lines
             cc = 1 if c == 0 else cell.cols - 2
             return P[r][cc] != "."
         if r not in (0, cell.rows - 1) or cell.rows == 1:
@@ -547,6 +550,9 @@ class Compactor:
             fixed[yv(0)] = 0
             fixed[yv(Rw - 1)] = H
         self._apply_boundary(G, rects, yv)
+        for a in cell.aligns:
+            v, val = self._align(a, yv)
+            fixed[v] = val
 
         def pin(fx):
             for v, val in fx.items():
@@ -578,6 +584,29 @@ class Compactor:
         self.iterations = it
         self.X, self.Y, self.rects = X, Y, rects
         return X, Y, rects
+
+    def _align(self, a, yv) -> tuple[int, int]:
+        """The graph variable and grid value that a ``line``/``track`` directive pins: the
+        y of the full Metal1 row carrying ``a.net`` (or the x of the Metal2 column carrying
+        it) equals that of ``a.other_net`` in the compacted cell ``a.cell``."""
+        cell = self.cell
+        if not self.t:
+            raise InputError(cell.path, a.line, a.col, f"'{a.kind}' needs a template (slice or row)")
+        mine = _align_index(cell, a.kind, a.net)
+        if mine is None:
+            what = "full Metal1 row" if a.kind == "line" else "Metal2 column"
+            raise InputError(cell.path, a.line, a.col, f"no {what} of this cell carries '{a.net}'")
+        if a.cell == cell.name:
+            raise InputError(cell.path, a.line, a.col, f"'{a.kind}' names the cell itself")
+        other = _reference_cell(cell.path, a.cell, a.line, a.col)
+        theirs = _align_index(other.cell, a.kind, a.other_net)
+        if theirs is None:
+            what = "full Metal1 row" if a.kind == "line" else "Metal2 column"
+            raise InputError(cell.path, a.line, a.col, f"no {what} of {a.cell} carries '{a.other_net}'")
+        xs, ys = other.grid
+        if a.kind == "line":
+            return yv(self._row(mine)), self.R.u(ys[theirs])
+        return mine, self.R.u(xs[theirs])
 
     def _apply_boundary(self, G, rects, yv):
         """Keep shapes half a spacing inside the cell edge so that cells abut (templates)."""
@@ -890,6 +919,40 @@ class Compactor:
                     self.grow[key] = (gx + step, gy) if wide else (gx, gy + step)
                 grew = True
         return grew
+
+
+def _align_index(cell: StickCell, kind: str, net: str) -> int | None:
+    """The grid row (``line``: a Metal1 row of the net from edge to edge or from one edge) or column (``track``: a Metal2 column of
+    two points or more) that carries ``net``; None if there is none."""
+    if kind == "line":
+        # a full row, or a run of the net from an edge column (a line that leaves one edge)
+        for r in range(cell.rows):
+            pts = [c for c in range(cell.cols) if cell.planes["metal1"][r][c] != "."]
+            if (len(pts) >= min(2, cell.cols) and all(cell.net_of.get(("m1", r, c)) == net for c in pts)
+                    and pts == list(range(pts[0], pts[-1] + 1)) and (pts[0] == 0 or pts[-1] == cell.cols - 1)):
+                return r
+        return None
+    for c in range(cell.cols):
+        pts = [r for r in range(cell.rows) if cell.planes["metal2"][r][c] != "."]
+        if len(pts) >= 2 and any(cell.net_of.get(("m2", r, c)) == net for r in pts):
+            return c
+    return None
+
+
+_REF_CACHE: dict[tuple[str, float], "Compacted"] = {}
+
+
+def _reference_cell(path: Path, name: str, line: int, col: int) -> "Compacted":
+    """The compacted library cell an alignment refers to: beside the stick file
+    (``../NAME/NAME.stk``), else the library's ``cells/NAME/NAME.stk``."""
+    from omsticks.paths import CELLS
+    for cand in (Path(path).parent.parent / name / f"{name}.stk", CELLS / name / f"{name}.stk"):
+        if cand.is_file():
+            key = (str(cand.resolve()), cand.stat().st_mtime)
+            if key not in _REF_CACHE:
+                _REF_CACHE[key] = compact(cand)
+            return _REF_CACHE[key]
+    raise InputError(path, line, col, f"no cell '{name}' to align with (cells/{name}/{name}.stk)")
 
 
 def compact(cell: StickCell | str | Path, root=None) -> Compacted:

@@ -72,6 +72,7 @@ class StickCell:
     defaults: dict[str, tuple[float, float]]
     net_of: dict[tuple[str, int, int], str] = field(default_factory=dict)  # (layer,r,c) -> net
     min_sites: int = 0                        # 'sites N': the cell is at least N sites wide
+    aligns: list["Align"] = field(default_factory=list)   # 'line' / 'track' directives
 
     def at(self, plane: str, r: int, c: int) -> str:
         return self.planes[plane][r][c]
@@ -85,6 +86,20 @@ class StickCell:
         return InputError(self.path, line, col, msg)
 
 
+@dataclass(frozen=True)
+class Align:
+    """``line NET = CELL.NET2`` or ``track NET = CELL.NET2``: the full Metal1 row (line) or the
+    Metal2 column (track) that carries NET goes where CELL's own row or column carrying NET2
+    is, so that cells compacted apart join when they abut (docs/sticks.md)."""
+    kind: str       # "line" or "track"
+    net: str
+    cell: str
+    other_net: str
+    line: int
+    col: int
+
+
+_ALIGN = re.compile(r"^(line|track)\s+(\w+)\s*=\s*([A-Za-z_][A-Za-z0-9_]*)\.(\w+)$")
 _SIZE = re.compile(r"^(W|L)=([0-9]*\.?[0-9]+)u?$")
 _POS = re.compile(r"^(\d+),(\d+)$")
 
@@ -110,6 +125,7 @@ def parse(path: str | Path, text: str | None = None) -> StickCell:
     name = None
     template = "none"
     min_sites = 0
+    aligns: list[Align] = []
     pins: list[str] = []
     defaults = {"nmos": (0.50, 0.13), "pmos": (0.74, 0.13)}
     planes: dict[str, list[str]] = {}
@@ -153,6 +169,12 @@ def parse(path: str | Path, text: str | None = None) -> StickCell:
                 min_sites = int(words[1])
             elif key == "pins":
                 pins = words[1:]
+            elif key in ("line", "track"):
+                m = _ALIGN.match(s)
+                if not m:
+                    raise InputError(path, lineno, line.find(key) + 1,
+                                     f"expected '{key} NET = CELL.NET', got '{s}'")
+                aligns.append(Align(m.group(1), m.group(2), m.group(3), m.group(4), lineno, line.find(key) + 1))
             elif key == "default" and len(words) >= 3 and words[1] in ("nmos", "pmos"):
                 sz = _sizes(words[2:], path, lineno, line)
                 w0, l0 = defaults[words[1]]
@@ -199,6 +221,7 @@ def parse(path: str | Path, text: str | None = None) -> StickCell:
 
     cell = StickCell(path, name, template, rows, cols, planes, plane_lines, nets, pins, [], defaults)
     cell.min_sites = min_sites
+    cell.aligns = aligns
     _check_symbols(cell)
     cell.devices = _devices(cell, dev_lines)
     _check_structure(cell)
