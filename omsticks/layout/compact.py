@@ -356,7 +356,8 @@ class Compactor:
                     if (rect.layer == "m1" and rect.rb == rect.rt and rect.rb in rail_rows
                             and self._full_row("metal1", r0)):
                         rect.boundary_free += "lr"
-                    if (rect.layer == "m1" and rect.node and self._full_row("metal1", r0)
+                    if (rect.layer == "m1" and rect.node
+                            and (self._full_row("metal1", r0) or self._line_row(r0))
                             and self._is_edge_stick("metal1", rect, horizontal=True)):
                         rect.boundary_free += ("l" if rect.cl == 0 else "") + ("r" if rect.cr == cell.cols - 1 else "")
                     if rect.layer == "m2" and rect.node and self._is_edge_stick("metal2", rect, horizontal=False):
@@ -416,6 +417,10 @@ class Compactor:
 
     def _full_row(self, plane, r):
         return all(ch != "." for ch in self.cell.planes[plane][r])
+
+    def _line_row(self, r: int) -> bool:
+        """Row ``r`` is the line of a ``line`` directive (it may leave from one edge only)."""
+        return any(a.kind == "line" and _align_index(self.cell, "line", a.net) == r for a in self.cell.aligns)
 
     def _is_edge_stick(self, plane, rect, horizontal):
         cell = self.cell

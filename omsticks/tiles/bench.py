@@ -1,0 +1,132 @@
+"""Every input vector of a race tile in ngspice, on its extracted netlist, against its Verilog
+model run by iverilog (never a hand-written truth table).
+
+One transient steps through the vectors, one clock period each (``PERIOD_NS``): the inputs
+change while CLK is low (the race lines and the WTAC's outputs precharge), CLK rises at the
+middle of the period (the CDL fires the taps in turn) and OUT and OUTB are read just before it
+falls again.  Each output carries ``LOAD_FF``.  A value above 90 % of VDD is 1, below 10 % is 0,
+anything between is x (not rail to rail); OUT and OUTB must both equal the model, which also
+makes them complementary.  Measured per vector: the clock-to-output delay (CLK's rise to the
+falling output at half VDD) and the energy of one evaluation: what VDD and the clock source
+deliver from CLK's rise to the end of the precharge that follows it (the precharge refills
+what the evaluation spent); the run goes on half a period after the last vector for that.
+"""
+from __future__ import annotations
+
+import time
+from pathlib import Path
+
+from omsticks.errors import ToolError
+from omsticks.result import Result
+from omsticks.signoff.tools import need_tool, run_logged
+from omsticks.signoff.vectors import HIGH, LOW, logic, vectors, verilog_table
+
+PERIOD_NS = 2.0
+EDGE_PS = 20
+LOAD_FF = 5.0
+READ_BEFORE_NS = 0.05     # read the outputs this long before CLK falls
+
+
+def deck(top: str, netlist: Path, ports: list[str], inputs: list[str], expect: dict[str, dict[str, str]]):
+    """The deck body and its measure names: (body, {kind: [names per vector]})."""
+    vs = vectors(inputs)
+    T, e = PERIOD_NS, EDGE_PS / 1000
+    missing = [p for p in ["CLK", *inputs, "OUT", "OUTB", "VDD", "VSS"] if p not in ports]
+    if missing:
+        raise ToolError(f"{top}: the extracted netlist has no port {', '.join(missing)}")
+    lines = [f".include {netlist}", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
+    clk = ["0 0"]
+    for i in range(len(vs)):
+        t = i * T + T / 2
+        clk += [f"{t:g}n 0", f"{t + e:g}n {{vdd}}", f"{(i + 1) * T:g}n {{vdd}}", f"{(i + 1) * T + e:g}n 0"]
+    lines.append(f"Vclk CLK 0 PWL({' '.join(clk)})")
+    for k, p in enumerate(inputs):
+        pts, level = ["0 0"], "0"
+        for i, v in enumerate(vs):
+            if v[k] != level:
+                t = i * T + 0.1
+                pts += [f"{t:g}n {'0' if level == '0' else '{vdd}'}", f"{t + 0.05:g}n {'0' if v[k] == '0' else '{vdd}'}"]
+                level = v[k]
+        lines.append(f"V{p} {p} 0 PWL({' '.join(pts)})")
+    lines += [f"C{o} {o} 0 {LOAD_FF:g}f" for o in ("OUT", "OUTB")]
+    lines.append(f"Xdut {' '.join(ports)} {top}")
+    names: dict[str, list[str]] = {"out": [], "outb": [], "delay": [], "evdd": [], "eclk": []}
+    for i, v in enumerate(vs):
+        t_read = (i + 1) * T - READ_BEFORE_NS
+        t_rise = i * T + T / 2
+        for o in ("out", "outb"):
+            n = f"v{i}_{o}"
+            names[o].append(n)
+            lines.append(f".meas tran {n} FIND v({o.upper()}) AT={t_read:g}n")
+        falls = "OUTB" if expect[v]["OUT"] == "1" else "OUT"
+        n = f"d{i}"
+        names["delay"].append(n)
+        lines.append(f".meas tran {n} TRIG v(CLK) VAL={{vdd/2}} TD={t_rise - 0.01:g}n RISE=1 "
+                     f"TARG v({falls}) VAL={{vdd/2}} TD={t_rise:g}n FALL=1")
+        for src, node in (("evdd", "Vdd"), ("eclk", "Vclk")):
+            n = f"{src}{i}"
+            names[src].append(n)
+            nd = "VDD" if node == "Vdd" else "CLK"
+            lines.append(f".meas tran {n} INTEG par('-v({nd})*i({node})') FROM={t_rise:g}n TO={t_rise + T:g}n")
+    lines.append(f".tran 2p {len(vs) * T + T / 2:g}n")
+    return "\n".join(lines) + "\n", names
+
+
+def run(top: str, netlist: Path, ports: list[str], inputs: list[str], model: str, corner: str,
+        run_dir: Path, cell: str | None = None) -> Result:
+    """Result ``vectors-<corner>``: every vector's OUT/OUTB on the extracted tile against the
+    iverilog-run model; ``outputs`` holds the per-vector delays (s) and energies (J)."""
+    from omsticks.signoff.spice import CORNERS, parse_measures, write_deck, write_spiceinit
+    from omsticks.signoff.tools import kit_env
+    t0 = time.monotonic()
+    run_dir = Path(run_dir)
+    res = Result(cell or top, f"vectors-{corner}", False)
+    try:
+        want = verilog_table(model, top, inputs, ["OUT", "OUTB"], run_dir / "iverilog")
+        body, names = deck(top, netlist, ports, inputs, want)
+        run_dir.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(run_dir)
+        dk = write_deck(body, corner, run_dir / f"{top}_vectors_{corner}.spice", top)
+        log = run_dir / f"{top}_vectors_{corner}.log"
+        env = kit_env()
+        env["OMP_NUM_THREADS"] = "1"
+        rc, text = run_logged([need_tool("ngspice"), "-b", dk.name], log, cwd=run_dir, env=env)
+        res.log = log
+        allnames = [n for ns in names.values() for n in ns]
+        vals, failed = parse_measures(text, allnames)
+        if rc != 0:
+            res.reason = f"ngspice exited {rc}"
+            return res
+    except ToolError as e:
+        res.reason = str(e)
+        return res
+    vdd = CORNERS[corner].vdd
+    bad = []
+    vs = vectors(inputs)
+    for i, v in enumerate(vs):
+        for o in ("out", "outb"):
+            n = names[o][i]
+            if n in failed:
+                bad.append(f"{_vec(inputs, v)}: {o.upper()} not measured ({failed[n]})")
+                continue
+            got = logic(vals[n], vdd)
+            if got != want[v][o.upper()]:
+                what = "not rail to rail" if got == "x" else f"is {got}"
+                bad.append(f"{_vec(inputs, v)}: {o.upper()} {what} ({vals[n]:.3f} V), the model says {want[v][o.upper()]}")
+    delays = {v: vals.get(names["delay"][i]) for i, v in enumerate(vs)}
+    energy = {v: (vals.get(names["evdd"][i]) or 0.0) + (vals.get(names["eclk"][i]) or 0.0) for i, v in enumerate(vs)}
+    res.outputs = {"delays": delays, "energy": energy, "corner": corner, "vdd": vdd}
+    res.seconds = time.monotonic() - t0
+    res.ok = not bad
+    n = len(vs)
+    if bad:
+        res.reason = f"{len(bad)} of {2 * n} outputs differ from the iverilog model; first: {bad[0]}"
+    else:
+        worst = max(d for d in delays.values() if d is not None)
+        res.reason = (f"{n} vectors x OUT/OUTB equal the iverilog model, rail to rail (> {HIGH:.0%} / < {LOW:.0%} "
+                      f"of VDD); worst CLK->out {worst * 1e12:.1f} ps, energy {max(energy.values()) * 1e15:.1f} fJ/evaluation")
+    return res
+
+
+def _vec(inputs: list[str], v: str) -> str:
+    return "/".join(f"{p}={b}" for p, b in zip(inputs, v)) or "no input"

@@ -1,0 +1,116 @@
+"""A tile's schematic: an hdl21 module written from the tile description.
+
+The circuit follows the description alone: the WTAC on the lines TL and FL, one CDL element a
+tap (CLK -> c1 -> c2 ...: element k drives tap net ``ck``), and for each entry of tap k the
+cell that stands for it (``omsticks.tiles.layout.CELL_OF``/``TERM_CELL``) with its race line
+on TL or FL, its clock on ``ck`` and its input on the tile's input pin.  Each cell's devices
+come from that cell's hand-written hdl21 schematic (``cells/<name>/<name>_sch.py``, netlisted
+by ``omsticks.schematic.netlists``), its internal nets prefixed by the instance name.  The
+result is written as an hdl21 file (``<tile>_sch.py``: ``LV_NMOS``/``LV_PMOS`` instances of
+ihp-hdl21, ``PORTS``, ``CELL``) and netlisted through the same path as every cell, so LVS
+compares the layout with a circuit that was never extracted from it.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from omsticks.errors import ToolError
+from omsticks.paths import CELLS
+from omsticks.tiles.desc import LINES, TileDesc
+from omsticks.tiles.layout import CDL_CELL, CELL_OF, TERM_CELL, WTAC
+
+WTAC_LINE = {"T": "TL", "F": "FL"}
+
+
+def instances(d: TileDesc) -> list[tuple[str, str, dict[str, str]]]:
+    """(instance, cell, {cell port: tile net}) of every cell with devices, from the description."""
+    out = [("wtac", WTAC, {"TL": "TL", "FL": "FL", "OUT": "OUT", "OUTB": "OUTB", "CLK": "CLK",
+                           "VDD": "VDD", "VSS": "VSS"})]
+    for k, row in enumerate(d.taps, 1):
+        flipped = k % 2 == 1
+        out.append((f"cdl{k}", CDL_CELL[flipped], {"CIN": "CLK" if k == 1 else f"c{k - 1}", "COUT": f"c{k}",
+                                                   "VDD": "VDD", "VSS": "VSS"}))
+        for ln in LINES:
+            e = row[ln]
+            if e.kind == "none":
+                continue
+            conn = {"RL": WTAC_LINE[ln], "CLK": f"c{k}", "VDD": "VDD", "VSS": "VSS"}
+            if e.kind == "term":
+                cell = TERM_CELL[flipped]
+            else:
+                cell = CELL_OF[e.kind]
+                conn["IN"] = e.input
+            out.append((f"t{k}{ln.lower()}", cell, conn))
+    return out
+
+
+def hdl21_source(d: TileDesc, cell_devices: dict[str, tuple[list[str], list]]) -> str:
+    """The hdl21 file of the tile; ``cell_devices[cell] = (ports, devices)``."""
+    ports = d.ports
+    nets: list[str] = []
+    lines_dev: list[str] = []
+    for inst, cell, conn in instances(d):
+        cports, devs = cell_devices[cell]
+        missing = [p for p in conn if p not in cports]
+        if missing:
+            raise ToolError(f"{d.name}: cell {cell} has no port {', '.join(missing)} (its schematic's PORTS)")
+        unbound = [p for p in cports if p not in conn]
+        if unbound:
+            raise ToolError(f"{d.name}: cell {cell}'s port(s) {', '.join(unbound)} not connected by the tile")
+
+        def net(n):
+            t = conn.get(n, f"{inst}_{n}")
+            if t not in ports and t not in nets:
+                nets.append(t)
+            return t
+        for dv in devs:
+            prim = {"sg13_lv_nmos": "LV_NMOS", "sg13_lv_pmos": "LV_PMOS"}[dv.model]
+            lines_dev.append(f"    {inst}_{dv.name} = {prim}(IhpMosParams(w={dv.w:g} * µ, l={dv.l:g} * µ, ng={dv.ng}, "
+                             f"m={dv.m}))(d={net(dv.d)}, g={net(dv.g)}, s={net(dv.s)}, b={net(dv.b)})")
+    src = [f'"""{d.name}: race tile, schematic for LVS, written by omsticks.tiles.schematic from',
+           f"{d.path.name} and the hand-written schematics of its cells; never from the layout.",
+           '"""',
+           "import hdl21 as h",
+           "from hdl21.prefix import µ",
+           "from ihp_hdl21 import IhpMosParams",
+           "from ihp_hdl21.primitives import LV_NMOS, LV_PMOS",
+           "",
+           f"PORTS = {tuple(ports)!r}",
+           "",
+           "",
+           "@h.module",
+           f"class {d.name}:",
+           f"    {', '.join(ports)} = h.Ports({len(ports)})"]
+    src += [f"    {n} = h.Signal()" for n in nets]
+    src += lines_dev
+    src += ["", "", f"CELL = {d.name}", ""]
+    return "\n".join(src)
+
+
+def write(d: TileDesc, out_dir: str | Path, search: list[Path] | tuple = ()):
+    """Netlist the cells, write ``<out_dir>/src/<tile>/<tile>_sch.py`` and netlist it into
+    ``out_dir`` (``<tile>.spice`` with X lines, ``<tile>.cdl`` with M lines)."""
+    from omsticks.schematic import netlists
+    out_dir = Path(out_dir)
+    cell_devices = {}
+    for _, cell, _ in instances(d):
+        if cell in cell_devices:
+            continue
+        cdir = _cell_dir(cell, search)
+        n = netlists.schematic(cdir, out_dir / "cells" / cell)
+        cell_devices[cell] = (n.pins, n.devices)
+    srcdir = out_dir / "src" / d.name
+    srcdir.mkdir(parents=True, exist_ok=True)
+    (srcdir / f"{d.name}_sch.py").write_text(hdl21_source(d, cell_devices))
+    return netlists.schematic(srcdir, out_dir)
+
+
+def _cell_dir(cell: str, search) -> Path:
+    for s in search:
+        s = Path(s)
+        if (s / cell / f"{cell}_sch.py").is_file():
+            return s / cell
+    d = CELLS / cell
+    if not (d / f"{cell}_sch.py").is_file():
+        raise ToolError(f"no schematic for cell {cell} ({d}/{cell}_sch.py)")
+    return d
