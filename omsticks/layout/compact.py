@@ -432,9 +432,9 @@ class Compactor:
                 return False
             if cell.cols == 1:
                 # a one-column cell has no horizontal stick (rails aside), unless the row
-                # is a line that a 'line' directive names (it runs edge to edge)
-                lines = {a.net for a in cell.aligns if a.kind == "line"}
-                return cell.net_of.get(("m1", r, c)) in lines
+                # is the line that a 'line' directive names (it runs edge to edge); a stub
+                # joined to the line carries its net but is no line
+                return self._line_row(r)
             cc = 1 if c == 0 else cell.cols - 2
             return P[r][cc] != "."
         if r not in (0, cell.rows - 1) or cell.rows == 1:
@@ -682,9 +682,10 @@ class Compactor:
                     G.add(S, yv(rect.rb), b_lo + enc - rect.db, "row template: inside the pSD band")
                     G.add(yv(rect.rt), S, rect.dt + enc - b_hi, "row template: inside the pSD band")
         # the substrate-tap zone (slice template): a full-width pSD band [0, PSD_Y] holds
-        # the substrate taps; every other Activ keeps its implant spacing above the band
+        # the substrate taps; every other Activ keeps its implant spacing above the band.
+        # Every slice draws the band, with or without a tap (see ``compact``)
         S = G.n - 1
-        if not row and any(r.layer == "activ" and r.cls == "t" for r in rects):
+        if not row:
             py = self.psd_band()
             for rect in rects:
                 if rect.layer != "activ":
@@ -1078,8 +1079,10 @@ def compact(cell: StickCell | str | Path, root=None) -> Compacted:
                             "a p-type Activ or PFET gate too close to a band edge (docs/template.md)")
         psd = bands.merged()
     elif cp.t:
-        if any(r.layer == "activ" and r.cls == "t" for r in rects):
-            psd = (psd + db.Region(db.Box(0, 0, W, d(cp.psd_band())))).merged()
+        # the same substrate-tap band in every slice, with or without a tap: else a slice
+        # without one (a fill, a race line passing) beside one with, in a row flipped
+        # against the next, lets two bands meet at a corner across the VSS rail (pSD.a, pSD.b)
+        psd = (psd + db.Region(db.Box(0, 0, W, d(cp.psd_band())))).merged()
         # pSD keeps inside the cell; a pSD band reaching an edge is cut at the edge
         psd = psd & db.Region(db.Box(0, 0, W, H)) if not psd.is_empty() else psd
     out = {"activ": act, "poly": regs.get("poly", db.Region()), "cont": regs.get("cont", db.Region()),

@@ -15,7 +15,8 @@ Slice template (race arrays, SITE ``omsticks_slice``):
   * clock (CDL) and precharge lines are Metal1 horizontals that run from the left to
     the right edge so that slices in a row join;
   * NWell, where a cell has pMOS, from ``NWELL_Y`` to the top edge, full width;
-  * every slice end carries a substrate tap (and an NWell tap where it has an NWell).
+  * every slice with devices carries a substrate tap (and an NWell tap where it has an
+    NWell); every slice, tap or not, draws the pSD tap band at its bottom edge.
 
 Row template (periphery, SITE ``omsticks_row``): the same 0.48 x 3.78 um site, rails as
 above; cells may be flipped in alternate rows.

@@ -18,8 +18,8 @@ checks that this page and the code agree.
 | race lines | Metal2 on a track, from the bottom edge to the top edge | slices stacked in a column join |
 | clock (CDL) and precharge | Metal1 horizontals from the left edge to the right edge | slices in a row join |
 | NWell | full width, from y = 1.89 um to the top edge, in cells with pMOS | half the height, on the 5 nm grid |
-| pSD tap band (slice) | full width, from y = 0 to 0.585 um, in slices with a substrate tap | Act.b/2 + a minimum tap (Cnt.a + 2 Cnt.c) + pSD.c |
-| substrate / NWell taps (slice) | a substrate tap in every slice end (and an NWell tap where there is an NWell) | LU.b: a ptap within reach of every nMOS |
+| pSD tap band (slice) | every slice, with a substrate tap or without: full width, from y = 0 to 0.585 um | Act.b/2 + a minimum tap (Cnt.a + 2 Cnt.c) + pSD.c; the same in every slice, so that the bands of flipped rows never meet at a corner |
+| substrate / NWell taps (slice) | a substrate tap in every slice with devices (and an NWell tap where there is an NWell); a slice without devices (`rl_fill`, `rl_pass`, `rl_pwr`, `rl_clkin`) needs none | LU.b: a ptap within reach of every nMOS |
 | rail taps (row) | only in `om_tap`: a substrate tap centred on the VSS rail, an NWell tap centred on the VDD rail, each 0.48 um long from site centre to site centre, contact on a site edge | taps of two rows sharing a rail overlap or keep a site apart |
 | pSD bands (row) | every row cell: from the NWell edge (1.89 um) to 3.60 um, overhanging both side edges by 0.075 um; `om_tap`: also -0.33 to 0.33 um about the VSS rail | pSD.c - Act.b/2; pSD.d1 below a rail NWell tap; a rail tap + pSD.c |
 | NWell band (row) | every row cell, full width, from 1.89 um to 0.39 um above the top edge | a rail NWell tap + NW.e |
@@ -49,8 +49,9 @@ What the compactor enforces for a template cell (see `omsticks/compact.py`):
   cells abut cleanly;
 - pMOS and NWell taps lie above the NWell edge by NW.c / NW.e (pSD.i for a pMOS gate); nMOS
   and substrate taps lie below it by NW.d / NW.f;
-- slices: substrate taps lie inside the pSD tap band; all other Activ keeps pSD.d (pSD.j for
-  an nMOS gate) above it; a slice with pMOS draws the NWell band to 0.31 um (NW.a / 2) above
+- slices: every slice draws the pSD tap band (a slice without a tap beside one with, in rows
+  flipped against each other, would let two bands meet at a corner across the VSS rail);
+  substrate taps lie inside it; all other Activ keeps pSD.d (pSD.j for an nMOS gate) above it; a slice with pMOS draws the NWell band to 0.31 um (NW.a / 2) above
   its top edge and a slice without keeps its n-type Activ NW.d below that;
 - rows: see above (bands in every cell, taps only on the rails of `om_tap`);
 - columns with a vertical Metal2 stick sit on a Metal2 track.
