@@ -20,8 +20,8 @@ export OMSTICKS_KPEX := $(abspath $(KPEXVENV))/bin/kpex
 
 
 .PHONY: study
-.PHONY: all setup test drc lvs pex sim cells signoff clean bench lib block damage grade skew mc cdl release unmet abut help grade-class handout
-all: setup signoff
+.PHONY: all setup test drc lvs pex sim cells signoff clean bench lib block damage grade skew mc cdl release unmet abut help grade-class handout tiles tile-lef
+all: setup signoff tiles
 
 setup: $(VENV)/.ok $(HDLVENV)/.ok $(KPEXVENV)/.ok
 
@@ -52,6 +52,8 @@ help:
 	@echo "  make test            the test suite (what CI runs)"
 	@echo "  make drc|lvs|pex|sim one sign-off step for every cell"
 	@echo "  make lib             Liberty, Verilog, LEF and docs/compare.md"
+	@echo "  make tiles           sign off every race tile (tiles/: DRC, LVS, extraction, every vector)"
+	@echo "  make tile-lef        lib/omsticks_tiles.lef from the tile descriptions"
 	@echo "  make block           the OpenROAD periphery block (route, DRC, LVS, STA)"
 	@echo "  make abut KIND=row   the any-neighbour DRC of one template's cells"
 	@echo "  make labN            grade lab N's reference and write its datasheet (build/labs/labN)"
@@ -120,6 +122,15 @@ build/lab2/cdl.json: | setup
 lib: setup
 	$(OMS) lib --jobs $(JOBS)
 
+# race tiles (tiles/<name>/<name>.tile, docs/tiles.md): layout, schematic, DRC, LVS,
+# extraction and every input vector against the Verilog model at tt and ss
+tiles: setup
+	$(OMS) tile signoff --jobs $(JOBS) --out $(BUILD)/tiles
+
+# lib/omsticks_tiles.lef from the tile descriptions
+tile-lef: setup
+	$(OMS) tile lef
+
 block: setup
 	$(OMS) block --jobs $(JOBS)
 
@@ -136,6 +147,7 @@ handout: setup
 bench: setup
 	$(PY) bench/bench_signoff.py
 	$(PY) bench/bench_compact.py
+	$(PY) bench/bench_tile.py
 
 # the figures the project aims for and does not reach yet (docs/unmet.md)
 unmet: setup
