@@ -152,7 +152,7 @@ MACRO rl_and2
       RECT 12.725 3.145 12.885 3.560 ;
       RECT 0.000 3.560 13.440 4.000 ;
       RECT 0.640 4.000 0.800 6.665 ;
-      RECT 3.270 4.000 3.430 4.750 ;
+      RECT 3.070 4.000 3.230 4.750 ;
       RECT 4.710 4.000 4.870 4.750 ;
       RECT 5.275 4.000 5.435 4.750 ;
       RECT 10.750 4.000 10.910 4.495 ;
@@ -162,7 +162,7 @@ MACRO rl_and2
       RECT 11.265 4.495 11.525 4.755 ;
       RECT 2.480 4.735 2.800 5.025 ;
       RECT 3.920 4.735 4.240 5.025 ;
-      RECT 3.220 4.750 3.480 5.010 ;
+      RECT 3.020 4.750 3.280 5.010 ;
       RECT 4.660 4.750 4.920 5.010 ;
       RECT 5.225 4.750 5.485 5.010 ;
       RECT 9.215 4.950 9.505 5.015 ;
@@ -174,42 +174,38 @@ MACRO rl_and2
       RECT 4.405 5.370 4.665 5.420 ;
       RECT 3.935 5.405 4.225 5.470 ;
       RECT 10.175 5.405 10.465 5.470 ;
-      RECT 2.965 5.420 3.225 5.470 ;
+      RECT 2.765 5.420 3.025 5.470 ;
       RECT 4.405 5.420 5.185 5.580 ;
       RECT 11.485 5.420 11.745 5.470 ;
-      RECT 2.965 5.470 4.225 5.630 ;
+      RECT 2.765 5.470 4.225 5.630 ;
       RECT 10.175 5.470 11.745 5.630 ;
       RECT 4.405 5.580 4.665 5.630 ;
       RECT 4.895 5.580 5.185 5.645 ;
-      RECT 2.965 5.630 3.225 5.680 ;
+      RECT 2.765 5.630 3.025 5.680 ;
       RECT 3.935 5.630 4.225 5.695 ;
       RECT 10.175 5.630 10.465 5.695 ;
       RECT 11.485 5.630 11.745 5.680 ;
-      RECT 1.920 5.810 2.785 5.875 ;
       RECT 10.955 5.825 11.215 5.875 ;
       RECT 1.920 5.875 13.440 6.035 ;
-      RECT 1.920 6.035 2.785 6.100 ;
-      RECT 7.310 6.035 7.470 6.960 ;
-      RECT 7.790 6.035 7.950 6.960 ;
-      RECT 8.270 6.035 8.430 6.960 ;
+      RECT 2.560 6.035 2.720 6.280 ;
+      RECT 7.310 6.035 7.470 7.120 ;
+      RECT 7.790 6.035 7.950 7.120 ;
+      RECT 8.270 6.035 8.430 7.120 ;
       RECT 10.955 6.035 11.215 6.085 ;
-      RECT 13.070 6.035 13.230 6.960 ;
-      RECT 2.560 6.100 2.720 6.295 ;
+      RECT 13.070 6.035 13.230 7.120 ;
+      RECT 2.495 6.280 2.785 6.570 ;
       RECT 3.920 6.280 4.240 6.570 ;
       RECT 10.160 6.280 10.480 6.570 ;
       RECT 12.080 6.280 12.400 6.570 ;
-      RECT 2.510 6.295 2.770 6.555 ;
-      RECT 3.220 6.295 3.480 6.555 ;
+      RECT 3.020 6.295 3.280 6.555 ;
       RECT 4.660 6.295 4.920 6.555 ;
       RECT 10.700 6.295 10.960 6.555 ;
-      RECT 3.270 6.555 3.430 7.175 ;
+      RECT 3.070 6.555 3.230 7.175 ;
       RECT 4.710 6.555 4.870 7.340 ;
       RECT 10.750 6.555 10.910 7.175 ;
       RECT 0.575 6.665 0.865 6.955 ;
-      RECT 7.200 6.960 8.640 7.120 ;
-      RECT 12.960 6.960 13.440 7.120 ;
       RECT 1.055 7.165 1.345 7.340 ;
-      RECT 3.220 7.175 3.480 7.340 ;
+      RECT 3.020 7.175 3.280 7.340 ;
       RECT 10.700 7.175 10.960 7.340 ;
       RECT 0.000 7.340 13.440 7.780 ;
       RECT 1.055 7.780 1.345 7.955 ;
@@ -218,15 +214,13 @@ MACRO rl_and2
       RECT 8.270 7.780 8.530 7.945 ;
       RECT 2.560 7.945 2.720 8.565 ;
       RECT 8.320 7.945 8.480 8.565 ;
-      RECT 9.120 8.000 12.000 8.160 ;
-      RECT 12.960 8.000 13.440 8.160 ;
-      RECT 9.230 8.160 9.390 9.085 ;
-      RECT 9.710 8.160 9.870 9.085 ;
-      RECT 10.190 8.160 10.350 9.085 ;
-      RECT 10.670 8.160 10.830 9.085 ;
-      RECT 11.150 8.160 11.310 9.085 ;
-      RECT 11.630 8.160 11.790 9.085 ;
-      RECT 13.070 8.160 13.230 9.085 ;
+      RECT 9.230 8.000 9.390 9.085 ;
+      RECT 9.710 8.000 9.870 9.085 ;
+      RECT 10.190 8.000 10.350 9.085 ;
+      RECT 10.670 8.000 10.830 9.085 ;
+      RECT 11.150 8.000 11.310 9.085 ;
+      RECT 11.630 8.000 11.790 9.085 ;
+      RECT 13.070 8.000 13.230 9.085 ;
       RECT 0.575 8.165 0.865 8.455 ;
       RECT 0.640 8.455 0.800 11.120 ;
       RECT 3.440 8.550 3.760 8.840 ;
@@ -266,55 +260,51 @@ MACRO rl_and2
       RECT 5.525 10.370 5.685 11.120 ;
       RECT 0.000 11.120 13.440 11.560 ;
       RECT 0.640 11.560 0.800 14.225 ;
-      RECT 3.270 11.560 3.430 12.310 ;
+      RECT 3.070 11.560 3.230 12.310 ;
       RECT 4.710 11.560 4.870 12.310 ;
       RECT 5.275 11.560 5.435 12.310 ;
       RECT 2.480 12.295 2.800 12.585 ;
       RECT 3.920 12.295 4.240 12.585 ;
-      RECT 3.220 12.310 3.480 12.570 ;
+      RECT 3.020 12.310 3.280 12.570 ;
       RECT 4.660 12.310 4.920 12.570 ;
       RECT 5.225 12.310 5.485 12.570 ;
       RECT 4.895 12.915 5.185 12.980 ;
       RECT 4.405 12.930 4.665 12.980 ;
       RECT 3.935 12.965 4.225 13.030 ;
-      RECT 2.965 12.980 3.225 13.030 ;
+      RECT 2.765 12.980 3.025 13.030 ;
       RECT 4.405 12.980 5.185 13.140 ;
-      RECT 2.965 13.030 4.225 13.190 ;
+      RECT 2.765 13.030 4.225 13.190 ;
       RECT 4.405 13.140 4.665 13.190 ;
       RECT 4.895 13.140 5.185 13.205 ;
-      RECT 2.965 13.190 3.225 13.240 ;
+      RECT 2.765 13.190 3.025 13.240 ;
       RECT 3.935 13.190 4.225 13.255 ;
-      RECT 1.920 13.370 2.785 13.435 ;
       RECT 11.475 13.385 11.735 13.435 ;
       RECT 1.920 13.435 13.440 13.595 ;
-      RECT 1.920 13.595 2.785 13.660 ;
-      RECT 6.350 13.595 6.510 14.520 ;
-      RECT 6.830 13.595 6.990 14.520 ;
-      RECT 7.310 13.595 7.470 14.520 ;
-      RECT 7.790 13.595 7.950 14.520 ;
-      RECT 8.270 13.595 8.430 14.520 ;
-      RECT 8.750 13.595 8.910 14.520 ;
-      RECT 9.230 13.595 9.390 14.520 ;
-      RECT 9.710 13.595 9.870 14.520 ;
-      RECT 10.190 13.595 10.350 14.520 ;
-      RECT 10.670 13.595 10.830 14.520 ;
+      RECT 2.560 13.595 2.720 13.840 ;
+      RECT 6.350 13.595 6.510 14.680 ;
+      RECT 6.830 13.595 6.990 14.680 ;
+      RECT 7.310 13.595 7.470 14.680 ;
+      RECT 7.790 13.595 7.950 14.680 ;
+      RECT 8.270 13.595 8.430 14.680 ;
+      RECT 8.750 13.595 8.910 14.680 ;
+      RECT 9.230 13.595 9.390 14.680 ;
+      RECT 9.710 13.595 9.870 14.680 ;
+      RECT 10.190 13.595 10.350 14.680 ;
+      RECT 10.670 13.595 10.830 14.680 ;
       RECT 11.475 13.595 11.735 13.645 ;
-      RECT 13.070 13.595 13.230 14.520 ;
-      RECT 2.560 13.660 2.720 13.855 ;
+      RECT 13.070 13.595 13.230 14.680 ;
+      RECT 2.495 13.840 2.785 14.130 ;
       RECT 3.920 13.840 4.240 14.130 ;
       RECT 12.080 13.840 12.400 14.130 ;
-      RECT 2.510 13.855 2.770 14.115 ;
-      RECT 3.220 13.855 3.480 14.115 ;
+      RECT 3.020 13.855 3.280 14.115 ;
       RECT 4.660 13.855 4.920 14.115 ;
       RECT 11.220 13.855 11.480 14.115 ;
-      RECT 3.270 14.115 3.430 14.735 ;
+      RECT 3.070 14.115 3.230 14.735 ;
       RECT 4.710 14.115 4.870 14.900 ;
       RECT 11.270 14.115 11.430 14.735 ;
       RECT 0.575 14.225 0.865 14.515 ;
-      RECT 6.240 14.520 11.040 14.680 ;
-      RECT 12.960 14.520 13.440 14.680 ;
       RECT 1.055 14.725 1.345 14.900 ;
-      RECT 3.220 14.735 3.480 14.900 ;
+      RECT 3.020 14.735 3.280 14.900 ;
       RECT 11.220 14.735 11.480 14.900 ;
       RECT 0.000 14.900 13.440 15.340 ;
     LAYER Via1 ;
@@ -338,7 +328,7 @@ MACRO rl_and2
       RECT 4.945 5.405 5.135 5.595 ;
       RECT 3.985 5.455 4.175 5.645 ;
       RECT 10.225 5.455 10.415 5.645 ;
-      RECT 2.545 5.860 2.735 6.050 ;
+      RECT 2.545 6.330 2.735 6.520 ;
       RECT 3.985 6.330 4.175 6.520 ;
       RECT 10.225 6.330 10.415 6.520 ;
       RECT 12.145 6.330 12.335 6.520 ;
@@ -358,7 +348,7 @@ MACRO rl_and2
       RECT 3.985 12.345 4.175 12.535 ;
       RECT 4.945 12.965 5.135 13.155 ;
       RECT 3.985 13.015 4.175 13.205 ;
-      RECT 2.545 13.420 2.735 13.610 ;
+      RECT 2.545 13.890 2.735 14.080 ;
       RECT 3.985 13.890 4.175 14.080 ;
       RECT 12.145 13.890 12.335 14.080 ;
       RECT 0.625 14.275 0.815 14.465 ;
@@ -376,17 +366,17 @@ MACRO rl_and2
       RECT 2.495 4.735 2.785 5.025 ;
       RECT 3.935 4.735 4.225 5.025 ;
       RECT 10.220 4.770 10.420 5.405 ;
-      RECT 2.540 5.025 2.740 5.810 ;
+      RECT 2.540 5.025 2.740 6.280 ;
       RECT 3.980 5.025 4.180 5.405 ;
       RECT 3.935 5.405 4.225 5.695 ;
       RECT 10.175 5.405 10.465 5.695 ;
       RECT 3.980 5.695 4.180 6.280 ;
       RECT 10.220 5.695 10.420 6.280 ;
-      RECT 2.495 5.810 2.785 6.100 ;
-      RECT 2.540 6.100 2.740 9.425 ;
+      RECT 2.495 6.280 2.785 6.570 ;
       RECT 3.935 6.280 4.225 6.570 ;
       RECT 10.175 6.280 10.465 6.570 ;
       RECT 12.095 6.280 12.385 6.570 ;
+      RECT 2.540 6.570 2.740 9.425 ;
       RECT 12.140 6.570 12.340 13.840 ;
       RECT 3.455 8.550 3.745 8.840 ;
       RECT 6.815 8.550 7.105 8.840 ;
@@ -402,15 +392,15 @@ MACRO rl_and2
       RECT 4.940 10.385 5.140 12.915 ;
       RECT 2.495 12.295 2.785 12.585 ;
       RECT 3.935 12.295 4.225 12.585 ;
-      RECT 2.540 12.585 2.740 13.370 ;
+      RECT 2.540 12.585 2.740 13.840 ;
       RECT 3.980 12.585 4.180 12.965 ;
       RECT 4.895 12.915 5.185 13.205 ;
       RECT 3.935 12.965 4.225 13.255 ;
       RECT 3.980 13.255 4.180 13.840 ;
-      RECT 2.495 13.370 2.785 13.660 ;
-      RECT 2.540 13.660 2.740 15.120 ;
+      RECT 2.495 13.840 2.785 14.130 ;
       RECT 3.935 13.840 4.225 14.130 ;
       RECT 12.095 13.840 12.385 14.130 ;
+      RECT 2.540 14.130 2.740 15.120 ;
       RECT 12.140 14.130 12.340 15.120 ;
   END
 END rl_and2
@@ -564,56 +554,52 @@ MACRO rl_or2
       RECT 12.725 3.145 12.885 3.560 ;
       RECT 0.000 3.560 13.440 4.000 ;
       RECT 0.640 4.000 0.800 6.665 ;
-      RECT 3.270 4.000 3.430 4.750 ;
+      RECT 3.070 4.000 3.230 4.750 ;
       RECT 4.710 4.000 4.870 4.750 ;
       RECT 5.275 4.000 5.435 4.750 ;
       RECT 2.480 4.735 2.800 5.025 ;
       RECT 3.920 4.735 4.240 5.025 ;
-      RECT 3.220 4.750 3.480 5.010 ;
+      RECT 3.020 4.750 3.280 5.010 ;
       RECT 4.660 4.750 4.920 5.010 ;
       RECT 5.225 4.750 5.485 5.010 ;
       RECT 4.895 5.355 5.185 5.420 ;
       RECT 4.405 5.370 4.665 5.420 ;
       RECT 3.935 5.405 4.225 5.470 ;
       RECT 8.255 5.405 8.545 5.470 ;
-      RECT 2.965 5.420 3.225 5.470 ;
+      RECT 2.765 5.420 3.025 5.470 ;
       RECT 4.405 5.420 5.185 5.580 ;
       RECT 7.335 5.420 7.595 5.470 ;
-      RECT 2.965 5.470 4.225 5.630 ;
+      RECT 2.765 5.470 4.225 5.630 ;
       RECT 7.335 5.470 8.545 5.630 ;
       RECT 4.405 5.580 4.665 5.630 ;
       RECT 4.895 5.580 5.185 5.645 ;
-      RECT 2.965 5.630 3.225 5.680 ;
+      RECT 2.765 5.630 3.025 5.680 ;
       RECT 3.935 5.630 4.225 5.695 ;
       RECT 7.335 5.630 7.595 5.680 ;
       RECT 8.255 5.630 8.545 5.695 ;
-      RECT 1.920 5.810 2.785 5.875 ;
       RECT 7.815 5.825 8.075 5.875 ;
       RECT 1.920 5.875 13.440 6.035 ;
-      RECT 1.920 6.035 2.785 6.100 ;
+      RECT 2.560 6.035 2.720 6.280 ;
       RECT 7.815 6.035 8.075 6.085 ;
-      RECT 9.230 6.035 9.390 6.960 ;
-      RECT 9.710 6.035 9.870 6.960 ;
-      RECT 10.190 6.035 10.350 6.960 ;
-      RECT 10.670 6.035 10.830 6.960 ;
-      RECT 11.150 6.035 11.310 6.960 ;
-      RECT 11.630 6.035 11.790 6.960 ;
-      RECT 13.070 6.035 13.230 6.960 ;
-      RECT 2.560 6.100 2.720 6.295 ;
+      RECT 9.230 6.035 9.390 7.120 ;
+      RECT 9.710 6.035 9.870 7.120 ;
+      RECT 10.190 6.035 10.350 7.120 ;
+      RECT 10.670 6.035 10.830 7.120 ;
+      RECT 11.150 6.035 11.310 7.120 ;
+      RECT 11.630 6.035 11.790 7.120 ;
+      RECT 13.070 6.035 13.230 7.120 ;
+      RECT 2.495 6.280 2.785 6.570 ;
       RECT 3.920 6.280 4.240 6.570 ;
       RECT 6.800 6.280 7.120 6.570 ;
-      RECT 2.510 6.295 2.770 6.555 ;
-      RECT 3.220 6.295 3.480 6.555 ;
+      RECT 3.020 6.295 3.280 6.555 ;
       RECT 4.660 6.295 4.920 6.555 ;
       RECT 8.270 6.295 8.530 6.555 ;
-      RECT 3.270 6.555 3.430 7.175 ;
+      RECT 3.070 6.555 3.230 7.175 ;
       RECT 4.710 6.555 4.870 7.340 ;
       RECT 8.320 6.555 8.480 7.175 ;
       RECT 0.575 6.665 0.865 6.955 ;
-      RECT 9.120 6.960 12.000 7.120 ;
-      RECT 12.960 6.960 13.440 7.120 ;
       RECT 1.055 7.165 1.345 7.340 ;
-      RECT 3.220 7.175 3.480 7.340 ;
+      RECT 3.020 7.175 3.280 7.340 ;
       RECT 8.270 7.175 8.530 7.340 ;
       RECT 0.000 7.340 13.440 7.780 ;
       RECT 1.055 7.780 1.345 7.955 ;
@@ -622,15 +608,13 @@ MACRO rl_or2
       RECT 8.270 7.780 8.530 7.945 ;
       RECT 2.560 7.945 2.720 8.565 ;
       RECT 8.320 7.945 8.480 8.565 ;
-      RECT 9.120 8.000 12.000 8.160 ;
-      RECT 12.960 8.000 13.440 8.160 ;
-      RECT 9.230 8.160 9.390 9.085 ;
-      RECT 9.710 8.160 9.870 9.085 ;
-      RECT 10.190 8.160 10.350 9.085 ;
-      RECT 10.670 8.160 10.830 9.085 ;
-      RECT 11.150 8.160 11.310 9.085 ;
-      RECT 11.630 8.160 11.790 9.085 ;
-      RECT 13.070 8.160 13.230 9.085 ;
+      RECT 9.230 8.000 9.390 9.085 ;
+      RECT 9.710 8.000 9.870 9.085 ;
+      RECT 10.190 8.000 10.350 9.085 ;
+      RECT 10.670 8.000 10.830 9.085 ;
+      RECT 11.150 8.000 11.310 9.085 ;
+      RECT 11.630 8.000 11.790 9.085 ;
+      RECT 13.070 8.000 13.230 9.085 ;
       RECT 0.575 8.165 0.865 8.455 ;
       RECT 0.640 8.455 0.800 11.120 ;
       RECT 3.440 8.550 3.760 8.840 ;
@@ -670,55 +654,51 @@ MACRO rl_or2
       RECT 5.525 10.370 5.685 11.120 ;
       RECT 0.000 11.120 13.440 11.560 ;
       RECT 0.640 11.560 0.800 14.225 ;
-      RECT 3.270 11.560 3.430 12.310 ;
+      RECT 3.070 11.560 3.230 12.310 ;
       RECT 4.710 11.560 4.870 12.310 ;
       RECT 5.275 11.560 5.435 12.310 ;
       RECT 2.480 12.295 2.800 12.585 ;
       RECT 3.920 12.295 4.240 12.585 ;
-      RECT 3.220 12.310 3.480 12.570 ;
+      RECT 3.020 12.310 3.280 12.570 ;
       RECT 4.660 12.310 4.920 12.570 ;
       RECT 5.225 12.310 5.485 12.570 ;
       RECT 4.895 12.915 5.185 12.980 ;
       RECT 4.405 12.930 4.665 12.980 ;
       RECT 3.935 12.965 4.225 13.030 ;
-      RECT 2.965 12.980 3.225 13.030 ;
+      RECT 2.765 12.980 3.025 13.030 ;
       RECT 4.405 12.980 5.185 13.140 ;
-      RECT 2.965 13.030 4.225 13.190 ;
+      RECT 2.765 13.030 4.225 13.190 ;
       RECT 4.405 13.140 4.665 13.190 ;
       RECT 4.895 13.140 5.185 13.205 ;
-      RECT 2.965 13.190 3.225 13.240 ;
+      RECT 2.765 13.190 3.025 13.240 ;
       RECT 3.935 13.190 4.225 13.255 ;
-      RECT 1.920 13.370 2.785 13.435 ;
       RECT 11.475 13.385 11.735 13.435 ;
       RECT 1.920 13.435 13.440 13.595 ;
-      RECT 1.920 13.595 2.785 13.660 ;
-      RECT 6.350 13.595 6.510 14.520 ;
-      RECT 6.830 13.595 6.990 14.520 ;
-      RECT 7.310 13.595 7.470 14.520 ;
-      RECT 7.790 13.595 7.950 14.520 ;
-      RECT 8.270 13.595 8.430 14.520 ;
-      RECT 8.750 13.595 8.910 14.520 ;
-      RECT 9.230 13.595 9.390 14.520 ;
-      RECT 9.710 13.595 9.870 14.520 ;
-      RECT 10.190 13.595 10.350 14.520 ;
-      RECT 10.670 13.595 10.830 14.520 ;
+      RECT 2.560 13.595 2.720 13.840 ;
+      RECT 6.350 13.595 6.510 14.680 ;
+      RECT 6.830 13.595 6.990 14.680 ;
+      RECT 7.310 13.595 7.470 14.680 ;
+      RECT 7.790 13.595 7.950 14.680 ;
+      RECT 8.270 13.595 8.430 14.680 ;
+      RECT 8.750 13.595 8.910 14.680 ;
+      RECT 9.230 13.595 9.390 14.680 ;
+      RECT 9.710 13.595 9.870 14.680 ;
+      RECT 10.190 13.595 10.350 14.680 ;
+      RECT 10.670 13.595 10.830 14.680 ;
       RECT 11.475 13.595 11.735 13.645 ;
-      RECT 13.070 13.595 13.230 14.520 ;
-      RECT 2.560 13.660 2.720 13.855 ;
+      RECT 13.070 13.595 13.230 14.680 ;
+      RECT 2.495 13.840 2.785 14.130 ;
       RECT 3.920 13.840 4.240 14.130 ;
       RECT 12.080 13.840 12.400 14.130 ;
-      RECT 2.510 13.855 2.770 14.115 ;
-      RECT 3.220 13.855 3.480 14.115 ;
+      RECT 3.020 13.855 3.280 14.115 ;
       RECT 4.660 13.855 4.920 14.115 ;
       RECT 11.220 13.855 11.480 14.115 ;
-      RECT 3.270 14.115 3.430 14.735 ;
+      RECT 3.070 14.115 3.230 14.735 ;
       RECT 4.710 14.115 4.870 14.900 ;
       RECT 11.270 14.115 11.430 14.735 ;
       RECT 0.575 14.225 0.865 14.515 ;
-      RECT 6.240 14.520 11.040 14.680 ;
-      RECT 12.960 14.520 13.440 14.680 ;
       RECT 1.055 14.725 1.345 14.900 ;
-      RECT 3.220 14.735 3.480 14.900 ;
+      RECT 3.020 14.735 3.280 14.900 ;
       RECT 11.220 14.735 11.480 14.900 ;
       RECT 0.000 14.900 13.440 15.340 ;
     LAYER Via1 ;
@@ -740,7 +720,7 @@ MACRO rl_or2
       RECT 4.945 5.405 5.135 5.595 ;
       RECT 3.985 5.455 4.175 5.645 ;
       RECT 8.305 5.455 8.495 5.645 ;
-      RECT 2.545 5.860 2.735 6.050 ;
+      RECT 2.545 6.330 2.735 6.520 ;
       RECT 3.985 6.330 4.175 6.520 ;
       RECT 6.865 6.330 7.055 6.520 ;
       RECT 0.625 6.715 0.815 6.905 ;
@@ -759,7 +739,7 @@ MACRO rl_or2
       RECT 3.985 12.345 4.175 12.535 ;
       RECT 4.945 12.965 5.135 13.155 ;
       RECT 3.985 13.015 4.175 13.205 ;
-      RECT 2.545 13.420 2.735 13.610 ;
+      RECT 2.545 13.890 2.735 14.080 ;
       RECT 3.985 13.890 4.175 14.080 ;
       RECT 12.145 13.890 12.335 14.080 ;
       RECT 0.625 14.275 0.815 14.465 ;
@@ -775,14 +755,14 @@ MACRO rl_or2
       RECT 12.140 3.160 12.340 13.840 ;
       RECT 2.495 4.735 2.785 5.025 ;
       RECT 3.935 4.735 4.225 5.025 ;
-      RECT 2.540 5.025 2.740 5.810 ;
+      RECT 2.540 5.025 2.740 6.280 ;
       RECT 3.980 5.025 4.180 5.405 ;
       RECT 3.935 5.405 4.225 5.695 ;
       RECT 3.980 5.695 4.180 6.280 ;
-      RECT 2.495 5.810 2.785 6.100 ;
-      RECT 2.540 6.100 2.740 9.425 ;
+      RECT 2.495 6.280 2.785 6.570 ;
       RECT 3.935 6.280 4.225 6.570 ;
       RECT 6.815 6.280 7.105 6.570 ;
+      RECT 2.540 6.570 2.740 9.425 ;
       RECT 6.860 6.570 7.060 8.550 ;
       RECT 3.455 8.550 3.745 8.840 ;
       RECT 6.815 8.550 7.105 8.840 ;
@@ -798,15 +778,15 @@ MACRO rl_or2
       RECT 4.940 10.385 5.140 12.915 ;
       RECT 2.495 12.295 2.785 12.585 ;
       RECT 3.935 12.295 4.225 12.585 ;
-      RECT 2.540 12.585 2.740 13.370 ;
+      RECT 2.540 12.585 2.740 13.840 ;
       RECT 3.980 12.585 4.180 12.965 ;
       RECT 4.895 12.915 5.185 13.205 ;
       RECT 3.935 12.965 4.225 13.255 ;
       RECT 3.980 13.255 4.180 13.840 ;
-      RECT 2.495 13.370 2.785 13.660 ;
-      RECT 2.540 13.660 2.740 15.120 ;
+      RECT 2.495 13.840 2.785 14.130 ;
       RECT 3.935 13.840 4.225 14.130 ;
       RECT 12.095 13.840 12.385 14.130 ;
+      RECT 2.540 14.130 2.740 15.120 ;
       RECT 12.140 14.130 12.340 15.120 ;
   END
 END rl_or2
