@@ -1088,6 +1088,520 @@ MACRO rl_cdl
   END
 END rl_cdl
 
+MACRO rl_cdld
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN rl_cdld 0.000 0.000 ;
+  SIZE 4.320 BY 3.780 ;
+  SYMMETRY Y ;
+  SITE omsticks_slice ;
+  PIN CIN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.975 1.915 3.265 2.205 ;
+        RECT 3.020 2.205 3.220 3.780 ;
+    END
+  END CIN
+  PIN COUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.575 0.990 0.865 1.280 ;
+        RECT 0.640 1.280 0.800 1.525 ;
+        RECT 0.000 1.525 4.320 1.685 ;
+      LAYER Metal2 ;
+        RECT 0.620 0.000 0.820 0.990 ;
+        RECT 0.575 0.990 0.865 1.280 ;
+        RECT 0.620 1.280 0.820 2.535 ;
+        RECT 0.575 2.535 0.865 2.825 ;
+    END
+  END COUT
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.100 2.550 1.360 2.810 ;
+        RECT 2.740 2.550 3.000 2.810 ;
+        RECT 3.305 2.550 3.565 2.810 ;
+        RECT 1.150 2.810 1.310 3.560 ;
+        RECT 2.790 2.810 2.950 3.560 ;
+        RECT 3.355 2.810 3.515 3.560 ;
+        RECT 0.000 3.560 4.320 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 4.320 0.220 ;
+        RECT 1.100 0.220 1.360 0.385 ;
+        RECT 2.790 0.220 2.950 1.005 ;
+        RECT 1.150 0.385 1.310 1.005 ;
+        RECT 1.100 1.005 1.360 1.265 ;
+        RECT 2.740 1.005 3.000 1.265 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 2.000 0.990 2.320 1.280 ;
+      RECT 2.015 1.865 2.305 1.930 ;
+      RECT 0.845 1.880 1.105 1.930 ;
+      RECT 2.975 1.915 3.265 1.980 ;
+      RECT 0.845 1.930 2.305 2.090 ;
+      RECT 2.485 1.930 2.745 1.980 ;
+      RECT 2.485 1.980 3.265 2.140 ;
+      RECT 0.845 2.090 1.105 2.140 ;
+      RECT 2.015 2.090 2.305 2.155 ;
+      RECT 2.485 2.140 2.745 2.190 ;
+      RECT 2.975 2.140 3.265 2.205 ;
+      RECT 0.560 2.535 0.880 2.825 ;
+      RECT 2.000 2.535 2.320 2.825 ;
+    LAYER Via1 ;
+      RECT 0.625 1.040 0.815 1.230 ;
+      RECT 2.065 1.040 2.255 1.230 ;
+      RECT 2.065 1.915 2.255 2.105 ;
+      RECT 3.025 1.965 3.215 2.155 ;
+      RECT 0.625 2.585 0.815 2.775 ;
+      RECT 2.065 2.585 2.255 2.775 ;
+    LAYER Metal2 ;
+      RECT 2.015 0.990 2.305 1.280 ;
+      RECT 2.060 1.280 2.260 1.865 ;
+      RECT 2.015 1.865 2.305 2.155 ;
+      RECT 2.060 2.155 2.260 2.535 ;
+      RECT 2.015 2.535 2.305 2.825 ;
+  END
+END rl_cdld
+
+MACRO rl_cdlu
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN rl_cdlu 0.000 0.000 ;
+  SIZE 4.320 BY 3.780 ;
+  SYMMETRY Y ;
+  SITE omsticks_slice ;
+  PIN CIN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.620 0.000 0.820 1.865 ;
+        RECT 0.575 1.865 0.865 2.155 ;
+    END
+  END CIN
+  PIN COUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.990 1.005 3.250 1.265 ;
+        RECT 3.040 1.265 3.200 1.460 ;
+        RECT 2.975 1.460 3.265 1.525 ;
+        RECT 0.000 1.525 4.320 1.685 ;
+        RECT 2.975 1.685 3.265 1.750 ;
+      LAYER Metal2 ;
+        RECT 2.975 1.460 3.265 1.750 ;
+        RECT 3.020 1.750 3.220 2.535 ;
+        RECT 2.975 2.535 3.265 2.825 ;
+        RECT 3.020 2.825 3.220 3.780 ;
+    END
+  END COUT
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.590 2.550 0.850 2.810 ;
+        RECT 2.060 2.550 2.320 2.810 ;
+        RECT 3.555 2.550 3.815 2.810 ;
+        RECT 0.640 2.810 0.800 3.560 ;
+        RECT 2.110 2.810 2.270 3.560 ;
+        RECT 3.605 2.810 3.765 3.560 ;
+        RECT 0.000 3.560 4.320 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 4.320 0.220 ;
+        RECT 0.590 0.220 0.850 0.385 ;
+        RECT 2.110 0.220 2.270 1.005 ;
+        RECT 0.640 0.385 0.800 1.005 ;
+        RECT 0.590 1.005 0.850 1.265 ;
+        RECT 2.060 1.005 2.320 1.265 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.520 0.990 1.840 1.280 ;
+      RECT 0.575 1.865 0.865 1.930 ;
+      RECT 1.045 1.880 1.305 1.930 ;
+      RECT 1.535 1.915 1.825 1.980 ;
+      RECT 0.575 1.930 1.305 2.090 ;
+      RECT 2.430 1.930 2.690 1.980 ;
+      RECT 1.535 1.980 2.690 2.140 ;
+      RECT 0.575 2.090 0.865 2.155 ;
+      RECT 1.045 2.090 1.305 2.140 ;
+      RECT 1.535 2.140 1.825 2.205 ;
+      RECT 2.430 2.140 2.690 2.190 ;
+      RECT 1.520 2.535 1.840 2.825 ;
+      RECT 2.960 2.535 3.280 2.825 ;
+    LAYER Via1 ;
+      RECT 1.585 1.040 1.775 1.230 ;
+      RECT 3.025 1.510 3.215 1.700 ;
+      RECT 0.625 1.915 0.815 2.105 ;
+      RECT 1.585 1.965 1.775 2.155 ;
+      RECT 1.585 2.585 1.775 2.775 ;
+      RECT 3.025 2.585 3.215 2.775 ;
+    LAYER Metal2 ;
+      RECT 1.535 0.990 1.825 1.280 ;
+      RECT 1.580 1.280 1.780 1.915 ;
+      RECT 1.535 1.915 1.825 2.205 ;
+      RECT 1.580 2.205 1.780 2.535 ;
+      RECT 1.535 2.535 1.825 2.825 ;
+  END
+END rl_cdlu
+
+MACRO rl_clkin
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN rl_clkin 0.000 0.000 ;
+  SIZE 4.320 BY 3.780 ;
+  SYMMETRY Y ;
+  SITE omsticks_slice ;
+  PIN CLK
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.975 1.965 3.265 2.030 ;
+        RECT 2.975 2.030 4.320 2.190 ;
+        RECT 2.975 2.190 3.265 2.255 ;
+      LAYER Metal2 ;
+        RECT 3.020 0.000 3.220 1.965 ;
+        RECT 2.975 1.965 3.265 2.255 ;
+        RECT 3.020 2.255 3.220 3.780 ;
+    END
+  END CLK
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 4.320 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 4.320 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Via1 ;
+      RECT 3.025 2.015 3.215 2.205 ;
+  END
+END rl_clkin
+
+MACRO rl_fill
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN rl_fill 0.000 0.000 ;
+  SIZE 0.480 BY 3.780 ;
+  SYMMETRY Y ;
+  SITE omsticks_slice ;
+  PIN CLK
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.110 0.440 0.270 1.525 ;
+        RECT 0.000 1.525 0.480 1.685 ;
+    END
+  END CLK
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 0.480 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 0.480 0.220 ;
+    END
+  END VSS
+END rl_fill
+
+MACRO rl_inswitch
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN rl_inswitch 0.000 0.000 ;
+  SIZE 2.880 BY 3.780 ;
+  SYMMETRY Y ;
+  SITE omsticks_slice ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.045 1.475 1.305 1.525 ;
+        RECT 0.000 1.525 2.880 1.685 ;
+        RECT 1.045 1.685 1.305 1.735 ;
+    END
+  END CLK
+  PIN IN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.620 1.035 0.820 1.865 ;
+        RECT 0.575 1.865 0.865 2.155 ;
+    END
+  END IN
+  PIN RL
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.060 0.000 2.260 0.990 ;
+        RECT 2.015 0.990 2.305 1.280 ;
+        RECT 2.060 1.280 2.260 3.780 ;
+    END
+  END RL
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 2.880 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 2.880 0.220 ;
+        RECT 0.590 0.220 0.850 0.385 ;
+        RECT 0.640 0.385 0.800 1.005 ;
+        RECT 0.590 1.005 0.850 1.265 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 2.000 0.990 2.320 1.280 ;
+      RECT 0.575 1.865 0.865 1.930 ;
+      RECT 1.525 1.880 1.785 1.930 ;
+      RECT 0.575 1.930 1.785 2.090 ;
+      RECT 0.575 2.090 0.865 2.155 ;
+      RECT 1.525 2.090 1.785 2.140 ;
+    LAYER Via1 ;
+      RECT 2.065 1.040 2.255 1.230 ;
+      RECT 0.625 1.915 0.815 2.105 ;
+  END
+END rl_inswitch
+
+MACRO rl_inswitchn
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN rl_inswitchn 0.000 0.000 ;
+  SIZE 4.320 BY 3.780 ;
+  SYMMETRY Y ;
+  SITE omsticks_slice ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.315 1.475 2.575 1.525 ;
+        RECT 0.000 1.525 4.320 1.685 ;
+        RECT 2.315 1.685 2.575 1.735 ;
+    END
+  END CLK
+  PIN IN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.620 1.710 0.820 2.320 ;
+        RECT 0.575 2.320 0.865 2.610 ;
+        RECT 0.620 2.610 0.820 3.035 ;
+    END
+  END IN
+  PIN RL
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.500 0.000 3.700 0.990 ;
+        RECT 3.455 0.990 3.745 1.280 ;
+        RECT 3.500 1.280 3.700 3.780 ;
+    END
+  END RL
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.060 2.805 2.320 3.065 ;
+        RECT 2.625 2.805 2.885 3.065 ;
+        RECT 2.110 3.065 2.270 3.560 ;
+        RECT 2.675 3.065 2.835 3.560 ;
+        RECT 0.000 3.560 4.320 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 4.320 0.220 ;
+        RECT 2.060 0.220 2.320 0.385 ;
+        RECT 2.110 0.385 2.270 1.005 ;
+        RECT 2.060 1.005 2.320 1.265 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.520 0.990 1.840 1.280 ;
+      RECT 3.440 0.990 3.760 1.280 ;
+      RECT 1.535 1.865 1.825 1.930 ;
+      RECT 2.845 1.880 3.105 1.930 ;
+      RECT 1.535 1.930 3.105 2.090 ;
+      RECT 1.535 2.090 1.825 2.155 ;
+      RECT 2.845 2.090 3.105 2.140 ;
+      RECT 0.575 2.320 0.865 2.385 ;
+      RECT 1.805 2.335 2.065 2.385 ;
+      RECT 0.575 2.385 2.065 2.545 ;
+      RECT 0.575 2.545 0.865 2.610 ;
+      RECT 1.805 2.545 2.065 2.595 ;
+      RECT 1.520 2.790 1.840 3.080 ;
+    LAYER Via1 ;
+      RECT 1.585 1.040 1.775 1.230 ;
+      RECT 3.505 1.040 3.695 1.230 ;
+      RECT 1.585 1.915 1.775 2.105 ;
+      RECT 0.625 2.370 0.815 2.560 ;
+      RECT 1.585 2.840 1.775 3.030 ;
+    LAYER Metal2 ;
+      RECT 1.535 0.990 1.825 1.280 ;
+      RECT 1.580 1.280 1.780 1.865 ;
+      RECT 1.535 1.865 1.825 2.155 ;
+      RECT 1.580 2.155 1.780 2.790 ;
+      RECT 1.535 2.790 1.825 3.080 ;
+  END
+END rl_inswitchn
+
+MACRO rl_pass
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN rl_pass 0.000 0.000 ;
+  SIZE 0.960 BY 3.780 ;
+  SYMMETRY Y ;
+  SITE omsticks_slice ;
+  PIN CLK
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 1.525 0.960 1.685 ;
+    END
+  END CLK
+  PIN RL
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.140 0.000 0.340 3.780 ;
+    END
+  END RL
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 0.960 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 0.960 0.220 ;
+    END
+  END VSS
+END rl_pass
+
+MACRO rl_pwr
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN rl_pwr 0.000 0.000 ;
+  SIZE 1.920 BY 3.780 ;
+  SYMMETRY Y ;
+  SITE omsticks_slice ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.575 0.605 0.865 0.895 ;
+        RECT 0.640 0.895 0.800 3.560 ;
+        RECT 0.000 3.560 1.920 4.000 ;
+      LAYER Metal2 ;
+        RECT 0.620 0.000 0.820 0.605 ;
+        RECT 0.575 0.605 0.865 0.895 ;
+        RECT 0.620 0.895 0.820 3.780 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+        RECT 1.055 0.220 1.345 0.395 ;
+      LAYER Metal2 ;
+        RECT 1.100 0.000 1.300 0.105 ;
+        RECT 1.055 0.105 1.345 0.395 ;
+        RECT 1.100 0.395 1.300 3.780 ;
+    END
+  END VSS
+  OBS
+    LAYER Via1 ;
+      RECT 1.105 0.155 1.295 0.345 ;
+      RECT 0.625 0.655 0.815 0.845 ;
+  END
+END rl_pwr
+
 MACRO rl_switch
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
