@@ -113,6 +113,8 @@ def parser() -> argparse.ArgumentParser:
     block.add_parser(sub)
     from omsticks.tiles import signoff as tiles_signoff
     tiles_signoff.add_parser(sub)
+    from omsticks.tiles import synth
+    synth.add_parser(sub)
     ab = sub.add_parser("abut", help="DRC of the any-neighbour array of one template's cells (every ordered pair side by side, plain and mirrored)")
     ab.add_argument("kind", choices=("row", "slice"))
     ab.add_argument("--out", default="build")

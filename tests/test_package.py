@@ -13,7 +13,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 PKG = ROOT / "omsticks"
-SUBPACKAGES = {"layout", "schematic", "signoff", "views", "race", "labs"}
+SUBPACKAGES = {"layout", "schematic", "signoff", "views", "race", "labs", "tiles"}
 
 
 def modules(root: Path, pkg: str) -> dict[str, Path]:
@@ -101,7 +101,7 @@ def test_subpackages_by_concern():
     assert {d.name for d in PKG.iterdir() if (d / "__init__.py").is_file()} == SUBPACKAGES
     top = {f.stem for f in PKG.glob("*.py")} - {"__init__"}
     # the top level keeps only what every concern shares, and the command line
-    assert top == {"catalog", "cli", "errors", "kit", "paths", "release", "result"}
+    assert top == {"catalog", "cli", "errors", "expr", "kit", "paths", "release", "result"}
 
 
 @pytest.mark.parametrize("sub", sorted(SUBPACKAGES))

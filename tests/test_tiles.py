@@ -83,7 +83,6 @@ BAD = {
     "order.tile": (7, "out of order"),
     "unknown_input.tile": (7, "not an input"),
     "term_early.tile": (7, "last tap"),
-    "twice.tile": (8, "second switch"),
     "unused.tile": (3, "drive no switch"),
     "columns.tile": (6, "three columns"),
 }
@@ -97,6 +96,12 @@ def test_malformed_description_names_the_place(case):
     assert e.value.line == line and e.value.col >= 1, str(e.value)
     assert words in e.value.msg, str(e.value)
     assert str(e.value).startswith(f"{CASES / case}:{line}:"), str(e.value)
+
+
+def test_input_with_two_switches_is_refused_by_the_layout(tmp_path):
+    d = desc.parse(CASES / "twice.tile")           # a race network may repeat an input
+    with pytest.raises(ToolError, match=r"twice.tile:8:\d+: input 'A' drives a second switch"):
+        layout.build(d, tmp_path / "t.gds")
 
 
 def test_line_without_switch_is_refused(tmp_path):
@@ -171,8 +176,7 @@ def test_inverted_model_fails_the_vectors(signed, tmp_path):
     res, rep = signed["rl_or2"]
     px = next(r for r in res if r.step == "pex-magic")
     d = desc.parse(ROOT / "tiles" / "rl_or2" / "rl_or2.tile")
-    bad = verilog.model(d).replace("assign OUTB = ~OUT;", "assign OUTB = OUT;").replace(
-        "? 1'b1 : (first_F < first_T) ? 1'b0", "? 1'b0 : (first_F < first_T) ? 1'b1")
+    bad = verilog.model(d).replace("assign OUT = R1;", "assign OUT = ~R1;")
     assert bad != verilog.model(d)
     r = bench.run("rl_or2", Path(px.outputs["netlist"]), px.outputs["ports"], d.inputs, bad, "tt", tmp_path)
     assert not r.ok and "the model says" in r.reason, r.line()

@@ -20,6 +20,12 @@ puts false-line inputs in negative logic) or ``term`` (the termination switch, i
 1: it must be in the last tap, alone in its row).  The WTAC at the end of the lines gives
 OUT = 1 when the true line falls first, OUT = 0 when the false line does; OUTB = !OUT.
 
+Cascades (the seed paper's M-AND3 and M-OR3): further race logics follow as
+``[race R2 after R1 and]`` or ``[race R2 after R1 or]``.  ``and``: R2's CDL starts when R1
+gives 1, and R1 giving 0 discharges R2's false line (R2 = R1 AND R2's own race); ``or``: R2's
+CDL starts when R1 gives 0, and R1 giving 1 discharges R2's true line.  The tile's OUT is the
+last race logic's.  A bare ``[race]`` is ``[race R1]``.
+
 Every error names the file, line and column (``InputError``).
 """
 from __future__ import annotations
@@ -47,17 +53,13 @@ class Entry:
 
 
 @dataclass
-class TileDesc:
-    path: Path
+class Race:
+    """One race logic: its taps, and the race logic it is cascaded from (M-AND3/M-OR3)."""
     name: str
-    inputs: list[str]
     taps: list[dict[str, Entry]]          # taps[k - 1]["T" | "F"]
-    outputs: list[str] = field(default_factory=lambda: ["OUT", "OUTB"])
-
-    @property
-    def ports(self) -> list[str]:
-        """The tile's ports in their fixed order (schematic, extracted netlist, benches)."""
-        return ["CLK"] + self.inputs + self.outputs + ["VDD", "VSS"]
+    after: str = ""                       # "" for the first
+    op: str = ""                          # "and" or "or"
+    line: int = 0
 
     def switches(self):
         """(tap, line, entry) of every switch, in firing order."""
@@ -65,6 +67,33 @@ class TileDesc:
             for ln in LINES:
                 if row[ln].kind != "none":
                     yield k, ln, row[ln]
+
+
+@dataclass
+class TileDesc:
+    path: Path
+    name: str
+    inputs: list[str]
+    races: list[Race]
+    outputs: list[str] = field(default_factory=lambda: ["OUT", "OUTB"])
+
+    @property
+    def ports(self) -> list[str]:
+        """The tile's ports in their fixed order (schematic, extracted netlist, benches)."""
+        return ["CLK"] + self.inputs + self.outputs + ["VDD", "VSS"]
+
+    @property
+    def taps(self) -> list[dict[str, Entry]]:
+        """The taps of a tile of one race logic (what the layout builds today)."""
+        if len(self.races) != 1:
+            from omsticks.errors import ToolError
+            raise ToolError(f"{self.path}: {len(self.races)} race logics (a cascade): the tile layout "
+                            "builds one race logic a tile so far")
+        return self.races[0].taps
+
+    def switches(self):
+        """(tap, line, entry) of every switch of a one-race tile, in firing order."""
+        return Race("", self.taps).switches()
 
 
 def parse(path: str | Path, text: str | None = None) -> TileDesc:
@@ -76,20 +105,17 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
             raise InputError(path, 0, 0, f"cannot read tile file: {e.strerror}") from None
     name, inputs, input_line = None, None, 0
     section = None
-    taps: list[dict[str, Entry]] = []
-    tap_lines: list[int] = []
+    races: list[Race] = []
+    tap_lines: dict[str, list[int]] = {}
     for lineno, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].rstrip()
         if not line.strip():
             continue
         s = line.strip()
         col0 = len(line) - len(line.lstrip()) + 1
-        m = re.match(r"^\[(\w+)\]$", s)
+        m = re.match(r"^\[(.*)\]$", s)
         if m:
-            if m.group(1) != "race":
-                raise InputError(path, lineno, col0, f"unknown section [{m.group(1)}] (expected [race])")
-            if section == "race":
-                raise InputError(path, lineno, col0, "section [race] given twice (one race logic a tile)")
+            races.append(_race_header(path, lineno, col0, m.group(1).split(), races))
             section = "race"
             continue
         words = s.split()
@@ -120,6 +146,7 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
             pos += len(w)
         if not words[0].isdigit():
             raise InputError(path, lineno, cols[0], f"tap number expected, got '{words[0]}'")
+        taps = races[-1].taps
         k = int(words[0])
         if k != len(taps) + 1:
             raise InputError(path, lineno, cols[0], f"tap {k} out of order: taps are numbered 1, 2, ... (expected {len(taps) + 1})")
@@ -127,16 +154,41 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
         for ln, w, c in zip(LINES, words[1:], cols[1:]):
             row[ln] = _entry(path, lineno, c, w, inputs)
         taps.append(row)
-        tap_lines.append(lineno)
+        tap_lines.setdefault(races[-1].name, []).append(lineno)
     if name is None:
         raise InputError(path, 1, 1, "missing 'tile NAME' header")
     if inputs is None:
         raise InputError(path, 1, 1, "missing 'inputs A B ...' header")
-    if not taps:
+    if not races:
         raise InputError(path, len(text.splitlines()) or 1, 1, "no [race] section with tap rows")
-    d = TileDesc(path, name, inputs, taps)
+    for r in races:
+        if not r.taps:
+            raise InputError(path, r.line, 1, f"race logic {r.name} has no tap rows")
+    d = TileDesc(path, name, inputs, races)
     _check(d, tap_lines, input_line)
     return d
+
+
+def _race_header(path, lineno, col, words, races) -> Race:
+    """``[race]``, ``[race NAME]`` or ``[race NAME after PREV and|or]``."""
+    if not words or words[0] != "race":
+        raise InputError(path, lineno, col, f"unknown section [{' '.join(words)}] (expected [race ...])")
+    name = words[1] if len(words) > 1 else f"R{len(races) + 1}"
+    if not _NAME.match(name):
+        raise InputError(path, lineno, col, f"bad race logic name '{name}'")
+    if any(r.name == name for r in races):
+        raise InputError(path, lineno, col, f"race logic {name} given twice")
+    if len(words) <= 2:
+        if races:
+            raise InputError(path, lineno, col, f"race logic {name} follows {races[-1].name}: say how "
+                                                f"([race {name} after {races[-1].name} and|or])")
+        return Race(name, [], line=lineno)
+    if len(words) != 5 or words[2] != "after" or words[4] not in ("and", "or"):
+        raise InputError(path, lineno, col, f"expected [race {name} after PREV and|or], got [{' '.join(words)}]")
+    if not races or words[3] != races[-1].name:
+        prev = races[-1].name if races else "none"
+        raise InputError(path, lineno, col, f"race logic {name} must follow the one before it ({prev}), not {words[3]}")
+    return Race(name, [], words[3], words[4], lineno)
 
 
 def _entry(path, lineno, col, w, inputs) -> Entry:
@@ -154,30 +206,28 @@ def _entry(path, lineno, col, w, inputs) -> Entry:
     return Entry("inn" if neg else "in", nm, lineno, col)
 
 
-def _check(d: TileDesc, tap_lines: list[int], input_line: int) -> None:
+def _check(d: TileDesc, tap_lines: dict[str, list[int]], input_line: int) -> None:
     path = d.path
-    terms = [(k, ln, e) for k, ln, e in d.switches() if e.kind == "term"]
-    if not terms:
-        raise InputError(path, tap_lines[-1], 1, "no termination switch: the last tap needs 'term' on one line, "
-                                                 "or an all-zero input leaves both lines high and the WTAC undecided")
-    if len(terms) > 1:
-        k, ln, e = terms[1]
-        raise InputError(path, e.line, e.col, "a second termination switch (one a tile)")
-    k, ln, e = terms[0]
-    if k != len(d.taps):
-        raise InputError(path, e.line, e.col, f"the termination switch must be in the last tap ({len(d.taps)}), not tap {k}")
     seen: dict[str, Entry] = {}
-    for k, row in enumerate(d.taps, 1):
-        a, b = row["T"], row["F"]
-        if a.kind != "none" and b.kind != "none":
-            raise InputError(path, b.line, b.col, f"tap {k} has a switch on both lines: the two would race to a tie "
-                                                  "(give them different taps)")
-        for e in (a, b):
-            if e.kind in ("in", "inn"):
-                if e.input in seen:
-                    raise InputError(path, e.line, e.col, f"input '{e.input}' drives a second switch (first at line "
-                                                          f"{seen[e.input].line}): one switch an input in a tile")
-                seen[e.input] = e
+    for r in d.races:
+        terms = [(k, ln, e) for k, ln, e in r.switches() if e.kind == "term"]
+        if not terms:
+            raise InputError(path, tap_lines[r.name][-1], 1, f"no termination switch in {r.name}: the last tap needs "
+                             "'term' on one line, or an all-zero input leaves both lines high and the WTAC undecided")
+        if len(terms) > 1:
+            k, ln, e = terms[1]
+            raise InputError(path, e.line, e.col, f"a second termination switch in {r.name} (one a race logic)")
+        k, ln, e = terms[0]
+        if k != len(r.taps):
+            raise InputError(path, e.line, e.col, f"the termination switch must be in the last tap ({len(r.taps)}), not tap {k}")
+        for k, row in enumerate(r.taps, 1):
+            a, b = row["T"], row["F"]
+            if a.kind != "none" and b.kind != "none":
+                raise InputError(path, b.line, b.col, f"tap {k} has a switch on both lines: the two would race to a tie "
+                                                      "(give them different taps)")
+            for e in (a, b):
+                if e.kind in ("in", "inn"):
+                    seen.setdefault(e.input, e)
     unused = [i for i in d.inputs if i not in seen]
     if unused:
         raise InputError(path, input_line, 1, f"input(s) {' '.join(unused)} drive no switch")

@@ -105,6 +105,13 @@ class CellSource:
 
 def plan(d: TileDesc, src: CellSource) -> tuple[list[Placed], int]:
     """Every cell's place; returns (placements, tile width in dbu)."""
+    first: dict[str, object] = {}
+    for k, ln, e in d.switches():
+        if e.kind in ("in", "inn"):
+            if e.input in first:
+                raise ToolError(f"{d.path}:{e.line}:{e.col}: input '{e.input}' drives a second switch (first at line "
+                                f"{first[e.input].line}): the tile layout gives an input one switch, one pin, so far")
+            first[e.input] = e
     fill_w = src.width(FILL)
     wp, wd = src.width(PWR), src.width(CDL_CELL[False])
     for other in (CDL_CELL[True], CLKIN):
