@@ -29,6 +29,19 @@ def test_handout_has_the_task_and_not_the_answer(n, tmp_path):
     assert set(lab.submit) <= names and {"SPEC.md", "sticks.md", "template.md"} <= names
     assert handout.check(n, out) == []
     spec = (out / "SPEC.md").read_text()
+    if lab.kind == "tile":
+        # a tile lab: every tile with its function and pins, the optional stick files, the points
+        from omsticks.tiles import desc
+        for t, s in lab.tiles.items():
+            d = desc.parse(lab.reference(t))
+            fn = s["function"].replace("|", "\\|")
+            assert f"| {t} | `{fn}` | {' '.join(d.inputs)} | {' '.join(d.ports)} |" in spec
+        for f in lab.optional:
+            assert f"- `{f}`" in spec
+        for k, v in lab.points.items():
+            assert f"| {k} | {v:g} |" in spec
+        assert f"| total | {sum(lab.points.values()) * len(lab.tiles):g} ({len(lab.tiles)} tiles) |" in spec
+        return
     for pin in lab.directions:
         assert f"| {pin} |" in spec
     for c in re.findall(r"^\*\s*check:\s*(.+)$", lab.bench.read_text(), re.M):
@@ -61,3 +74,18 @@ def test_handout_wants_a_new_folder(tmp_path):
     (tmp_path / "x" / "f").write_text("")
     with pytest.raises(ToolError, match="not empty"):
         handout.handout(LABS_N[0], tmp_path / "x")
+
+
+def test_a_reference_race_table_in_a_tile_handout_is_caught(tmp_path):
+    """A tile lab's handout may not hold a reference tile's race table anywhere (spacing and
+    comments aside); the skeleton's README example and empty tables are no such table."""
+    n = next(k for k in LABS_N if load_lab(k).kind == "tile")
+    lab = load_lab(n)
+    out = handout.handout(n, tmp_path / "h")
+    assert handout.check(n, out) == []
+    t = next(iter(lab.tiles))
+    rows = handout.race_rows(lab.reference(t).read_text())
+    assert rows
+    with open(out / "README.md", "a") as fh:
+        fh.write("\n    [race]\n" + "".join(f"    {'   '.join(r.split())}   # hint\n" for r in rows))
+    assert any(f"holds the race table of the reference's {t}.tile" in b for b in handout.check(n, out))

@@ -7,7 +7,8 @@ it finishes; each folder gets its ``grade.json`` (``grade.record``), and DIR (de
 
   * ``grades.csv``: student, total, max, the points of each check, seconds;
   * ``<student>/report.md``: the check table with reasons and ``layout.png``, a picture of
-    the student's own layout with a layer legend and a scale in um;
+    the student's own layout with a layer legend and a scale in um (a tile lab: one
+    ``layout_<tile>.png`` a tile; its csv columns are ``<tile>:<check>``);
   * ``grade_class.sbatch`` and ``students.txt``: the same per-student command as a Slurm job
     array (``sbatch --array``), for a department cluster.  No scheduler of our own: locally
     the script runs with ``SLURM_ARRAY_TASK_ID`` set by hand (``tests/test_classroom.py``).
@@ -27,7 +28,7 @@ import time
 from pathlib import Path
 
 from omsticks.errors import ToolError
-from omsticks.labs.lab import CHECKS, load_lab
+from omsticks.labs.lab import load_lab
 from omsticks.paths import ROOT
 
 SKIP = ("_", ".")      # folders that are not students (the output folder, hidden ones)
@@ -57,12 +58,15 @@ def _one(lab_no: int, sub: Path, work_base: Path, report_dir: Path) -> dict:
         (sub / "grade.json").write_text(json.dumps(rec, indent=1) + "\n")
     report_dir.mkdir(parents=True, exist_ok=True)
     pic = ""
-    if info.get("gds"):
+    # a cell lab's one layout (layout.png), or each tile of a tile lab (layout_<tile>.png)
+    layouts = info.get("layouts") or ({lab.cell: info["gds"]} if info.get("gds") else {})
+    for name, gds in layouts.items():
+        png = "layout.png" if lab.kind != "tile" else f"layout_{name}.png"
         try:
-            picture(Path(info["gds"]), lab.cell, report_dir / "layout.png")
-            pic = "![layout](layout.png)\n\n"
+            picture(Path(gds), name, report_dir / png)
+            pic += f"![{'layout' if lab.kind != 'tile' else name}]({png})\n\n"
         except Exception as e:  # noqa: BLE001
-            pic = f"(no picture: {e})\n\n"
+            pic += f"(no picture of {name}: {e})\n\n"
     (report_dir / "report.md").write_text(
         f"# Lab {lab.number}: {sub.name}\n\n{pic}```\n{grade.table(checks)}\n```\n\n"
         f"graded in {rec['seconds']:.1f} s with {', '.join(f'{k} {v}' for k, v in rec['tools'].items() if v)}\n")
@@ -146,7 +150,7 @@ def grade_class(lab_no: int, classdir: Path, out: Path | None = None, jobs: int 
                 line = f"[{k}/{len(subs)}] {r['student']:<20} {rec['total']:>5g}/{rec['max']:<3g} {rec['seconds']:6.1f} s"
             print(line, file=stream, flush=True)
     shutil.rmtree(work_base, ignore_errors=True)
-    checks = [c for c in CHECKS if c in lab.points]
+    checks = lab.check_names()
     with open(out / "grades.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["student", "total", "max"] + checks + ["seconds", "error"])

@@ -77,7 +77,11 @@ def _safe(fn, *a):
 
 def grade(lab: Lab, sub: str | Path, work: Path | None = None, jobs: int = 2,
           stream=sys.stdout) -> tuple[list[Check], dict]:
-    """Grade one submission folder; return the checks and the measured outputs."""
+    """Grade one submission folder; return the checks and the measured outputs.  A tile
+    lab (``kind = "tile"``) is graded by ``omsticks.labs.tilegrade``."""
+    if lab.kind == "tile":
+        from omsticks.labs.tilegrade import grade_tiles
+        return grade_tiles(lab, sub, work, jobs)
     from omsticks.schematic import netlists
     t0 = time.monotonic()
     sub = Path(sub)
@@ -245,7 +249,8 @@ def _git_rev() -> str:
 
 def record(lab: Lab, checks: list[Check], info: dict) -> dict:
     """What ``grade.json`` holds: lab, total, time, tool versions and the checks."""
-    return {"lab": lab.number, "cell": lab.cell, "total": round(sum(c.points for c in checks), 2),
+    what = {"tiles": list(lab.tiles)} if lab.kind == "tile" else {"cell": lab.cell}
+    return {"lab": lab.number, **what, "total": round(sum(c.points for c in checks), 2),
             "max": sum(c.max for c in checks), "seconds": info.get("seconds", 0.0),
             "graded_at": time.strftime("%Y-%m-%dT%H:%M:%SZ", time.gmtime()),
             "tools": tool_versions(), "checks": [asdict(c) for c in checks]}

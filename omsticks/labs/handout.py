@@ -6,7 +6,9 @@ directions, the abutment arrays, the bench and its limits at each corner, the po
 check), the rubric, the bench deck the grader runs, and the docs a student needs
 (``docs/sticks.md``, ``docs/template.md``).  Never: the reference, the lab's netlist, a
 datasheet or any picture of a solution; ``check()`` refuses to write a handout that would
-hold a file equal to one of the reference's.
+hold a file equal to one of the reference's (or, for a tile lab, a reference tile's race
+table anywhere in a file).  A tile lab's SPEC.md (``tile_spec``) names the tiles, their
+functions and pins, what may be handed in and the checks; it has no bench deck.
 """
 from __future__ import annotations
 
@@ -22,8 +24,48 @@ from omsticks.paths import DOCS
 DOC_FILES = ("sticks.md", "template.md")
 
 
+def tile_spec(lab) -> str:
+    """SPEC.md of a tile lab: the tiles, their functions and interfaces (read from the
+    reference's header lines, never its race table), what may be handed in, the checks."""
+    from omsticks.tiles import bench as tile_bench, desc
+    L = [f"# Lab {lab.number}: {lab.title}", "",
+         "Describe each race tile as a `.tile` file (format: `README.md`). The grader builds the",
+         "tile from the library's slice cells (or your own stick files of them), checks it and runs",
+         "every input vector on its extracted netlist. This page is what the grader checks;",
+         "`RUBRIC.md` gives the points.", "",
+         "## Tiles", "", "| tile | OUT = | inputs | pins |", "|---|---|---|---|"]
+    for t, spec_ in lab.tiles.items():
+        d = desc.parse(lab.reference(t))
+        fn = spec_["function"].replace("|", "\\|")          # a pipe inside a Markdown table cell
+        L.append(f"| {t} | `{fn}` | {' '.join(d.inputs)} | {' '.join(d.ports)} |")
+    L += ["", "## Hand in", ""] + [f"- `{f}`" for f in lab.submit]
+    L += ["", "Optionally, your own stick files of the cells tiles are built from (each replaces the",
+          "library's cell of that name in every tile that uses it; it must name its cell and the",
+          "`slice` template; its schematic stays the library's):", ""]
+    L += [f"- `{f}`" for f in lab.optional]
+    L += ["", "## Checks, each tile", "",
+          "- `description`: the file parses (errors name file:line:column), names the tile and its",
+          "  inputs as above, and the tile builds (layout and schematic);",
+          "- `drc`: the kit's DRC deck on the whole tile (no density, every rule);",
+          "- `lvs`: the layout against the schematic written from your description (KLayout deck",
+          "  and Magic + netgen);",
+          f"- `truth_table`: every input vector on the Magic-extracted tile at {', '.join(lab.corners)} "
+          "(points split",
+          "  over the corners) against the lab's model of the tile, run by iverilog: OUT and OUTB rail",
+          f"  to rail, each loaded with {tile_bench.LOAD_FF:g} fF, read before CLK falls "
+          f"(clock period {tile_bench.PERIOD_NS:g} ns);",
+          "- `pin_access`: every signal pin has at least two legal Metal2 access points, counted",
+          "  on the tile's LEF and on its layout, and the two agree.", "",
+          "## Points", "", "| check | points a tile |", "|---|---|"]
+    L += [f"| {k} | {v:g} |" for k, v in lab.points.items()]
+    L += [f"| total | {sum(lab.points.values()) * len(lab.tiles):g} ({len(lab.tiles)} tiles) |", ""]
+    return "\n".join(L)
+
+
 def spec(lab_no: int) -> str:
     lab = load_lab(lab_no)
+    if lab.kind == "tile":
+        return tile_spec(lab)
     t = template.get(lab.kind)
     bench = lab.bench
     checks = []
@@ -68,7 +110,7 @@ def handout(lab_no: int, out: str | Path) -> Path:
     (out / "SPEC.md").write_text(spec(lab_no))
     if (lab.dir / "rubric.md").is_file():
         shutil.copyfile(lab.dir / "rubric.md", out / "RUBRIC.md")
-    if lab.bench.is_file():
+    if lab.kind != "tile" and lab.bench.is_file():
         shutil.copyfile(lab.bench, out / lab.bench.name)
     (out / "docs").mkdir(exist_ok=True)
     for d in DOC_FILES:
@@ -85,12 +127,30 @@ def check(lab_no: int, out: Path) -> list[str]:
     layout or a picture."""
     lab = load_lab(lab_no)
     answers = {p.read_bytes(): p.name for p in (lab.dir / "reference").rglob("*") if p.is_file()}
+    tables = {p.name: race_rows(p.read_text()) for p in (lab.dir / "reference").glob("*.tile")}
     bad = []
     for p in Path(out).rglob("*"):
         if not p.is_file():
             continue
         if p.read_bytes() in answers:
             bad.append(f"{p.relative_to(out)} equals the reference's {answers[p.read_bytes()]}")
+        elif tables:
+            rows = [" ".join(l.split("#", 1)[0].split()) for l in p.read_text(errors="replace").splitlines()]
+            for name, want in tables.items():
+                if want and any(rows[i:i + len(want)] == want for i in range(len(rows))):
+                    bad.append(f"{p.relative_to(out)} holds the race table of the reference's {name}")
         if p.suffix.lower() in (".gds", ".oas", ".png", ".svg", ".lef", ".lyrdb"):
             bad.append(f"{p.relative_to(out)} is a layout or a picture")
     return bad
+
+
+def race_rows(text: str) -> list[str]:
+    """The tap rows of a tile description's [race] table, comments and spacing dropped."""
+    rows, on = [], False
+    for line in text.splitlines():
+        s = " ".join(line.split("#", 1)[0].split())
+        if s.startswith("[race"):
+            on = True
+        elif on and s:
+            rows.append(s)
+    return rows
