@@ -13,6 +13,8 @@ what the evaluation spent); the run goes on half a period after the last vector 
 """
 from __future__ import annotations
 
+import concurrent.futures as cf
+import math
 import time
 from pathlib import Path
 
@@ -27,10 +29,20 @@ LOAD_FF = 5.0
 READ_BEFORE_NS = 0.05     # read the outputs this long before CLK falls
 
 
-def deck(top: str, netlist: Path, ports: list[str], inputs: list[str], expect: dict[str, dict[str, str]]):
-    """The deck body and its measure names: (body, {kind: [names per vector]})."""
-    vs = vectors(inputs)
-    T, e = PERIOD_NS, EDGE_PS / 1000
+def period_ns(taps: int) -> float:
+    """The clock period for a tile whose longest trigger path has ``taps`` CDL taps: the
+    evaluation half holds 0.2 ns a tap and 0.3 ns for the WTAC (more than a slow-corner tap
+    and WTAC measure), rounded up to 0.5 ns, and is at least ``PERIOD_NS`` / 2."""
+    half = max(PERIOD_NS / 2, math.ceil((0.2 * taps + 0.3) * 2) / 2)
+    return 2 * half
+
+
+def deck(top: str, netlist: Path, ports: list[str], inputs: list[str], expect: dict[str, dict[str, str]],
+         vs: list[str] | None = None, period: float = PERIOD_NS):
+    """The deck body and its measure names: (body, {kind: [names per vector]}); ``vs`` the
+    vectors of this run (default: all), one period each from t = 0."""
+    vs = vectors(inputs) if vs is None else vs
+    T, e = period, EDGE_PS / 1000
     missing = [p for p in ["CLK", *inputs, "OUT", "OUTB", "VDD", "VSS"] if p not in ports]
     if missing:
         raise ToolError(f"{top}: the extracted netlist has no port {', '.join(missing)}")
@@ -73,59 +85,80 @@ def deck(top: str, netlist: Path, ports: list[str], inputs: list[str], expect: d
 
 
 def run(top: str, netlist: Path, ports: list[str], inputs: list[str], model: str, corner: str,
-        run_dir: Path, cell: str | None = None) -> Result:
+        run_dir: Path, cell: str | None = None, period: float = PERIOD_NS, jobs: int = 1) -> Result:
     """Result ``vectors-<corner>``: every vector's OUT/OUTB on the extracted tile against the
-    iverilog-run model; ``outputs`` holds the per-vector delays (s) and energies (J)."""
-    from omsticks.signoff.spice import CORNERS, parse_measures, write_deck, write_spiceinit
-    from omsticks.signoff.tools import kit_env
+    iverilog-run model; ``outputs`` holds the per-vector delays (s) and energies (J).  With
+    ``jobs`` > 1 the vectors are split into that many runs of ngspice, side by side (each
+    starts from its own precharge)."""
     t0 = time.monotonic()
     run_dir = Path(run_dir)
     res = Result(cell or top, f"vectors-{corner}", False)
+    vs = vectors(inputs)
     try:
         want = verilog_table(model, top, inputs, ["OUT", "OUTB"], run_dir / "iverilog")
-        body, names = deck(top, netlist, ports, inputs, want)
-        run_dir.mkdir(parents=True, exist_ok=True)
-        write_spiceinit(run_dir)
-        dk = write_deck(body, corner, run_dir / f"{top}_vectors_{corner}.spice", top)
-        log = run_dir / f"{top}_vectors_{corner}.log"
-        env = kit_env()
-        env["OMP_NUM_THREADS"] = "1"
-        rc, text = run_logged([need_tool("ngspice"), "-b", dk.name], log, cwd=run_dir, env=env)
-        res.log = log
-        allnames = [n for ns in names.values() for n in ns]
-        vals, failed = parse_measures(text, allnames)
-        if rc != 0:
-            res.reason = f"ngspice exited {rc}"
-            return res
+        n = max(1, min(jobs, len(vs)))
+        chunks = [vs[i * len(vs) // n:(i + 1) * len(vs) // n] for i in range(n)]
+        with cf.ThreadPoolExecutor(max_workers=n) as ex:
+            parts = list(ex.map(lambda a: _chunk(top, netlist, ports, inputs, want, a[1], corner,
+                                                 run_dir / f"part{a[0]}", period), enumerate(chunks)))
     except ToolError as e:
         res.reason = str(e)
+        res.seconds = time.monotonic() - t0
         return res
+    vals, failed, logs = {}, {}, []
+    for v_, f_, log in parts:
+        vals.update(v_)
+        failed.update(f_)
+        logs.append(log)
+    res.log = logs[0]
+    from omsticks.signoff.spice import CORNERS
     vdd = CORNERS[corner].vdd
     bad = []
-    vs = vectors(inputs)
-    for i, v in enumerate(vs):
+    for v in vs:
         for o in ("out", "outb"):
-            n = names[o][i]
-            if n in failed:
-                bad.append(f"{_vec(inputs, v)}: {o.upper()} not measured ({failed[n]})")
+            n_ = f"{o}:{v}"
+            if n_ in failed:
+                bad.append(f"{_vec(inputs, v)}: {o.upper()} not measured ({failed[n_]})")
                 continue
-            got = logic(vals[n], vdd)
+            got = logic(vals[n_], vdd)
             if got != want[v][o.upper()]:
                 what = "not rail to rail" if got == "x" else f"is {got}"
-                bad.append(f"{_vec(inputs, v)}: {o.upper()} {what} ({vals[n]:.3f} V), the model says {want[v][o.upper()]}")
-    delays = {v: vals.get(names["delay"][i]) for i, v in enumerate(vs)}
-    energy = {v: (vals.get(names["evdd"][i]) or 0.0) + (vals.get(names["eclk"][i]) or 0.0) for i, v in enumerate(vs)}
-    res.outputs = {"delays": delays, "energy": energy, "corner": corner, "vdd": vdd}
+                bad.append(f"{_vec(inputs, v)}: {o.upper()} {what} ({vals[n_]:.3f} V), the model says {want[v][o.upper()]}")
+    delays = {v: vals.get(f"delay:{v}") for v in vs}
+    energy = {v: (vals.get(f"evdd:{v}") or 0.0) + (vals.get(f"eclk:{v}") or 0.0) for v in vs}
+    res.outputs = {"delays": delays, "energy": energy, "corner": corner, "vdd": vdd, "period_ns": period,
+                   "runs": len(parts)}
     res.seconds = time.monotonic() - t0
     res.ok = not bad
-    n = len(vs)
+    nv = len(vs)
     if bad:
-        res.reason = f"{len(bad)} of {2 * n} outputs differ from the iverilog model; first: {bad[0]}"
+        res.reason = f"{len(bad)} of {2 * nv} outputs differ from the iverilog model; first: {bad[0]}"
     else:
         worst = max(d for d in delays.values() if d is not None)
-        res.reason = (f"{n} vectors x OUT/OUTB equal the iverilog model, rail to rail (> {HIGH:.0%} / < {LOW:.0%} "
-                      f"of VDD); worst CLK->out {worst * 1e12:.1f} ps, energy {max(energy.values()) * 1e15:.1f} fJ/evaluation")
+        res.reason = (f"{nv} vectors x OUT/OUTB equal the iverilog model, rail to rail (> {HIGH:.0%} / < {LOW:.0%} "
+                      f"of VDD); worst CLK->out {worst * 1e12:.1f} ps, energy {max(energy.values()) * 1e15:.1f} fJ/evaluation"
+                      + (f"; {len(parts)} ngspice runs side by side" if len(parts) > 1 else ""))
     return res
+
+
+def _chunk(top, netlist, ports, inputs, want, vs, corner, run_dir: Path, period: float):
+    """One ngspice run over the vectors ``vs``: ({kind:vector: value}, {kind:vector: why}, log)."""
+    from omsticks.signoff.spice import parse_measures, write_deck, write_spiceinit
+    from omsticks.signoff.tools import kit_env
+    body, names = deck(top, netlist, ports, inputs, want, vs, period)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(run_dir)
+    dk = write_deck(body, corner, run_dir / f"{top}_vectors_{corner}.spice", top)
+    log = run_dir / f"{top}_vectors_{corner}.log"
+    env = kit_env()
+    env["OMP_NUM_THREADS"] = "1"
+    rc, text = run_logged([need_tool("ngspice"), "-b", dk.name], log, cwd=run_dir, env=env)
+    if rc != 0:
+        raise ToolError(f"ngspice exited {rc} (log {log})")
+    allnames = [n for ns in names.values() for n in ns]
+    vals, failed = parse_measures(text, allnames)
+    key = {n: f"{kind}:{vs[i]}" for kind, ns in names.items() for i, n in enumerate(ns)}
+    return ({key[k]: v for k, v in vals.items()}, {key[k]: v for k, v in failed.items()}, log)
 
 
 def _vec(inputs: list[str], v: str) -> str:

@@ -30,6 +30,14 @@ from omsticks.paths import CELLS
 from omsticks.tiles.desc import LINES, TileDesc
 
 PWR, CLKIN, WTAC, FILL = "rl_pwr", "rl_clkin", "rl_wtac", "rl_fill"
+END_FILL = "rl_fill"       # the last cell of a lane's tap row
+SEP = "rl_sep"             # rails only: rows above a race logic's last tap, the link row's gaps
+# the link row of a cascade and the WTAC row's CDL cell of a cascaded race logic: the first
+# lane's outputs onto the lines CO and CB; under each next CDL column an inverter of CB (AND
+# cascade, M-AND3: the next CDL starts on 1) or CO (OR cascade, M-OR3: starts on 0); under its
+# WTAC the static AND that combines the result so far with the new one; the outputs at the end
+LINK = {"first": "rl_lnkw", "and": "rl_lnka", "or": "rl_lnko", "gand": "rl_lnkga", "gor": "rl_lnkgo",
+        "out": "rl_lnkout", "cascin": "rl_cascin"}
 CDL_CELL = {False: "rl_cdlu", True: "rl_cdld"}           # by "row flipped"
 CELL_OF = {"in": "rl_inswitch", "inn": "rl_inswitchn", "none": "rl_pass"}
 # the termination switch: rl_term's race line leaves at its bottom edge only, so a flipped
@@ -45,7 +53,10 @@ class Placed:
     row: int
     x: int                 # dbu, left edge
     mirror: bool = False   # about y (the true line's column)
-    role: str = ""         # what it stands for: "pwr", "cdl", "wtac", "T", "F", "fill"
+    role: str = ""         # what it stands for: "pwr", "cdl", "wtac", "T", "F", "fill", "link"
+    lane: int = 0          # the race logic (0 = the first)
+    tap: int = 0           # the CDL tap of a tap row (1, 2, ...), 0 elsewhere
+    flipped: bool = False  # the row is flipped about x
 
 
 @dataclass
@@ -104,36 +115,85 @@ class CellSource:
 
 
 def plan(d: TileDesc, src: CellSource) -> tuple[list[Placed], int]:
-    """Every cell's place; returns (placements, tile width in dbu)."""
+    """Every cell's place; returns (placements, tile width in dbu).
+
+    One race logic: rows 0 (WTAC) and 1.. (taps).  A cascade (``[race R2 after R1 ...]``):
+    one lane a race logic, side by side, each with its CDL column, below them the link row
+    (row 0, flipped) that combines the results and starts each next CDL (``LINK``)."""
     first: dict[str, object] = {}
-    for k, ln, e in d.switches():
-        if e.kind in ("in", "inn"):
-            if e.input in first:
-                raise ToolError(f"{d.path}:{e.line}:{e.col}: input '{e.input}' drives a second switch (first at line "
-                                f"{first[e.input].line}): the tile layout gives an input one switch, one pin, so far")
-            first[e.input] = e
-    fill_w = src.width(FILL)
-    wp, wd = src.width(PWR), src.width(CDL_CELL[False])
-    for other in (CDL_CELL[True], CLKIN):
+    for r in d.races:
+        for k, ln, e in r.switches():
+            if e.kind in ("in", "inn"):
+                if e.input in first:
+                    raise ToolError(f"{d.path}:{e.line}:{e.col}: input '{e.input}' drives a second switch (first at "
+                                    f"line {first[e.input].line}): the tile layout gives an input one switch, one pin, so far")
+                first[e.input] = e
+    wp, wd, ww = src.width(PWR), src.width(CDL_CELL[False]), src.width(WTAC)
+    cascade = len(d.races) > 1
+    column = [CDL_CELL[True], CLKIN] + ([LINK["cascin"], LINK["and"], LINK["or"]] if cascade else [])
+    for other in column:
         if src.width(other) != wd:
             raise ToolError(f"{d.name}: the CDL column needs cells of one width: {other} is "
                             f"{src.width(other) * DBU:.2f} um, {CDL_CELL[False]} {wd * DBU:.2f} um")
+    for other in ([LINK["first"], LINK["gand"], LINK["gor"]] if cascade else []):
+        if src.width(other) != ww:
+            raise ToolError(f"{d.name}: the link row needs {other} as wide as {WTAC} "
+                            f"({src.width(other) * DBU:.2f} um, not {ww * DBU:.2f} um)")
     _check_chain(d, src)
-    x0 = wp + wd
-    ww = src.width(WTAC)
-    width = x0 + ww
+    base = 1 if cascade else 0            # the WTAC row
+    rows = base + 1 + max(len(r.taps) for r in d.races)
+    placed: list[Placed] = []
+    x = wp
+    for lane, r in enumerate(d.races):
+        placed += _lane(d, r, lane, x, base, rows, src)
+        x += wd + ww
+    width = x
+    if cascade:
+        wo = src.width(LINK["out"])
+        placed.append(Placed(LINK["out"], 0, width, role="link", flipped=True))
+        placed += [Placed(SEP, row, xx, role="fill", flipped=_flipped(row, base))
+                   for row in range(1, rows) for xx in range(width, width + wo, src.width(SEP))]
+        width += wo
+    placed += [Placed(PWR, row, 0, role="pwr", flipped=_flipped(row, base)) for row in range(rows)]
+    return placed, width
+
+
+def _flipped(row: int, base: int) -> bool:
+    """Rows alternate, the WTAC row (``base``) plain, so that neighbouring rows share a rail."""
+    return (row - base) % 2 == 1
+
+
+def _lane(d: TileDesc, r, lane: int, cx: int, base: int, rows: int, src: CellSource) -> list[Placed]:
+    """One race logic's CDL column (at ``cx``) and lane, every row."""
+    wd, ww = src.width(CDL_CELL[False]), src.width(WTAC)
+    x0 = cx + wd
+    out: list[Placed] = []
+    if base:            # the link row
+        if lane == 0:
+            out += [Placed(SEP, 0, xx, role="fill", flipped=True) for xx in range(cx, x0, src.width(SEP))]
+            out.append(Placed(LINK["first"], 0, x0, role="link", lane=lane, flipped=True))
+        else:
+            out.append(Placed(LINK[r.op], 0, cx, role="link", lane=lane, flipped=True))
+            out.append(Placed(LINK["g" + r.op], 0, x0, role="link", lane=lane, flipped=True))
+    out += [Placed(CLKIN if lane == 0 else LINK["cascin"], base, cx, role="cdl", lane=lane),
+            Placed(WTAC, base, x0, role="wtac", lane=lane)]
     track = {ln: x0 + src.pin_x(WTAC, WTAC_LINE[ln]) for ln in LINES}
-    top = {ln: max((k for k, l, _ in d.switches() if l == ln), default=0) for ln in LINES}
+    top = {ln: max((k for k, l, _ in r.switches() if l == ln), default=0) for ln in LINES}
     for ln in LINES:
         if not top[ln]:
-            raise ToolError(f"{d.path}: the {ln} line has no switch: the WTAC would see it float")
-    placed = [Placed(PWR, 0, 0, role="pwr"), Placed(CLKIN, 0, wp, role="cdl"), Placed(WTAC, 0, x0, role="wtac")]
-    for k, row in enumerate(d.taps, 1):
-        flipped = k % 2 == 1
-        placed += [Placed(PWR, k, 0, role="pwr"), Placed(CDL_CELL[flipped], k, wp, role="cdl")]
+            raise ToolError(f"{d.path}: race logic {r.name}: the {ln} line has no switch: the WTAC would see it float")
+    fill_w = src.width(FILL)
+    for k in range(1, rows - base):
+        row = base + k
+        flipped = _flipped(row, base)
+        if k > len(r.taps):      # above this race logic's last tap: rails only
+            out += [Placed(SEP, row, xx, role="fill", lane=lane, flipped=flipped)
+                    for xx in range(cx, x0 + ww, src.width(SEP))]
+            continue
+        out.append(Placed(CDL_CELL[flipped], row, cx, role="cdl", lane=lane, tap=k, flipped=flipped))
         items = []
         for ln in LINES:
-            e = row[ln]
+            e = r.taps[k - 1][ln]
             if e.kind == "term":
                 name = TERM_CELL[flipped]
             elif e.kind == "none" and k > top[ln]:
@@ -143,27 +203,35 @@ def plan(d: TileDesc, src: CellSource) -> tuple[list[Placed], int]:
             w, rl = src.width(name), src.pin_x(name, "RL")
             mirror = ln == "T"
             x = track[ln] - (w - rl) if mirror else track[ln] - rl
-            items.append(Placed(name, k, x, mirror, role=ln))
+            items.append(Placed(name, row, x, mirror, role=ln, lane=lane, tap=k, flipped=flipped))
         items.sort(key=lambda p: p.x)
         edge = x0
         for p in items:
             if p.x < edge:
                 what = "the CDL column" if edge == x0 else f"the {items[0].role} line's {items[0].cell}"
-                raise ToolError(f"{d.path}: tap {k}: {p.cell} on the {p.role} line would overlap {what} "
+                raise ToolError(f"{d.path}: {_where(d, r, k)}: {p.cell} on the {p.role} line would overlap {what} "
                                 f"by {(edge - p.x) * DBU:.2f} um (the lane is the WTAC's width)")
-            placed += _fill(k, edge, p.x, fill_w, d.name)
-            placed.append(p)
+            out += _fill(row, edge, p.x, fill_w, d.name, flipped, lane)
+            out.append(p)
             edge = p.x + src.width(p.cell)
-        if edge > width:
-            raise ToolError(f"{d.path}: tap {k}: {items[-1].cell} ends {(edge - width) * DBU:.2f} um past the WTAC's right edge")
-        placed += _fill(k, edge, width, fill_w, d.name)
-    return placed, width
+        end_w = src.width(END_FILL)
+        if edge + end_w > x0 + ww:
+            over = edge + end_w - x0 - ww
+            raise ToolError(f"{d.path}: {_where(d, r, k)}: {items[-1].cell} ends {over * DBU:.2f} um too far right "
+                            f"(the lane is the WTAC's width and ends with {END_FILL})")
+        out += _fill(row, edge, x0 + ww - end_w, fill_w, d.name, flipped, lane)
+        out.append(Placed(END_FILL, row, x0 + ww - end_w, role="fill", lane=lane, flipped=flipped))
+    return out
 
 
-def _fill(row: int, a: int, b: int, w: int, name: str) -> list[Placed]:
+def _where(d: TileDesc, r, k: int) -> str:
+    return f"tap {k}" if len(d.races) == 1 else f"race logic {r.name}, tap {k}"
+
+
+def _fill(row: int, a: int, b: int, w: int, name: str, flipped: bool, lane: int) -> list[Placed]:
     if (b - a) % w:
         raise ToolError(f"{name}: row {row}: a gap of {(b - a) * DBU:.3f} um is not a whole number of {FILL} cells")
-    return [Placed(FILL, row, x, role="fill") for x in range(a, b, w)]
+    return [Placed(FILL, row, x, role="fill", lane=lane, flipped=flipped) for x in range(a, b, w)]
 
 
 def _check_chain(d: TileDesc, src: CellSource) -> None:
@@ -172,6 +240,9 @@ def _check_chain(d: TileDesc, src: CellSource) -> None:
     next one's input."""
     up, dn = CDL_CELL[False], CDL_CELL[True]
     pairs = [(CLKIN, "CLK", dn, "CIN"), (dn, "COUT", up, "CIN"), (up, "COUT", dn, "CIN")]
+    if len(d.races) > 1:     # a cascaded CDL starts from the link row's inverter through rl_cascin
+        pairs += [(LINK["cascin"], "TRIG", dn, "CIN")] + [(LINK[op], "TRIG", LINK["cascin"], "TRIG")
+                                                          for op in sorted({r.op for r in d.races[1:]})]
     for a, na, b, nb in pairs:
         if src.pin_x(a, na) != src.pin_x(b, nb):
             raise ToolError(f"{d.name}: the CDL chain breaks: {a}.{na} at x = {src.pin_x(a, na) * DBU:.2f} um, "
@@ -179,7 +250,7 @@ def _check_chain(d: TileDesc, src: CellSource) -> None:
 
 
 def _trans(p: Placed, w: int, h: int) -> db.Trans:
-    flipped = p.row % 2 == 1
+    flipped = p.flipped
     if flipped and p.mirror:
         return db.Trans(db.Trans.R180, db.Vector(p.x + w, (p.row + 1) * h))
     if flipped:
@@ -205,7 +276,7 @@ def build(d: TileDesc, out_gds: str | Path, search: list[Path] | tuple = ()) -> 
     placed, width = plan(d, src)
     L = kit.layers()
     h = round(src.get(WTAC).height / DBU)
-    rows = len(d.taps) + 1
+    rows = (1 if len(d.races) > 1 else 0) + 1 + max(len(r.taps) for r in d.races)
     ly = db.Layout()
     ly.dbu = DBU
     top = ly.create_cell(d.name)
@@ -230,17 +301,18 @@ def build(d: TileDesc, out_gds: str | Path, search: list[Path] | tuple = ()) -> 
     top.flatten(-1, True)          # prunes the copied cells: the tile is flat
     # the tile's pins: Metal2 shapes of its cells, labelled at their centres
     pins: dict[str, tuple[str, db.Box]] = {}
+    cascade = len(d.races) > 1
     for p, t in zip(placed, trans):
         if p.role == "pwr" and p.row == 0:
             pins["VDD"] = ("Metal2", _pin_box(src, p, "VDD", t))
             pins["VSS"] = ("Metal2", _pin_box(src, p, "VSS", t))
         elif p.cell == CLKIN:
             pins["CLK"] = ("Metal2", _pin_box(src, p, "CLK", t))
-        elif p.cell == WTAC:
+        elif (p.cell == WTAC and not cascade) or p.cell == LINK["out"]:
             for net in d.outputs:
                 pins[net] = ("Metal2", _pin_box(src, p, net, t))
         elif p.role in LINES:
-            e = d.taps[p.row - 1][p.role]
+            e = d.races[p.lane].taps[p.tap - 1][p.role]
             if e.kind in ("in", "inn"):
                 pins[e.input] = ("Metal2", _pin_box(src, p, "IN", t))
     missing = [n for n in d.ports if n not in pins]

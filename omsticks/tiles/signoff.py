@@ -102,7 +102,7 @@ def signoff_tile(path: str | Path, out: str | Path, jobs: int = 2, search: list[
     steps = {"drc": lambda: _drc(tl.gds, d.name, o),
              "lvs-klayout": lambda: _lvs(tl.gds, d.name, n.cdl, o, "klayout"),
              "lvs-netgen": lambda: _lvs(tl.gds, d.name, n.spice, o, "netgen"),
-             "pex": lambda: _pex_vectors(tl.gds, d, rep.model, o, corners),
+             "pex": lambda: _pex_vectors(tl.gds, d, rep.model, o, corners, jobs),
              "pin-access": lambda: _pins(tl.gds, d, n, o, rep)}
     with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         futs = {ex.submit(fn): k for k, fn in steps.items()}
@@ -134,7 +134,7 @@ def _lvs(gds, top, netlist, o, engine):
     return [run_lvs_netgen(gds, top, netlist, _fresh(o / "lvs_netgen"), cell=top)]
 
 
-def _pex_vectors(gds, d, model, o, corners):
+def _pex_vectors(gds, d, model, o, corners, jobs=1):
     from omsticks.signoff.pex import extract_magic
     from omsticks.tiles import bench
     px = extract_magic(gds, d.name, _fresh(o / "pex"), cell=d.name)
@@ -142,8 +142,13 @@ def _pex_vectors(gds, d, model, o, corners):
     if not px.ok:
         return out
     netlist = Path(px.outputs["netlist"])
-    for c in corners:
-        out.append(bench.run(d.name, netlist, px.outputs["ports"], d.inputs, model, c, _fresh(o / f"vectors_{c}")))
+    period = bench.period_ns(sum(len(r.taps) for r in d.races))
+    # small tiles: one run a corner; a tile of many vectors splits them over the jobs
+    split = max(1, jobs // len(corners)) if len(bench.vectors(d.inputs)) > 16 else 1
+    with cf.ThreadPoolExecutor(max_workers=len(corners)) as ex:
+        futs = [ex.submit(bench.run, d.name, netlist, px.outputs["ports"], d.inputs, model, c,
+                          _fresh(o / f"vectors_{c}"), None, period, split) for c in corners]
+        out += [f.result() for f in futs]
     return out
 
 
