@@ -4,7 +4,7 @@ Grammar (the seed paper's notation and the usual one)::
 
     expr   := term (('|' | '+') term)*
     term   := factor (('&' | '·' | '*')? factor)*      juxtaposition is AND: "F·G(H + I)"
-    factor := '!' factor | NAME | '(' expr ')' | '0' | '1'
+    factor := ('!' | '~') factor | NAME | '(' expr ')'
 
 ``parse`` returns a tree of ``Var``/``Op`` with negations pushed to the inputs (De Morgan) and
 nested operators of one kind flattened.  Every error names the column (1-based).
@@ -39,7 +39,7 @@ class Op:
         return "(" + sep.join(str(a) for a in self.args) + ")"
 
 
-_TOK = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<const>[01])|(?P<op>[!&|+()·*]))")
+_TOK = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<const>[01])|(?P<op>[!~&|+()·*]))")
 
 
 def _tokens(text: str, where: str):
@@ -97,7 +97,7 @@ def parse(text: str, where: str = "<expression>") -> Var | Op:
 
     def factor():
         k, v, c = take()
-        if v == "!":
+        if v in ("!", "~"):
             return _negate(factor())
         if k == "name":
             return Var(v, False, c)
@@ -107,17 +107,15 @@ def parse(text: str, where: str = "<expression>") -> Var | Op:
             e = expr()
             k2, v2, c2 = take()
             if v2 != ")":
-                raise InputError(where, 1, c2, f"')' expected to close the '(' at column {c}")
+                found = "the end" if k2 is None else repr(v2)
+                raise InputError(where, 1, c2, f"expected ')' to close the '(' at column {c}, found {found}")
             return e
-        if k is None:
-            raise InputError(where, 1, c, "the expression ends where an input or '(' was expected")
-        raise InputError(where, 1, c, f"an input or '(' expected, got {v!r}")
+        found = "the end" if k is None else repr(v)
+        raise InputError(where, 1, c, f"expected a variable, '!' or '(', found {found}")
 
-    if not toks:
-        raise InputError(where, 1, 1, "empty expression")
     e = expr()
     if i < len(toks):
-        raise InputError(where, 1, toks[i][2], f"unexpected {toks[i][1]!r} after a complete expression")
+        raise InputError(where, 1, toks[i][2], f"expected an operator or the end, found {toks[i][1]!r}")
     return flatten(e)
 
 

@@ -16,6 +16,7 @@ import pytest
 from conftest import require_tool
 from omsticks.errors import InputError, ToolError
 from omsticks.signoff.vectors import verilog_table
+from omsticks import expr as bx
 from omsticks.views import stdmap
 
 CAPSTONE = "A·(B + C + D·E) + F·G(H + I)"
@@ -95,16 +96,16 @@ def test_parser_reads_the_papers_notation(tmp_path):
     assert got == want
 
 
-@pytest.mark.parametrize("expr,tree", [
-    ("A + B C", ("|", ["A", ("&", ["B", "C"])])),
-    ("!A B", ("&", [("!", "A"), "B"])),
-    ("!(A | B)&C", ("&", [("!", ("|", ["A", "B"])), "C"])),
-    ("G(H + I)", ("&", ["G", ("|", ["H", "I"])])),
-    ("AB*c", ("&", ["AB", "c"])),
-    ("~~x_1", ("!", ("!", "x_1"))),
+@pytest.mark.parametrize("text,tree", [
+    ("A + B C", "(A | (B & C))"),
+    ("!A B", "(!A & B)"),
+    ("!(A | B)&C", "(!A & !B & C)"),
+    ("G(H + I)", "(G & (H | I))"),
+    ("AB*c", "(AB & c)"),
+    ("~~x_1", "x_1"),
 ])
-def test_precedence_and_juxtaposition(expr, tree):
-    assert stdmap.parse(expr) == tree
+def test_precedence_and_juxtaposition(text, tree):
+    assert str(bx.parse(text)) == tree
 
 
 def test_port_order():

@@ -37,6 +37,7 @@ from pathlib import Path
 
 from omsticks import kit
 from omsticks.errors import InputError, ToolError
+from omsticks import expr as bx
 from omsticks.signoff.tools import need_tool, run_logged
 from omsticks.signoff.vectors import verilog_table
 from omsticks.views.compare import KIT_LIBS
@@ -51,98 +52,10 @@ _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 # ---------------------------------------------------------------- expression -> Verilog
 
-def _tokens(expr: str) -> list[tuple[str, str, int]]:
-    """(kind, text, column) with kinds var, or, and, not, (, ), end; columns from 1."""
-    out, i = [], 0
-    while i < len(expr):
-        ch = expr[i]
-        if ch.isspace():
-            i += 1
-            continue
-        m = _NAME.match(expr, i)
-        if m:
-            out.append(("var", m.group(), i + 1))
-            i = m.end()
-            continue
-        kind = {"|": "or", "+": "or", "&": "and", "·": "and", "*": "and", "!": "not", "~": "not",
-                "(": "(", ")": ")"}.get(ch)
-        if kind is None:
-            raise InputError("expression", 1, i + 1, f"unexpected character {ch!r} in {expr!r}")
-        out.append((kind, ch, i + 1))
-        i += 1
-    out.append(("end", "", len(expr) + 1))
-    return out
-
-
-def parse(expr: str):
-    """The expression as a tree: a variable name, ("!", x), ("&", [x, ...]) or ("|", [x, ...])."""
-    toks, pos = _tokens(expr), 0
-
-    def peek():
-        return toks[pos]
-
-    def take():
-        nonlocal pos
-        pos += 1
-        return toks[pos - 1]
-
-    def fail(tok, want):
-        found = "the end" if tok[0] == "end" else repr(tok[1])
-        raise InputError("expression", 1, tok[2], f"expected {want}, found {found} in {expr!r}")
-
-    def or_():
-        terms = [and_()]
-        while peek()[0] == "or":
-            take()
-            terms.append(and_())
-        return terms[0] if len(terms) == 1 else ("|", terms)
-
-    def and_():
-        factors = [factor()]
-        while peek()[0] in ("and", "var", "not", "("):      # explicit AND or juxtaposition
-            if peek()[0] == "and":
-                take()
-            factors.append(factor())
-        return factors[0] if len(factors) == 1 else ("&", factors)
-
-    def factor():
-        tok = take()
-        if tok[0] == "var":
-            return tok[1]
-        if tok[0] == "not":
-            return ("!", factor())
-        if tok[0] == "(":
-            inner = or_()
-            if peek()[0] != ")":
-                fail(peek(), f"')' to close the '(' at column {tok[2]}")
-            take()
-            return inner
-        fail(tok, "a variable, '!' or '('")
-
-    tree = or_()
-    if peek()[0] != "end":
-        fail(peek(), "an operator or the end")
-    return tree
-
-
-def variables(tree) -> set[str]:
-    if isinstance(tree, str):
-        return {tree}
-    return variables(tree[1]) if tree[0] == "!" else set().union(*(variables(t) for t in tree[1]))
-
-
-def _verilog_expr(tree) -> str:
-    if isinstance(tree, str):
-        return tree
-    if tree[0] == "!":
-        return f"~{_verilog_expr(tree[1])}"
-    return "(" + f" {tree[0]} ".join(_verilog_expr(t) for t in tree[1]) + ")"
-
-
 def verilog_of(expr: str, name: str, inputs: list[str] | None = None) -> str:
     """A combinational module ``name`` (inputs..., OUT) computing ``expr``."""
-    tree = parse(expr)
-    found = variables(tree)
+    tree = bx.parse(expr, "expression")
+    found = set(bx.inputs(tree))
     bad = sorted(v for v in found if v in _KEYWORDS)
     if bad:
         raise ToolError(f"expression {expr!r}: {', '.join(bad)} cannot be an input name (OUT is the output; "
@@ -155,7 +68,7 @@ def verilog_of(expr: str, name: str, inputs: list[str] | None = None) -> str:
         raise ToolError(f"module name {name!r} is not a Verilog identifier")
     return "\n".join([f"// {expr}", f"module {name} ({', '.join(inputs)}, OUT);",
                       f"  input {', '.join(inputs)};", "  output OUT;",
-                      f"  assign OUT = {_verilog_expr(tree)};", "endmodule", ""])
+                      f"  assign OUT = {bx.verilog(tree)};", "endmodule", ""])
 
 
 # ---------------------------------------------------------------- the kit's files
@@ -228,7 +141,7 @@ def _no_unit(what):
 def equivalence(expr: str, netlist: Path, name: str, run_dir: Path, inputs: list[str] | None = None) -> list[str]:
     """The vectors on which the mapped ``netlist`` (module ``name``, kit cell models) and
     ``expr``'s own module differ or are not 0/1, both run by iverilog; [] when equal."""
-    inputs = inputs or sorted(variables(parse(expr)))
+    inputs = inputs or sorted(bx.inputs(bx.parse(expr, "expression")))
     want = verilog_table(verilog_of(expr, name, inputs), name, inputs, ["OUT"], Path(run_dir) / "expr")
     got = verilog_table(Path(netlist).read_text() + "\n" + cell_models(), name, inputs, ["OUT"],
                         Path(run_dir) / "mapped")
@@ -293,7 +206,7 @@ def map_stdcell(expr: str, name: str, out_dir, *, inputs: list[str] | None = Non
     if not (slew_ps > 0 and load_ff >= 0):
         raise ToolError(f"input transition {slew_ps} ps must be > 0 and load {load_ff} fF >= 0")
     sta = {c: _sta(netlist, name, c, slew_ps, load_ff, out_dir) for c in CORNERS}
-    n = len(variables(parse(expr)))
+    n = len(bx.inputs(bx.parse(expr, "expression")))
     return {"cells": dict(design.get("num_cells_by_type", {})), "area_um2": float(design.get("area", 0.0)),
             "delay_ps": {c: d for c, (d, _) in sta.items()}, "from": {c: i for c, (_, i) in sta.items()},
             "netlist": str(netlist), "vectors": 2 ** n,
