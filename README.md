@@ -46,6 +46,10 @@ omsticks drc GDS --top T          # the kit's full DRC deck, --no_density, no ru
 omsticks lvs GDS --top T --netlist F [--engine klayout|netgen]
 omsticks pex GDS --top T [--engine magic|kpex]
 omsticks xor GDS                  # no cell equals or contains a kit standard cell
+omsticks tile signoff [NAME|FILE.tile ...] --jobs N   # race tiles (docs/tiles.md)
+omsticks tile build NAME|FILE.tile                    # GDS, schematic netlists, Verilog model
+omsticks tile lef                 # lib/omsticks_tiles.lef from the tile descriptions
+omsticks synth "EXPR" --name NAME -o DIR [--check]    # an expression to a tile description
 ```
 
 Every step prints one line: cell, step, PASS/FAIL, seconds, and the reason (for DRC, the
@@ -66,10 +70,13 @@ reads every import, lazy ones too, and fails on any circle).
 | `omsticks/layout/` | `sticks.py` (stick-file parser, [docs/sticks.md](docs/sticks.md)), `compact.py` (the compactor), `template.py` (slice and row templates, [docs/template.md](docs/template.md)), `abut.py` (abutment arrays) |
 | `omsticks/schematic/` | `netlists.py` (hdl21 files to SPICE X lines and CDL M lines), `hdl_netlist.py` (runs in the hdl venv) |
 | `omsticks/signoff/` | one wrapper per kit tool: `drc.py`, `lvs.py`, `pex.py`, `spice.py`, `xorcheck.py` (shared helpers in `tools.py`); `flow.py` (every cell's sign-off in parallel), `pinaccess.py` (access points, LEF against layout), `damage.py` (planted faults that must be caught), `block.py` (the OpenROAD block), `cli.py` (`omsticks drc/lvs/pex`) |
-| `omsticks/views/` | `pins.py` (a cell's pins and metal from its layout or LEF), `lef.py`, `liberty.py` (characterisation), `functions.py` (what each row cell computes), `verilog.py`, `compare.py` (against `sg13g2_stdcell`) |
+| `omsticks/views/` | `pins.py` (a cell's pins and metal from its layout or LEF), `lef.py`, `liberty.py` (characterisation), `functions.py` (what each row cell computes), `verilog.py`, `compare.py` (against `sg13g2_stdcell`), `stdmap.py` (an expression mapped by Yosys onto `sg13g2_stdcell`: cells, area, OpenSTA delay at typ and slow, checked on every vector) |
+| `omsticks/tiles/` | race tiles ([docs/tiles.md](docs/tiles.md)): `desc.py` (tile descriptions), `layout.py` (slice cells abutted into a tile), `schematic.py` (hdl21 from the description), `verilog.py` (the race as Verilog), `bench.py` (every vector on the extracted tile), `signoff.py` (`omsticks tile`), `synth.py` (`omsticks synth`: an expression to a tile by the six rules) |
+| `omsticks/expr.py` | the one Boolean-expression parser (`A·(B + C) + !D`), shared by synthesis and the standard-cell mapping |
 | `omsticks/race/` | race-circuit simulations on extracted cells: `wtac.py` (extraction, skew deck and search), `mc.py` (mismatch Monte Carlo), `cdl.py` (CDL element study), `python -m omsticks.race` |
 | `omsticks/labs/` | `lab.py` (`labs/labN/lab.toml` as data), `intake.py` (submission files, schematic screening), `checks.py` (one function per graded check), `grade.py` (runs and scores them), `datasheet.py` (page and picture), `cli.py` |
 | `cells/<name>/` | one cell: `<name>.stk`, `<name>_sch.py` (hdl21), `<name>_tb.sp`, `cell.toml` |
+| `tiles/<name>/` | one race tile: `<name>.tile` (the description; everything else is generated) |
 | `labs/labN/` | lab packages (skeleton, reference, rubric, datasheet) |
 | `tests/` | pytest; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 | `bench/` | benchmarks (not timed tests) |
@@ -91,6 +98,13 @@ reads every import, lazy ones too, and fails on any circle).
   (`run_lvs.py --run_mode=deep`, decided from the log since the exit code is 0 on mismatch),
   and **Magic + netgen** as the second LVS and the parasitic extractor (`ext2spice cthresh 0`);
   **klayout-pex** (`--2.5D`) as the second extractor.
+
+- **Yosys + OpenSTA** for the standard-cell side of the race comparisons (`omsticks/views/stdmap.py`):
+  `abc -liberty` on the kit's typ Liberty, area from `stat -liberty`, the worst input-to-OUT
+  path at typ and slow from OpenSTA; the load is the input capacitance of one `sg13g2_inv_1`
+  and the input transition the kit's smallest table point, both read from the typ Liberty,
+  unless the caller passes its own (the race tile bench's 5 fF). The mapped netlist is
+  simulated with the kit's cell models in iverilog on every vector before it is timed.
 
 ## The compactor in one paragraph
 
@@ -144,6 +158,40 @@ Views: `lib/omsticks.lef` is written by `omsticks lef`; Liberty at typ 1.20 V 25
 1.08 V 125 C and fast 1.32 V -40 C in `lib/` (`omsticks lib`, NLDM 7x7 on the kit's own
 table axes, from ngspice on Magic extractions); Verilog models in `lib/omsticks.v`;
 `docs/compare.md` compares area, delay, energy and leakage with the kit's cells.
+
+## Race tiles and synthesis
+
+A race tile is one race network described as data (`tiles/<name>/<name>.tile`: which input
+drives which CDL tap on which race line, where the termination switch sits, and for a cascade
+which race logic follows which); [docs/tiles.md](docs/tiles.md) has the format. From that one
+file the tile layer generates the layout (the library's slice cells abutted on the template,
+rows flipped in turn, race lines joined on their Metal2 tracks, CDL taps on their Metal1
+lines, placed from the cells' own pin shapes), an hdl21 schematic written from the description
+and the cells' hand-written schematics (never from the layout), a Verilog model of the race,
+and a LEF macro (`lib/omsticks_tiles.lef`, CLASS BLOCK, pins on Metal2). `omsticks tile signoff`
+(`make tiles`) runs the kit's DRC on the whole tile, LVS with both engines, Magic extraction,
+and every input vector in ngspice at tt and ss against the model run by iverilog, with the
+clock-to-output delay and the energy of each evaluation, then pin access.
+
+| tile | function | size | transistors | worst CLK->OUT tt / ss | energy / evaluation tt |
+|---|---|---|---:|---|---|
+| `rl_and2` | A & B (Fig. 2(a)) | 13.44 x 15.12 um | 27 | 377.5 / 613.5 ps | 146 fJ |
+| `rl_or2` | A \| B (Fig. 3) | 13.44 x 15.12 um | 25 | 374.4 / 608.1 ps | 150 fJ |
+
+(`omsticks tile signoff`, measured this session, extracted netlists, 5 fF on each output; the
+delay is three CDL taps of two inverters each plus the WTAC; the Lab 3 datasheet sets the kit's
+`sg13g2_and2_1` and `sg13g2_or2_1` beside them.)
+
+`omsticks synth "EXPR" --name NAME -o DIR` writes a tile description from a Boolean
+expression by the seed paper's six rules, and a placement report naming the rule used at each
+switch: a race logic is a decision list (the first switch to fire decides), so an operator may
+join any number of inputs and one compound term; where it joins more, a race logic is closed
+with its termination and WTAC and cascaded into the next (M-AND3, M-OR3). An operator that
+joins two terms that each need a cascade cannot be written as one chain: the error names it
+and its column, and nothing is written. `--check` simulates the placed network switch by
+switch on every input vector against the expression. For the capstone
+`A·(B + C + D·E) + F·G(H + I)` it finds the paper's own sequence (M-AND2, M-OR1, M-OR2, M-AND1,
+M-OR3, M-AND1, M-AND2, M-OR1) in two race logics, and 512 of 512 vectors agree.
 
 ## Labs and grading
 
