@@ -2,7 +2,9 @@
 
 Measured properties:
   * the reference (labs/lab3/reference, equal to tiles/<name>/<name>.tile: test_labs.py)
-    earns full marks, every check of both tiles;
+    earns full marks, every check of both tiles, and its datasheet page holds the measured
+    delay, energy, area and transistors of both tiles and the kit cells' figures as read
+    from the kit (transistors from its CDL equal those of its SPICE netlist);
   * the untouched skeleton scores 0 with a reason per check (the description's file:line:col);
   * planted fault (a): rl_and2 with the trigger order of A and B swapped (the !A and B rows
     exchanged) builds, passes DRC, LVS and pin access and fails the truth table at tt and ss,
@@ -15,7 +17,8 @@ Measured properties:
   * each reference tile's model equals the lab's function, both run by iverilog; a function
     that the reference does not compute is named with its vector (negative control);
   * a description naming another tile or other inputs is refused with file:line:col; the
-    optional stick files are exactly the cells tiles are built from.
+    optional stick files are library cells, and every cell a one-race tile is built from is
+    among them.
 Faults grade one tile each (the other file is the skeleton's, which costs nothing).
 """
 from __future__ import annotations
@@ -29,7 +32,7 @@ import pytest
 
 from conftest import CPUS, ROOT, require_tool
 from omsticks.errors import InputError
-from omsticks.labs import grade, tilefunc
+from omsticks.labs import grade, tilefunc, tilegrade
 from omsticks.labs.lab import TILE_CHECKS, load_lab
 from omsticks.tiles import desc, layout
 
@@ -70,9 +73,12 @@ def test_lab3_is_a_tile_lab_of_100_points():
 
 
 def test_optional_stick_files_are_the_cells_tiles_use():
+    """Every cell a one-race tile is built from may be handed in, and only library cells."""
     used = {layout.PWR, layout.CLKIN, layout.WTAC, layout.FILL, *layout.CDL_CELL.values(),
             *layout.CELL_OF.values(), *layout.TERM_CELL.values()}
-    assert set(load_lab(3).optional) == {f"{c}.stk" for c in used}
+    opt = load_lab(3).optional
+    assert {f"{c}.stk" for c in used} <= set(opt)
+    assert all((ROOT / "cells" / f[:-4] / f).is_file() for f in opt), opt
 
 
 @pytest.mark.parametrize("tile", ["rl_and2", "rl_or2"])
@@ -122,15 +128,59 @@ def test_a_description_of_another_tile_or_inputs_is_refused(tmp_path):
 
 
 @pytest.mark.slow
-def test_reference_full_marks(tmp_path, capsys):
-    rc, rows = _grade({f: LAB / "reference" / f for f in ("rl_and2.tile", "rl_or2.tile")}, tmp_path, "ref")
-    assert rc == 0, rows
-    assert set(rows) == set(load_lab(3).check_names())
-    assert all(r["points"] == r["max"] > 0 for r in rows.values()), rows
+def test_reference_full_marks_and_its_datasheet(tmp_path):
+    """The reference earns every point; its datasheet page (what `make lab3` writes, from this
+    same grade) holds the measured figures of both tiles and the kit's figures as read."""
+    from omsticks.labs import tilesheet
+    from omsticks.tiles import bench
+    for t in ("klayout", "magic", "netgen", "ngspice", "iverilog"):
+        require_tool(t, "the machine's EDA tools (README: set-up)")
+    lab = load_lab(3)
+    sub = tmp_path / "ref"
+    shutil.copytree(LAB / "reference", sub)
+    checks, info = tilegrade.grade_tiles(lab, sub, tmp_path / "work", jobs=max(2, CPUS))
+    rows = {c.check: c for c in checks}
+    assert list(rows) == lab.check_names()
+    assert all(c.points == c.max > 0 for c in checks), grade.table(checks)
+    assert "total                100/100" in grade.table(checks)
     for t, fn in (("rl_and2", "A & B"), ("rl_or2", "A | B")):
-        r = rows[f"{t}:truth_table"]["reason"]
+        r = rows[f"{t}:truth_table"].reason
         assert f"{t} against the lab's model of OUT = {fn}: tt PASS: 4 vectors" in r and "ss PASS: 4 vectors" in r
-    assert "total                100/100" in capsys.readouterr().out
+    md = tilesheet.page(lab, checks, info, tmp_path / "sheet").read_text()
+    assert "{" not in md and "}" not in md, "a placeholder left unfilled"
+    for t, spec in lab.tiles.items():
+        ti = info["tiles"][t]
+        assert (tmp_path / "sheet" / f"{t}.png").stat().st_size > 10_000 and (tmp_path / "sheet" / f"{t}.lef").is_file()
+        for c in lab.corners:
+            v = ti["vectors"][c]
+            worst = max(v["delays"].values())
+            assert f"| {c} |" in md and f"| {worst * 1e12:.1f} (" in md
+            assert f"| {ti['area_um2']:.2f} ({ti['width_um']:.2f} x {ti['height_um']:.2f}) | {ti['transistors']} |" in md
+            k = tilesheet.kit_cell(spec["kit"], c, bench.EDGE_PS * 1e-12, bench.LOAD_FF * 1e-15)
+            assert f"| {spec['kit']} | {t} | {c} | {k['lib']} | {k['area']:.3f} |" in md
+            assert f"| {k['delay_bench_s'] * 1e12:.1f} | {worst / k['delay_bench_s']:.1f} |" in md
+    shutil.rmtree(info["work"])
+
+
+def test_kit_figures_are_read_from_the_kit():
+    """The datasheet's kit figures: transistors from the kit's CDL equal the devices of the
+    same cell in the kit's SPICE netlist (another file); the slow Liberty is slower than the
+    typical one at the same point, areas agree; an unknown cell is named."""
+    from omsticks import kit
+    from omsticks.errors import ToolError
+    from omsticks.labs import tilesheet
+    spice = kit.kit_file(f"{kit.STDCELL}/spice/sg13g2_stdcell.spice").read_text()
+    for spec in load_lab(3).tiles.values():
+        cell = spec["kit"]
+        m = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", spice, re.M | re.S | re.I)
+        devs = [l for l in m.group(0).splitlines()[1:] if re.match(r"^\s*X", l) and "sg13_lv_" in l]
+        assert tilesheet.kit_transistors(cell) == len(devs) > 0
+        tt, ss = (tilesheet.kit_cell(cell, c, 20e-12, 5e-15) for c in ("tt", "ss"))
+        assert tt["area"] == ss["area"] > 0
+        assert ss["delay_bench_s"] > tt["delay_bench_s"] > 0 and ss["delay_centre_s"] > tt["delay_centre_s"]
+        assert tt["energy_bench_j"] > 0
+    with pytest.raises(ToolError, match="no subcircuit sg13g2_nope"):
+        tilesheet.kit_transistors("sg13g2_nope")
 
 
 @pytest.mark.slow

@@ -6,8 +6,14 @@ from omsticks.errors import ToolError
 
 def _cli(a) -> int:
     if a.datasheet:
-        from omsticks.labs.datasheet import datasheet
-        p = datasheet(a.lab, a.datasheet, a.jobs)
+        from omsticks.labs.lab import load_lab
+        lab = load_lab(a.lab)
+        if lab.kind == "tile":
+            from omsticks.labs.tilesheet import datasheet as tile_datasheet
+            p = tile_datasheet(lab, a.datasheet, a.jobs)
+        else:
+            from omsticks.labs.datasheet import datasheet
+            p = datasheet(a.lab, a.datasheet, a.jobs)
         print(f"wrote {p}")
         return 0
     if not a.dir:
