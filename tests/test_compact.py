@@ -112,3 +112,101 @@ def test_row_tap_off_its_rail_is_an_error_naming_row_and_column():
     H = round(template.get("row").height / c.layout.dbu)
     centres = sorted(p.bbox().center().y for p in act.each())
     assert centres == [0, H], centres        # one tap on each rail
+
+
+# -- 'line' and 'track' directives (docs/sticks.md) ----------------------------------------
+
+def _lib(name: str) -> Path:
+    return ROOT / "cells" / name / f"{name}.stk"
+
+
+def _at_edges(c: compact.Compacted, layer: str, net: str) -> dict[str, tuple[int, int]]:
+    """Where the metal of ``net`` (the polygon under its pin on ``layer``) crosses the cell's
+    edges, in dbu: Metal1 at the left and right edges as (bottom, top), Metal2 at the bottom
+    and top edges as (left, right)."""
+    (box,) = [b for lay, b in c.pin_shapes[net] if lay == layer]
+    mine = _region(c, layer).interacting(db.Region(box))
+    W, H = round(c.width / c.layout.dbu), round(c.height / c.layout.dbu)
+    if layer == "Metal1":
+        strips = {"left": db.Box(0, -H, 1, 2 * H), "right": db.Box(W - 1, -H, W, 2 * H)}
+    else:
+        strips = {"bottom": db.Box(-W, 0, 2 * W, 1), "top": db.Box(-W, H - 1, 2 * W, H)}
+    out = {}
+    for edge, strip in strips.items():
+        cut = mine & db.Region(strip)
+        if not cut.is_empty():
+            b = cut.bbox()
+            out[edge] = (b.bottom, b.top) if layer == "Metal1" else (b.left, b.right)
+    return out
+
+
+def test_line_and_track_directives_meet_the_other_cell():
+    """rl_inswitch's CLK line (``line CLK = rl_switch.CLK``) crosses both side edges exactly
+    where rl_switch's does; rl_cdlu's CIN and COUT tracks (``track CIN = rl_cdld.COUT``,
+    ``track COUT = rl_cdld.CIN``) cross the bottom and top edges exactly where rl_cdld's COUT
+    and CIN do, so that rl_cdld flipped in the next row of a tile continues the chain."""
+    sw, ins = compact.compact(_lib("rl_switch")), compact.compact(_lib("rl_inswitch"))
+    line = _at_edges(ins, "Metal1", "CLK")
+    assert set(line) == {"left", "right"}
+    assert line == _at_edges(sw, "Metal1", "CLK")
+    up, down = compact.compact(_lib("rl_cdlu")), compact.compact(_lib("rl_cdld"))
+    cin, cout = _at_edges(up, "Metal2", "CIN"), _at_edges(up, "Metal2", "COUT")
+    assert set(cin) == {"bottom"} and set(cout) == {"top"}
+    assert cin == _at_edges(down, "Metal2", "COUT")
+    assert cout == _at_edges(down, "Metal2", "CIN")
+    assert cin["bottom"] != cout["top"]          # two tracks, not one
+    # the COUT lines of both CDL cells are rl_switch's CLK line too
+    assert _at_edges(up, "Metal1", "COUT") == _at_edges(down, "Metal1", "COUT") == line
+
+
+def test_every_library_directive_holds_at_the_edges():
+    """Every ``line``/``track`` directive of the library: the cell's line (track) and the
+    named cell's cross the cell edges, each at one place and width, and at the same one (a
+    pad drawn out to the edge, or a stub of the line's net run to it, would differ).  The
+    two may leave by different edges (a track that a flipped neighbour continues)."""
+    import re
+    cache: dict[str, compact.Compacted] = {}
+
+    def get(name):
+        if name not in cache:
+            cache[name] = compact.compact(_lib(name))
+        return cache[name]
+
+    seen, bad = 0, []
+    for stk in sorted(ROOT.glob("cells/*/*.stk")):
+        for m in re.finditer(r"^(line|track)\s+(\w+)\s*=\s*(\w+)\.(\w+)", stk.read_text(), re.M):
+            kind, net, other, other_net = m.groups()
+            layer = "Metal1" if kind == "line" else "Metal2"
+            a, b = _at_edges(get(stk.stem), layer, net), _at_edges(get(other), layer, other_net)
+            seen += 1
+            if not a or not b or len(set(a.values()) | set(b.values())) != 1:
+                bad.append(f"{stk.stem}: {m.group(0)}: {a} against {b}")
+    assert seen >= 8 and bad == [], bad
+
+
+@pytest.mark.parametrize("case,words", [
+    ("align_net_missing", "no full Metal1 row of this cell carries 'PCH'"),
+    ("align_other_net_missing", "no full Metal1 row of rl_wtac carries 'PCHB'"),
+    ("align_cell_missing", "no cell 'rl_nosuch' to align with"),
+    ("align_self", "'line' names the cell itself"),
+])
+def test_directive_errors_name_file_line_column(case, words):
+    """A directive naming a net the cell lacks, a net the other cell lacks, a cell that
+    exists nowhere, or the cell itself: an InputError at the directive (line 6, column 1)."""
+    path = CASES / "sticks" / f"{case}.stk"
+    with pytest.raises(InputError) as e:
+        compact.compact(path)
+    err = e.value
+    assert Path(err.path) == path and (err.line, err.col) == (6, 1)
+    assert words in err.msg
+    assert str(err).startswith(f"{path}:6:1: ")
+
+
+def test_a_cycle_of_directives_is_an_error_not_a_recursion():
+    """cyc_a pins its line at cyc_b's and cyc_b at cyc_a's (each beside the other, as in a
+    submission folder): an InputError at the directive that closes the cycle, naming it."""
+    a = CASES / "align_cycle" / "cyc_a" / "cyc_a.stk"
+    b = CASES / "align_cycle" / "cyc_b" / "cyc_b.stk"
+    with pytest.raises(InputError) as e:
+        compact.compact(a)
+    assert str(e.value) == f"{b}:6:1: 'line'/'track' directives form a cycle: cyc_a -> cyc_b -> cyc_a"

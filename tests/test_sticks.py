@@ -16,6 +16,7 @@ CASES = Path(__file__).parent / "cases" / "sticks"
     ("device_without_gate", 23, 4, "without gate"),
     ("net_clash", 11, 2, "net name clash"),
     ("contact_without_metal", 5, 1, "no Metal1 above"),
+    ("align_malformed", 6, 1, "expected 'line NET = CELL.NET', got 'line CLK rl_switch'"),
 ])
 def test_error_names_file_line_column(case, line, col, words):
     path = CASES / f"{case}.stk"

@@ -18,6 +18,7 @@ iterated in a fixed order, so the same stick file gives the same GDS bytes.
 from __future__ import annotations
 
 import math
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -946,17 +947,28 @@ def _align_index(cell: StickCell, kind: str, net: str) -> int | None:
 
 
 _REF_CACHE: dict[tuple[str, float], "Compacted"] = {}
+_RESOLVING = threading.local()    # per thread: the stick files whose directives are being resolved
 
 
 def _reference_cell(path: Path, name: str, line: int, col: int) -> "Compacted":
     """The compacted library cell an alignment refers to: beside the stick file
-    (``../NAME/NAME.stk``), else the library's ``cells/NAME/NAME.stk``."""
+    (``../NAME/NAME.stk``), else the library's ``cells/NAME/NAME.stk``.  Directives that
+    refer back to a cell being resolved (a -> b -> a) are an error at the directive."""
     from omsticks.paths import CELLS
     for cand in (Path(path).parent.parent / name / f"{name}.stk", CELLS / name / f"{name}.stk"):
         if cand.is_file():
             key = (str(cand.resolve()), cand.stat().st_mtime)
             if key not in _REF_CACHE:
-                _REF_CACHE[key] = compact(cand)
+                stack = _RESOLVING.__dict__.setdefault("stack", [])
+                me, here = str(Path(path).resolve()), key[0]
+                if here in stack:
+                    chain = [Path(f).stem for f in stack[stack.index(here):] + [me, here]]
+                    raise InputError(path, line, col, "'line'/'track' directives form a cycle: " + " -> ".join(chain))
+                stack.append(me)
+                try:
+                    _REF_CACHE[key] = compact(cand)
+                finally:
+                    stack.pop()
             return _REF_CACHE[key]
     raise InputError(path, line, col, f"no cell '{name}' to align with (cells/{name}/{name}.stk)")
 
