@@ -16,6 +16,9 @@ template slice                 # slice | row | none (docs/template.md)
 default nmos W=0.50 L=0.13     # sizes in um for gates not listed under [devices]
 default pmos W=0.74 L=0.13
 pins A B VDD VSS               # the nets that are pins (each must appear in the grid)
+sites 2                        # optional: the cell is at least 2 sites wide
+line CLK = rl_switch.CLK       # optional: the Metal1 line CLK at the y of rl_switch's CLK
+track CIN = rl_cdld.COUT       # optional: the Metal2 column CIN at the x of rl_cdld's COUT
 
 [front]       diffusion, GatPoly and contacts
 [metal1]      Metal1
@@ -72,6 +75,70 @@ a full row of Metal1 (every column) runs from the left to the right cell edge (c
 precharge lines); a Metal2 stick that reaches the top or bottom row runs to the cell edge
 (race lines) and its column is put on a Metal2 track. The cell width is a multiple of the
 site width. See `docs/template.md`.
+
+## Lines and tracks shared with another cell (`line`, `track`)
+
+Two cells compacted one by one each choose their own rows and columns, so a clock line or
+a race line that must continue from one into the other would not meet. Two header lines
+(before the first `[section]`; as many as needed; template cells only) pin a line where
+another cell has it:
+
+```
+line NET = CELL.NET2     # the Metal1 line of NET lies at the y of CELL's Metal1 line of NET2
+track NET = CELL.NET2    # the Metal2 column of NET lies at the x of CELL's Metal2 column of NET2
+```
+
+- **`line`** names a Metal1 row of this cell that holds only NET: a full row (every column),
+  or a run from the left or the right edge column (at least two points). That row's y is
+  fixed to the y of CELL's Metal1 row of NET2 (found by the same rule), and the line runs to
+  the cell edge(s) it reaches, drawn at the line's width: cells placed side by side join on
+  it. In a one-column cell the row a `line` names (and only that row, not a stub of the same
+  net below it) runs from edge to edge. Keep contacts and Via1 pads off the row's edge
+  columns: a pad there would be drawn out to the edge, wider than the neighbour's line.
+- **`track`** names the first Metal2 column (two points or more) of this cell that carries
+  NET; its x is fixed to the x of CELL's Metal2 column of NET2. Tracks are on the Metal2 track
+  grid in both cells, so a track that leaves one cell's bottom edge meets one that leaves
+  the other's top edge (or, in a row flipped about x, the same edge).
+- CELL is compacted from `../CELL/CELL.stk` beside this file if there is one (a submission
+  folder), else from the library's `cells/CELL/CELL.stk`. CELL's own directives are applied
+  first; CELL must not be this cell.
+
+`cells/rl_cdlu/rl_cdlu.stk`, one tap of a race tile's clock distribution line, starts:
+
+```
+cell rl_cdlu
+template slice
+default nmos W=0.50 L=0.13
+default pmos W=0.80 L=0.13
+pins CIN COUT VDD VSS
+line COUT = rl_switch.CLK
+track CIN = rl_cdld.COUT
+track COUT = rl_cdld.CIN
+```
+
+Its output COUT drives the row's clock line at the height of `rl_switch`'s CLK, so every
+switch slice of the row is on it; its input track CIN is where `rl_cdld` (the same element
+drawn for the flipped rows) has its output, and its output track where `rl_cdld` has its
+input, so the chain of a tile climbs from row to row on Metal2. Example 3 below is a whole
+file with a `line`. `tests/test_compact.py` measures every directive of the library in the
+compacted layouts: the line (track) crosses the cell edges where the named cell's does, at
+the same width.
+
+Errors, each at the directive's line and column:
+
+| error | cause |
+|---|---|
+| `expected 'line NET = CELL.NET', got '...'` | the directive is malformed |
+| `'line' needs a template (slice or row)` | `template none` |
+| `no full Metal1 row of this cell carries 'NET'` (`no Metal2 column ...` for `track`) | this cell has no such line (track) |
+| `'line' names the cell itself` | CELL is this cell |
+| `no cell 'CELL' to align with (cells/CELL/CELL.stk)` | neither `../CELL/CELL.stk` nor the library's file exists |
+| `no full Metal1 row of CELL carries 'NET2'` (`no Metal2 column ...`) | CELL has no such line (track) |
+| `'line'/'track' directives form a cycle: a -> b -> a` | CELL's directives lead back to this cell (reported at the directive that closes the cycle) |
+
+An error in CELL's own file is reported at its own file, line and column. A pinned y (or x)
+that the kit's rules cannot meet in this cell ends compaction with the conflicting chain of
+rules, in which the pinned line appears as `(template line)`.
 
 ## Errors
 
@@ -177,3 +244,77 @@ S = VSS
 
 In a row cell a tap sits on a rail row: `w` on the top (VDD) row, `t` on the bottom (VSS)
 row; the compactor centres each on its rail and puts its contact on a site edge.
+
+## Example 3: an input switch (slice template, a `line`)
+
+`cells/rl_inswitch/rl_inswitch.stk`:
+
+```
+# rl_inswitch: an input switch of a race tile (slice template, carries its own substrate tap).
+# Two nMOS in series from the race line RL to VSS: MI (gate IN, the input variable) and MC
+# (gate CLK, the row's CDL tap).  When the tap rises and IN is 1, the switch discharges the
+# precharged race line (Fig. 1(c) of "Race Logic Architecture (RALA)").  IN is a Metal2 pin
+# inside the cell (a router lands on it from above); RL runs on a Metal2 track from the bottom
+# edge to the top edge; CLK is the row's Metal1 line at the height of rl_switch's.
+cell rl_inswitch
+template slice
+default nmos W=0.50 L=0.13
+pins RL IN CLK VDD VSS
+line CLK = rl_switch.CLK
+
+[front]
+......
+......
+....k.
+....g.
+..k.g.
+..g.g.
+.xNnNx
+......
+.t....
+......
+
+[metal1]
+DDDDDD
+......
+11111.
+......
+CCCCCC
+......
+.1...1
+.1....
+.1....
+SSSSSS
+
+[metal2]
+.....2
+2....2
+v....R
+I....2
+2....2
+2....2
+.....v
+.....2
+.....2
+.....2
+
+[nets]
+D = VDD
+C = CLK
+R = RL
+I = IN
+S = VSS
+
+[devices]
+MC 7,3 W=0.50 L=0.13
+MI 7,5 W=0.50 L=0.13
+```
+
+The two nMOS in series (row 7: contact, MC, diffusion, MI, contact) go from VSS (column 2,
+down to the rail over the substrate tap `t` of row 9) to the race line RL (the Via1 of
+row 7, column 6 on the Metal2 track that runs from the bottom edge to the top edge). The
+gate of MC reaches the row's clock line CLK through the poly pad `k` of row 5; the gate of
+MI reaches the input IN, a Metal2 pin inside the cell (column 1), through the pad of row 3,
+its Metal1 run and the Via1 at row 3, column 1. `line CLK = rl_switch.CLK` puts the CLK
+row at the y of `rl_switch`'s, so that the switches, passes and fills of a tile's row share
+one clock line.
