@@ -125,6 +125,14 @@ contradict, the error names the chain of rules that conflict.
 | `rl_wtac` | Lab 2: winner-take-all circuit (precharge, cross-coupled pair, keepers) | slice | see `omsticks compact` |
 | `rl_cdl` | clock distribution line tap delay (two inverters) | slice | |
 | `rl_term` | termination switch at the race line's far end | slice | |
+| `rl_inswitch` | race tile: input switch, IN and the row's CDL tap CLK in series on the race line (fires on IN = 1) | slice | 6 sites |
+| `rl_inswitchn` | race tile: input switch that fires on IN = 0 (its own inverter makes !IN; an input on the false line) | slice | 9 sites |
+| `rl_pass` | race tile: a race line passing through a tap row where no switch sits on it (no device) | slice | 2 sites |
+| `rl_fill` | race tile: one site of fill in a tap row, carrying the row's CDL line (no device) | slice | 1 site |
+| `rl_pwr` | race tile: the power column at the left of every row, VDD and VSS Metal2 straps tying the rails of all rows (no device) | slice | 4 sites |
+| `rl_clkin` | race tile: the clock entry in the WTAC row, CLK from the bottom edge onto the CDL column's track and the WTAC's CLK line (no device) | slice | 9 sites |
+| `rl_cdlu` | race tile: one CDL tap (two inverters) for the plain rows, CIN at the bottom edge, COUT at the top and on the row's clock line | slice | 9 sites |
+| `rl_cdld` | race tile: the same CDL tap drawn for the flipped rows (CIN at the top edge, COUT at the bottom), on `rl_cdlu`'s tracks | slice | 9 sites |
 | `om_inv_1/2/4`, `om_buf_1/2/4` | periphery inverters and buffers (tapless) | row | `docs/compare.md` |
 | `om_nand2_1/2`, `om_nor2_1/2`, `om_and2_1` | two-input gates for decoders and register-file periphery (tapless) | row | `docs/compare.md` |
 | `om_pchg` | clocked precharge driver (PCHB = !CLK, drive 4, tapless) | row | |
