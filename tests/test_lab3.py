@@ -226,3 +226,32 @@ def test_termination_without_its_contact_fails_the_all_zero_input(tmp_path):
     lvs = rows["rl_or2:lvs"]["reason"]
     assert "klayout: netlists don't match" in lvs and "netgen:" in lvs, lvs
     assert "connects to nothing (a missing contact?) (in tap 3, the false line's cell rl_switch)" in lvs, lvs
+
+
+def test_rubric_points_are_lab_tomls():
+    """The rubric's table gives each check the points lab.toml gives it (and says the total)."""
+    lab = load_lab(3)
+    text = (LAB / "rubric.md").read_text()
+    got = dict(re.findall(r"^\| (\w+) \| (\d+)", text, re.M))
+    assert {k: int(v) for k, v in got.items()} == lab.points
+    assert f"full marks: {sum(lab.points.values()) * len(lab.tiles)}" in text
+
+
+def test_grade_class_of_a_tile_lab(tmp_path):
+    """grade-class on Lab 3 (cheap: nothing here builds a tile): grades.csv has a column a
+    tile check, the skeleton and an empty folder score 0 with their reasons in the reports."""
+    import csv
+    import io
+    from omsticks.labs import classroom
+    cls = tmp_path / "class"
+    shutil.copytree(LAB / "skeleton", cls / "bob")
+    (cls / "dave").mkdir()
+    rows = classroom.grade_class(3, cls, jobs=2, stream=io.StringIO())
+    assert sorted(r["student"] for r in rows) == ["bob", "dave"] and not any("error" in r for r in rows)
+    with open(cls / "_grades" / "grades.csv") as fh:
+        table = list(csv.DictReader(fh))
+    assert list(table[0])[3:-2] == load_lab(3).check_names()
+    assert all(float(r["total"]) == 0 for r in table)
+    assert "rl_and2:description" in (cls / "_grades" / "bob" / "report.md").read_text()
+    assert "missing file rl_or2.tile" in (cls / "_grades" / "dave" / "report.md").read_text()
+    assert "grade --lab 3" in (cls / "_grades" / "grade_class.sbatch").read_text()

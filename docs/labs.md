@@ -1,7 +1,8 @@
 # How to add a lab
 
 A lab is data: a folder `labs/labN/` that the grader, the datasheet and the handout read.
-Nothing in `omsticks/` names a lab (Labs 1 and 2 are the examples to copy).
+Nothing in `omsticks/` names a lab (Labs 1 and 2 are the examples to copy; Lab 3, a tile
+lab, is described at the end).
 
 | file | what | read by |
 |---|---|---|
@@ -23,3 +24,35 @@ Steps:
    `omsticks handout --lab N -o /tmp/h` must succeed.
 4. Add bad submissions for the new lab's checks to `tests/cases/` and a test that each is
    caught with its reason (`tests/test_grade.py` shows how).
+
+## Tile labs (Lab 3)
+
+Lab 3, two-input race AND and OR tiles, is graded on race tiles instead of one cell:
+`lab.toml` says `kind = "tile"` and has, instead of `cell`, `netlist`, `bench` and
+`[directions]`, one `[tiles.<name>]` table a tile with its `function` (a Verilog expression
+over the tile's inputs, e.g. `"A & B"`) and `kit` (the `sg13g2_stdcell` cell of the same
+function, for the datasheet). A submission holds the `<name>.tile` descriptions (`submit`)
+and may hold the student's own stick files of the cells tiles are built from (`optional`:
+each replaces the library's cell of that name; the LVS schematic keeps the library's cell
+schematics, so a tile lab executes no submitted Python). `reference/` holds the tile
+descriptions, equal to `tiles/<name>/<name>.tile` (`tests/test_labs.py`); the skeleton's
+`.tile` files have the header and inputs and an empty race table, so they earn nothing.
+`[points]` are per tile, among description, drc, lvs, truth_table and pin_access
+(`omsticks.labs.lab.TILE_CHECKS`); the grade table and `grades.csv` name them
+`<tile>:<check>`. `omsticks.labs.tilegrade` grades each tile (in parallel processes): the
+description parses (file:line:col) and builds, the kit's DRC on the whole tile, LVS with both
+engines, every input vector on the Magic-extracted tile at tt and ss against the
+**reference** tile's Verilog model run by iverilog (so a race in the wrong order fails though
+it does what its own table says), and pin access; before that, once a tile, the reference
+model's table must equal the lab's `function`, itself run by iverilog as a generated module
+(`omsticks.labs.tilefunc`). The planted faults are in `tests/test_lab3.py`: `rl_and2` with
+the `!A` and `B` rows exchanged fails the truth table on A=0/B=1; `rl_or2` built with a
+student's `rl_switch.stk` (the termination's cell in its flipped last row) without its drain
+contact fails LVS, naming the open in tap 3's `rl_switch`, and the truth table on A=0/B=0.
+`make lab3` grades the reference and writes `build/labs/lab3/datasheet.md`
+(`omsticks.labs.tilesheet`, template `datasheet.md.in`): each tile's worst CLK-to-output
+delay, energy per evaluation, area and transistors at tt and ss beside the kit cell's area,
+delay and internal energy read from its typ and slow Liberty and its transistors from the
+kit's CDL. `omsticks handout --lab 3` writes the skeleton, a SPEC.md from `lab.toml` and the
+rubric, and refuses a handout that holds a reference tile's race table anywhere;
+`omsticks grade-class --lab 3` works as for the other labs (one picture a tile).
