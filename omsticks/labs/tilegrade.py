@@ -87,7 +87,11 @@ def grade_tiles(lab: TileLab, sub: str | Path, work: Path | None = None,
         with cf.ProcessPoolExecutor(max_workers=workers) as ex:
             futs = {ex.submit(_grade_tile_safe, *a, threads): a[1] for a in args}
             for f in futs:
-                out[futs[f]] = f.result()
+                try:
+                    out[futs[f]] = f.result()
+                except Exception as e:  # noqa: BLE001 - a worker that died (BrokenProcessPool)
+                    out[futs[f]] = _zero(lab, futs[f], f"grader could not grade {futs[f]}: "
+                                                      f"{type(e).__name__}: {e}")
     else:
         for a in args:
             out[a[1]] = _grade_tile_safe(*a, threads)
@@ -109,9 +113,11 @@ def _grade_tile_safe(lab, tile, src, work, rejected, ref, threads):
     try:
         return grade_tile(lab, tile, src, work, rejected, ref, threads)
     except Exception as e:  # noqa: BLE001 - one tile's crash is that tile's zero, with the reason
-        why = f"grader could not grade {tile}: {type(e).__name__}: {e}"
-        return ({f"{tile}:{k}": Check(f"{tile}:{k}", 0, lab.points[k], why) for k in TILE_CHECKS
-                 if k in lab.points}, {})
+        return _zero(lab, tile, f"grader could not grade {tile}: {type(e).__name__}: {e}")
+
+
+def _zero(lab, tile, why):
+    return {f"{tile}:{k}": Check(f"{tile}:{k}", 0, lab.points[k], why) for k in TILE_CHECKS if k in lab.points}, {}
 
 
 def _rel(text: str, src: Path) -> str:
