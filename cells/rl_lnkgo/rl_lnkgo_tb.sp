@@ -5,7 +5,10 @@
 * rises at 700 ps: (1,1), CBO high again (v11b at 1.09 ns); CBI falls at 1.1 ns: (0,1), CBO low (v01
 * at 1.49 ns), within tda; OUTB falls too at 1.5 ns: (0,0), CBO low (v00 at 1.89 ns); both rise at
 * 1.9 ns: CBO high (v11c at 2.39 ns).  OUT, a wire through the cell, is held at vdd.  Edges are
-* 20 ps.  The bound of 150 ps on the delays is a sanity bound; the delays are design values.
+* 20 ps.  The bound on the delays is a sanity bound, not a design value: a race tile's bench
+* gives an evaluation 1 ns (half of its 2 ns clock period) and reads the outputs 50 ps before
+* CLK falls; the link gate after the last race logic is allowed a quarter of that window
+* (250 ps).  The delays themselves are design values, measured here.
 * check: v11 > 0.95*vdd
 * check: v10 < 0.05*vdd
 * check: v11b > 0.95*vdd
@@ -13,9 +16,9 @@
 * check: v00 < 0.05*vdd
 * check: v11c > 0.95*vdd
 * check: tdb > 0
-* check: tdb < 150p
+* check: tdb < 250p
 * check: tda > 0
-* check: tda < 150p
+* check: tda < 250p
 @DUT@
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
