@@ -53,6 +53,9 @@ def datasheet(lab_no: int, out: str | Path, jobs: int = 2) -> Path:
     from omsticks.signoff.pex import netlist_info
     from omsticks.signoff.spice import CORNERS, run_bench
     lab = load_lab(lab_no)
+    if lab.kind == "tile":
+        raise ToolError(f"lab {lab_no} is a tile lab: its datasheet is omsticks.labs.tilesheet.datasheet "
+                        f"(omsticks grade --lab {lab_no} --datasheet OUT)")
     cfg = tomllib.loads((lab.dir / "lab.toml").read_text()).get("datasheet")
     if not cfg:
         raise ToolError(f"{lab.dir / 'lab.toml'}: no [datasheet] table")
