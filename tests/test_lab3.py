@@ -74,8 +74,8 @@ def test_lab3_is_a_tile_lab_of_100_points():
 
 def test_optional_stick_files_are_the_cells_tiles_use():
     """Every cell a one-race tile is built from may be handed in, and only library cells."""
-    used = {layout.PWR, layout.CLKIN, layout.WTAC, layout.FILL, *layout.CDL_CELL.values(),
-            *layout.CELL_OF.values(), *layout.TERM_CELL.values()}
+    used = {layout.PWR, layout.CLKIN, layout.WTAC, layout.FILL, layout.END_FILL, layout.SEP,
+            *layout.CDL_CELL.values(), *layout.CELL_OF.values(), *layout.TERM_CELL.values()}
     opt = load_lab(3).optional
     assert {f"{c}.stk" for c in used} <= set(opt)
     assert all((ROOT / "cells" / f[:-4] / f).is_file() for f in opt), opt
@@ -150,6 +150,7 @@ def test_reference_full_marks_and_its_datasheet(tmp_path):
     assert "{" not in md and "}" not in md, "a placeholder left unfilled"
     for t, spec in lab.tiles.items():
         ti = info["tiles"][t]
+        assert {f"{c}.stk" for c in ti["cells"]} <= set(lab.optional), ti["cells"]     # a student may draw each
         assert (tmp_path / "sheet" / f"{t}.png").stat().st_size > 10_000 and (tmp_path / "sheet" / f"{t}.lef").is_file()
         for c in lab.corners:
             v = ti["vectors"][c]
