@@ -186,7 +186,7 @@ MACRO rl_and2
       RECT 10.175 5.630 10.465 5.695 ;
       RECT 11.485 5.630 11.745 5.680 ;
       RECT 10.955 5.825 11.215 5.875 ;
-      RECT 1.920 5.875 13.440 6.035 ;
+      RECT 1.920 5.875 13.230 6.035 ;
       RECT 2.560 6.035 2.720 6.280 ;
       RECT 7.310 6.035 7.470 7.120 ;
       RECT 7.790 6.035 7.950 7.120 ;
@@ -232,7 +232,7 @@ MACRO rl_and2
       RECT 4.960 8.825 5.120 9.020 ;
       RECT 4.895 9.020 5.185 9.085 ;
       RECT 7.815 9.035 8.075 9.085 ;
-      RECT 1.920 9.085 13.440 9.245 ;
+      RECT 1.920 9.085 13.230 9.245 ;
       RECT 4.895 9.245 5.185 9.310 ;
       RECT 7.815 9.245 8.075 9.295 ;
       RECT 2.495 9.425 2.785 9.490 ;
@@ -279,7 +279,7 @@ MACRO rl_and2
       RECT 2.765 13.190 3.025 13.240 ;
       RECT 3.935 13.190 4.225 13.255 ;
       RECT 11.475 13.385 11.735 13.435 ;
-      RECT 1.920 13.435 13.440 13.595 ;
+      RECT 1.920 13.435 13.230 13.595 ;
       RECT 2.560 13.595 2.720 13.840 ;
       RECT 6.350 13.595 6.510 14.680 ;
       RECT 6.830 13.595 6.990 14.680 ;
@@ -578,7 +578,7 @@ MACRO rl_or2
       RECT 7.335 5.630 7.595 5.680 ;
       RECT 8.255 5.630 8.545 5.695 ;
       RECT 7.815 5.825 8.075 5.875 ;
-      RECT 1.920 5.875 13.440 6.035 ;
+      RECT 1.920 5.875 13.230 6.035 ;
       RECT 2.560 6.035 2.720 6.280 ;
       RECT 7.815 6.035 8.075 6.085 ;
       RECT 9.230 6.035 9.390 7.120 ;
@@ -626,7 +626,7 @@ MACRO rl_or2
       RECT 4.960 8.825 5.120 9.020 ;
       RECT 4.895 9.020 5.185 9.085 ;
       RECT 7.815 9.035 8.075 9.085 ;
-      RECT 1.920 9.085 13.440 9.245 ;
+      RECT 1.920 9.085 13.230 9.245 ;
       RECT 4.895 9.245 5.185 9.310 ;
       RECT 7.815 9.245 8.075 9.295 ;
       RECT 2.495 9.425 2.785 9.490 ;
@@ -673,7 +673,7 @@ MACRO rl_or2
       RECT 2.765 13.190 3.025 13.240 ;
       RECT 3.935 13.190 4.225 13.255 ;
       RECT 11.475 13.385 11.735 13.435 ;
-      RECT 1.920 13.435 13.440 13.595 ;
+      RECT 1.920 13.435 13.230 13.595 ;
       RECT 2.560 13.595 2.720 13.840 ;
       RECT 6.350 13.595 6.510 14.680 ;
       RECT 6.830 13.595 6.990 14.680 ;

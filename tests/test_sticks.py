@@ -69,7 +69,11 @@ def test_docs_examples_are_library_cells_that_compact(tmp_path):
     examples = doc[doc.index("## Example"):]
     blocks = [b for b in re.findall(r"```\n(.*?)```", examples, re.S) if re.search(r"^cell \w+", b, re.M)]
     assert len(blocks) >= 2
-    answers = {tomllib.loads(t.read_text())["cell"] for t in (root / "labs").glob("lab*/lab.toml")}
+    answers = set()
+    for t in (root / "labs").glob("lab*/lab.toml"):
+        lab = tomllib.loads(t.read_text())
+        answers |= {lab["cell"]} if "cell" in lab else set(lab.get("tiles", {}))   # a tile lab's answers are tiles
+    assert answers
     for b in blocks:
         name = re.search(r"^cell (\w+)", b, re.M).group(1)
         assert name not in answers, f"docs/sticks.md shows {name}, a lab's answer"

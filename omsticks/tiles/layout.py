@@ -30,7 +30,7 @@ from omsticks.paths import CELLS
 from omsticks.tiles.desc import LINES, TileDesc
 
 PWR, CLKIN, WTAC, FILL = "rl_pwr", "rl_clkin", "rl_wtac", "rl_fill"
-END_FILL = "rl_fill"       # the last cell of a lane's tap row
+END_FILL = "rl_fille"      # the last cell of a lane's tap row: its line stops short of the next lane
 SEP = "rl_sep"             # rails only: rows above a race logic's last tap, the link row's gaps
 # the link row of a cascade and the WTAC row's CDL cell of a cascaded race logic: the first
 # lane's outputs onto the lines CO and CB; under each next CDL column an inverter of CB (AND

@@ -3,7 +3,9 @@
 The circuit follows the description alone: the WTAC on the lines TL and FL, one CDL element a
 tap (CLK -> c1 -> c2 ...: element k drives tap net ``ck``), and for each entry of tap k the
 cell that stands for it (``omsticks.tiles.layout.CELL_OF``/``TERM_CELL``) with its race line
-on TL or FL, its clock on ``ck`` and its input on the tile's input pin.  Each cell's devices
+on TL or FL, its clock on ``ck`` and its input on the tile's input pin; a cascade adds, per
+further race logic, the link row's inverter that starts its CDL and the AND that combines
+its result with the result so far (``instances``).  Each cell's devices
 come from that cell's hand-written hdl21 schematic (``cells/<name>/<name>_sch.py``, netlisted
 by ``omsticks.schematic.netlists``), its internal nets prefixed by the instance name.  The
 result is written as an hdl21 file (``<tile>_sch.py``: ``LV_NMOS``/``LV_PMOS`` instances of
@@ -17,30 +19,64 @@ from pathlib import Path
 from omsticks.errors import ToolError
 from omsticks.paths import CELLS
 from omsticks.tiles.desc import LINES, TileDesc
-from omsticks.tiles.layout import CDL_CELL, CELL_OF, TERM_CELL, WTAC
+from omsticks.tiles.layout import CDL_CELL, CELL_OF, LINK, TERM_CELL, WTAC
 
 WTAC_LINE = {"T": "TL", "F": "FL"}
 
 
 def instances(d: TileDesc) -> list[tuple[str, str, dict[str, str]]]:
-    """(instance, cell, {cell port: tile net}) of every cell with devices, from the description."""
-    out = [("wtac", WTAC, {"TL": "TL", "FL": "FL", "OUT": "OUT", "OUTB": "OUTB", "CLK": "CLK",
-                           "VDD": "VDD", "VSS": "VSS"})]
-    for k, row in enumerate(d.taps, 1):
-        flipped = k % 2 == 1
-        out.append((f"cdl{k}", CDL_CELL[flipped], {"CIN": "CLK" if k == 1 else f"c{k - 1}", "COUT": f"c{k}",
-                                                   "VDD": "VDD", "VSS": "VSS"}))
-        for ln in LINES:
-            e = row[ln]
-            if e.kind == "none":
-                continue
-            conn = {"RL": WTAC_LINE[ln], "CLK": f"c{k}", "VDD": "VDD", "VSS": "VSS"}
-            if e.kind == "term":
-                cell = TERM_CELL[flipped]
+    """(instance, cell, {cell port: tile net}) of every cell with devices, from the description.
+
+    One race logic: nets TL, FL, c1, c2 ...  A cascade: each race logic's nets carry its name
+    (``R2_TL``, ``R2_c1``, ``R2_TRIG``: the link row's inverter that starts its CDL), and the
+    link row's static ANDs (``LINK["gand"]``/``["gor"]``) combine the result so far (``Rk_CO``,
+    ``Rk_CB``) with the next race logic's OUT and OUTB; the last pair is the tile's OUT, OUTB."""
+    out = []
+    n = len(d.races)
+    co = cb = ""
+    for i, r in enumerate(d.races):
+        p = "" if n == 1 else f"{r.name}_"
+        last = i == n - 1
+        lane_out, lane_outb = (("OUT", "OUTB") if n == 1 else (f"{p}OUT", f"{p}OUTB"))
+        if n > 1 and last:      # the pair the last AND passes on unchanged is the tile's own
+            if r.op == "and":
+                lane_outb = "OUTB"
             else:
-                cell = CELL_OF[e.kind]
-                conn["IN"] = e.input
-            out.append((f"t{k}{ln.lower()}", cell, conn))
+                lane_out = "OUT"
+        out.append((f"{p}wtac", WTAC, {"TL": f"{p}TL", "FL": f"{p}FL", "OUT": lane_out, "OUTB": lane_outb,
+                                       "CLK": "CLK", "VDD": "VDD", "VSS": "VSS"}))
+        start = "CLK" if i == 0 else f"{p}TRIG"
+        for k, row in enumerate(r.taps, 1):
+            flipped = k % 2 == 1
+            out.append((f"{p}cdl{k}", CDL_CELL[flipped], {"CIN": start if k == 1 else f"{p}c{k - 1}",
+                                                          "COUT": f"{p}c{k}", "VDD": "VDD", "VSS": "VSS"}))
+            for ln in LINES:
+                e = row[ln]
+                if e.kind == "none":
+                    continue
+                conn = {"RL": f"{p}{WTAC_LINE[ln]}", "CLK": f"{p}c{k}", "VDD": "VDD", "VSS": "VSS"}
+                if e.kind == "term":
+                    cell = TERM_CELL[flipped]
+                else:
+                    cell = CELL_OF[e.kind]
+                    conn["IN"] = e.input
+                out.append((f"{p}t{k}{ln.lower()}", cell, conn))
+        if n == 1:
+            continue
+        if i == 0:
+            co, cb = lane_out, lane_outb       # rl_lnkw: wires onto the link lines
+            continue
+        out.append((f"{p}start", LINK[r.op], {"CO": co, "CB": cb, "TRIG": start, "VDD": "VDD", "VSS": "VSS"}))
+        if r.op == "and":      # COO = COI & OUT; the OUTB pin runs on as the line CB
+            new = "OUT" if last else f"{p}CO"
+            out.append((f"{p}comb", LINK["gand"], {"COI": co, "OUT": lane_out, "OUTB": lane_outb, "COO": new,
+                                                   "VDD": "VDD", "VSS": "VSS"}))
+            co, cb = new, lane_outb
+        else:                  # CBO = CBI & OUTB; the OUT pin runs on as the line CO
+            new = "OUTB" if last else f"{p}CB"
+            out.append((f"{p}comb", LINK["gor"], {"CBI": cb, "OUT": lane_out, "OUTB": lane_outb, "CBO": new,
+                                                  "VDD": "VDD", "VSS": "VSS"}))
+            co, cb = lane_out, new
     return out
 
 

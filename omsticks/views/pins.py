@@ -156,7 +156,9 @@ def view_from_lef(text: str, cell: str | None = None, template: str | None = Non
 
 
 def directions(pins: list[str], devices) -> dict[str, str]:
-    """INPUT for a port that only reaches gates, OUTPUT for one on a drain or source."""
+    """INPUT for a port that only reaches gates, OUTPUT for one on a drain or source, FEEDTHRU
+    for one that reaches no device of the cell (a line that passes through it, as the link
+    row's CO in rl_lnka)."""
     out = {}
     for p in pins:
         if p in POWER_NETS:
@@ -169,6 +171,6 @@ def directions(pins: list[str], devices) -> dict[str, str]:
         elif on_g:
             out[p] = "INPUT"
         else:
-            raise ToolError(f"pin {p} reaches no device: cannot tell its direction")
+            out[p] = "FEEDTHRU"
     return out
 
