@@ -101,3 +101,12 @@ def test_damaged_network_fails_the_check(tmp_path, capsys):
     assert bad and "the expression" in bad[0]
     assert main(["synth", CAPSTONE, "--name", "capstone", "-o", str(tmp_path), "--check"]) == 0
     assert "512 vectors equal the expression" in capsys.readouterr().out
+
+
+def test_library_capstone_is_what_synth_writes(tmp_path):
+    """tiles/rl_capstone (the Lab 6 reference) is the output of `omsticks synth` for the seed
+    paper's equation (5), byte for byte: the description and its placement report."""
+    assert main(["synth", CAPSTONE, "--name", "rl_capstone", "-o", str(tmp_path)]) == 0
+    lib = ROOT / "tiles" / "rl_capstone"
+    for f in ("rl_capstone.tile", "rl_capstone_placement.md"):
+        assert (tmp_path / f).read_text() == (lib / f).read_text(), f"{lib / f} is not what omsticks synth writes"

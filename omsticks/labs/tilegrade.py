@@ -212,7 +212,7 @@ def grade_tile(lab: TileLab, tile: str, src: Path, work: Path, rejected: dict[st
     from omsticks.signoff.drc import run_drc
     from omsticks.signoff.lvs import run_lvs_klayout, run_lvs_netgen
     with cf.ThreadPoolExecutor(max_workers=max(1, threads)) as ex:
-        f_vec = ex.submit(_safe, _vectors, tl.gds, d, ref, lab.corners, w)
+        f_vec = ex.submit(_safe, _vectors, tl.gds, d, ref, lab.corners, w, threads)
         f_drc = ex.submit(_safe, run_drc, tl.gds, tile, w / "drc", tile)
         f_lvs = [ex.submit(_safe, run_lvs_klayout, tl.gds, tile, n.cdl, w / "lvs", tile),
                  ex.submit(_safe, run_lvs_netgen, tl.gds, tile, n.spice, w / "lvs_netgen", tile)]
@@ -241,7 +241,7 @@ def grade_tile(lab: TileLab, tile: str, src: Path, work: Path, rejected: dict[st
     return res, tinfo
 
 
-def _vectors(gds, d, ref: tilefunc.Reference, corners, w):
+def _vectors(gds, d, ref: tilefunc.Reference, corners, w, jobs: int = 1):
     """Magic extraction, then every vector at each corner against the REFERENCE model, and
     the student's own model's table (to tell a wrong race from a broken layout)."""
     from omsticks.signoff.pex import extract_magic
@@ -254,8 +254,10 @@ def _vectors(gds, d, ref: tilefunc.Reference, corners, w):
     out = {"pex": px, "own": own, "corners": {}}
     if px.ok:
         netlist = Path(px.outputs["netlist"])
+        period, split = bench.plan(d, jobs, corners)
         for c in corners:
-            out["corners"][c] = bench.run(d.name, netlist, px.outputs["ports"], d.inputs, ref.model, c, w / f"vectors_{c}")
+            out["corners"][c] = bench.run(d.name, netlist, px.outputs["ports"], d.inputs, ref.model, c,
+                                          w / f"vectors_{c}", None, period, split)
     return out
 
 
@@ -277,7 +279,7 @@ def _truth_table(put, vec, tile, ref, corners, tinfo) -> None:
         parts.append(f"{c} {'PASS' if r.ok else 'FAIL'}: {r.reason.replace('the iverilog model', 'that model')}")
         if r.outputs.get("delays"):
             tinfo.setdefault("vectors", {})[c] = {"delays": r.outputs["delays"], "energy": r.outputs["energy"],
-                                                  "vdd": r.outputs["vdd"]}
+                                                  "vdd": r.outputs["vdd"], "period_ns": r.outputs.get("period_ns")}
     ok = [c for c in corners if rs[c].ok]
     hint = ""
     if len(ok) < len(corners):

@@ -110,6 +110,7 @@ def page(lab: TileLab, checks, info: dict, out: str | Path) -> Path:
     out.mkdir(parents=True, exist_ok=True)
     ramp, load = bench.EDGE_PS * 1e-12, bench.LOAD_FF * 1e-15
     rows, kit_rows, vec_rows, pics, notes = [], [], [], [], []
+    std_rows, std_notes = [], []
     for t, spec in lab.tiles.items():
         ti = info["tiles"][t]
         ref_inputs = _inputs(lab, t)
@@ -146,17 +147,50 @@ def page(lab: TileLab, checks, info: dict, out: str | Path) -> Path:
                                     f"{k['x_ns'] * 1e3:.1f} ps" if k["x_ns"] > k["transition_ns"] else
                                     f"the table is read there")
                                  + f", and at the bench's load of {k['load_pf'] * 1e3:g} fF.")
+        if spec.get("stdcell"):
+            srows, snote = _stdcell_rows(t, spec["stdcell"], ref_inputs, ti, lab.corners, out / "stdcell" / t)
+            std_rows += srows
+            std_notes.append(snote)
     load_e = {c: load * CORNERS[c].vdd ** 2 for c in lab.corners}
+    periods = sorted({info["tiles"][t]["vectors"][c].get("period_ns", bench.PERIOD_NS)
+                      for t in lab.tiles for c in lab.corners})
     fill = {"number": lab.number, "title": lab.title,
             "total": f"{sum(c.points for c in checks):g}/{sum(c.max for c in checks):g}",
             "tile_rows": "\n".join(rows), "vector_rows": "\n".join(vec_rows), "kit_rows": "\n".join(kit_rows),
             "pictures": "\n\n".join(pics), "kit_notes": "\n".join(f"- {n}" for n in notes),
-            "load_ff": f"{bench.LOAD_FF:g}", "edge_ps": f"{bench.EDGE_PS:g}", "period_ns": f"{bench.PERIOD_NS:g}",
+            "load_ff": f"{bench.LOAD_FF:g}", "edge_ps": f"{bench.EDGE_PS:g}", "period_ns": " / ".join(f"{p:g}" for p in periods),
+            "stdcell_rows": "\n".join(std_rows), "stdcell_notes": "\n".join(f"- {n}" for n in std_notes),
             "load_energy": ", ".join(f"{load_e[c] * 1e15:.2f} fJ at {c}" for c in lab.corners),
             "corners": ", ".join(lab.corners), "seconds": f"{info['seconds']:.0f}"}
     md = (lab.dir / cfg["template"]).read_text().format(**fill)
     (out / "datasheet.md").write_text(md)
     return out / "datasheet.md"
+
+
+# the race tile's corner beside the standard cells' Liberty corner (omsticks.views.stdmap)
+STD_CORNER = {"tt": "typ", "ss": "slow"}
+
+
+def _stdcell_rows(tile: str, expr: str, inputs: list[str], ti: dict, corners, out: Path):
+    """The tile against the same function mapped by Yosys onto sg13g2_stdcell, at the bench's
+    output load: one row a corner, and the conditions."""
+    from omsticks.tiles import bench
+    from omsticks.views import stdmap
+    m = stdmap.map_stdcell(expr, tile, out, inputs=inputs, load_ff=bench.LOAD_FF)
+    cells = ", ".join(f"{n} x{k}" for k, n in sorted(m["cells"].items()))
+    rows = []
+    for c in corners:
+        sc = STD_CORNER.get(c)
+        if sc is None or sc not in m["delay_ps"]:
+            continue
+        v = ti["vectors"][c]
+        worst = max(d for d in v["delays"].values() if d is not None) * 1e12
+        es = list(v["energy"].values())
+        rows.append(f"| `{expr}` | {c} / {sc} | {stdmap.CORNERS[sc]} | {m['area_um2']:.2f} | {cells} "
+                    f"| {m['delay_ps'][sc]:.1f} ({m['from'][sc]}) | {ti['area_um2']:.2f} "
+                    f"| {ti['area_um2'] / m['area_um2']:.1f} | {worst:.1f} | {worst / m['delay_ps'][sc]:.2f} "
+                    f"| {sum(es) / len(es) * 1e15:.1f} |")
+    return rows, f"{tile}: {m['conditions']}"
 
 
 def _inputs(lab: TileLab, tile: str) -> list[str]:

@@ -7,9 +7,11 @@ middle of the period (the CDL fires the taps in turn) and OUT and OUTB are read 
 falls again.  Each output carries ``LOAD_FF``.  A value above 90 % of VDD is 1, below 10 % is 0,
 anything between is x (not rail to rail); OUT and OUTB must both equal the model, which also
 makes them complementary.  Measured per vector: the clock-to-output delay (CLK's rise to the
-falling output at half VDD) and the energy of one evaluation: what VDD and the clock source
-deliver from CLK's rise to the end of the precharge that follows it (the precharge refills
-what the evaluation spent); the run goes on half a period after the last vector for that.
+falling output at half VDD) and the energy of one evaluation: VDD times the charge that VDD
+delivers from CLK's rise to the end of the precharge that follows it (the precharge refills
+what the evaluation spent), plus VDD times the charge that flows into CLK while it is high
+(what a clock driver draws from its supply); the run goes on half a period after the last
+vector for that.
 """
 from __future__ import annotations
 
@@ -27,14 +29,29 @@ PERIOD_NS = 2.0
 EDGE_PS = 20
 LOAD_FF = 5.0
 READ_BEFORE_NS = 0.05     # read the outputs this long before CLK falls
+# ngspice's largest time step.  Six capstone vectors at tt: CLK->out within 0.5 % of a 2 ps
+# step at 20 ps (3.7 s against 23.7 s), 3 % off at 50 ps, 12 % at 100 ps: edges are not
+# resolved by the step control alone in a long chain of inverters
+TMAX_PS = 20
 
 
 def period_ns(taps: int) -> float:
-    """The clock period for a tile whose longest trigger path has ``taps`` CDL taps: the
-    evaluation half holds 0.2 ns a tap and 0.3 ns for the WTAC (more than a slow-corner tap
-    and WTAC measure), rounded up to 0.5 ns, and is at least ``PERIOD_NS`` / 2."""
-    half = max(PERIOD_NS / 2, math.ceil((0.2 * taps + 0.3) * 2) / 2)
+    """The clock period for a tile whose longest trigger path has ``taps`` CDL taps: each half
+    (the evaluation, and the precharge in which the CDL falls back tap by tap) holds 0.25 ns a
+    tap and 0.4 ns for the WTAC and the link row, rounded up to 0.5 ns, at least
+    ``PERIOD_NS`` / 2.  Measured at ss: rl_and2 (3 taps) 0.60 ns, rl_capstone (11 taps,
+    a cascade) 2.27 ns, against halves of 1.5 and 3.5 ns."""
+    half = max(PERIOD_NS / 2, math.ceil((0.25 * taps + 0.4) * 2) / 2)
     return 2 * half
+
+
+def plan(d, jobs: int, corners) -> tuple[float, int]:
+    """(clock period in ns, ngspice runs a corner) for a tile description ``d`` signed off with
+    ``jobs`` workers at ``corners``: the period from its longest trigger path (the taps of
+    all its race logics in turn), and many vectors split over the workers a corner has."""
+    period = period_ns(sum(len(r.taps) for r in d.races))
+    split = max(1, jobs // max(1, len(corners))) if len(vectors(d.inputs)) > 16 else 1
+    return period, split
 
 
 def deck(top: str, netlist: Path, ports: list[str], inputs: list[str], expect: dict[str, dict[str, str]],
@@ -75,12 +92,14 @@ def deck(top: str, netlist: Path, ports: list[str], inputs: list[str], expect: d
         names["delay"].append(n)
         lines.append(f".meas tran {n} TRIG v(CLK) VAL={{vdd/2}} TD={t_rise - 0.01:g}n RISE=1 "
                      f"TARG v({falls}) VAL={{vdd/2}} TD={t_rise:g}n FALL=1")
-        for src, node in (("evdd", "Vdd"), ("eclk", "Vclk")):
+        # charges (ngspice allows few par() expressions: the energy is charge x VDD, below):
+        # from VDD over the evaluation and the precharge after it; into CLK while it is high
+        # (what a clock driver draws from its own supply)
+        for src, node, t_end in (("evdd", "Vdd", t_rise + T), ("eclk", "Vclk", t_rise + T / 2)):
             n = f"{src}{i}"
             names[src].append(n)
-            nd = "VDD" if node == "Vdd" else "CLK"
-            lines.append(f".meas tran {n} INTEG par('-v({nd})*i({node})') FROM={t_rise:g}n TO={t_rise + T:g}n")
-    lines.append(f".tran 2p {len(vs) * T + T / 2:g}n")
+            lines.append(f".meas tran {n} INTEG i({node}) FROM={t_rise:g}n TO={t_end:g}n")
+    lines.append(f".tran 2p {len(vs) * T + T / 2:g}n 0 {TMAX_PS}p")
     return "\n".join(lines) + "\n", names
 
 
@@ -90,10 +109,12 @@ def run(top: str, netlist: Path, ports: list[str], inputs: list[str], model: str
     iverilog-run model; ``outputs`` holds the per-vector delays (s) and energies (J).  With
     ``jobs`` > 1 the vectors are split into that many runs of ngspice, side by side (each
     starts from its own precharge)."""
+    from omsticks.signoff.spice import CORNERS
     t0 = time.monotonic()
     run_dir = Path(run_dir)
     res = Result(cell or top, f"vectors-{corner}", False)
     vs = vectors(inputs)
+    vdd = CORNERS[corner].vdd
     try:
         want = verilog_table(model, top, inputs, ["OUT", "OUTB"], run_dir / "iverilog")
         n = max(1, min(jobs, len(vs)))
@@ -111,8 +132,6 @@ def run(top: str, netlist: Path, ports: list[str], inputs: list[str], model: str
         failed.update(f_)
         logs.append(log)
     res.log = logs[0]
-    from omsticks.signoff.spice import CORNERS
-    vdd = CORNERS[corner].vdd
     bad = []
     for v in vs:
         for o in ("out", "outb"):
@@ -125,7 +144,7 @@ def run(top: str, netlist: Path, ports: list[str], inputs: list[str], model: str
                 what = "not rail to rail" if got == "x" else f"is {got}"
                 bad.append(f"{_vec(inputs, v)}: {o.upper()} {what} ({vals[n_]:.3f} V), the model says {want[v][o.upper()]}")
     delays = {v: vals.get(f"delay:{v}") for v in vs}
-    energy = {v: (vals.get(f"evdd:{v}") or 0.0) + (vals.get(f"eclk:{v}") or 0.0) for v in vs}
+    energy = {v: -vdd * ((vals.get(f"evdd:{v}") or 0.0) + (vals.get(f"eclk:{v}") or 0.0)) for v in vs}
     res.outputs = {"delays": delays, "energy": energy, "corner": corner, "vdd": vdd, "period_ns": period,
                    "runs": len(parts)}
     res.seconds = time.monotonic() - t0

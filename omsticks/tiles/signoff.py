@@ -142,9 +142,7 @@ def _pex_vectors(gds, d, model, o, corners, jobs=1):
     if not px.ok:
         return out
     netlist = Path(px.outputs["netlist"])
-    period = bench.period_ns(sum(len(r.taps) for r in d.races))
-    # small tiles: one run a corner; a tile of many vectors splits them over the jobs
-    split = max(1, jobs // len(corners)) if len(bench.vectors(d.inputs)) > 16 else 1
+    period, split = bench.plan(d, jobs, corners)
     with cf.ThreadPoolExecutor(max_workers=len(corners)) as ex:
         futs = [ex.submit(bench.run, d.name, netlist, px.outputs["ports"], d.inputs, model, c,
                           _fresh(o / f"vectors_{c}"), None, period, split) for c in corners]
