@@ -177,7 +177,7 @@ def _stdcell_rows(tile: str, expr: str, inputs: list[str], ti: dict, corners, ou
     from omsticks.tiles import bench
     from omsticks.views import stdmap
     m = stdmap.map_stdcell(expr, tile, out, inputs=inputs, load_ff=bench.LOAD_FF)
-    cells = ", ".join(f"{n} x{k}" for k, n in sorted(m["cells"].items()))
+    cells = ", ".join(f"{k} x{n}" for k, n in sorted(m["cells"].items()))
     rows = []
     for c in corners:
         sc = STD_CORNER.get(c)

@@ -202,6 +202,8 @@ def add_parser(sub) -> None:
     s.add_argument("--jobs", type=int, default=2)
     s.add_argument("--search", action="append", default=[],
                    help="a folder whose <cell>.stk files replace the library's cells of that name")
+    s.add_argument("--corners", default=",".join(CORNERS),
+                   help="the corners of the vector runs, comma-separated among tt, ss, ff, sf, fs (default tt,ss)")
     s.set_defaults(func=_cli_signoff)
     b = ts.add_parser("build", help="write a tile's GDS, schematic netlists and Verilog model")
     b.add_argument("tile", help="a tile name or a .tile file")
@@ -223,11 +225,16 @@ def _resolve(arg: str) -> Path:
 
 def _cli_signoff(args) -> int:
     from omsticks.signoff.flow import summary
+    from omsticks.signoff.spice import CORNERS as KNOWN
+    corners = tuple(c for c in args.corners.split(",") if c)
+    bad = [c for c in corners if c not in KNOWN]
+    if bad or not corners:
+        raise ToolError(f"--corners: unknown corner {', '.join(bad) or '(none)'} (among {', '.join(KNOWN)})")
     paths = [_resolve(a) for a in args.tiles] if args.tiles else tile_files()
     t0 = time.monotonic()
     res = []
     for p in paths:
-        res += signoff_tile(p, Path(args.out), args.jobs, [Path(s) for s in args.search])[0]
+        res += signoff_tile(p, Path(args.out), args.jobs, [Path(s) for s in args.search], corners)[0]
     print(summary(res, time.monotonic() - t0))
     return 0 if res and all(r.ok for r in res) else 1
 
