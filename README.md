@@ -74,7 +74,7 @@ reads every import, lazy ones too, and fails on any circle).
 | `omsticks/tiles/` | race tiles ([docs/tiles.md](docs/tiles.md)): `desc.py` (tile descriptions), `layout.py` (slice cells abutted into a tile), `schematic.py` (hdl21 from the description), `verilog.py` (the race as Verilog), `bench.py` (every vector on the extracted tile), `signoff.py` (`omsticks tile`), `synth.py` (`omsticks synth`: an expression to a tile by the six rules) |
 | `omsticks/expr.py` | the one Boolean-expression parser (`A·(B + C) + !D`), shared by synthesis and the standard-cell mapping |
 | `omsticks/race/` | race-circuit simulations on extracted cells: `wtac.py` (extraction, skew deck and search), `mc.py` (mismatch Monte Carlo), `cdl.py` (CDL element study), `python -m omsticks.race` |
-| `omsticks/labs/` | `lab.py` (`labs/labN/lab.toml` as data), `intake.py` (submission files, schematic screening), `checks.py` (one function per graded check), `grade.py` (runs and scores them), `datasheet.py` (page and picture), `cli.py` |
+| `omsticks/labs/` | `lab.py` (`labs/labN/lab.toml` as data), `intake.py` (submission files, schematic screening), `checks.py` (one function per graded check), `grade.py` (runs and scores them), `datasheet.py` (page and picture), `tilegrade.py`, `tilefunc.py`, `tilesheet.py` (tile labs: grader, function check, datasheet), `cli.py` |
 | `cells/<name>/` | one cell: `<name>.stk`, `<name>_sch.py` (hdl21), `<name>_tb.sp`, `cell.toml` |
 | `tiles/<name>/` | one race tile: `<name>.tile` (the description; everything else is generated) |
 | `labs/labN/` | lab packages (skeleton, reference, rubric, datasheet) |
@@ -133,6 +133,11 @@ contradict, the error names the chain of rules that conflict.
 | `rl_clkin` | race tile: the clock entry in the WTAC row, CLK from the bottom edge onto the CDL column's track and the WTAC's CLK line (no device) | slice | 9 sites |
 | `rl_cdlu` | race tile: one CDL tap (two inverters) for the plain rows, CIN at the bottom edge, COUT at the top and on the row's clock line | slice | 9 sites |
 | `rl_cdld` | race tile: the same CDL tap drawn for the flipped rows (CIN at the top edge, COUT at the bottom), on `rl_cdlu`'s tracks | slice | 9 sites |
+| `rl_fille`, `rl_sep` | race tile: a lane's last fill (its CDL line stops short of the next lane), rails only (rows above a race logic's last tap, gaps of the link row) | slice | 1 site |
+| `rl_cascin` | race tile, cascade: the WTAC row's CDL-column cell of a cascaded race logic, its trigger passing up, the precharge clock passing between WTACs (no device) | slice | 9 sites |
+| `rl_lnkw`, `rl_lnkfill`, `rl_lnkout` | race tile, cascade: the link row's wires: the first WTAC's outputs onto the lines CO and CB, the lines, the tile's OUT and OUTB pins (no device) | slice | 15, 1, 2 sites |
+| `rl_lnka`, `rl_lnko` | race tile, cascade: the inverter that starts the next CDL when the result so far is 1 (AND, M-AND3) or 0 (OR, M-OR3) | slice | 9 sites |
+| `rl_lnkga`, `rl_lnkgo` | race tile, cascade: the static AND2 that combines the result so far with the next race logic's OUT (AND) or OUTB (OR) | slice | 15 sites |
 | `om_inv_1/2/4`, `om_buf_1/2/4` | periphery inverters and buffers (tapless) | row | `docs/compare.md` |
 | `om_nand2_1/2`, `om_nor2_1/2`, `om_and2_1` | two-input gates for decoders and register-file periphery (tapless) | row | `docs/compare.md` |
 | `om_pchg` | clocked precharge driver (PCHB = !CLK, drive 4, tapless) | row | |
@@ -201,7 +206,42 @@ switch on every input vector against the expression. For the capstone
 `A·(B + C + D·E) + F·G(H + I)` it finds the paper's own sequence (M-AND2, M-OR1, M-OR2, M-AND1,
 M-OR3, M-AND1, M-AND2, M-OR1) in two race logics, and 512 of 512 vectors agree.
 
+The capstone of Lab 6, `tiles/rl_capstone` (`omsticks synth "A·(B + C + D·E) + F·G(H + I)"`:
+two race logics cascaded by M-OR3, the link row below them), measured this session on its
+Magic-extracted netlist (`omsticks tile signoff rl_capstone --corners tt,ss,ff,sf,fs`): 25.92 x
+30.24 um, 98 transistors, DRC and LVS (both engines) clean, all 512 vectors right at tt, ss,
+ff, sf and fs; worst CLK->OUT 1391.8 ps at tt, 2268.1 ps at ss, 910.5 ps at ff; the same
+function mapped by Yosys onto `sg13g2_stdcell` (`make lab6`): 5 cells, 45.36 um2, 253.5 ps at
+typ and 391.5 ps at slow (5 fF load). The race tile is 5.8x slower at slow and 17x larger: on
+docs/unmet.md. A 512-vector run takes 59-65 s a corner with four ngspice runs side by side on
+8 cores.
+
+The cascade (M-AND3/M-OR3) is built as the rules say in effect, not wire for wire: the next
+race logic's CDL starts from the first one's result (an inverter of OUTB for AND, of OUT for
+OR, in the link row), and instead of the paper's wire from the first WTAC to the second race
+line, a static AND2 in the link row combines the two results (AND: OUT = OUT1 & OUT2, OUTB =
+OUTB2; OR: OUT = OUT2, OUTB = OUTB1 & OUTB2; both outputs fall monotonically, rail to rail),
+so no switch on the second race line is driven from outside its own CDL.
+
 ## Labs and grading
+
+Labs 3 and 6 are tile labs (`kind = "tile"` in lab.toml, graded by `omsticks/labs/tilegrade.py`):
+students hand in race-tile descriptions (`rl_and2.tile` and `rl_or2.tile` in Lab 3,
+`rl_capstone.tile` in Lab 6), and may hand in their own stick files of tile cells, each replacing
+the library's cell of that name. Each tile is graded on its description (it parses, names the
+lab's tile and inputs, builds), the kit's DRC, LVS with both engines against the schematic
+written from the description with the library's cell schematics (no student Python runs in a
+tile lab), the truth table (every vector on the Magic-extracted tile at tt and ss against the
+*reference* tile's model run by iverilog, itself checked against the lab.toml function:
+`tilefunc.py`; so a race in the wrong order fails) and pin access. Lab 3's planted faults are
+tests: the trigger order of A and B swapped fails the truth table (A=0/B=1 named); the
+termination switch's drain contact removed fails LVS (the open diffusion named with its tap and
+cell) and the all-zero input. `make lab3` and `make lab6` write the datasheets
+(`omsticks/labs/tilesheet.py`): delay, energy, area and transistors of each tile at tt and ss,
+beside the kit's `sg13g2_and2_1`/`sg13g2_or2_1` read from its Liberty and CDL (Lab 3), or
+beside the same function mapped by Yosys onto the kit's cells and timed by OpenSTA (Lab 6).
+Measured (`make lab3`): `rl_and2` and `rl_or2` are 22.4x the kit cells' area and 3.5-4.6x their
+delay at the bench's point (different arcs: CLK against an input change).
 
 `labs/lab1/` (switch bitcell) and `labs/lab2/` (WTAC) hold a skeleton for students, the
 reference, a rubric with points per check and a datasheet template filled at build time.

@@ -32,11 +32,24 @@ input on the false line is negative logic) or `term` (the termination switch: al
 The WTAC gives OUT = 1 when the true line falls first, OUT = 0 when the false line does, and
 OUTB = !OUT. The tile's ports are `CLK`, the inputs, `OUT`, `OUTB`, `VDD`, `VSS`.
 
+A cascade (the paper's M-AND3 and M-OR3) adds race logics, each after the one before it:
+
+```
+[race R1]
+...
+[race R2 after R1 or]      # or: after R1 and
+...
+```
+
+`after R1 and`: R2's CDL starts when R1 gives 1, and the tile's OUT is R1 AND R2; `after R1
+or`: it starts when R1 gives 0, and OUT is R1 OR R2 (`tiles/rl_capstone/rl_capstone.tile`).
+
 The parser refuses, with file, line and column: a missing termination switch or one that is
 not in the last tap, a tap with switches on both lines (a tie), taps out of order, an entry
-that names no input, an input that drives no switch or two switches, a row without three
-columns (`tests/cases/tiles/` holds one file for each). A line with no switch at all is
-refused by the layout (its WTAC input would float).
+that names no input, an input that drives no switch, a row without three columns, a race
+logic that does not say how it follows the one before (`tests/cases/tiles/` holds one file for
+each). The layout refuses a line with no switch at all (its WTAC input would float) and an
+input that drives two switches (one pin an input so far), naming the place.
 
 Both lab tiles are here: `rl_and2` (OUT = A & B) and `rl_or2` (OUT = A | B, M-OR1: A then B
 on the true line, the termination on the false line). `tests/test_tiles.py` runs each model
@@ -69,9 +82,39 @@ CLK on `rl_clkin`, each input on its switch's Metal2 pin (inside the tile: a rou
 from Metal3), OUT and OUTB on the WTAC's Metal2 pins at the bottom edge, VDD and VSS on the
 straps.
 
-Known limits (for the capstone and the ROM): one race logic a tile, one switch an input, one
-switch a tap; no cascade through a second CDL yet. The termination line's Metal2 reaches the
-tile's top edge when the last row is flipped; tiles are placed as macros with a halo.
+A cascade puts the race logics side by side, each in its own lane with its own CDL column,
+and adds the link row below the WTAC row (row 0, flipped): under the first WTAC `rl_lnkw`
+puts OUT and OUTB on two Metal1 lines (CO, CB); under each next CDL column `rl_lnka` (AND) or
+`rl_lnko` (OR) inverts CB or CO onto the track that `rl_cascin` (in the WTAC row) carries up to
+the first element of that CDL; under its WTAC `rl_lnkga`/`rl_lnkgo` combines the result so
+far with the new one in a static AND2 (AND: OUT = OUT1 & OUT2, OUTB = OUTB2; OR: OUT = OUT2,
+OUTB = OUTB1 & OUTB2); `rl_lnkout` at the right end puts the last pair on the tile's OUT and
+OUTB pins (Metal2, bottom edge). Rows above a race logic's last tap hold `rl_sep`; every
+lane's tap rows end in `rl_fille`, whose line stops short of the next lane's CDL column. The
+paper wires the first WTAC to the second race line instead; the AND gives the same function
+without a switch on a race line driven from outside its CDL.
+
+Known limits (for the ROM and the adder): one switch an input, one switch a line a tap (the
+literals of one wired-OR decision take consecutive taps), one chain of cascades (no tree). The
+termination line's Metal2 reaches the tile's top edge when the last row is flipped; tiles are
+placed as macros with a halo.
+
+## Synthesis (`omsticks synth`)
+
+`omsticks synth "EXPR" --name NAME -o DIR` (`omsticks/tiles/synth.py`) writes `NAME.tile` and
+`NAME_placement.md` from a Boolean expression (`&` or `·` AND, `|` or `+` OR, juxtaposition
+AND as in `F·G(H + I)`, `!X` or `~X`, parentheses; `omsticks/expr.py`). A race logic is a
+decision list: the first switch to fire decides (T: 1, F: 0), the termination is the default.
+An OR of inputs and one compound term is "T: the inputs, then the term's list"; an AND of
+inputs and one compound term is "F: the negated inputs (Rule 1), then the term's list"; a
+literal is "T: x, default 0". These are M-OR1/M-OR2 and M-AND1/M-AND2, and the report names
+the rule at each switch. An operator with more compound terms closes the race logic and
+cascades (M-AND3, M-OR3), left to right; one that joins two terms each needing its own cascade
+cannot be one chain: the error names the operator and its column and nothing is written.
+`--check` simulates the placed network switch by switch on every input vector against the
+expression (exit 1 on a mismatch). `tests/cases/synth/` holds the expressions the tests place
+(single inputs, the paper's equations, cascades through a second and a third CDL, deep nesting,
+repeated inputs, 6 and more inputs) and those that must be refused.
 
 ## The schematic and the model
 
@@ -90,10 +133,13 @@ intended Boolean function, so a wrong trigger order shows up as a wrong truth ta
 
 Per tile, one line per step: layout, schematic, the kit's DRC (`--no_density`, every rule),
 LVS with the kit's KLayout deck and with Magic + netgen, Magic extraction with parasitic caps,
-and `vectors-tt`/`vectors-ss` (`omsticks/tiles/bench.py`): one transient on the extracted tile
-steps through every input vector, a 2 ns clock period each (inputs change while CLK is low and
-the lines precharge; CLK rises at mid-period; OUT and OUTB, each loaded with 5 fF, are read
-50 ps before it falls); both outputs must equal the model run by iverilog, above 90 % or below
+and `vectors-tt`/`vectors-ss` (`omsticks/tiles/bench.py`; `--corners` adds ff, sf, fs): one
+transient on the extracted tile steps through every input vector, one clock period each (inputs
+change while CLK is low and the lines precharge; CLK rises at mid-period; OUT and OUTB, each
+loaded with 5 fF, are read 50 ps before it falls). The period follows the longest trigger path
+(each half 0.25 ns a tap + 0.4 ns, at least 1 ns: 3 ns for the lab 3 tiles, 7 ns for the
+capstone); many vectors are split over side-by-side ngspice runs; ngspice's step is at most 20
+ps (six capstone vectors: delays within 0.5 % of a 2 ps step); both outputs must equal the model run by iverilog, above 90 % or below
 10 % of VDD. Measured per vector: CLK's rise to the falling output, and the energy from VDD
 and from the clock source over one evaluation and the precharge after it. Then pin access:
 every signal pin has at least two legal Metal2 access points, counted on the layout and on the
