@@ -1,7 +1,7 @@
 """Race tiles (omsticks.tiles): every library tile signed off as a cell is, with negative controls.
 
 Measured properties:
-  * every tile of tiles/ passes each step: the kit's DRC on the whole tile, LVS with the kit's
+  * every tile of tiles/ passes each step (rl_capstone through the Lab 6 grader, test_lab6.py): the kit's DRC on the whole tile, LVS with the kit's
     KLayout deck and with Magic + netgen against the schematic written from the description,
     Magic extraction, every input vector at tt and ss on the extracted tile against the
     Verilog model run by iverilog (OUT and OUTB rail to rail), pin access (LEF = layout);
@@ -30,7 +30,11 @@ from omsticks.tiles import bench, desc, layout, signoff, verilog
 from omsticks.signoff.vectors import verilog_table
 
 CASES = ROOT / "tests" / "cases" / "tiles"
-TILES = [p.parent.name for p in signoff.tile_files()]
+# the capstone's sign-off (the same steps, all 512 vectors at tt and ss) runs once, in the Lab 6
+# grader's full-marks test (tests/test_lab6.py): it is the gate's longest simulation
+SIGNED_ELSEWHERE = {"rl_capstone": "tests/test_lab6.py::test_reference_earns_full_marks"}
+ALL_TILES = [p.parent.name for p in signoff.tile_files()]
+TILES = [t for t in ALL_TILES if t not in SIGNED_ELSEWHERE]
 FUNCTIONS = {"rl_and2": "A & B", "rl_or2": "A | B"}     # Fig. 2(a) and Fig. 3 of the RALA paper
 
 
@@ -39,11 +43,15 @@ def signed(tmp_path_factory):
     for t in ("klayout", "magic", "netgen", "ngspice", "iverilog"):
         require_tool(t, "the machine's EDA tools (README: set-up)")
     out = tmp_path_factory.mktemp("tiles")
-    return {p.parent.name: signoff.signoff_tile(p, out, jobs=max(2, CPUS), quiet=True) for p in signoff.tile_files()}
+    return {p.parent.name: signoff.signoff_tile(p, out, jobs=max(2, CPUS), quiet=True)
+            for p in signoff.tile_files(TILES)}
 
 
-def test_library_has_the_lab3_tiles():
-    assert {"rl_and2", "rl_or2"} <= set(TILES)
+def test_library_has_the_lab_tiles():
+    assert {"rl_and2", "rl_or2"} <= set(TILES) and set(ALL_TILES) == set(TILES) | set(SIGNED_ELSEWHERE)
+    import tomllib
+    lab6 = tomllib.loads((ROOT / "labs" / "lab6" / "lab.toml").read_text())
+    assert set(SIGNED_ELSEWHERE) <= set(lab6["tiles"])    # the grader's reference test signs it off
 
 
 @pytest.mark.parametrize("name", TILES)
