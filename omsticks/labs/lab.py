@@ -116,3 +116,14 @@ def _tile_lab(n: int, d: Path, f: Path, t: dict, pts: dict[str, int]) -> TileLab
             raise ToolError(f"{f}: no reference/{k}.tile")
     return TileLab(int(t.get("lab", n)), d, t.get("title", ""), tiles, list(t["submit"]),
                    list(t.get("optional", [])), list(t.get("corners", ["tt", "ss"])), pts)
+
+
+def safe(fn, *a):
+    """``fn(*a)``, or the error it raised as the value: a bad submission never ends a grade
+    in a traceback (every grader runs its checks through this)."""
+    try:
+        return fn(*a)
+    except ToolError as e:
+        return e
+    except Exception as e:  # noqa: BLE001 - a bad submission never ends in a traceback
+        return RuntimeError(f"grader could not run this check: {type(e).__name__}: {e}")

@@ -44,17 +44,11 @@ from pathlib import Path
 from omsticks.errors import ToolError
 from omsticks.labs import tilefunc
 from omsticks.labs.intake import intake
+from omsticks.labs.lab import safe as _safe
 from omsticks.labs.lab import TILE_CHECKS, Check, TileLab
 from omsticks.paths import ROOT
 
 
-def _safe(fn, *a):
-    try:
-        return fn(*a)
-    except ToolError as e:
-        return e
-    except Exception as e:  # noqa: BLE001 - a bad submission never ends in a traceback
-        return RuntimeError(f"grader could not run this check: {type(e).__name__}: {e}")
 
 
 def grade_tiles(lab: TileLab, sub: str | Path, work: Path | None = None,
