@@ -59,7 +59,6 @@ import time
 from dataclasses import asdict
 from pathlib import Path
 
-from omsticks.errors import ToolError
 from omsticks.labs import checks
 from omsticks.labs.intake import intake
 from omsticks.labs.lab import safe as _safe
