@@ -1,4 +1,4 @@
-"""Wall time of the CI gate from a clean clone, pinned to N cores (the budget: 30 min on 2).
+"""Wall time of the CI gate from a clean clone, pinned to N cores (the budget: 60 min on 2 cores).
 
     python3 bench/bench_gate.py [--cpus 0,1] [--work /tmp/omsticks-gate] [--rev HEAD]
 

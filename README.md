@@ -294,7 +294,14 @@ equal regenerated ones, one arc per cell re-simulated within 10 %), and the dama
 inner node cut (LVS), a LEF pin moved off its shape (pin access: access points and pin shapes
 compared between LEF and layout) and a Liberty delay halved (re-simulation) must each be
 caught. The Lab 2 race tests (skew search at ss, small Monte Carlo runs, the Lab 2 grader's
-skew check on the reference and the skeleton) run in the gate too.
+skew check on the reference and the skeleton) run in the gate too. So do the race tiles
+(`tests/test_tiles.py`: `rl_and2` and `rl_or2` signed off step by step, the malformed
+descriptions, an inverted output caught by LVS and by the vectors, an inverted model, a LEF
+pin off its track, the committed tile LEF against the regenerated one), synthesis
+(`tests/test_synth.py`), the standard-cell mapping (`tests/test_stdmap.py`), Lab 3's grader with
+its planted faults (`tests/test_lab3.py`) and Lab 6's grader on its reference, which signs off
+the capstone with all 512 vectors at tt and ss (`tests/test_lab6.py`, the gate's longest
+simulation; `test_tiles.py` leaves the capstone to it).
 
 Rules of the gate:
 
@@ -322,12 +329,12 @@ Rules of the gate:
   clone starts empty; `make clean` removes it; `tests/test_netlists.py` checks a hit equals a
   fresh run and an edited file netlists anew).
 - **Time, measured from a clean clone** (`python3 bench/bench_gate.py --cpus 0,1`: clone,
-  venvs from PyPI, `taskset -c 0,1 bash .ci/run`): **20.1 min on 2 cores** (1208 s, 279
-  tests passed, commit a74f486; later commits change README, docs and a docstring). On 8 cores
-  `make test` takes 5.7 min. Slowest on 2 cores: the Liberty regeneration (19 row cells,
-  an arc per input, 3 corners: 1047 s in one worker, beside all the other tests in the
-  other), the OpenROAD block (161 s), the any-neighbour arrays with the abutment damage
-  (116 s), every cell's sign-off (105 s).
+  venvs from PyPI, `taskset -c 0,1 bash .ci/run`): **30.0 min on 2 cores** (1800 s, 389 tests
+  passed, commit 0233bab, session 5; later commits change README, docs and reports only). On
+  8 cores `make test` takes 7.1 min (389 passed). Slowest on 2 cores: the Liberty regeneration
+  (19 row cells, an arc per input, 3 corners: 1135 s in one worker), the Lab 6 grader on its
+  reference (738 s: the capstone's 512 vectors at tt and ss on its extracted netlist, after DRC
+  and LVS), every cell's sign-off (271 s), the OpenROAD block (168 s).
 - Tests run with `pytest-xdist --dist loadfile` on `nproc` workers; tests size their own
   pools by the cores the process may use (`os.sched_getaffinity`, which `taskset` sets).
 
@@ -343,6 +350,13 @@ Sign-off of the clean control device (`bench/bench_signoff.py`, median of 3, 8 c
 | Extraction Magic (cthresh 0) | 0.26 |
 | Extraction klayout-pex 2.5D | 3.17 |
 | ngspice transient (tt, 3 ns) | 0.16 |
+
+Race tiles (`bench/bench_tile.py --cpus 0,1`, session 5): `rl_and2` built, signed off (kit DRC,
+LVS with both engines, Magic extraction, 4 vectors at tt and ss, pin access) in 22.6 s on 2
+cores. Grading one Lab 3 submission (both tiles, `taskset -c 2,3 omsticks grade --lab 3 --jobs
+2`): 27.7 s, 415 MB; `make lab3` on 2 cores: 30.8 s. Grading the Lab 6 reference on 2 cores
+(`taskset -c 2,3 omsticks grade --lab 6 --jobs 2`, 512 vectors at tt and ss, one ngspice run a
+corner): 603 s, 419 MB.
 
 Compaction (`bench/bench_compact.py`): 7-8 ms per small cell, under 1 s for the largest
 (`rl_wtac`). One nMOS (W = 0.3 um, L = 0.13 um) with two contacts: bounding box of Activ,
