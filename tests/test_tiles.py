@@ -93,6 +93,9 @@ BAD = {
     "term_early.tile": (7, "last tap"),
     "unused.tile": (3, "drive no switch"),
     "columns.tile": (6, "three columns"),
+    "pair_mixed.tile": (6, "one polarity"),
+    "pair_three.tile": (6, "at most two inputs"),
+    "pair_same.tile": (6, "the same input twice"),
 }
 
 
@@ -104,6 +107,13 @@ def test_malformed_description_names_the_place(case):
     assert e.value.line == line and e.value.col >= 1, str(e.value)
     assert words in e.value.msg, str(e.value)
     assert str(e.value).startswith(f"{CASES / case}:{line}:"), str(e.value)
+
+
+def test_two_inputs_share_a_tap():
+    d = desc.parse(ROOT / "tiles" / "rl_capstone" / "rl_capstone.tile")
+    pairs = [str(e) for r in d.races for _, _, e in r.switches() if len(e.pins()) == 2]
+    assert pairs and all("|" in p for p in pairs), pairs
+    assert {n for r in d.races for _, _, e in r.switches() for n, _ in e.pins()} == set(d.inputs)
 
 
 def test_input_with_two_switches_is_refused_by_the_layout(tmp_path):

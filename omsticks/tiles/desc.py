@@ -17,7 +17,8 @@ the entry on the true line T and the entry on the false line F.  An entry is ``.
 switch), an input name (a switch that discharges the line when the input is 1), ``!`` and an
 input name (the input inverted: the switch fires when the input is 0; Rule 1 of the paper
 puts false-line inputs in negative logic) or ``term`` (the termination switch, input always
-1: it must be in the last tap, alone in its row).  The WTAC at the end of the lines gives
+1: it must be in the last tap, alone in its row); two inputs of one polarity may share a tap
+on one line, ``X|Y`` or ``!X|!Y`` (the wired-OR of M-OR1/M-AND1 in one row).  The WTAC at the end of the lines gives
 OUT = 1 when the true line falls first, OUT = 0 when the false line does; OUTB = !OUT.
 
 Cascades (the seed paper's M-AND3 and M-OR3): further race logics follow as
@@ -43,13 +44,28 @@ RESERVED = {"CLK", "OUT", "OUTB", "VDD", "VSS", "term"}
 
 @dataclass(frozen=True)
 class Entry:
-    kind: str          # "none", "in" (fires on 1), "inn" (fires on 0), "term"
+    kind: str          # "none", "in" (fires on 1), "inn" (fires on 0), "term", and the wired-OR of
+                       # two inputs at one tap: "in2" (fires when either is 1), "inn2" (either is 0)
     input: str = ""
     line: int = 0      # file line and column, for messages
     col: int = 0
+    input2: str = ""
 
     def __str__(self) -> str:
-        return {"none": ".", "in": self.input, "inn": "!" + self.input, "term": "term"}[self.kind]
+        return {"none": ".", "in": self.input, "inn": "!" + self.input, "term": "term",
+                "in2": f"{self.input}|{self.input2}", "inn2": f"!{self.input}|!{self.input2}"}[self.kind]
+
+    def pins(self) -> list[tuple[str, str]]:
+        """(input, the switch cell's pin) of each input this entry reads."""
+        if self.kind in ("in", "inn"):
+            return [(self.input, "IN")]
+        if self.kind in ("in2", "inn2"):
+            return [(self.input, "IN1"), (self.input2, "IN2")]
+        return []
+
+    @property
+    def negated(self) -> bool:
+        return self.kind in ("inn", "inn2")
 
 
 @dataclass
@@ -196,14 +212,29 @@ def _entry(path, lineno, col, w, inputs) -> Entry:
         return Entry("none", "", lineno, col)
     if w == "term":
         return Entry("term", "", lineno, col)
-    neg = w.startswith("!")
-    nm = w[1:] if neg else w
     if inputs is None:
         raise InputError(path, lineno, col, "the 'inputs' line must come before [race]")
-    if nm not in inputs:
-        raise InputError(path, lineno, col, f"'{nm}' is not an input (inputs: {' '.join(inputs)}); "
-                                            "an entry is '.', an input, '!input' or 'term'")
-    return Entry("inn" if neg else "in", nm, lineno, col)
+    parts = w.split("|")
+    if len(parts) > 2:
+        raise InputError(path, lineno, col, f"'{w}': at most two inputs share a tap on one line (X|Y)")
+    lits = []
+    for i, part in enumerate(parts):
+        neg = part.startswith("!")
+        nm = part[1:] if neg else part
+        c = col + sum(len(q) + 1 for q in parts[:i])
+        if nm not in inputs:
+            raise InputError(path, lineno, c, f"'{nm}' is not an input (inputs: {' '.join(inputs)}); "
+                                              "an entry is '.', an input, '!input', two of them as X|Y, or 'term'")
+        lits.append((nm, neg, c))
+    if len(lits) == 1:
+        return Entry("inn" if lits[0][1] else "in", lits[0][0], lineno, col)
+    (a, na, _), (b, nb, cb) = lits
+    if na != nb:
+        raise InputError(path, lineno, cb, f"'{w}': the two inputs of one tap have one polarity (X|Y or !X|!Y); "
+                                           "give the other its own tap")
+    if a == b:
+        raise InputError(path, lineno, cb, f"'{w}': the same input twice")
+    return Entry("inn2" if na else "in2", a, lineno, col, b)
 
 
 def _check(d: TileDesc, tap_lines: dict[str, list[int]], input_line: int) -> None:
@@ -226,8 +257,8 @@ def _check(d: TileDesc, tap_lines: dict[str, list[int]], input_line: int) -> Non
                 raise InputError(path, b.line, b.col, f"tap {k} has a switch on both lines: the two would race to a tie "
                                                       "(give them different taps)")
             for e in (a, b):
-                if e.kind in ("in", "inn"):
-                    seen.setdefault(e.input, e)
+                for name, _ in e.pins():
+                    seen.setdefault(name, e)
     unused = [i for i in d.inputs if i not in seen]
     if unused:
         raise InputError(path, input_line, 1, f"input(s) {' '.join(unused)} drive no switch")

@@ -39,7 +39,8 @@ SEP = "rl_sep"             # rails only: rows above a race logic's last tap, the
 LINK = {"first": "rl_lnkw", "and": "rl_lnka", "or": "rl_lnko", "gand": "rl_lnkga", "gor": "rl_lnkgo",
         "out": "rl_lnkout", "cascin": "rl_cascin"}
 CDL_CELL = {False: "rl_cdlu", True: "rl_cdld"}           # by "row flipped"
-CELL_OF = {"in": "rl_inswitch", "inn": "rl_inswitchn", "none": "rl_pass"}
+CELL_OF = {"in": "rl_inswitch", "inn": "rl_inswitchn", "in2": "rl_inswitch2", "inn2": "rl_inswitchn2",
+           "none": "rl_pass"}
 # the termination switch: rl_term's race line leaves at its bottom edge only, so a flipped
 # row (whose bottom is drawn at the top) takes rl_switch, the same nMOS with its line edge to edge
 TERM_CELL = {False: "rl_term", True: "rl_switch"}
@@ -123,11 +124,11 @@ def plan(d: TileDesc, src: CellSource) -> tuple[list[Placed], int]:
     first: dict[str, object] = {}
     for r in d.races:
         for k, ln, e in r.switches():
-            if e.kind in ("in", "inn"):
-                if e.input in first:
-                    raise ToolError(f"{d.path}:{e.line}:{e.col}: input '{e.input}' drives a second switch (first at "
-                                    f"line {first[e.input].line}): the tile layout gives an input one switch, one pin, so far")
-                first[e.input] = e
+            for name, _ in e.pins():
+                if name in first:
+                    raise ToolError(f"{d.path}:{e.line}:{e.col}: input '{name}' drives a second switch (first at "
+                                    f"line {first[name].line}): the tile layout gives an input one switch, one pin, so far")
+                first[name] = e
     wp, wd, ww = src.width(PWR), src.width(CDL_CELL[False]), src.width(WTAC)
     cascade = len(d.races) > 1
     column = [CDL_CELL[True], CLKIN] + ([LINK["cascin"], LINK["and"], LINK["or"]] if cascade else [])
@@ -313,8 +314,8 @@ def build(d: TileDesc, out_gds: str | Path, search: list[Path] | tuple = ()) -> 
                 pins[net] = ("Metal2", _pin_box(src, p, net, t))
         elif p.role in LINES:
             e = d.races[p.lane].taps[p.tap - 1][p.role]
-            if e.kind in ("in", "inn"):
-                pins[e.input] = ("Metal2", _pin_box(src, p, "IN", t))
+            for name, pin in e.pins():
+                pins[name] = ("Metal2", _pin_box(src, p, pin, t))
     missing = [n for n in d.ports if n not in pins]
     if missing:
         raise ToolError(f"{d.name}: no pin shape for {', '.join(missing)}")

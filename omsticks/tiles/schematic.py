@@ -59,7 +59,7 @@ def instances(d: TileDesc) -> list[tuple[str, str, dict[str, str]]]:
                     cell = TERM_CELL[flipped]
                 else:
                     cell = CELL_OF[e.kind]
-                    conn["IN"] = e.input
+                    conn.update({pin: name for name, pin in e.pins()})
                 out.append((f"{p}t{k}{ln.lower()}", cell, conn))
         if n == 1:
             continue

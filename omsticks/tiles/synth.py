@@ -18,8 +18,9 @@ M-OR3: the next CDL starts on 0, a 1 discharges the next true line), so the stag
 ((s1 op s2) op s3) ...  An operator with two terms that each need a cascade of their own cannot
 be written that way: the error names the operator and its column; no circuit is emitted.
 
-The layout holds one switch a line a tap, so the literals of one decision take consecutive
-taps on their line (the same decision: nothing else fires between them).  ``check`` simulates
+A row holds one switch cell a line, which takes one input or two of one polarity
+(``rl_inswitch2``/``rl_inswitchn2``), so the literals of one decision share taps two by two and
+take consecutive taps beyond that (the same decision: nothing else fires between them).  ``check`` simulates
 the placed network switch by switch (which line fires first, by tap) on every input vector
 against the expression.
 """
@@ -135,13 +136,23 @@ def synthesize(text: str, name: str, where: str = "<expression>") -> Network:
 
 
 def place(net: Network) -> list[Placed]:
-    """Taps and lines of every switch, one switch a line a tap, with the rule used."""
+    """Taps and lines of every switch, with the rule used: the literals of one decision two a
+    tap where they have one polarity (a two-input switch cell: X|Y or !X|!Y), else a tap each."""
     out: list[Placed] = []
     for s, st in enumerate(net.stages):
         k = 0
         prev = None
         for di, d in enumerate(st.decisions):
+            shared = False
             for li, v in enumerate(d.lits):
+                if li > 0 and not shared and v.neg == d.lits[li - 1].neg and out and out[-1].tap == k:
+                    shared = True          # the second input of this tap's two-input switch
+                    rule = (f"{'M-OR1' if d.line == 'T' else 'M-AND1'}: the same line as {prev}, the same tap "
+                            "(SE(y) = SE(x): the wired-OR of two inputs in one switch cell)")
+                    out.append(Placed(s, k, d.line, v, rule))
+                    prev, prev_line = v, d.line
+                    continue
+                shared = False
                 k += 1
                 if prev is None:
                     if s == 0:
@@ -150,7 +161,7 @@ def place(net: Network) -> list[Placed]:
                         rule = (f"first input of the cascaded race logic ({_m3(st.op)})")
                 elif li > 0:
                     rule = (f"{'M-OR1' if d.line == 'T' else 'M-AND1'}: the same line as {prev}, the same decision "
-                            "(wired-OR; one tap later, as one row holds one switch a line)")
+                            "(wired-OR; one tap later: a switch cell takes two inputs of one polarity)")
                 else:
                     rule = {("F", "T"): "M-AND2", ("T", "F"): "M-OR2"}[(prev_line, d.line)] + \
                         f": {prev} on the {_line(prev_line)} line, this one on the {_line(d.line)} line, one tap later"
@@ -184,11 +195,12 @@ def description(net: Network) -> str:
     for s, st in enumerate(net.stages):
         head = f"[race {names[s]}]" if s == 0 else f"[race {names[s]} after {names[s - 1]} {st.op}]"
         o += [head, "# tap   T      F"]
+        taps: dict[int, dict[str, list[str]]] = {}
         for p in [p for p in net.placed if p.race == s]:
-            ent = "term" if p.lit is None else str(p.lit)
-            row = {"T": ".", "F": "."}
-            row[p.line] = ent
-            o.append(f"  {p.tap:<5} {row['T']:<6} {row['F']}")
+            taps.setdefault(p.tap, {"T": [], "F": []})[p.line].append("term" if p.lit is None else str(p.lit))
+        for k, row in sorted(taps.items()):
+            t, f = ("|".join(row[ln]) or "." for ln in ("T", "F"))
+            o.append(f"  {k:<5} {t:<6} {f}")
         o.append("")
     return "\n".join(o)
 

@@ -37,7 +37,8 @@ def model(d: TileDesc) -> str:
             ind = "      "
         o += [f"{ind}{r.name}_first_{ln} = {NEVER};" for ln in LINES]
         for k, ln, e in r.switches():
-            cond = {"in": f"{e.input}", "inn": f"!{e.input}", "term": "1'b1"}[e.kind]
+            cond = {"in": f"{e.input}", "inn": f"!{e.input}", "term": "1'b1",
+                    "in2": f"({e.input} || {e.input2})", "inn2": f"(!{e.input} || !{e.input2})"}[e.kind]
             o.append(f"{ind}if ({cond} && {r.name}_first_{ln} > {k}) {r.name}_first_{ln} = {k};   // tap {k}, {ln} line: {e}")
         o.append(f"{ind}{r.name} = ({r.name}_first_T < {r.name}_first_F) ? 1'b1 : "
                  f"({r.name}_first_F < {r.name}_first_T) ? 1'b0 : 1'bx;")

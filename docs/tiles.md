@@ -28,7 +28,9 @@ inputs A B
 
 An entry is `.` (no switch), an input name (a switch that discharges the line at its tap when
 the input is 1), `!` and an input name (the same when the input is 0: Rule 1 of the paper, an
-input on the false line is negative logic) or `term` (the termination switch: always fires).
+input on the false line is negative logic), two inputs of one polarity sharing the tap, `X|Y`
+or `!X|!Y` (the wired-OR of M-OR1/M-AND1 with SE(y) = SE(x), in one switch cell), or `term`
+(the termination switch: always fires).
 The WTAC gives OUT = 1 when the true line falls first, OUT = 0 when the false line does, and
 OUTB = !OUT. The tile's ports are `CLK`, the inputs, `OUT`, `OUTB`, `VDD`, `VSS`.
 
@@ -68,7 +70,8 @@ share a rail. Left to right:
 | lane | `rl_wtac` | the true line's cell, mirrored about y, with its race line on the WTAC's TL track; the false line's cell, plain, on the FL track; `rl_fill` in every gap |
 
 The cell of an entry: an input is `rl_inswitch` (the input and the tap's line in series on the
-race line), `!input` is `rl_inswitchn` (an inverter first), `.` is `rl_pass` (the race line
+race line), `!input` is `rl_inswitchn` (an inverter first), `X|Y` is `rl_inswitch2` and `!X|!Y`
+is `rl_inswitchn2`, `.` is `rl_pass` (the race line
 passing) below the line's last switch and fill above it, `term` is `rl_term` in a plain row
 and `rl_switch` in a flipped row (rl_term's race line leaves at its bottom edge only).
 
@@ -94,8 +97,9 @@ lane's tap rows end in `rl_fille`, whose line stops short of the next lane's CDL
 paper wires the first WTAC to the second race line instead; the AND gives the same function
 without a switch on a race line driven from outside its CDL.
 
-Known limits (for the ROM and the adder): one switch an input, one switch a line a tap (the
-literals of one wired-OR decision take consecutive taps), one chain of cascades (no tree). The
+Known limits (for the ROM and the adder): one switch an input, one switch cell a line a tap
+(two inputs of one polarity at the most; more literals of one wired-OR decision take
+consecutive taps), one chain of cascades (no tree). The
 termination line's Metal2 reaches the tile's top edge when the last row is flipped; tiles are
 placed as macros with a halo.
 
@@ -109,7 +113,9 @@ An OR of inputs and one compound term is "T: the inputs, then the term's list"; 
 inputs and one compound term is "F: the negated inputs (Rule 1), then the term's list"; a
 literal is "T: x, default 0". These are M-OR1/M-OR2 and M-AND1/M-AND2, and the report names
 the rule at each switch. An operator with more compound terms closes the race logic and
-cascades (M-AND3, M-OR3), left to right; one that joins two terms each needing its own cascade
+cascades (M-AND3, M-OR3), left to right. The literals of one decision share a tap two by two
+where they have one polarity (the capstone: `B|C`, `!D|!E`, `!F|!G`, `H|I`: 4 + 3 taps instead of
+6 + 5). An operator that joins two terms each needing its own cascade
 cannot be one chain: the error names the operator and its column and nothing is written.
 `--check` simulates the placed network switch by switch on every input vector against the
 expression (exit 1 on a mismatch). `tests/cases/synth/` holds the expressions the tests place
