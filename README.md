@@ -127,6 +127,7 @@ contradict, the error names the chain of rules that conflict.
 | `rl_term` | termination switch at the race line's far end | slice | |
 | `rl_inswitch` | race tile: input switch, IN and the row's CDL tap CLK in series on the race line (fires on IN = 1) | slice | 6 sites |
 | `rl_inswitchn` | race tile: input switch that fires on IN = 0 (its own inverter makes !IN; an input on the false line) | slice | 9 sites |
+| `rl_inswitch2`, `rl_inswitchn2` | race tile: two inputs at one tap on one line, fires when IN1 or IN2 is 1 (two stacks) / is 0 (a NAND2 before the stack) | slice | 7, 8 sites |
 | `rl_pass` | race tile: a race line passing through a tap row where no switch sits on it (no device) | slice | 2 sites |
 | `rl_fill` | race tile: one site of fill in a tap row, carrying the row's CDL line (no device) | slice | 1 site |
 | `rl_pwr` | race tile: the power column at the left of every row, VDD and VSS Metal2 straps tying the rails of all rows (no device) | slice | 4 sites |
@@ -207,14 +208,15 @@ switch on every input vector against the expression. For the capstone
 M-OR3, M-AND1, M-AND2, M-OR1) in two race logics, and 512 of 512 vectors agree.
 
 The capstone of Lab 6, `tiles/rl_capstone` (`omsticks synth "A·(B + C + D·E) + F·G(H + I)"`:
-two race logics cascaded by M-OR3, the link row below them), measured this session on its
-Magic-extracted netlist (`omsticks tile signoff rl_capstone --corners tt,ss,ff,sf,fs`): 25.92 x
-30.24 um, 98 transistors, DRC and LVS (both engines) clean, all 512 vectors right at tt, ss,
-ff, sf and fs; worst CLK->OUT 1391.8 ps at tt, 2268.1 ps at ss, 910.5 ps at ff; the same
-function mapped by Yosys onto `sg13g2_stdcell` (`make lab6`): 5 cells, 45.36 um2, 253.5 ps at
-typ and 391.5 ps at slow (5 fF load). The race tile is 5.8x slower at slow and 17x larger: on
-docs/unmet.md. A 512-vector run takes 59-65 s a corner with four ngspice runs side by side on
-8 cores.
+two race logics cascaded by M-OR3, the link row below them, two inputs of one polarity a tap:
+`!A`, `B|C`, `!D|!E`, term; `!F|!G`, `H|I`, term), measured this session on its Magic-extracted
+netlist (`omsticks tile signoff rl_capstone --corners tt,ss,ff,sf,fs`): 25.92 x 22.68 um, 78
+transistors, DRC and LVS (both engines) clean, all 512 vectors right at tt, ss, ff, sf and fs;
+worst CLK->OUT 984.8 ps at tt, 1606.5 ps at ss, 646.4 ps at ff. The same function mapped by
+Yosys onto `sg13g2_stdcell` (`make lab6`): 5 cells, 45.36 um2, 253.5 ps at typ and 391.5 ps at
+slow (5 fF load). The race tile is 4.1x slower at slow and 13x larger: on docs/unmet.md. With
+one input a tap (6 + 5 taps, before the two-input switch cells) it was 30.24 um tall and 2268.1
+ps at ss. A 512-vector run takes 178-193 s a corner, five corners side by side on 8 cores.
 
 The cascade (M-AND3/M-OR3) is built as the rules say in effect, not wire for wire: the next
 race logic's CDL starts from the first one's result (an inverter of OUTB for AND, of OUT for
