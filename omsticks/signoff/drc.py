@@ -68,6 +68,10 @@ def parse_lyrdb(paths, limit: int | None = MAX_VIOLATIONS) -> tuple[dict[str, in
 
 # ---------------------------------------------------------------- the wrapper
 
+# what run_drc.py logs when the klayout process it starts dies of a segmentation fault
+CRASH = "returned non-zero exit status 11."
+
+
 def run_drc(gds, top: str, run_dir, cell: str | None = None, mp: int | None = None,
             timeout: float | None = 3600) -> Result:
     """Run the kit's full DRC deck on ``top`` of ``gds``; results in ``run_dir``.
@@ -90,6 +94,16 @@ def run_drc(gds, top: str, run_dir, cell: str | None = None, mp: int | None = No
     assert not any(c.startswith(f) for c in cmd[2:] for f in FORBIDDEN_FLAGS)
     log = run_dir / "drc.log"
     rc, text = run_logged(cmd, log, cwd=run_dir, env=env, timeout=timeout)
+    crashed = ""
+    if rc != 0 and CRASH in text:
+        # KLayout itself died (signal 11, its backtrace in the log) before the deck finished:
+        # no verdict.  It has happened now and then on these machines and not again on the
+        # same input, so the whole deck runs once more; a second crash fails as before
+        crashed = " (KLayout crashed with signal 11 on the first run, log drc_crash.log; this is the rerun)"
+        log.replace(run_dir / "drc_crash.log")
+        for old in run_dir.glob("*.lyrdb"):
+            old.unlink()
+        rc, text = run_logged(cmd, log, cwd=run_dir, env=env, timeout=timeout)
     res = Result(cell=cell or top, step="drc", ok=False, log=log)
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
@@ -107,5 +121,6 @@ def run_drc(gds, top: str, run_dir, cell: str | None = None, mp: int | None = No
         else:
             top_rules = sorted(res.counts.items(), key=lambda kv: -kv[1])
             res.reason = f"{n} violations: " + ", ".join(f"{k} x{v}" for k, v in top_rules[:6])
+    res.reason += crashed
     res.seconds = time.monotonic() - t0
     return res
