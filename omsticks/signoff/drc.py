@@ -96,9 +96,10 @@ def run_drc(gds, top: str, run_dir, cell: str | None = None, mp: int | None = No
     rc, text = run_logged(cmd, log, cwd=run_dir, env=env, timeout=timeout)
     crashed = ""
     if rc != 0 and CRASH in text:
-        # KLayout itself died (signal 11, its backtrace in the log) before the deck finished:
-        # no verdict.  It has happened now and then on these machines and not again on the
-        # same input, so the whole deck runs once more; a second crash fails as before
+        # KLayout itself died (signal 11, its backtrace in the log): no verdict.  Seen here now
+        # and then, in the DeepShapeStore's destructor after the maximal deck had counted its
+        # errors (a crash on the way out, KLayout 0.30.8), and not again on the same input; the
+        # kit's script stops at it, so the whole deck runs once more; a second crash fails
         crashed = " (KLayout crashed with signal 11 on the first run, log drc_crash.log; this is the rerun)"
         log.replace(run_dir / "drc_crash.log")
         for old in run_dir.glob("*.lyrdb"):
