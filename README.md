@@ -422,6 +422,17 @@ keeps the delay element and Lab 2's Monte Carlo measures its corner shift with t
 
 ## Kit and tool behaviours found here
 
+- KLayout 0.30.8 sometimes dies of signal 11 on its way out of the kit's maximal DRC deck
+  (in the deep shape store's destructor, after the deck has counted its errors); `run_drc.py`
+  then exits 1 with an empty report. It happened in about one full sign-off in four this
+  session, never twice in a row on one input: `omsticks.signoff.drc` reruns the whole deck
+  once on that signature and says so in the result (`tests/test_drc_crash.py`).
+- ngspice allows only a few `par()` expressions in `.meas` (more than 99 calls is fatal): the
+  race bench measures charges (`INTEG i(...)`) and multiplies by VDD itself. A 2 ps maximum step
+  over microseconds is slow; with 20 ps the capstone's delays stay within 0.5 % of a 2 ps run,
+  with 100 ps they are 12 % off (the edges of a long inverter chain are not resolved by the
+  step control alone).
+
 - ngspice runs two OpenMP threads whatever `OMP_NUM_THREADS` says; under load their
   spin-waits made a 0.35 s run take 44 s. Every deck's `.spiceinit` adds `set num_threads=1`
   (`omsticks.signoff.spice.write_spiceinit`, used by every ngspice caller; `omsticks.race` had
