@@ -424,8 +424,8 @@ keeps the delay element and Lab 2's Monte Carlo measures its corner shift with t
 
 - KLayout 0.30.8 sometimes dies of signal 11 on its way out of the kit's maximal DRC deck
   (in the deep shape store's destructor, after the deck has counted its errors); `run_drc.py`
-  then exits 1 with an empty report. It happened in about one full sign-off in four this
-  session, never twice in a row on one input: `omsticks.signoff.drc` reruns the whole deck
+  then exits 1 with an empty report. It happened three times this session in about a dozen
+  batch DRC runs of the whole library, never twice in a row on one input: `omsticks.signoff.drc` reruns the whole deck
   once on that signature and says so in the result (`tests/test_drc_crash.py`).
 - ngspice allows only a few `par()` expressions in `.meas` (more than 99 calls is fatal): the
   race bench measures charges (`INTEG i(...)`) and multiplies by VDD itself. A 2 ps maximum step
