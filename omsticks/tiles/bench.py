@@ -39,8 +39,9 @@ def period_ns(taps: int) -> float:
     """The clock period for a tile whose longest trigger path has ``taps`` CDL taps: each half
     (the evaluation, and the precharge in which the CDL falls back tap by tap) holds 0.25 ns a
     tap and 0.4 ns for the WTAC and the link row, rounded up to 0.5 ns, at least
-    ``PERIOD_NS`` / 2.  Measured at ss: rl_and2 (3 taps) 0.60 ns, rl_capstone (11 taps,
-    a cascade) 2.27 ns, against halves of 1.5 and 3.5 ns."""
+    ``PERIOD_NS`` / 2.  Measured worst CLK->OUT at ss: rl_and2 (3 taps) 0.60 ns against a half
+    of 1.5 ns; the capstone in 6 + 5 taps 2.27 ns against 3.5 ns, in 4 + 3 taps 1.61 ns
+    against 2.5 ns."""
     half = max(PERIOD_NS / 2, math.ceil((0.25 * taps + 0.4) * 2) / 2)
     return 2 * half
 

@@ -143,8 +143,8 @@ and `vectors-tt`/`vectors-ss` (`omsticks/tiles/bench.py`; `--corners` adds ff, s
 transient on the extracted tile steps through every input vector, one clock period each (inputs
 change while CLK is low and the lines precharge; CLK rises at mid-period; OUT and OUTB, each
 loaded with 5 fF, are read 50 ps before it falls). The period follows the longest trigger path
-(each half 0.25 ns a tap + 0.4 ns, at least 1 ns: 3 ns for the lab 3 tiles, 7 ns for the
-capstone); many vectors are split over side-by-side ngspice runs; ngspice's step is at most 20
+(each half 0.25 ns a tap + 0.4 ns, at least 1 ns: 3 ns for the lab 3 tiles, 5 ns for the
+capstone's 4 + 3 taps); many vectors are split over side-by-side ngspice runs; ngspice's step is at most 20
 ps (six capstone vectors: delays within 0.5 % of a 2 ps step); both outputs must equal the model run by iverilog, above 90 % or below
 10 % of VDD. Measured per vector: CLK's rise to the falling output, and the energy from VDD
 and from the clock source over one evaluation and the precharge after it. Then pin access:
