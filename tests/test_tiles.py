@@ -8,6 +8,8 @@ Measured properties:
   * the Verilog models give the functions the seed paper's figures name (AND, OR), as
     iverilog runs them, against a model of the plain Boolean function, also run by iverilog;
   * the committed lib/omsticks_tiles.lef equals the one written from the layouts now;
+  * cascades sign off too: an AND cascade (M-AND3: rl_lnka, rl_lnkga) and a chain of three race
+    logics (AND then OR), written by omsticks synth, every step, every vector at tt and ss;
   * negative controls: each malformed description fails with file:line:column and a reason;
     a cell that does not fit the lane is refused naming the tap; the extracted rl_and2 with
     its OUT and OUTB labels swapped (an inverted output) fails LVS and the vector check, and
@@ -212,3 +214,26 @@ def test_lef_pin_off_its_track_fails_pin_access(signed):
     assert good.ok, good.reason
     r = pinaccess.check(lv, view_from_lef(moved, "rl_and2", "slice"), cell="rl_and2")
     assert not r.ok and "pin A" in r.reason, r.reason
+
+
+# cascades other than the capstone's single M-OR3: an AND cascade (rl_lnka, rl_lnkga) and a chain
+# of three race logics, AND then OR; written by omsticks synth from tests/cases/synth/placeable.txt
+CASCADES = {"and_cascade": 2, "chain3": 3}
+
+
+@pytest.mark.parametrize("name", sorted(CASCADES))
+def test_cascade_tiles_sign_off(name, tmp_path):
+    from omsticks.tiles import synth
+    for t in ("klayout", "magic", "netgen", "ngspice", "iverilog"):
+        require_tool(t, "the machine's EDA tools (README: set-up)")
+    rows = dict(line.split(None, 1) for line in (ROOT / "tests" / "cases" / "synth" / "placeable.txt").read_text().splitlines()
+                if line.strip() and not line.startswith("#"))
+    net = synth.synthesize(rows[name].strip(), name)
+    assert len(net.stages) == CASCADES[name]
+    tile, _ = synth.write(net, tmp_path / "src")
+    res, rep = signoff.signoff_tile(tile, tmp_path / "out", jobs=max(2, CPUS), quiet=True)
+    bad = [r.line() for r in res if not r.ok]
+    assert not bad and len(res) == 9, "\n".join(bad) or [r.step for r in res]
+    used = set(rep.cells)
+    ops = {r.op for r in desc.parse(tile).races[1:]}
+    assert {layout.LINK[op] for op in ops} | {layout.LINK["g" + op] for op in ops} <= used, used
