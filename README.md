@@ -359,7 +359,7 @@ LVS with both engines, Magic extraction, 4 vectors at tt and ss, pin access) in 
 cores. Grading one Lab 3 submission (both tiles, `taskset -c 2,3 omsticks grade --lab 3 --jobs
 2`): 27.7 s, 415 MB; `make lab3` on 2 cores: 30.8 s. Grading the Lab 6 reference on 2 cores
 (`taskset -c 2,3 omsticks grade --lab 6 --jobs 2`, 512 vectors at tt and ss, one ngspice run a
-corner): 603 s, 419 MB.
+corner): 428 s (the capstone in 4 + 3 taps; 603 s in 6 + 5 taps), 419 MB.
 
 Compaction (`bench/bench_compact.py`): 7-8 ms per small cell, under 1 s for the largest
 (`rl_wtac`). One nMOS (W = 0.3 um, L = 0.13 um) with two contacts: bounding box of Activ,
