@@ -331,13 +331,14 @@ Rules of the gate:
   clone starts empty; `make clean` removes it; `tests/test_netlists.py` checks a hit equals a
   fresh run and an edited file netlists anew).
 - **Time, measured from a clean clone** (`python3 bench/bench_gate.py --cpus 0,1`: clone,
-  venvs from PyPI, `taskset -c 0,1 bash .ci/run`): **28.8 min on 2 cores** (1728 s, 396 tests
-  passed, commit 408614e, session 5; later commits change docs and docstrings only). An earlier
-  commit of the session (0233bab, the capstone in 6 + 5 taps) took 30.0 min. On 8 cores `make
-  test` takes about 7 min. Slowest on 2 cores: the Liberty regeneration (19 row cells, an arc
-  per input, 3 corners: 1184 s in one worker), the Lab 6 grader on its reference (391 s: the
-  capstone's 512 vectors at tt and ss on its extracted netlist, after DRC and LVS), every
-  cell's sign-off (213 s), the OpenROAD block (170 s).
+  venvs from PyPI, `taskset -c 0,1 bash .ci/run`): **31.0 min on 2 cores** (1857 s, 398 tests
+  passed, commit 3622717, session 5; later commits change README only). Earlier commits of the
+  session: 408614e 28.8 min (396 passed, before the cascade tile tests), 0233bab 30.0 min (the
+  capstone in 6 + 5 taps). On 8 cores `make test` takes about 7 min. Slowest on 2 cores: the
+  Liberty regeneration (19 row cells, an arc per input, 3 corners: 1233 s in one worker), the
+  Lab 6 grader on its reference (450 s: the capstone's 512 vectors at tt and ss on its
+  extracted netlist, after DRC and LVS), every cell's sign-off (194 s), the OpenROAD block
+  (165 s).
 - Tests run with `pytest-xdist --dist loadfile` on `nproc` workers; tests size their own
   pools by the cores the process may use (`os.sched_getaffinity`, which `taskset` sets).
 
