@@ -167,17 +167,6 @@ def _pins(gds, d, n, o, rep):
     return [r]
 
 
-def signoff(names: list[str] | None = None, out: Path = ROOT / "build" / "tiles", jobs: int = 2) -> list[Result]:
-    """Every library tile (or the named ones), tiles one after another, steps in parallel."""
-    from omsticks.signoff.flow import summary
-    t0 = time.monotonic()
-    res = []
-    for p in tile_files(names):
-        res += signoff_tile(p, out, jobs)[0]
-    print(summary(res, time.monotonic() - t0))
-    return res
-
-
 def library_lef(out: Path = ROOT / "build" / "tiles") -> str:
     """The LEF of every library tile (``lib/omsticks_tiles.lef``), built from the descriptions."""
     from omsticks.tiles import desc, layout, schematic
