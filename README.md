@@ -332,7 +332,7 @@ Rules of the gate:
   fresh run and an edited file netlists anew).
 - **Time, measured from a clean clone** (`python3 bench/bench_gate.py --cpus 0,1`: clone,
   venvs from PyPI, `taskset -c 0,1 bash .ci/run`): **31.0 min on 2 cores** (1857 s, 398 tests
-  passed, commit 3622717, session 5; later commits change README only). Earlier commits of the
+  passed, commit 3622717, session 5; later commits change README and remove an unused function). Earlier commits of the
   session: 408614e 28.8 min (396 passed, before the cascade tile tests), 0233bab 30.0 min (the
   capstone in 6 + 5 taps). On 8 cores `make test` takes about 7 min. Slowest on 2 cores: the
   Liberty regeneration (19 row cells, an arc per input, 3 corners: 1233 s in one worker), the
