@@ -1,8 +1,16 @@
 """DRC sign-off: the kit's full KLayout deck (``run_drc.py``), never a rule-dropping flag.
 
-``--no_density`` is the only switch we add (allowed on cells, see the kit notes); the flags
-that skip rules (``--disable_extra_rules``, ``--precheck_drc``, ``--no_feol``, ``--no_beol``,
+``--no_density`` is the only switch we add that concerns rules (allowed on cells, see the kit
+notes); the flags that skip rules (``--disable_extra_rules``, ``--precheck_drc``, ``--no_feol``, ``--no_beol``,
 ``--no_offgrid``, ``--no_angle``, ``--no_recommended``, ``--table``) are never passed.
+
+The deck runs in KLayout's flat mode (``--run_mode=flat``, a choice ``run_drc.py`` offers; the
+same rules, only the engine's way of holding shapes differs).  In its default deep mode KLayout
+0.30.8 died of signal 11 now and then in the deep shape store's destructor at the end of the
+maximal deck (three times in about a dozen batch runs in one session, and twice in a row in a CI
+run, so no verdict); flat mode has no deep shape store, and on the sign-off's batch of every
+cell it took 72 s against deep mode's 134 s (the maximal deck 49 s against 110 s) with the same
+report.  Markers are then all reported in the top cell (``drcbatch`` gives them back by place).
 
 The verdict comes from the ``*.lyrdb`` report(s) the deck writes into ``run_dir``: every
 ``<item>`` is a violation, counted per category.  The exit code is only used to notice a
@@ -68,6 +76,8 @@ def parse_lyrdb(paths, limit: int | None = MAX_VIOLATIONS) -> tuple[dict[str, in
 
 # ---------------------------------------------------------------- the wrapper
 
+# KLayout's engine mode for the deck (see the module docstring)
+RUN_MODE = "flat"
 # what run_drc.py logs when the klayout process it starts dies of a segmentation fault
 CRASH = "returned non-zero exit status 11."
 
@@ -88,7 +98,8 @@ def run_drc(gds, top: str, run_dir, cell: str | None = None, mp: int | None = No
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
-    cmd = [py, script, f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}", "--no_density"]
+    cmd = [py, script, f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}", "--no_density",
+           f"--run_mode={RUN_MODE}"]
     if mp:
         cmd.append(f"--mp={int(mp)}")
     assert not any(c.startswith(f) for c in cmd[2:] for f in FORBIDDEN_FLAGS)
@@ -96,10 +107,10 @@ def run_drc(gds, top: str, run_dir, cell: str | None = None, mp: int | None = No
     rc, text = run_logged(cmd, log, cwd=run_dir, env=env, timeout=timeout)
     crashed = ""
     if rc != 0 and CRASH in text:
-        # KLayout itself died (signal 11, its backtrace in the log): no verdict.  Seen here now
-        # and then, in the DeepShapeStore's destructor after the maximal deck had counted its
-        # errors (a crash on the way out, KLayout 0.30.8), and not again on the same input; the
-        # kit's script stops at it, so the whole deck runs once more; a second crash fails
+        # KLayout itself died (signal 11, its backtrace in the log): no verdict.  Seen here in
+        # deep mode (the DeepShapeStore's destructor at the end of the maximal deck, KLayout
+        # 0.30.8), never on the same input every time; the kit's script stops at it, so the
+        # whole deck runs once more; a second crash fails
         crashed = " (KLayout crashed with signal 11 on the first run, log drc_crash.log; this is the rerun)"
         log.replace(run_dir / "drc_crash.log")
         for old in run_dir.glob("*.lyrdb"):

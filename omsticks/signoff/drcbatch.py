@@ -9,12 +9,13 @@ once on it: the same ``run_drc.py``, whole, ``--no_density``, no rule dropped.
 (read from the rule table at run time: the latch-up distances LU.a/LU.b, the Metal slot
 rules), so no rule can see two placements at once: a tap in one placement never serves an
 nMOS in another, and no spacing or enclosure couples them.  Each marker is given to the
-placement it lies in: the deck runs in deep mode and reports a marker in the cell it lies in,
-so a marker in a placement's own cell belongs to that placement, one in a cell that several
-placements hold (or in a variant of it, ``cell:m0``, which deep mode makes of a cell placed
-mirrored) (a cell alone and its arrays) to each of them, and one in the batch's top
-cell to the placement whose bounding box, grown by half the gap, holds it.  A marker that
-belongs to no placement fails the whole batch (nothing is dropped).
+placement it lies in.  The deck runs in flat mode (``omsticks.signoff.drc.RUN_MODE``) and
+reports every marker in the batch's top cell: it belongs to the placement whose bounding box,
+grown by half the gap, holds it.  Should the deck run in deep mode, which reports a marker in
+the cell it lies in, a marker in a placement's own cell belongs to that placement, one in a
+cell that several placements hold (or in a variant of it, ``cell:m0``, which deep mode makes
+of a cell placed mirrored) to each of them.  A marker that belongs to no placement fails the
+whole batch (nothing is dropped).
 
 ``tests/test_drcbatch.py`` plants an error in every placement of a batch (and a tapless
 nMOS beside a tapped cell for LU.b) and checks that each is reported in its own placement.
@@ -118,11 +119,11 @@ class Batch:
         return top
 
     def owners(self, v: Violation) -> list[Placement]:
-        """The placements a marker belongs to.  The deck runs in deep mode and reports a
-        marker in the cell it lies in, in that cell's coordinates: a marker in the batch's
-        top cell belongs to the placement whose box (grown by half the gap) holds it; one in
-        any other cell belongs to every placement whose hierarchy holds that cell (each of
-        them, checked alone, would report it)."""
+        """The placements a marker belongs to.  A marker in the batch's top cell (all of
+        them in flat mode) belongs to the placement whose box (grown by half the gap) holds
+        it; one in any other cell (deep mode reports a marker in the cell it lies in, in that
+        cell's coordinates) belongs to every placement whose hierarchy holds that cell (each
+        of them, checked alone, would report it)."""
         cell = v.cell.split(":", 1)[0]      # "rl_switch:m0": a variant of the cell by context
         if cell in ("", TOP):
             half = round(gap_um() / self.layout.dbu) // 2

@@ -320,8 +320,9 @@ Rules of the gate:
   cell alone, every abutment array and every tap sandwich in one top cell, 70 um apart (twice
   the largest length among the kit's rules of the layers we draw, read from the rule table:
   no rule can see two placements), runs the whole deck once (`--no_density`, no rule
-  dropped) and gives each marker back to its layout by the cell the deep-mode deck reports it
-  in (or, in the top cell, by position); a marker that belongs to no layout fails the batch.
+  dropped) in KLayout's flat mode and gives each marker back to its layout by position (the
+  flat deck reports every marker in the top cell; a deep-mode marker in a sub-cell would go to
+  every layout holding that cell); a marker that belongs to no layout fails the batch.
   `tests/test_drcbatch.py` plants an M1.b error in every placement and finds each in its own,
   at its place, and an nMOS without a tap beside tapped cells still fails LU.b alone. The
   grader runs a submission's cell and arrays the same way (one DRC run instead of three).
@@ -424,11 +425,16 @@ keeps the delay element and Lab 2's Monte Carlo measures its corner shift with t
 
 ## Kit and tool behaviours found here
 
-- KLayout 0.30.8 sometimes dies of signal 11 on its way out of the kit's maximal DRC deck
-  (in the deep shape store's destructor, after the deck has counted its errors); `run_drc.py`
-  then exits 1 with an empty report. It happened three times this session in about a dozen
-  batch DRC runs of the whole library, never twice in a row on one input: `omsticks.signoff.drc` reruns the whole deck
-  once on that signature and says so in the result (`tests/test_drc_crash.py`).
+- KLayout 0.30.8 sometimes dies of signal 11 on its way out of the kit's maximal DRC deck in
+  its default deep mode (in the deep shape store's destructor, after the deck has counted its
+  errors); `run_drc.py` then exits 1 with an empty report. Session 5 saw it three times in
+  about a dozen batch DRC runs of the whole library, and a CI run saw it twice in a row on one
+  input (the rerun crashed too: no verdict, CI failed). Since session 6 the deck runs with
+  `--run_mode=flat` (a mode `run_drc.py` offers; every rule still runs): no deep shape store,
+  and the sign-off batch of every cell takes 72 s instead of 134 s on an idle 8-core machine
+  (the maximal deck 49 s instead of 110 s), 0 violations both ways; 12 flat runs of that
+  batch, 4 at a time, all ended normally. A signal 11 still reruns the deck once and says so
+  (`tests/test_drc_crash.py`); a second one fails.
 - ngspice allows only a few `par()` expressions in `.meas` (more than 99 calls is fatal): the
   race bench measures charges (`INTEG i(...)`) and multiplies by VDD itself. A 2 ps maximum step
   over microseconds is slow; with 20 ps the capstone's delays stay within 0.5 % of a 2 ps run,
