@@ -1,10 +1,10 @@
 * rl_cdlsp bench (extracted netlist): CIN rises at 200 ps and falls at 700 ps (20 ps edges);
 * COUT carries eight switch gates' worth of load (5 fF, as the rl_cdl bench) and must follow
-* CIN, non-inverted, after one tap delay: the rising delay (the one the race uses) must exceed
-* the 10 ps skew the WTAC is built to resolve and be shorter than rl_cdl's two inverters at the
-* same load would be were it not sized (no upper bound is typed here: the delay is measured and
-* compared by `python -m omsticks.race.cdl`).  The falling edge (the reset, through the single
-* devices) must be complete before the next evaluation at 1.2 ns.
+* CIN, non-inverted, after one tap delay (tdr, the edge the race uses, and tdf > 10 ps: more
+* than the skew the WTAC is built to resolve).  No upper bound: the delay is measured and
+* compared with the other elements by `python -m omsticks.race.cdl`.  Rise and fall differ by
+* design (the reset goes through one finger a stage) and are not compared; the falling edge
+* must be complete before the next evaluation at 1.2 ns.
 * check: vlo < 0.05*vdd
 * check: vhi > 0.95*vdd
 * check: vlo2 < 0.05*vdd
