@@ -16,7 +16,7 @@ L = 0.13 * µ
 W_PT = 0.90 * µ   # true rail's inverter (drives TOUT, the switch gates): 6 pMOS fingers of this
 W_NT = 0.30 * µ   # ... and one narrow nMOS (TOUT falls only at the reset)
 W_PF = 0.30 * µ   # false rail's inverter (drives FOUT, the next true inverter's gate): one narrow pMOS
-W_NF = 0.50 * µ   # ... and 3 nMOS fingers of this
+W_NF = 0.60 * µ   # ... and 3 nMOS fingers of this
 
 PORTS = ("TIN", "FIN", "TOUT", "FOUT", "VDD", "VSS")
 

@@ -20,6 +20,16 @@ delay tt -> ss (nominal models), (b) the mismatch sigma/mean of the tap delay ov
 Carlo samples (one ngspice process per sample with its own ``.option seed``; MOS draws from
 ``mos_ss_mismatch``, rppd draws from ``res_wcs_mismatch``), (c) the tap non-uniformity
 max/min over taps 1..5, (d) the slew at the switch gates.  Writes ``build/lab2/cdl.json``.
+
+The CDL elements (``ELEMENTS``, wired by ``omsticks.race.chain.chain_lines``): ``rl_cdl`` (two
+inverters a tap, as Lab 2 draws it), ``rl_cdlsp`` (a sized pair: first inverter skewed down,
+second up) and ``rl_cdldr`` (a dual-rail line, one inverter a tap), each as a six-tap chain of
+Magic-extracted cells with every tap loaded by ``ELEM_GATES`` extracted rl_switch gates (RL
+tied to VDD), started by an ideal ramp.  At tt, ss, ff, sf and fs (nominal models): the mean
+tap delay over taps 1..5, the unevenness max/min (taps 1..5 and 2..5) and the 10-90 % slew
+at the switch gates; at ss the mismatch sigma/mean of the tap delay (Monte Carlo as above);
+and each element's width in sites.  Written under ``elements`` in the same file.
+
 Every number in it comes from a simulation run here or is read from the kit's files.
 """
 from __future__ import annotations
@@ -34,7 +44,7 @@ import time
 from pathlib import Path
 
 from omsticks import kit
-from omsticks.race import wtac
+from omsticks.race import chain, wtac
 from omsticks.errors import ToolError
 from omsticks.signoff.spice import write_spiceinit
 
@@ -48,6 +58,17 @@ RES_MOD = "resistors_mod.lib"
 RES_SECTION = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}
 SOLVE_TOL = 0.005            # relative: solved rppd tap delay vs rl_cdl's, at tt
 LOAD = "one extracted rl_switch gate (CLK) per tap, its RL tied to VDD"
+ELEMENTS = chain.ELEMENTS   # rl_cdl, rl_cdlsp, rl_cdldr
+ELEM_GATES = 8               # extracted rl_switch gates on every tap of the element chains
+ELEM_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+# largest ngspice step of the element chains: 2 ps gave the tap delays of a 0.5 ps run within
+# 0.05 ps (rl_cdl, rl_cdldr at tt, 8 gates a tap); every study re-runs each element at tt with
+# 0.5 ps and writes the largest difference ("step_check" in cdl.json)
+ELEM_STEP = 2e-12
+STEP_FINE = 0.5e-12
+ELEM_LOAD = f"{ELEM_GATES} extracted rl_switch gates (CLK) per tap, their RL tied to VDD"
+LIGHT_GATES = 1              # also at tt and ss with one gate a tap (the Lab 2 Monte Carlo's load)
+LIGHT_CORNERS = ("tt", "ss")
 MC_SECTIONS = {"rl_cdl": "mos_ss_mismatch (MOS mismatch, agauss per instance)",
                "rppd": "mos_ss_mismatch for the switch loads + res_wcs_mismatch for the resistors"}
 
@@ -99,12 +120,13 @@ def rppd_default_w() -> float:
 
 
 # ----------------------------------------------------------------------------- decks
-def _loads_and_measures(ex, t_end: float) -> list[str]:
+def _loads_and_measures(ex, t_end: float, gates: int = 1, step: float = 0.5e-12) -> list[str]:
     lines = []
     for k in range(1, NTAPS + 1):
-        lines.append(wtac._inst(f"ld{k}", ex["rl_switch"],
-                                {"RL": "VDD", "CLK": f"TAP{k}", "VDD": "VDD", "VSS": "VSS"}))
-    lines.append(f".tran 0.5p {t_end:.6e}")
+        for j in range(gates):
+            lines.append(wtac._inst(f"ld{k}" + (f"_{j}" if gates > 1 else ""), ex["rl_switch"],
+                                    {"RL": "VDD", "CLK": f"TAP{k}", "VDD": "VDD", "VSS": "VSS"}))
+    lines.append(f".tran {step * 1e12:g}p {t_end:.6e}")
     for k in range(0, NTAPS + 1):
         lines.append(f".meas tran t{k} WHEN v(TAP{k})={{vdd/2}} RISE=1")
     for k in range(1, NTAPS + 1):
@@ -121,6 +143,20 @@ def cdl_deck(ex, t_end: float) -> str:
         lines.append(wtac._inst(f"cdl{k}", ex["rl_cdl"], {"CIN": f"TAP{k - 1}", "COUT": f"TAP{k}",
                                                         "VDD": "VDD", "VSS": "VSS"}))
     return "\n".join(lines + _loads_and_measures(ex, t_end)) + "\n"
+
+
+def element_deck(ex, element: str, t_end: float, gates: int = ELEM_GATES, step: float = ELEM_STEP) -> str:
+    """Six extracted ``element`` cells in a chain (``chain.chain_lines``), each tap loaded by
+    ``gates`` rl_switch gates; ``step`` the largest ngspice time step."""
+    body, _ = chain.chain_lines(ex, element, NTAPS, wtac.T_FIRE)
+    lines = [f".include {ex['rl_switch'].netlist}", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"] + body
+    return "\n".join(lines + _loads_and_measures(ex, t_end, gates, step)) + "\n"
+
+
+def element_window(element: str) -> float:
+    """Transient window of a nominal element chain: the chain's bound on its last tap at ss
+    (``chain.chain_lines``) plus 200 ps (``run_line`` doubles it if a tap has not crossed)."""
+    return wtac.T_FIRE + NTAPS * chain.TAP_BOUND_SS[element] + 200e-12
 
 
 def ladder_deck(ex, length: float, section: str, t_end: float) -> str:
@@ -149,6 +185,8 @@ def taps_of(meas: dict) -> dict:
     fs = [sl[k - 1] for k in FIG_TAPS]
     return {"tap_delays_s": d, "slews_s": sl,
             "mean_tap_delay_s": sum(fd) / len(fd),
+            # without tap 1 (driven by the ideal ramp): the steady spacing of a long line
+            "mean_tap_delay_2_5_s": sum(fd[1:]) / len(fd[1:]),
             "nonuniformity": max(fd) / min(fd),
             # without tap 1, whose input is the ideal ramp rather than a tap's own slew
             "nonuniformity_2_5": max(fd[1:]) / min(fd[1:]),
@@ -156,11 +194,16 @@ def taps_of(meas: dict) -> dict:
 
 
 def run_line(ex, line: str, corner: str, run_dir: Path, name: str, length: float | None = None,
-             seed: int | None = None, t_end: float = 2e-9, tries: int = 4) -> dict:
-    """Simulate one line; the window doubles if a tap has not crossed by its end."""
+             seed: int | None = None, t_end: float = 2e-9, tries: int = 4, gates: int | None = None,
+             step: float = ELEM_STEP) -> dict:
+    """Simulate one line; the window doubles if a tap has not crossed by its end.  With
+    ``gates``, ``line`` is a CDL element (``ELEMENTS``) chained by ``chain.chain_lines`` with
+    ``gates`` switch gates a tap; without, the ladder comparison's lines (one gate a tap)."""
     prepare(run_dir)
     for i in range(tries):
-        if line == "rl_cdl":
+        if gates is not None:
+            body = element_deck(ex, line, t_end, gates, step)
+        elif line == "rl_cdl":
             body = cdl_deck(ex, t_end)
         elif line == "rppd":
             body = ladder_deck(ex, length, res_section(corner, seed is not None), t_end)
@@ -257,13 +300,14 @@ def mc_summary(samples: list[dict]) -> dict:
 
 
 def monte_carlo(ex, line: str, corner: str, run_dir: Path, n: int, seed0: int, jobs: int,
-                t_end: float, length: float | None = None) -> tuple[dict, list[str]]:
+                t_end: float, length: float | None = None, gates: int | None = None) -> tuple[dict, list[str]]:
     """n samples, seeds seed0.., ``jobs`` ngspice processes at a time; errors are kept apart."""
     prepare(run_dir)        # once here: run_ngspice would copy .spiceinit from each thread
     got, errors = [], []
 
     def one(seed):
-        return run_line(ex, line, corner, run_dir, f"mc_s{seed}", length=length, seed=seed, t_end=t_end)
+        return run_line(ex, line, corner, run_dir, f"mc_s{seed}", length=length, seed=seed, t_end=t_end,
+                        gates=gates)
 
     with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
         futs = {pool.submit(one, seed0 + i): seed0 + i for i in range(n)}
@@ -297,7 +341,96 @@ def _line(label: str, r: dict) -> str:
             f"max {r['slew_max_s'] * 1e12:.1f} ps, {r['seconds']:.2f} s")
 
 
-def study(samples: int = 100, jobs: int = 2, seed0: int = 1, root: Path = RUNS, say=print) -> dict:
+def element_sites(names=ELEMENTS) -> dict[str, int]:
+    """Each element's width in sites of the slice template (compacted from its stick file)."""
+    from omsticks import catalog
+    from omsticks.layout import compact, template
+    site = template.get("slice").site
+    out = {}
+    for spec in catalog.cells(list(names)):
+        w = compact.compact(spec.dir / f"{spec.name}.stk").width
+        out[spec.name] = round(w / site)
+    return out
+
+
+def elements_study(samples: int, jobs: int, seed0: int, root: Path, say=print,
+                   corners=ELEM_CORNERS, gates: int = ELEM_GATES) -> dict:
+    """The CDL elements compared: nominal chains at every corner, mismatch at ss, width."""
+    t0 = time.monotonic()
+    ex = wtac.extract_all(root, names=("rl_switch",) + ELEMENTS)
+    nom, mcs, errs = {el: {} for el in ELEMENTS}, {}, {}
+    runs = [(el, c, "nominal", ELEM_STEP) for el in ELEMENTS for c in corners]
+    if "tt" in corners:      # the step check: each element at tt again with the fine step
+        runs += [(el, "tt", "nominal_fine", STEP_FINE) for el in ELEMENTS]
+    runs += [(el, c, "light", ELEM_STEP) for el in ELEMENTS for c in LIGHT_CORNERS]
+    with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futs = {k: pool.submit(run_line, ex, k[0], k[1], root / "runs" / f"el_{k[0]}_{k[1]}", k[2],
+                               gates=LIGHT_GATES if k[2] == "light" else gates,
+                               t_end=element_window(k[0]), step=k[3]) for k in runs}
+        got = {k: f.result() for k, f in futs.items()}
+    light = {el: {c: got[(el, c, "light", ELEM_STEP)] for c in LIGHT_CORNERS} for el in ELEMENTS}
+    for el in ELEMENTS:
+        say(f"{el} with {LIGHT_GATES} gate a tap: " + ", ".join(
+            f"{c} mean tap {light[el][c]['mean_tap_delay_s'] * 1e12:.2f} ps (taps 2..5 "
+            f"{light[el][c]['mean_tap_delay_2_5_s'] * 1e12:.2f} ps)" for c in LIGHT_CORNERS))
+    for el in ELEMENTS:
+        for c in corners:
+            nom[el][c] = r = got[(el, c, "nominal", ELEM_STEP)]
+            say(_line(f"{el} {c} nominal, {gates} gates a tap", r))
+    step_check = {}
+    if "tt" in corners:
+        for el in ELEMENTS:
+            f = got[(el, "tt", "nominal_fine", STEP_FINE)]
+            step_check[el] = max(abs(a - b) for a, b in zip(f["tap_delays_s"], nom[el]["tt"]["tap_delays_s"]))
+        say("step check at tt, largest tap-delay difference "
+            f"{ELEM_STEP * 1e12:g} ps vs {STEP_FINE * 1e12:g} ps steps: "
+            + ", ".join(f"{el} {d * 1e12:.3f} ps" for el, d in step_check.items()))
+    if "ss" in corners:
+        for el in ELEMENTS:
+            mcs[el], errs[el] = monte_carlo(ex, el, "ss", root / "runs" / f"el_{el}_ss", samples, seed0, jobs,
+                                            window_for(nom[el]["ss"]), gates=gates)
+            m = mcs[el]
+            say(f"{el} ss MC ({gates} gates a tap): {m['samples']}/{samples} samples ({len(errs[el])} errors), "
+                f"tap sigma/mean {m['tap_sigma_over_mean_mean']:.3%} (max {m['tap_sigma_over_mean_max']:.3%}), "
+                f"mean tap {m['mean_tap_delay_s'] * 1e12:.2f} ps, {m['seconds_per_sample_mean']:.2f} s/sample")
+    sites = element_sites()
+    summary = {}
+    for el in ELEMENTS:
+        s = {"sites": sites[el], "devices": None}
+        for c in corners:
+            r = nom[el][c]
+            s[c] = {"mean_tap_delay_s": r["mean_tap_delay_s"], "mean_tap_delay_2_5_s": r["mean_tap_delay_2_5_s"],
+                    "nonuniformity": r["nonuniformity"],
+                    "nonuniformity_2_5": r["nonuniformity_2_5"], "slew_mean_s": r["slew_mean_s"],
+                    "slew_max_s": r["slew_max_s"]}
+        if el in mcs:
+            s["ss_mismatch_tap_sigma_over_mean"] = mcs[el]["tap_sigma_over_mean_mean"]
+            s["ss_mismatch_tap_sigma_over_mean_max"] = mcs[el]["tap_sigma_over_mean_max"]
+            s["ss_mc_samples"] = mcs[el]["samples"]
+        s["light"] = {c: {"mean_tap_delay_s": light[el][c]["mean_tap_delay_s"],
+                          "mean_tap_delay_2_5_s": light[el][c]["mean_tap_delay_2_5_s"]} for c in LIGHT_CORNERS}
+        s["devices"] = sum(1 for l in Path(ex[el].netlist).read_text().splitlines()
+                           if l[:1] in "Xx" and ("sg13_lv_nmos" in l or "sg13_lv_pmos" in l))
+        summary[el] = s
+    return {"elements": list(ELEMENTS), "gates_per_tap": gates, "load": ELEM_LOAD, "taps": NTAPS,
+            "figure_taps": list(FIG_TAPS), "corners": list(corners), "step_s": ELEM_STEP,
+            "step_check": {"fine_step_s": STEP_FINE, "max_tap_delay_diff_s": step_check},
+            "drive": f"ideal ramp at TAP0 at {wtac.T_FIRE:.3g} s, {wtac.T_EDGE:.3g} s rise "
+                     f"(dual rail: and its complement falling on {chain.F_NODE}0); chain: omsticks.race.chain.chain_lines",
+            "tap_delay": "t50(TAPk) - t50(TAPk-1), rising edge; unevenness: max/min over taps 1..5 (and 2..5); "
+                         "slew: 10-90 % rise time at the switch gates",
+            "netlists": {n: wtac.netlist_digest(ex[n].netlist) for n in ("rl_switch",) + ELEMENTS},
+            "nominal": [{"element": el, "corner": c, **nom[el][c]} for el in ELEMENTS for c in corners],
+            "light_gates_per_tap": LIGHT_GATES,
+            "nominal_light": [{"element": el, "corner": c, **light[el][c]} for el in ELEMENTS for c in LIGHT_CORNERS],
+            "mc_ss": {el: {"models": "mos_ss_mismatch (MOS mismatch, agauss per instance)", **mcs[el],
+                           "errors": errs[el]} for el in mcs},
+            "summary": summary, "samples_asked": samples, "seed0": seed0, "jobs": jobs,
+            "seconds": time.monotonic() - t0}
+
+
+def study(samples: int = 100, jobs: int = 2, seed0: int = 1, root: Path = RUNS, say=print,
+          elements: bool = True, elem_samples: int | None = None) -> dict:
     t0 = time.monotonic()
     ex = wtac.extract_all(root, names=("rl_cdl", "rl_switch"))
     nom = {}
@@ -343,7 +476,21 @@ def study(samples: int = 100, jobs: int = 2, seed0: int = 1, root: Path = RUNS, 
         "seconds": time.monotonic() - t0,
     }
     data["supports"] = verdict(data["spread_ss"])
+    if elements:
+        data["elements"] = elements_study(elem_samples or samples, jobs, seed0, root, say)
+    data["seconds"] = time.monotonic() - t0
     return data
+
+
+def print_elements(el: dict, say=print) -> None:
+    say(f"CDL elements, {el['load']}:")
+    for name, s in el["summary"].items():
+        cs = ", ".join(f"{c} {s[c]['mean_tap_delay_s'] * 1e12:.1f} ps (taps 2..5 {s[c]['mean_tap_delay_2_5_s'] * 1e12:.1f}, "
+                       f"max/min {s[c]['nonuniformity']:.3f}, 2..5 {s[c]['nonuniformity_2_5']:.3f}, "
+                       f"slew {s[c]['slew_max_s'] * 1e12:.1f} ps)" for c in el["corners"])
+        mm = (f"; ss sigma/mean {s['ss_mismatch_tap_sigma_over_mean']:.3%} ({s['ss_mc_samples']} samples)"
+              if "ss_mc_samples" in s else "")
+        say(f"  {name}: {s['sites']} sites, {s['devices']} transistors; {cs}{mm}")
 
 
 def verdict(sp: dict) -> dict:
@@ -362,21 +509,34 @@ def main(argv=None) -> int:
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--out", default=str(OUT / "cdl.json"))
     ap.add_argument("--root", default=str(RUNS), help="folder for extraction and ngspice runs")
+    ap.add_argument("--elem-samples", type=int, default=None,
+                    help="Monte Carlo samples per CDL element at ss (default: --samples)")
+    ap.add_argument("--part", choices=("all", "elements"), default="all",
+                    help="'elements': only the CDL elements, written into the existing --out file "
+                         "(its rppd comparison kept)")
     a = ap.parse_args(argv)
-    if a.samples < 2 or a.jobs < 1:
-        ap.error("--samples must be >= 2 and --jobs >= 1")
+    if a.samples < 2 or a.jobs < 1 or (a.elem_samples is not None and a.elem_samples < 2):
+        ap.error("--samples and --elem-samples must be >= 2 and --jobs >= 1")
+    p = Path(a.out)
     try:
-        data = study(a.samples, a.jobs, a.seed, Path(a.root))
+        if a.part == "elements":
+            if not p.is_file() or "spread_ss" not in json.loads(p.read_text()):
+                print(f"cdlstudy: --part elements writes into {p}, which holds no whole study: run without --part first")
+                return 2
+            data = json.loads(p.read_text())
+            data["elements"] = elements_study(a.elem_samples or a.samples, a.jobs, a.seed, Path(a.root))
+        else:
+            data = study(a.samples, a.jobs, a.seed, Path(a.root), elem_samples=a.elem_samples)
     except ToolError as e:
         print(f"cdlstudy: {e}")
         return 2
+    print_elements(data["elements"])
     for l, s in data["spread_ss"].items():
         print(f"{l} spread at ss: corner shift {s['corner_shift']:+.2%}, mismatch sigma/mean "
               f"{s['mismatch_tap_sigma_over_mean']:.3%}, max/min {s['nonuniformity_ss']:.3f} "
               f"(taps 2..5: {s['nonuniformity_ss_taps_2_5']:.3f}), "
               f"slew max {s['slew_ss_max_s'] * 1e12:.1f} ps")
     print(f"smaller spread at ss: {data['supports']}")
-    p = Path(a.out)
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(json.dumps(data, indent=2) + "\n")
     print(f"wrote {p}")
