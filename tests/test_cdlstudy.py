@@ -114,3 +114,156 @@ def test_json_has_every_figure(study):
         assert sp["mismatch_tap_sigma_over_mean"] > 0
         assert data["seconds_per_sample"][line] > 0
     assert set(data["supports"]) == {"corner_shift", "mismatch", "nonuniformity", "slew"}
+
+
+# ----------------------------------------------------------------------------- CDL elements
+from omsticks.errors import ToolError  # noqa: E402
+from omsticks.race import chain  # noqa: E402
+
+ELEM_PORTS = {"rl_cdl": ["VDD", "VSS", "CIN", "COUT"], "rl_cdlsp": ["VDD", "CIN", "COUT", "VSS"],
+              "rl_cdlcs": ["VDD", "CIN", "COUT", "VSS", "VBN"],
+              "rl_cdldr": ["VDD", "FIN", "TOUT", "TIN", "FOUT", "VSS"]}
+
+
+def _fake_elements(tmp_path):
+    ex = {}
+    for name, ports in ELEM_PORTS.items():
+        p = tmp_path / f"{name}.spice"
+        p.write_text(f".subckt {name} {' '.join(ports)}\n.ends\n")
+        ex[name] = wtac.Extracted(name, p, ports)
+    return ex
+
+
+def test_chain_lines_wire_each_element(tmp_path):
+    ex = _fake_elements(tmp_path)
+    for el in chain.ELEMENTS:
+        lines, bound = chain.chain_lines(ex, el, 4, 400e-12)
+        assert lines[0] == f".include {ex[el].netlist}"
+        assert bound == pytest.approx(400e-12 + 4 * chain.TAP_BOUND_SS[el])
+        # the start: a rising ideal ramp on TAP0 at t_fire (wtac._ramp)
+        assert wtac._ramp("TAP0", 400e-12) in lines
+        insts = [l.split() for l in lines if l.startswith("Xcdl")]
+        assert len(insts) == 4
+        for k, t in enumerate(insts, start=1):
+            net = dict(zip(ex[el].ports, t[1:-1]))
+            assert t[-1] == el and net["VDD"] == "VDD" and net["VSS"] == "VSS"
+            if el in chain.DUAL_RAIL:   # crossed: TOUT = !FIN drives TAPk
+                assert (net["TIN"], net["FIN"], net["TOUT"], net["FOUT"]) == (
+                    f"TAP{k - 1}", f"CDLF{k - 1}", f"TAP{k}", f"CDLF{k}")
+            else:
+                assert (net["CIN"], net["COUT"]) == (f"TAP{k - 1}", f"TAP{k}")
+            if el in chain.BIASED:      # every cell on the one bias node
+                assert net["VBN"] == "CDLBN"
+        falls = [l for l in lines if l.startswith("VCDLF0 ")]
+        assert len(falls) == (1 if el in chain.DUAL_RAIL else 0)
+        biases = [l for l in lines if l.startswith("VCDLBN ")]
+        assert biases == (["VCDLBN CDLBN 0 {vdd}"] if el in chain.BIASED else [])
+    lines, _ = chain.chain_lines(ex, "rl_cdlcs", 2, 400e-12, bias="{0.7*vdd}")
+    assert "VCDLBN CDLBN 0 {0.7*vdd}" in lines
+    # negative controls: an unknown element, one not extracted, no taps
+    with pytest.raises(ToolError, match="unknown CDL element"):
+        chain.chain_lines(ex, "rl_switch", 4, 400e-12)
+    with pytest.raises(ToolError, match="not extracted"):
+        chain.chain_lines({"rl_cdl": ex["rl_cdl"]}, "rl_cdldr", 4, 400e-12)
+    with pytest.raises(ToolError, match="at least one tap"):
+        chain.chain_lines(ex, "rl_cdl", 0, 400e-12)
+
+
+def _tap_check(ex, lines, corner, run_dir, taps, t_fire, t_end, gates=cdlstudy.ELEM_GATES):
+    """Simulate a chain's lines with ``gates`` switch gates a tap; (problems, t50 per tap).
+    A tap must be low before t_fire, high at the end, and cross half VDD after the tap before it."""
+    body = [f".include {ex['rl_switch'].netlist}", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"] + lines
+    for k in range(1, taps + 1):
+        for j in range(gates):
+            body.append(wtac._inst(f"ld{k}_{j}", ex["rl_switch"],
+                                   {"RL": "VDD", "CLK": f"TAP{k}", "VDD": "VDD", "VSS": "VSS"}))
+    body.append(f".tran 2p {t_end:.6e}")
+    for k in range(0, taps + 1):
+        body += [f".meas tran vb{k} FIND v(TAP{k}) AT={t_fire - 1e-12:.6e}",
+                 f".meas tran ve{k} FIND v(TAP{k}) AT={t_end - 1e-12:.6e}",
+                 f".meas tran t{k} WHEN v(TAP{k})={{vdd/2}} CROSS=1"]
+    try:
+        r = wtac.run_ngspice("\n".join(body) + "\n", corner, run_dir, "chain")
+    except ToolError as e:
+        return [f"a tap never crossed half VDD: {str(e)[:200]}"], []
+    m, vdd = r["meas"], r["vdd"]
+    bad = [f"TAP{k} not low before the start" for k in range(taps + 1) if m[f"vb{k}"] > 0.1 * vdd]
+    bad += [f"TAP{k} not high at the end" for k in range(taps + 1) if m[f"ve{k}"] < 0.9 * vdd]
+    t = [m[f"t{k}"] for k in range(taps + 1)]
+    bad += [f"TAP{k} before TAP{k - 1}" for k in range(1, taps + 1) if t[k] <= t[k - 1]]
+    return bad, t
+
+
+@pytest.mark.slow
+def test_elements_compared_at_every_corner(study):
+    data, _ = study
+    el = data["elements"]
+    assert el["elements"] == list(chain.ELEMENTS) and el["gates_per_tap"] == cdlstudy.ELEM_GATES
+    for name in chain.ELEMENTS:
+        s = el["summary"][name]
+        assert s["sites"] > 0 and s["devices"] >= 4
+        for c in cdlstudy.ELEM_CORNERS:
+            f = s[c]
+            assert 1e-12 < f["mean_tap_delay_s"] < 1e-9 and f["nonuniformity"] >= 1 and f["slew_max_s"] > 0
+        # ss is the slow corner and ff the fast one for every element
+        assert s["ff"]["mean_tap_delay_s"] < s["tt"]["mean_tap_delay_s"] < s["ss"]["mean_tap_delay_s"]
+        # a lighter load is faster
+        assert s["light"]["tt"]["mean_tap_delay_s"] < s["tt"]["mean_tap_delay_s"]
+        mc = el["mc_ss"][name]
+        assert mc["samples"] == 4 and not mc["errors"] and s["ss_mismatch_tap_sigma_over_mean"] > 0
+        # the 2 ps step agrees with the 0.5 ps one
+        assert el["step_check"]["max_tap_delay_diff_s"][name] < 0.5e-12
+    # the sized pair beats rl_cdl at the switch load, and one inverter a tap beats both
+    tt = {n: el["summary"][n]["tt"]["mean_tap_delay_s"] for n in chain.ELEMENTS}
+    assert tt["rl_cdldr"] < tt["rl_cdlsp"] < tt["rl_cdl"]
+    # the bias sets rl_cdlcs's delay: longer at every lower VBN, at tt and ss
+    sw = el["bias_sweep"]["elements"]["rl_cdlcs"]
+    for c in ("tt", "ss"):
+        pts = sw[c]
+        assert [p["vbn_over_vdd"] for p in pts] == sorted((p["vbn_over_vdd"] for p in pts), reverse=True)
+        d = [p["mean_tap_delay_s"] for p in pts]
+        assert all(b > a for a, b in zip(d, d[1:])), (c, d)
+        assert d[0] == pytest.approx(el["summary"]["rl_cdlcs"][c]["mean_tap_delay_s"])
+
+
+@pytest.mark.slow
+def test_chain_lines_rise_in_order_with_the_study_delay(study, tmp_path):
+    data, d = study
+    ex = wtac.extract_all(d, names=("rl_switch",) + chain.ELEMENTS)
+    taps, t_fire = cdlstudy.NTAPS, wtac.T_FIRE
+    for el in chain.ELEMENTS:
+        lines, bound = chain.chain_lines(ex, el, taps, t_fire)
+        bad, t = _tap_check(ex, lines, "tt", tmp_path / f"{el}_tt", taps, t_fire, bound + 200e-12)
+        assert not bad, (el, bad)
+        mean = (t[5] - t[0]) / 5          # taps 1..5, as the study's figure
+        want = data["elements"]["summary"][el]["tt"]["mean_tap_delay_s"]
+        assert abs(mean / want - 1) <= 0.10, (el, mean, want)
+        # the bound on the last tap holds at ss, and is not loose by more than 3x
+        bad, t = _tap_check(ex, lines, "ss", tmp_path / f"{el}_ss", taps, t_fire, bound + 200e-12)
+        assert not bad, (el, bad)
+        assert t[taps] < bound and bound - t_fire < 3 * (t[taps] - t_fire), (el, t[taps], bound)
+
+
+@pytest.mark.slow
+def test_tap_check_catches_a_miswired_chain_and_a_falling_tap(study, tmp_path):
+    _, d = study
+    ex = wtac.extract_all(d, names=("rl_switch", "rl_cdl", "rl_cdldr"))
+    taps, t_fire = 3, wtac.T_FIRE
+    # the dual rail uncrossed (TIN and FIN swapped): TOUT = !TIN, the taps alternate
+    lines, bound = chain.chain_lines(ex, "rl_cdldr", taps, t_fire)
+    p = ex["rl_cdldr"].ports
+    swapped = []
+    for l in lines:
+        if l.startswith("Xcdl"):
+            t = l.split()
+            i, j = p.index("TIN") + 1, p.index("FIN") + 1
+            t[i], t[j] = t[j], t[i]
+            l = " ".join(t)
+        swapped.append(l)
+    bad, _ = _tap_check(ex, swapped, "tt", tmp_path / "uncrossed", taps, t_fire, bound + 200e-12)
+    assert bad, "an uncrossed dual-rail chain passed"
+    # a single-rail chain started by a falling edge: every tap falls
+    lines, bound = chain.chain_lines(ex, "rl_cdl", taps, t_fire)
+    lines = [chain._fall("TAP0", t_fire) if l.startswith("VTAP0 ") else l for l in lines]
+    bad, _ = _tap_check(ex, lines, "tt", tmp_path / "falling", taps, t_fire, bound + 200e-12)
+    assert bad and any("not low before" in b for b in bad), bad

@@ -23,7 +23,9 @@ max/min over taps 1..5, (d) the slew at the switch gates.  Writes ``build/lab2/c
 
 The CDL elements (``ELEMENTS``, wired by ``omsticks.race.chain.chain_lines``): ``rl_cdl`` (two
 inverters a tap, as Lab 2 draws it), ``rl_cdlsp`` (a sized pair: first inverter skewed down,
-second up) and ``rl_cdldr`` (a dual-rail line, one inverter a tap), each as a six-tap chain of
+second up), ``rl_cdlcs`` (the pair with a current-starved first inverter, its delay set by the
+bias VBN; at VBN = VDD, and over ``BIAS_SWEEP`` at tt and ss) and ``rl_cdldr`` (a dual-rail
+line, one inverter a tap), each as a six-tap chain of
 Magic-extracted cells with every tap loaded by ``ELEM_GATES`` extracted rl_switch gates (RL
 tied to VDD), started by an ideal ramp.  At tt, ss, ff, sf and fs (nominal models): the mean
 tap delay over taps 1..5, the unevenness max/min (taps 1..5 and 2..5) and the 10-90 % slew
@@ -67,6 +69,7 @@ ELEM_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 ELEM_STEP = 2e-12
 STEP_FINE = 0.5e-12
 ELEM_LOAD = f"{ELEM_GATES} extracted rl_switch gates (CLK) per tap, their RL tied to VDD"
+BIAS_SWEEP = (1.0, 0.85, 0.7, 0.6)    # rl_cdlcs: VBN as fractions of the corner's VDD
 LIGHT_GATES = 1              # also at tt and ss with one gate a tap (the Lab 2 Monte Carlo's load)
 LIGHT_CORNERS = ("tt", "ss")
 MC_SECTIONS = {"rl_cdl": "mos_ss_mismatch (MOS mismatch, agauss per instance)",
@@ -145,10 +148,11 @@ def cdl_deck(ex, t_end: float) -> str:
     return "\n".join(lines + _loads_and_measures(ex, t_end)) + "\n"
 
 
-def element_deck(ex, element: str, t_end: float, gates: int = ELEM_GATES, step: float = ELEM_STEP) -> str:
+def element_deck(ex, element: str, t_end: float, gates: int = ELEM_GATES, step: float = ELEM_STEP,
+                 bias: str = chain.BIAS_DEFAULT) -> str:
     """Six extracted ``element`` cells in a chain (``chain.chain_lines``), each tap loaded by
-    ``gates`` rl_switch gates; ``step`` the largest ngspice time step."""
-    body, _ = chain.chain_lines(ex, element, NTAPS, wtac.T_FIRE)
+    ``gates`` rl_switch gates; ``step`` the largest ngspice time step; ``bias`` rl_cdlcs's VBN."""
+    body, _ = chain.chain_lines(ex, element, NTAPS, wtac.T_FIRE, bias=bias)
     lines = [f".include {ex['rl_switch'].netlist}", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"] + body
     return "\n".join(lines + _loads_and_measures(ex, t_end, gates, step)) + "\n"
 
@@ -195,14 +199,14 @@ def taps_of(meas: dict) -> dict:
 
 def run_line(ex, line: str, corner: str, run_dir: Path, name: str, length: float | None = None,
              seed: int | None = None, t_end: float = 2e-9, tries: int = 4, gates: int | None = None,
-             step: float = ELEM_STEP) -> dict:
+             step: float = ELEM_STEP, bias: str = chain.BIAS_DEFAULT) -> dict:
     """Simulate one line; the window doubles if a tap has not crossed by its end.  With
     ``gates``, ``line`` is a CDL element (``ELEMENTS``) chained by ``chain.chain_lines`` with
     ``gates`` switch gates a tap; without, the ladder comparison's lines (one gate a tap)."""
     prepare(run_dir)
     for i in range(tries):
         if gates is not None:
-            body = element_deck(ex, line, t_end, gates, step)
+            body = element_deck(ex, line, t_end, gates, step, bias)
         elif line == "rl_cdl":
             body = cdl_deck(ex, t_end)
         elif line == "rppd":
@@ -363,11 +367,35 @@ def elements_study(samples: int, jobs: int, seed0: int, root: Path, say=print,
     if "tt" in corners:      # the step check: each element at tt again with the fine step
         runs += [(el, "tt", "nominal_fine", STEP_FINE) for el in ELEMENTS]
     runs += [(el, c, "light", ELEM_STEP) for el in ELEMENTS for c in LIGHT_CORNERS]
+    sweep = [f for f in BIAS_SWEEP if f != 1.0]
+    runs += [(el, c, f"bias{f:g}", ELEM_STEP) for el in chain.BIASED if el in ELEMENTS
+             for c in LIGHT_CORNERS for f in sweep]
+
+    def one(k):
+        el, c, name, step = k
+        bias = f"{{{name[4:]}*vdd}}" if name.startswith("bias") else chain.BIAS_DEFAULT
+        # a starved chain is slower: the window grows with the bias's delay (run_line doubles it)
+        t_end = element_window(el) * (3 if name.startswith("bias") else 1)
+        return run_line(ex, el, c, root / "runs" / f"el_{el}_{c}", name, gates=LIGHT_GATES if name == "light" else gates,
+                        t_end=t_end, step=step, bias=bias)
+
     with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futs = {k: pool.submit(run_line, ex, k[0], k[1], root / "runs" / f"el_{k[0]}_{k[1]}", k[2],
-                               gates=LIGHT_GATES if k[2] == "light" else gates,
-                               t_end=element_window(k[0]), step=k[3]) for k in runs}
+        futs = {k: pool.submit(one, k) for k in runs}
         got = {k: f.result() for k, f in futs.items()}
+    bias_sweep = {}
+    for el in (e for e in ELEMENTS if e in chain.BIASED):
+        bias_sweep[el] = {}
+        for c in LIGHT_CORNERS:
+            pts = []
+            for f in BIAS_SWEEP:
+                r = got[(el, c, "nominal", ELEM_STEP)] if f == 1.0 else got[(el, c, f"bias{f:g}", ELEM_STEP)]
+                pts.append({"vbn_over_vdd": f, "mean_tap_delay_s": r["mean_tap_delay_s"],
+                            "mean_tap_delay_2_5_s": r["mean_tap_delay_2_5_s"], "nonuniformity": r["nonuniformity"],
+                            "slew_max_s": r["slew_max_s"]})
+            bias_sweep[el][c] = pts
+            say(f"{el} {c} over VBN/VDD: " + ", ".join(
+                f"{p['vbn_over_vdd']:g}: {p['mean_tap_delay_s'] * 1e12:.1f} ps (slew {p['slew_max_s'] * 1e12:.0f} ps)"
+                for p in pts))
     light = {el: {c: got[(el, c, "light", ELEM_STEP)] for c in LIGHT_CORNERS} for el in ELEMENTS}
     for el in ELEMENTS:
         say(f"{el} with {LIGHT_GATES} gate a tap: " + ", ".join(
@@ -421,6 +449,8 @@ def elements_study(samples: int, jobs: int, seed0: int, root: Path, say=print,
                          "slew: 10-90 % rise time at the switch gates",
             "netlists": {n: wtac.netlist_digest(ex[n].netlist) for n in ("rl_switch",) + ELEMENTS},
             "nominal": [{"element": el, "corner": c, **nom[el][c]} for el in ELEMENTS for c in corners],
+            "bias_sweep": {"corners": list(LIGHT_CORNERS), "vbn_over_vdd": list(BIAS_SWEEP),
+                           "gates_per_tap": gates, "elements": bias_sweep},
             "light_gates_per_tap": LIGHT_GATES,
             "nominal_light": [{"element": el, "corner": c, **light[el][c]} for el in ELEMENTS for c in LIGHT_CORNERS],
             "mc_ss": {el: {"models": "mos_ss_mismatch (MOS mismatch, agauss per instance)", **mcs[el],

@@ -13,6 +13,9 @@ Elements (``ELEMENTS``):
 
 * ``rl_cdl``, ``rl_cdlsp``: one cell a tap, ``CIN`` -> ``COUT`` non-inverted (two inverters
   a tap: rl_cdl as drawn for Lab 2, rl_cdlsp sized for a row of switch gates).
+* ``rl_cdlcs``: as rl_cdlsp with a current-starved first inverter, its delay set by the bias
+  ``VBN``: every cell's VBN on the node ``CDLBN``, held by an ideal source at ``bias`` (an
+  ngspice expression, VDD by default: the shortest delay).
 * ``rl_cdldr``: a dual-rail line, one inverter a tap.  Cell k takes ``TIN`` = ``TAP<k-1>`` and
   ``FIN`` = ``CDLF<k-1>`` and drives ``TOUT`` = ``TAP<k>`` = !``FIN`` and ``FOUT`` = ``CDLF<k>``
   = !``TIN``.  ``CDLF0`` is the complement of the start: an ideal ramp falling at ``t_fire``
@@ -25,13 +28,17 @@ from omsticks.errors import ToolError
 from omsticks.race import wtac
 
 # Bound on one tap's delay at ss (1.08 V, 125 C) with up to 8 extracted rl_switch gates on the
-# tap: about twice the ss tap each element measures in ``python -m omsticks.race.cdl``
+# tap: 1.6-2.3 times the ss tap each element measures in ``python -m omsticks.race.cdl``
 # (build/lab2/cdl.json; tests/test_cdlstudy.py checks every bound against a run of the
 # chain at ss with 8 gates a tap, and that it is not more than three times the delay).
-TAP_BOUND_SS = {"rl_cdl": 400e-12, "rl_cdlsp": 150e-12, "rl_cdldr": 80e-12}
+# rl_cdlcs: at its default bias (VBN = VDD).
+TAP_BOUND_SS = {"rl_cdl": 400e-12, "rl_cdlsp": 150e-12, "rl_cdlcs": 300e-12, "rl_cdldr": 80e-12}
 ELEMENTS = tuple(TAP_BOUND_SS)
 DUAL_RAIL = {"rl_cdldr"}
+BIASED = {"rl_cdlcs"}
 F_NODE = "CDLF"          # the false rail's nodes of a dual-rail chain: CDLF0..CDLF<taps>
+BIAS_NODE = "CDLBN"      # the bias of a current-starved chain
+BIAS_DEFAULT = "{vdd}"
 
 
 def _fall(node: str, t0: float, vdd_expr: str = "{vdd}") -> str:
@@ -39,10 +46,12 @@ def _fall(node: str, t0: float, vdd_expr: str = "{vdd}") -> str:
     return f"V{node} {node} 0 PWL(0 {vdd_expr} {t0:.6e} {vdd_expr} {t0 + wtac.T_EDGE:.6e} 0)"
 
 
-def chain_lines(ex: dict, element: str, taps: int, t_fire: float) -> tuple[list[str], float]:
+def chain_lines(ex: dict, element: str, taps: int, t_fire: float, *,
+                bias: str = BIAS_DEFAULT) -> tuple[list[str], float]:
     """ngspice lines driving TAP1..TAP<taps> (rising) from a chain of extracted ``element``
     cells started by an ideal ramp on TAP0 at ``t_fire``; and a bound on the time of the last
-    tap's rising edge at ss (``t_fire`` + ``taps`` x ``TAP_BOUND_SS[element]``)."""
+    tap's rising edge at ss (``t_fire`` + ``taps`` x ``TAP_BOUND_SS[element]``; for rl_cdlcs at
+    the default bias).  ``bias``: VBN of a current-starved chain (ignored by the others)."""
     if element not in TAP_BOUND_SS:
         raise ToolError(f"unknown CDL element '{element}' (one of {', '.join(ELEMENTS)})")
     if element not in ex:
@@ -58,7 +67,11 @@ def chain_lines(ex: dict, element: str, taps: int, t_fire: float) -> tuple[list[
                                                    "TOUT": f"TAP{k}", "FOUT": f"{F_NODE}{k}",
                                                    "VDD": "VDD", "VSS": "VSS"}))
     else:
+        extra = {}
+        if element in BIASED:
+            lines.append(f"V{BIAS_NODE} {BIAS_NODE} 0 {bias}")
+            extra = {"VBN": BIAS_NODE}
         for k in range(1, taps + 1):
             lines.append(wtac._inst(f"cdl{k}", e, {"CIN": f"TAP{k - 1}", "COUT": f"TAP{k}",
-                                                   "VDD": "VDD", "VSS": "VSS"}))
+                                                   "VDD": "VDD", "VSS": "VSS", **extra}))
     return lines, t_fire + taps * TAP_BOUND_SS[element]
