@@ -17,6 +17,31 @@ from omsticks.signoff.spice import CORNERS  # noqa: E402
 BUILD = ROOT / "build" / "lab2"
 
 
+def elements_section(cdl: dict) -> str:
+    """The CDL elements compared (cdl.json "elements"), or a line saying they were not run."""
+    el = cdl.get("elements")
+    if not el:
+        return "(cdl.json holds no CDL element comparison: run `python -m omsticks.race.cdl`.)"
+    rows = []
+    for name in el["elements"]:
+        s = el["summary"][name]
+        cells = " | ".join(f"{s[c]['mean_tap_delay_s'] * 1e12:.1f} / {s[c]['nonuniformity_2_5']:.2f} / "
+                           f"{s[c]['slew_max_s'] * 1e12:.0f}" for c in el["corners"])
+        mm = (f"{s['ss_mismatch_tap_sigma_over_mean'] * 100:.2f} % ({s['ss_mc_samples']})"
+              if "ss_mc_samples" in s else "-")
+        rows.append(f"| {name} | {s['sites']} | {cells} | {mm} |")
+    head = "| element | sites | " + " | ".join(el["corners"]) + " | ss sigma/mean (samples) |"
+    sep = "|---|---|" + "---|" * len(el["corners"]) + "---|"
+    sweep = []
+    for name, by in el.get("bias_sweep", {}).get("elements", {}).items():
+        for c, pts in by.items():
+            sweep.append(f"{name} at {c}, tap delay over VBN/VDD: " + ", ".join(
+                f"{p['vbn_over_vdd']:g}: {p['mean_tap_delay_s'] * 1e12:.0f} ps" for p in pts) + ".")
+    return (f"Six-tap chains of extracted elements, each tap loaded by {el['load']}; each cell: mean tap "
+            f"delay over taps 1-5 (ps) / max/min over taps 2-5 / slowest 10-90 % slew at the gates (ps).\n\n"
+            + head + "\n" + sep + "\n" + "\n".join(rows) + "\n\n" + " ".join(sweep))
+
+
 def main(out: str) -> int:
     lab = tomllib.loads((HERE / "lab.toml").read_text())
     sk = BUILD / "skew.json"
@@ -65,6 +90,8 @@ def main(out: str) -> int:
         crow.append(f"| {line} | {nom['tt']['mean_tap_delay_s'] * 1e12:.1f} | {nom['ss']['mean_tap_delay_s'] * 1e12:.1f} "
                     f"| {sp['corner_shift'] * 100:+.1f} % | {sp['mismatch_tap_sigma_over_mean'] * 100:.2f} % ({mcx['samples']}) "
                     f"| {sp['nonuniformity_ss']:.2f} | {sp['nonuniformity_ss_taps_2_5']:.2f} | {sp['slew_ss_mean_s'] * 1e12:.0f} |")
+    elem = elements_section(cdl)
+
     def ss_tap(line):
         return next(n["mean_tap_delay_s"] for n in cdl["nominal"] if n["line"] == line and n["corner"] == "ss")
 
@@ -75,7 +102,7 @@ def main(out: str) -> int:
         cell=lab["cell"], title=lab["title"], pad=s["pad_switches_per_line"], window_ps=s["window_s"] * 1e12,
         skew_rows="\n".join(rows), mc_rows="\n".join(mrows), samples_note=note, plot=plot,
         step_rows="\n".join(checks) or "| (no step check in mc.json) |||||||", mc_timing=timing,
-        cdl_rows="\n".join(crow), rppd_len=cdl["rppd"]["length_m"] * 1e6, rppd_w=cdl["rppd"]["w_m"] * 1e6,
+        cdl_rows="\n".join(crow), elements=elem, rppd_len=cdl["rppd"]["length_m"] * 1e6, rppd_w=cdl["rppd"]["w_m"] * 1e6,
         rppd_level=cdl["rppd"]["level"],
         lad_nu25=cdl["spread_ss"]["rppd"]["nonuniformity_ss_taps_2_5"],
         lad_slew_ratio=cdl["spread_ss"]["rppd"]["slew_ss_mean_s"] / ss_tap("rppd"),
