@@ -73,7 +73,7 @@ reads every import, lazy ones too, and fails on any circle).
 | `omsticks/views/` | `pins.py` (a cell's pins and metal from its layout or LEF), `lef.py`, `liberty.py` (characterisation), `functions.py` (what each row cell computes), `verilog.py`, `compare.py` (against `sg13g2_stdcell`), `stdmap.py` (an expression mapped by Yosys onto `sg13g2_stdcell`: cells, area, OpenSTA delay at typ and slow, checked on every vector) |
 | `omsticks/tiles/` | race tiles ([docs/tiles.md](docs/tiles.md)): `desc.py` (tile descriptions), `layout.py` (slice cells abutted into a tile), `schematic.py` (hdl21 from the description), `verilog.py` (the race as Verilog), `bench.py` (every vector on the extracted tile), `signoff.py` (`omsticks tile`), `synth.py` (`omsticks synth`: an expression to a tile by the six rules) |
 | `omsticks/expr.py` | the one Boolean-expression parser (`A·(B + C) + !D`), shared by synthesis and the standard-cell mapping |
-| `omsticks/race/` | race-circuit simulations on extracted cells: `wtac.py` (extraction, skew deck and search), `mc.py` (mismatch Monte Carlo), `cdl.py` (CDL element study), `python -m omsticks.race` |
+| `omsticks/race/` | race-circuit simulations on extracted cells: `wtac.py` (extraction, skew deck and search), `mc.py` (mismatch Monte Carlo), `chain.py` (a chain of extracted CDL elements as ngspice lines: `chain_lines`), `cdl.py` (CDL element study), `python -m omsticks.race` |
 | `omsticks/labs/` | `lab.py` (`labs/labN/lab.toml` as data), `intake.py` (submission files, schematic screening), `checks.py` (one function per graded check), `grade.py` (runs and scores them), `datasheet.py` (page and picture), `tilegrade.py`, `tilefunc.py`, `tilesheet.py` (tile labs: grader, function check, datasheet), `cli.py` |
 | `cells/<name>/` | one cell: `<name>.stk`, `<name>_sch.py` (hdl21), `<name>_tb.sp`, `cell.toml` |
 | `tiles/<name>/` | one race tile: `<name>.tile` (the description; everything else is generated) |
@@ -124,6 +124,9 @@ contradict, the error names the chain of rules that conflict.
 | `rl_switch` | Lab 1: a clock-gated nMOS on a race line (a ROM bit) | slice | 4 sites |
 | `rl_wtac` | Lab 2: winner-take-all circuit (precharge, cross-coupled pair, keepers) | slice | see `omsticks compact` |
 | `rl_cdl` | clock distribution line tap delay (two inverters) | slice | |
+| `rl_cdlsp` | CDL tap as a sized pair of inverters (first skewed down, second up: six pMOS fingers into the switch gates) | slice | 15 sites |
+| `rl_cdlcs` | CDL tap whose delay the bias VBN sets (current-starved first inverter, `rl_cdlsp`'s second; VBN on a Metal2 track edge to edge) | slice | 15 sites |
+| `rl_cdldr` | dual-rail CDL tap, one inverter a tap: TOUT = !FIN, FOUT = !TIN (true inverter skewed up, false down) | slice | 15 sites |
 | `rl_term` | termination switch at the race line's far end | slice | |
 | `rl_inswitch` | race tile: input switch, IN and the row's CDL tap CLK in series on the race line (fires on IN = 1) | slice | 6 sites |
 | `rl_inswitchn` | race tile: input switch that fires on IN = 0 (its own inverter makes !IN; an input on the false line) | slice | 9 sites |
@@ -422,6 +425,59 @@ matches better (sigma/mean 0.83 % against 2.42 % a tap), but its taps 2-5 differ
 (rl_cdl 1.001x) and its switch-gate edges take 891 ps (rl_cdl 83 ps), more than ten times
 its tap delay. Even spacing and sharp gate edges are what the race needs, so the library
 keeps the delay element and Lab 2's Monte Carlo measures its corner shift with the chain.
+
+### CDL elements (issue 15, "A faster race that is still right")
+
+The race is only as fast as its CDL, so three more elements sit beside `rl_cdl` (the tiles
+still use `rl_cdlu`/`rl_cdld`): `rl_cdlsp`, a sized pair (the first inverter skewed down, three
+nMOS fingers; the second skewed up, six pMOS fingers of 0.9 um into the switch gates);
+`rl_cdlcs`, the same pair with its first pull-down starved by a bias VBN, so that VBN sets the
+delay; and `rl_cdldr`, a dual-rail line of one inverter a tap: TOUT = !FIN, FOUT = !TIN, so
+that a chain started by CLK rising on TAP0 and its complement falling on the false rail has
+every true tap rise one inverter delay after the one before, alternately the true inverter's
+pull-up (six pMOS fingers) and the false inverter's pull-down (three nMOS fingers of 0.6 um,
+sized so that the two are even at tt and ss). Each signs off (`omsticks signoff rl_cdlsp
+rl_cdlcs rl_cdldr --jobs 2`: kit DRC alone and in 1x8/8x1 arrays, LVS with both engines, bench
+on the Magic extraction at tt and ss, XOR) and the slice any-neighbour array with them is clean
+(`make abut KIND=slice`, 0 violations). `omsticks.race.chain.chain_lines(ex, element, taps,
+t_fire)` is the one function that wires a chain of extracted elements into ngspice lines
+driving TAP1..TAPn (and bounds the last tap at ss); the study and its tests use it.
+
+Measured by `python -m omsticks.race.cdl --samples 100 --elem-samples 250 --jobs 2` (issue 15,
+on 2 cores, 1591 s; build/lab2/cdl.json "elements"): six-tap chains of Magic-extracted
+elements, every tap loaded by 8 extracted `rl_switch` gates (RL tied to VDD), started by an
+ideal 20 ps ramp; mean tap delay over taps 1-5, max/min of the tap delays 2-5, slowest 10-90 %
+rise at the gates, at nominal tt, ss, ff, sf, fs; mismatch sigma/mean of a tap's delay at ss
+(250 `mos_ss_mismatch` samples each, one ngspice process and seed a sample, mean over taps 1-5,
+largest tap in brackets). ngspice step 2 ps: a 0.5 ps run at tt differs by at most 0.21 ps.
+
+| element | sites | tt: tap ps / max/min / slew ps | ss | ff | sf | fs | ss sigma/mean |
+|---|---:|---|---|---|---|---|---|
+| `rl_cdl` | 9 | 112.9 / 1.000 / 119 | 179.8 / 1.001 / 177 | 73.1 / 1.001 / 79 | 108.0 / 1.000 / 105 | 117.3 / 1.000 / 130 | 2.35 % (2.59 %) |
+| `rl_cdlsp` | 15 | 47.0 / 1.002 / 31 | 74.1 / 1.002 / 46 | 31.4 / 1.002 / 21 | 46.9 / 1.002 / 28 | 47.3 / 1.001 / 33 | 1.42 % (1.48 %) |
+| `rl_cdlcs` (VBN = VDD) | 15 | 116.1 / 1.001 / 57 | 188.5 / 1.001 / 89 | 78.2 / 1.001 / 41 | 120.2 / 1.001 / 59 | 113.2 / 1.000 / 57 | 2.61 % (2.71 %) |
+| `rl_cdldr` | 15 | 22.1 / 1.091 / 32 | 34.4 / 1.062 / 48 | 14.8 / 1.067 / 22 | 21.6 / 1.220 / 30 | 22.6 / 1.305 / 34 | 3.74 % (6.27 %) |
+
+With one gate a tap (the Lab 2 Monte Carlo's load) the mean taps are, tt / ss: `rl_cdl` 73.7 /
+118.4 ps, `rl_cdlsp` 39.1 / 62.1, `rl_cdlcs` 102.9 / 168.3, `rl_cdldr` 17.7 / 27.7 ps. `rl_cdlcs`
+over VBN (8 gates): 116, 136, 204, 349 ps a tap at VBN = 1, 0.85, 0.7, 0.6 VDD at tt and 189,
+228, 365, 660 ps at ss; its slew grows with the delay (57 to 172 ps at tt). What this says:
+
+- One inverter a tap (`rl_cdldr`) is the fastest, 22.1 ps at tt with 8 gates a tap (17.7 ps
+  with one): not the 20 ps aim at 8 gates. Its taps alternate a pull-up and a pull-down delay,
+  so they are uneven where n and p differ: max/min 1.22 at sf and 1.31 at fs (1.06-1.09 at
+  tt, ss, ff). Its true and false rails are two interleaved chains that never meet again, so
+  their mismatch accumulates apart: at ss a tap's sigma grows along the line, 0.24, 0.90,
+  1.41, 1.92, 2.29 ps for taps 1-5 (the others' stay flat). A long dual-rail line needs the
+  rails tied back together (not drawn).
+- The sized pair (`rl_cdlsp`) is 2.4x faster than `rl_cdl` at this load (47.0 against 112.9
+  ps at tt), with the sharpest edges and the smallest mismatch (1.42 % at ss), at 15 sites
+  against 9.
+- The current-starved pair is settable over 3.0x at tt (116 to 349 ps) and 3.5x at ss, but at
+  full bias it is no faster than `rl_cdl` at this size, and its mismatch (2.61 %) is the
+  largest of the three pairs.
+- Whether the race holds at these taps (< 0.5 % failures at every corner) is the Monte Carlo's
+  question (`omsticks.race.mc`, not rerun here); the chains for it come from `chain_lines`.
 
 ## Kit and tool behaviours found here
 
