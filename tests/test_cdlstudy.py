@@ -1,7 +1,9 @@
-"""omsticks.race.cdl: the rl_cdl delay element against a kit rppd ladder, measured properties.
+"""omsticks.race.cdl: the rl_cdl delay element against a kit rppd ladder, and the CDL elements
+(omsticks.race.chain), measured properties.
 
-The slow tests run one small study (4 Monte Carlo samples per line, 2 jobs, about 30 s) in a
-temporary folder; the study itself runs from ``python -m omsticks.race.cdl``.
+The slow tests run one small study in a temporary folder (4 Monte Carlo samples per ladder
+line; the CDL elements at tt and ss with 2 samples each; 2 jobs; 68 s on 2 idle cores, of
+which the ladder part is about 17 s); the study itself runs from ``python -m omsticks.race.cdl``.
 """
 import json
 import math
@@ -63,7 +65,10 @@ def test_mc_summary_statistics():
 def study(tmp_path_factory):
     d = tmp_path_factory.mktemp("cdl")
     out = d / "cdl.json"
-    assert cdlstudy.main(["--samples", "4", "--jobs", "2", "--root", str(d), "--out", str(out)]) == 0
+    # the CDL elements at tt and ss only, 2 mismatch samples each, VBN at 1 and 0.7 VDD: the
+    # full comparison (five corners, 250 samples) is `python -m omsticks.race.cdl`'s
+    assert cdlstudy.main(["--samples", "4", "--jobs", "2", "--root", str(d), "--out", str(out),
+                          "--elem-samples", "2", "--elem-corners", "tt", "ss", "--bias-sweep", "1", "0.7"]) == 0
     return json.loads(out.read_text()), d
 
 
@@ -199,18 +204,19 @@ def test_elements_compared_at_every_corner(study):
     data, _ = study
     el = data["elements"]
     assert el["elements"] == list(chain.ELEMENTS) and el["gates_per_tap"] == cdlstudy.ELEM_GATES
+    assert el["corners"] == ["tt", "ss"]
     for name in chain.ELEMENTS:
         s = el["summary"][name]
         assert s["sites"] > 0 and s["devices"] >= 4
-        for c in cdlstudy.ELEM_CORNERS:
+        for c in el["corners"]:
             f = s[c]
             assert 1e-12 < f["mean_tap_delay_s"] < 1e-9 and f["nonuniformity"] >= 1 and f["slew_max_s"] > 0
-        # ss is the slow corner and ff the fast one for every element
-        assert s["ff"]["mean_tap_delay_s"] < s["tt"]["mean_tap_delay_s"] < s["ss"]["mean_tap_delay_s"]
-        # a lighter load is faster
-        assert s["light"]["tt"]["mean_tap_delay_s"] < s["tt"]["mean_tap_delay_s"]
+            # a lighter load (one gate a tap) is faster
+            assert s["light"][c]["mean_tap_delay_s"] < f["mean_tap_delay_s"]
+        # ss is the slow corner for every element
+        assert s["tt"]["mean_tap_delay_s"] < s["ss"]["mean_tap_delay_s"]
         mc = el["mc_ss"][name]
-        assert mc["samples"] == 4 and not mc["errors"] and s["ss_mismatch_tap_sigma_over_mean"] > 0
+        assert mc["samples"] == 2 and not mc["errors"] and s["ss_mismatch_tap_sigma_over_mean"] > 0
         # the 2 ps step agrees with the 0.5 ps one
         assert el["step_check"]["max_tap_delay_diff_s"][name] < 0.5e-12
     # the sized pair beats rl_cdl at the switch load, and one inverter a tap beats both
@@ -218,28 +224,44 @@ def test_elements_compared_at_every_corner(study):
     assert tt["rl_cdldr"] < tt["rl_cdlsp"] < tt["rl_cdl"]
     # the bias sets rl_cdlcs's delay: longer at every lower VBN, at tt and ss
     sw = el["bias_sweep"]["elements"]["rl_cdlcs"]
+    assert el["bias_sweep"]["vbn_over_vdd"] == [1.0, 0.7]
     for c in ("tt", "ss"):
         pts = sw[c]
-        assert [p["vbn_over_vdd"] for p in pts] == sorted((p["vbn_over_vdd"] for p in pts), reverse=True)
+        assert [p["vbn_over_vdd"] for p in pts] == [1.0, 0.7]
         d = [p["mean_tap_delay_s"] for p in pts]
         assert all(b > a for a, b in zip(d, d[1:])), (c, d)
         assert d[0] == pytest.approx(el["summary"]["rl_cdlcs"][c]["mean_tap_delay_s"])
 
 
+def _extracted(d, names):
+    """The study's own extractions (folder d), read back rather than extracted again."""
+    from omsticks.signoff.pex import netlist_info
+    ex = {}
+    for n in names:
+        p = d / "cells" / n / "pex" / f"{n}_pex.spice"
+        ex[n] = wtac.Extracted(n, p, list(netlist_info(p.read_text(), n)["ports"]))
+    return ex
+
+
 @pytest.mark.slow
 def test_chain_lines_rise_in_order_with_the_study_delay(study, tmp_path):
     data, d = study
-    ex = wtac.extract_all(d, names=("rl_switch",) + chain.ELEMENTS)
+    ex = _extracted(d, ("rl_switch",) + chain.ELEMENTS)
     taps, t_fire = cdlstudy.NTAPS, wtac.T_FIRE
-    for el in chain.ELEMENTS:
-        lines, bound = chain.chain_lines(ex, el, taps, t_fire)
-        bad, t = _tap_check(ex, lines, "tt", tmp_path / f"{el}_tt", taps, t_fire, bound + 200e-12)
+    import concurrent.futures as cf
+    chains = {el: chain.chain_lines(ex, el, taps, t_fire) for el in chain.ELEMENTS}
+    with cf.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {(el, c): pool.submit(_tap_check, ex, lines, c, tmp_path / f"{el}_{c}", taps, t_fire, bound + 200e-12)
+                for el, (lines, bound) in chains.items() for c in ("tt", "ss")}
+        got = {k: f.result() for k, f in runs.items()}
+    for el, (lines, bound) in chains.items():
+        bad, t = got[(el, "tt")]
         assert not bad, (el, bad)
         mean = (t[5] - t[0]) / 5          # taps 1..5, as the study's figure
         want = data["elements"]["summary"][el]["tt"]["mean_tap_delay_s"]
         assert abs(mean / want - 1) <= 0.10, (el, mean, want)
         # the bound on the last tap holds at ss, and is not loose by more than 3x
-        bad, t = _tap_check(ex, lines, "ss", tmp_path / f"{el}_ss", taps, t_fire, bound + 200e-12)
+        bad, t = got[(el, "ss")]
         assert not bad, (el, bad)
         assert t[taps] < bound and bound - t_fire < 3 * (t[taps] - t_fire), (el, t[taps], bound)
 
@@ -247,7 +269,7 @@ def test_chain_lines_rise_in_order_with_the_study_delay(study, tmp_path):
 @pytest.mark.slow
 def test_tap_check_catches_a_miswired_chain_and_a_falling_tap(study, tmp_path):
     _, d = study
-    ex = wtac.extract_all(d, names=("rl_switch", "rl_cdl", "rl_cdldr"))
+    ex = _extracted(d, ("rl_switch", "rl_cdl", "rl_cdldr"))
     taps, t_fire = 3, wtac.T_FIRE
     # the dual rail uncrossed (TIN and FIN swapped): TOUT = !TIN, the taps alternate
     lines, bound = chain.chain_lines(ex, "rl_cdldr", taps, t_fire)

@@ -358,49 +358,60 @@ def element_sites(names=ELEMENTS) -> dict[str, int]:
 
 
 def elements_study(samples: int, jobs: int, seed0: int, root: Path, say=print,
-                   corners=ELEM_CORNERS, gates: int = ELEM_GATES) -> dict:
-    """The CDL elements compared: nominal chains at every corner, mismatch at ss, width."""
+                   corners=ELEM_CORNERS, gates: int = ELEM_GATES, bias_sweep=BIAS_SWEEP) -> dict:
+    """The CDL elements compared: nominal chains at ``corners``, the step check at tt, one gate
+    a tap and rl_cdlcs over ``bias_sweep`` (VBN/VDD) at tt and ss, mismatch at ss, width."""
     t0 = time.monotonic()
+    corners = tuple(corners)
+    bias_sweep = tuple(sorted(set(bias_sweep) | {1.0}, reverse=True))
+    light_corners = tuple(c for c in LIGHT_CORNERS if c in corners)
     ex = wtac.extract_all(root, names=("rl_switch",) + ELEMENTS)
     nom, mcs, errs = {el: {} for el in ELEMENTS}, {}, {}
     runs = [(el, c, "nominal", ELEM_STEP) for el in ELEMENTS for c in corners]
-    if "tt" in corners:      # the step check: each element at tt again with the fine step
-        runs += [(el, "tt", "nominal_fine", STEP_FINE) for el in ELEMENTS]
-    runs += [(el, c, "light", ELEM_STEP) for el in ELEMENTS for c in LIGHT_CORNERS]
-    sweep = [f for f in BIAS_SWEEP if f != 1.0]
+    runs += [(el, c, "light", ELEM_STEP) for el in ELEMENTS for c in light_corners]
     runs += [(el, c, f"bias{f:g}", ELEM_STEP) for el in chain.BIASED if el in ELEMENTS
-             for c in LIGHT_CORNERS for f in sweep]
+             for c in light_corners for f in bias_sweep if f != 1.0]
 
-    def one(k):
+    def one(k, t_end=None):
         el, c, name, step = k
         bias = f"{{{name[4:]}*vdd}}" if name.startswith("bias") else chain.BIAS_DEFAULT
         # a starved chain is slower: the window grows with the bias's delay (run_line doubles it)
-        t_end = element_window(el) * (3 if name.startswith("bias") else 1)
+        if t_end is None:
+            t_end = element_window(el) * (3 if name.startswith("bias") else 1)
         return run_line(ex, el, c, root / "runs" / f"el_{el}_{c}", name, gates=LIGHT_GATES if name == "light" else gates,
                         t_end=t_end, step=step, bias=bias)
 
     with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
         futs = {k: pool.submit(one, k) for k in runs}
         got = {k: f.result() for k, f in futs.items()}
-    bias_sweep = {}
+        # the step check: each element at tt again with the fine step, up to 100 ps past the
+        # coarse run's last tap (a fine step over the whole window costs four times as much)
+        fine = {}
+        if "tt" in corners:
+            for el in ELEMENTS:
+                r = got[(el, "tt", "nominal", ELEM_STEP)]
+                k = (el, "tt", "nominal_fine", STEP_FINE)
+                fine[k] = pool.submit(one, k, wtac.T_FIRE + sum(r["tap_delays_s"]) + 100e-12)
+        got.update({k: f.result() for k, f in fine.items()})
+    sweep_out = {}
     for el in (e for e in ELEMENTS if e in chain.BIASED):
-        bias_sweep[el] = {}
-        for c in LIGHT_CORNERS:
+        sweep_out[el] = {}
+        for c in light_corners:
             pts = []
-            for f in BIAS_SWEEP:
+            for f in bias_sweep:
                 r = got[(el, c, "nominal", ELEM_STEP)] if f == 1.0 else got[(el, c, f"bias{f:g}", ELEM_STEP)]
                 pts.append({"vbn_over_vdd": f, "mean_tap_delay_s": r["mean_tap_delay_s"],
                             "mean_tap_delay_2_5_s": r["mean_tap_delay_2_5_s"], "nonuniformity": r["nonuniformity"],
                             "slew_max_s": r["slew_max_s"]})
-            bias_sweep[el][c] = pts
+            sweep_out[el][c] = pts
             say(f"{el} {c} over VBN/VDD: " + ", ".join(
                 f"{p['vbn_over_vdd']:g}: {p['mean_tap_delay_s'] * 1e12:.1f} ps (slew {p['slew_max_s'] * 1e12:.0f} ps)"
                 for p in pts))
-    light = {el: {c: got[(el, c, "light", ELEM_STEP)] for c in LIGHT_CORNERS} for el in ELEMENTS}
+    light = {el: {c: got[(el, c, "light", ELEM_STEP)] for c in light_corners} for el in ELEMENTS}
     for el in ELEMENTS:
         say(f"{el} with {LIGHT_GATES} gate a tap: " + ", ".join(
             f"{c} mean tap {light[el][c]['mean_tap_delay_s'] * 1e12:.2f} ps (taps 2..5 "
-            f"{light[el][c]['mean_tap_delay_2_5_s'] * 1e12:.2f} ps)" for c in LIGHT_CORNERS))
+            f"{light[el][c]['mean_tap_delay_2_5_s'] * 1e12:.2f} ps)" for c in light_corners))
     for el in ELEMENTS:
         for c in corners:
             nom[el][c] = r = got[(el, c, "nominal", ELEM_STEP)]
@@ -436,7 +447,7 @@ def elements_study(samples: int, jobs: int, seed0: int, root: Path, say=print,
             s["ss_mismatch_tap_sigma_over_mean_max"] = mcs[el]["tap_sigma_over_mean_max"]
             s["ss_mc_samples"] = mcs[el]["samples"]
         s["light"] = {c: {"mean_tap_delay_s": light[el][c]["mean_tap_delay_s"],
-                          "mean_tap_delay_2_5_s": light[el][c]["mean_tap_delay_2_5_s"]} for c in LIGHT_CORNERS}
+                          "mean_tap_delay_2_5_s": light[el][c]["mean_tap_delay_2_5_s"]} for c in light_corners}
         s["devices"] = sum(1 for l in Path(ex[el].netlist).read_text().splitlines()
                            if l[:1] in "Xx" and ("sg13_lv_nmos" in l or "sg13_lv_pmos" in l))
         summary[el] = s
@@ -449,10 +460,10 @@ def elements_study(samples: int, jobs: int, seed0: int, root: Path, say=print,
                          "slew: 10-90 % rise time at the switch gates",
             "netlists": {n: wtac.netlist_digest(ex[n].netlist) for n in ("rl_switch",) + ELEMENTS},
             "nominal": [{"element": el, "corner": c, **nom[el][c]} for el in ELEMENTS for c in corners],
-            "bias_sweep": {"corners": list(LIGHT_CORNERS), "vbn_over_vdd": list(BIAS_SWEEP),
-                           "gates_per_tap": gates, "elements": bias_sweep},
+            "bias_sweep": {"corners": list(light_corners), "vbn_over_vdd": list(bias_sweep),
+                           "gates_per_tap": gates, "elements": sweep_out},
             "light_gates_per_tap": LIGHT_GATES,
-            "nominal_light": [{"element": el, "corner": c, **light[el][c]} for el in ELEMENTS for c in LIGHT_CORNERS],
+            "nominal_light": [{"element": el, "corner": c, **light[el][c]} for el in ELEMENTS for c in light_corners],
             "mc_ss": {el: {"models": "mos_ss_mismatch (MOS mismatch, agauss per instance)", **mcs[el],
                            "errors": errs[el]} for el in mcs},
             "summary": summary, "samples_asked": samples, "seed0": seed0, "jobs": jobs,
@@ -460,7 +471,8 @@ def elements_study(samples: int, jobs: int, seed0: int, root: Path, say=print,
 
 
 def study(samples: int = 100, jobs: int = 2, seed0: int = 1, root: Path = RUNS, say=print,
-          elements: bool = True, elem_samples: int | None = None) -> dict:
+          elements: bool = True, elem_samples: int | None = None, elem_corners=ELEM_CORNERS,
+          bias_sweep=BIAS_SWEEP) -> dict:
     t0 = time.monotonic()
     ex = wtac.extract_all(root, names=("rl_cdl", "rl_switch"))
     nom = {}
@@ -507,7 +519,8 @@ def study(samples: int = 100, jobs: int = 2, seed0: int = 1, root: Path = RUNS, 
     }
     data["supports"] = verdict(data["spread_ss"])
     if elements:
-        data["elements"] = elements_study(elem_samples or samples, jobs, seed0, root, say)
+        data["elements"] = elements_study(elem_samples or samples, jobs, seed0, root, say, corners=elem_corners,
+                                          bias_sweep=bias_sweep)
     data["seconds"] = time.monotonic() - t0
     return data
 
@@ -541,6 +554,10 @@ def main(argv=None) -> int:
     ap.add_argument("--root", default=str(RUNS), help="folder for extraction and ngspice runs")
     ap.add_argument("--elem-samples", type=int, default=None,
                     help="Monte Carlo samples per CDL element at ss (default: --samples)")
+    ap.add_argument("--elem-corners", nargs="+", default=list(ELEM_CORNERS), choices=ELEM_CORNERS,
+                    help="corners of the CDL element comparison (mismatch needs ss, the step check tt)")
+    ap.add_argument("--bias-sweep", nargs="+", type=float, default=list(BIAS_SWEEP),
+                    help="rl_cdlcs's VBN as fractions of VDD, at tt and ss (1 is always run)")
     ap.add_argument("--part", choices=("all", "elements"), default="all",
                     help="'elements': only the CDL elements, written into the existing --out file "
                          "(its rppd comparison kept)")
@@ -554,9 +571,11 @@ def main(argv=None) -> int:
                 print(f"cdlstudy: --part elements writes into {p}, which holds no whole study: run without --part first")
                 return 2
             data = json.loads(p.read_text())
-            data["elements"] = elements_study(a.elem_samples or a.samples, a.jobs, a.seed, Path(a.root))
+            data["elements"] = elements_study(a.elem_samples or a.samples, a.jobs, a.seed, Path(a.root),
+                                              corners=a.elem_corners, bias_sweep=a.bias_sweep)
         else:
-            data = study(a.samples, a.jobs, a.seed, Path(a.root), elem_samples=a.elem_samples)
+            data = study(a.samples, a.jobs, a.seed, Path(a.root), elem_samples=a.elem_samples,
+                         elem_corners=a.elem_corners, bias_sweep=a.bias_sweep)
     except ToolError as e:
         print(f"cdlstudy: {e}")
         return 2
