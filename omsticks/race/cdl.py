@@ -60,11 +60,11 @@ RES_MOD = "resistors_mod.lib"
 RES_SECTION = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}
 SOLVE_TOL = 0.005            # relative: solved rppd tap delay vs rl_cdl's, at tt
 LOAD = "one extracted rl_switch gate (CLK) per tap, its RL tied to VDD"
-ELEMENTS = chain.ELEMENTS   # rl_cdl, rl_cdlsp, rl_cdldr
+ELEMENTS = chain.ELEMENTS   # rl_cdl, rl_cdlsp, rl_cdlcs, rl_cdldr
 ELEM_GATES = 8               # extracted rl_switch gates on every tap of the element chains
 ELEM_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 # largest ngspice step of the element chains: 2 ps gave the tap delays of a 0.5 ps run within
-# 0.05 ps (rl_cdl, rl_cdldr at tt, 8 gates a tap); every study re-runs each element at tt with
+# 0.21 ps (every element at tt, 8 gates a tap); every study re-runs each element at tt with
 # 0.5 ps and writes the largest difference ("step_check" in cdl.json)
 ELEM_STEP = 2e-12
 STEP_FINE = 0.5e-12
