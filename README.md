@@ -19,7 +19,8 @@ datasheet), `make handout LAB=1 OUT=/tmp/lab1` (what students get) and `make gra
 SUBMISSION=/tmp/lab1` (the untouched handout scores 0, with a reason a check). `make lab2`
 on a fresh clone first makes quick variants of the race studies it reads (20 Monte Carlo
 samples a point; the datasheet says so): measured 3.1 min for `make lab2 JOBS=6` on a fresh
-clone, venvs included; `make skew mc cdl` makes the full ones. Adding a
+clone, venvs included, before the CDL study compared the four CDL elements (its quick
+variant now runs them too, 20 samples each; not re-timed); `make skew mc cdl` makes the full ones. Adding a
 lab: `docs/labs.md`. `omsticks --help` lists every subcommand; it finds the venvs itself.
 
 Both need the machine's tools (`klayout`, `magic`, `netgen`, `ngspice`, `$PYTHON_EXE` for the
