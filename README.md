@@ -445,7 +445,8 @@ t_fire)` is the one function that wires a chain of extracted elements into ngspi
 driving TAP1..TAPn (and bounds the last tap at ss); the study and its tests use it.
 
 Measured by `python -m omsticks.race.cdl --samples 100 --elem-samples 250 --jobs 2` (issue 15,
-on 2 cores, 1591 s; build/lab2/cdl.json "elements"): six-tap chains of Magic-extracted
+on 2 cores, 1591 s; the element part re-run on the final code with `--part elements
+--elem-samples 250`, 1329 s, gave the same figures; build/lab2/cdl.json "elements"): six-tap chains of Magic-extracted
 elements, every tap loaded by 8 extracted `rl_switch` gates (RL tied to VDD), started by an
 ideal 20 ps ramp; mean tap delay over taps 1-5, max/min of the tap delays 2-5, slowest 10-90 %
 rise at the gates, at nominal tt, ss, ff, sf, fs; mismatch sigma/mean of a tap's delay at ss
