@@ -125,6 +125,8 @@ contradict, the error names the chain of rules that conflict.
 | `rl_wtac` | Lab 2: winner-take-all circuit (precharge, cross-coupled pair, keepers) | slice | see `omsticks compact` |
 | `rl_cdl` | clock distribution line tap delay (two inverters) | slice | |
 | `rl_term` | termination switch at the race line's far end | slice | |
+| `rl_switch_2`, `rl_switch_4` | a race-line switch of two and four rl_switch fingers (sizing by trigger position: stronger switches on a race's early taps, issue 15) | slice | 5, 8 sites |
+| `rl_term_w` | a weaker termination (W 0.40 um, L 0.26 um against rl_term's 0.50/0.13) | slice | 4 sites |
 | `rl_inswitch` | race tile: input switch, IN and the row's CDL tap CLK in series on the race line (fires on IN = 1) | slice | 6 sites |
 | `rl_inswitchn` | race tile: input switch that fires on IN = 0 (its own inverter makes !IN; an input on the false line) | slice | 9 sites |
 | `rl_inswitch2`, `rl_inswitchn2` | race tile: two inputs at one tap on one line, fires when IN1 or IN2 is 1 (two stacks) / is 0 (a NAND2 before the stack) | slice | 7, 8 sites |
