@@ -69,13 +69,14 @@ study: setup
 	$(PY) -m pytest -q -n $(JOBS) --durations=15 -m study tests
 
 # Lab 2 measurements (build/lab2/*.json, read by `make lab2`'s datasheet): the WTAC's
-# smallest resolved skew at ss/tt/ff, the Monte Carlo failure rate (>= 500 samples per
-# point, 5 corners, tap delays 5-40 ps and the rl_cdl chain; about 25 min on 8 cores),
-# and the CDL choice (rl_cdl chain against a kit rppd ladder)
+# smallest resolved skew at ss/tt/ff, the Monte Carlo failure rate of the worst patterns
+# (the nominal pattern search first, then >= 500 samples per point, 5 corners, unit and
+# sized switches, tap delays 5-40 ps and the rl_cdl chain; it resumes where a stopped run
+# was), and the CDL choice (rl_cdl chain against a kit rppd ladder)
 skew: setup
 	$(PY) -m omsticks.race skew --jobs $(JOBS)
 mc: setup
-	$(PY) -m omsticks.race mc --samples 500 --jobs $(JOBS) --delays 5 10 15 20 30 40 cdl
+	$(PY) -m omsticks.race mc --samples 500 --jobs $(JOBS) --delays 5 10 20 40 cdl
 cdl: setup
 	$(PY) -m omsticks.race.cdl --samples 500 --jobs $(JOBS)
 

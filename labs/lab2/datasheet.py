@@ -36,22 +36,43 @@ def main(out: str) -> int:
         rows.append(f"| {r['corner']} | {c.vdd:.2f} | {c.temp:g} | {'not resolved' if v is None else f'{v * 1e12:.2f}'} "
                     f"| {lo * 1e12:.2f} .. {'-' if hi is None else f'{hi * 1e12:.2f}'} | {r['sims']} | {r['seconds']:.0f} |")
     mrows = []
+    fixed = "f1 F2 T3 T4 F5 +T6"      # the pattern of mc.json files written before the search
     for p in m["points"]:
         d = p["tap_delay_s"]
         dd = "-" if d is None else f"{d * 1e12:.1f}"
+        head = f"| {p['corner']} | {p.get('sizing', 'unit')} | {p['taps']} | {dd} | `{p.get('pattern', fixed)}` "
         if not p["samples"]:
-            mrows.append(f"| {p['corner']} | {p['taps']} | {dd} | 0 | - | - | - |")
+            mrows.append(head + "| 0 | - | - | - |")
             continue
-        mrows.append(f"| {p['corner']} | {p['taps']} | {dd} | {p['samples']} "
-                     f"| {p['failures']} | {p['rate']:.3f} | {p['wilson95'][0]:.3f} .. {p['wilson95'][1]:.3f} |")
+        mrows.append(head + f"| {p['samples']} | {p['failures']} | {p['rate']:.3f} "
+                     f"| {p['wilson95'][0]:.3f} .. {p['wilson95'][1]:.3f} |")
+    srows = []
+    se = m.get("search")
+    if se:
+        for r in se["rows"]:
+            v = r["min_delay_s"]
+            lim = f"> {se['search_hi_s'] * 1e12:g}" if v is None else f"{v * 1e12:.0f}"
+            srows.append(f"| {r['corner']} | {r['sizing']} | {r['tap_count']} | `{r['worst']['label']}` | {lim} "
+                         f"| {r['patterns']} | {r['screen_wrong']} | {r['bisected']} |")
+        search_note = (f"{'Every pattern' if se['full'] else 'The dominance-reduced candidates'} of 1..{se['max_inputs']} "
+                       f"inputs raced once without mismatch at {se['screen_delay_s'] * 1e12:g} ps taps, the "
+                       f"{se['top']} worst of each tap count bisected to {se['search_tol_s'] * 1e12:g} ps "
+                       f"({se['sims']} simulations, {se['seconds']:.0f} s).")
+    else:
+        search_note = "(no pattern search in mc.json: the fixed pattern f1 F2 T3 T4 F5 +T6 was raced)"
+    sizings = m.get("sizings") or {"unit": {"switch": ["rl_switch"] * 5, "term": "rl_term"}}
+    szrows = [f"| {k} | {', '.join(v['switch'])} | {v['term']} |" for k, v in sizings.items()]
     n = min(p["samples"] for p in m["points"])
     note = (f"at least {n} samples per point (full run)." if m["full_run"] else
             f"as few as {n} samples per point: short of the full (>= 500 per point) run"
             + (" (stopped by its wall-time budget)." if m.get("stopped_by_budget") else "."))
+    if m.get("decided_after"):
+        note += (f" A point whose interval lay wholly above the {m['aim'] * 100:g} % aim after "
+                 f"{m['decided_after']} samples got no more.")
     checks = []
     for c in m.get("step_check") or []:
         dd = "-" if c["tap_delay_s"] is None else f"{c['tap_delay_s'] * 1e12:.1f}"
-        checks.append(f"| {c['corner']} | {c['taps']} | {dd} | {c['samples']} | {c['failures_coarse']} "
+        checks.append(f"| {c['corner']} | {c.get('sizing', 'unit')} | {c['taps']} | {dd} | {c['samples']} | {c['failures_coarse']} "
                       f"| {c['failures_fine']} | {c['disagreements']} |")
     good = [p for p in m["points"] if p["samples"]]
     nsam = sum(p["samples"] for p in good)
@@ -74,7 +95,9 @@ def main(out: str) -> int:
     md = (HERE / "datasheet.md.in").read_text().format(
         cell=lab["cell"], title=lab["title"], pad=s["pad_switches_per_line"], window_ps=s["window_s"] * 1e12,
         skew_rows="\n".join(rows), mc_rows="\n".join(mrows), samples_note=note, plot=plot,
-        step_rows="\n".join(checks) or "| (no step check in mc.json) |||||||", mc_timing=timing,
+        search_rows="\n".join(srows) or "| (no search) ||||||||", search_note=search_note,
+        sizing_rows="\n".join(szrows),
+        step_rows="\n".join(checks) or "| (no step check in mc.json) ||||||||", mc_timing=timing,
         cdl_rows="\n".join(crow), rppd_len=cdl["rppd"]["length_m"] * 1e6, rppd_w=cdl["rppd"]["w_m"] * 1e6,
         rppd_level=cdl["rppd"]["level"],
         lad_nu25=cdl["spread_ss"]["rppd"]["nonuniformity_ss_taps_2_5"],

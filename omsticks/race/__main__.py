@@ -3,9 +3,13 @@
 ``skew [--corners tt ss ff] [--jobs N] [--tol PS]``
     the WTAC's smallest resolved race-line skew per corner (``omsticks.race.wtac``),
     build/lab2/skew.json;
-``mc [--samples N] [--corners ...] [--delays ...] [--jobs N] [--budget MIN]``
-    mismatch Monte Carlo of the {0,1,1,1,1} race (``omsticks.race.mc``), build/lab2/mc.json
-    and mc.png;
+``mc [--samples N] [--corners ...] [--delays ...] [--sizing unit sized] [--search worst|full|fixed]
+   [--jobs N] [--budget MIN] [--decided-after N]``
+    mismatch Monte Carlo (``omsticks.race.mc``) of each corner's and sizing's worst pattern
+    (found first by the nominal pattern search; ``--search fixed``: the {0,1,1,1,1} race of
+    the first studies), build/lab2/mc.json and mc.png;
+``search [--corners ...] [--sizing ...] [--max-inputs 5] [--top 6] [--full]``
+    the nominal pattern search alone: the worst pattern per tap count, build/lab2/search.json;
 ``plot``
     build/lab2/mc.png from build/lab2/mc.json.
 
@@ -22,7 +26,8 @@ import time
 from pathlib import Path
 
 from omsticks.errors import ToolError
-from omsticks.race.mc import FULL_SAMPLES, _summary, monte_carlo, plot_mc
+from omsticks.race.mc import (FULL_SAMPLES, MAX_INPUTS, SIZINGS, _summary, monte_carlo, plot_mc, race_cells,
+                              search_worst, worst_patterns)
 from omsticks.race.wtac import CELLS, OUT, SKEW_STEP, _write, extract_all, measure_skew, netlist_digest
 from omsticks.signoff.spice import CORNERS
 
@@ -47,6 +52,21 @@ def main(argv=None) -> int:
     b.add_argument("--out", default="mc.json", help="file name under build/lab2")
     b.add_argument("--check", type=int, default=40,
                    help="seeds of each corner's most contested point re-run at the skew search's step (0: none)")
+    se = sub.add_parser("search", help="the worst pattern per tap count (nominal), build/lab2/search.json")
+    for q in (b, se):
+        q.add_argument("--sizing", nargs="+", default=list(SIZINGS), choices=list(SIZINGS),
+                       help="switch sizings by tap (omsticks.race.mc.SIZINGS)")
+        q.add_argument("--max-inputs", type=int, default=MAX_INPUTS, help="patterns of 1..N inputs")
+        q.add_argument("--top", type=int, default=6, help="patterns per tap count bisected after the screen")
+        q.add_argument("--screen-delay", type=float, default=10.0, help="tap delay (ps) of the screen")
+    b.add_argument("--search", choices=["worst", "full", "fixed"], default="worst",
+                   help="worst: each point races its worst pattern (dominance-reduced candidates); "
+                        "full: the same over every pattern; fixed: the {0,1,1,1,1} pattern")
+    b.add_argument("--decided-after", type=int, default=None,
+                   help="stop sampling a point once its 95 %% Wilson interval lies above 0.5 %% after N samples")
+    se.add_argument("--corners", nargs="+", default=["tt", "ss", "ff", "sf", "fs"])
+    se.add_argument("--jobs", type=int, default=os.cpu_count() or 4)
+    se.add_argument("--full", action="store_true", help="every pattern, not the dominance-reduced candidates")
     pl = sub.add_parser("plot", help="build/lab2/mc.png from build/lab2/mc.json")
     pl.add_argument("--json", default=str(OUT / "mc.json"))
     pl.add_argument("--png", default=str(OUT / "mc.png"))
@@ -60,8 +80,27 @@ def main(argv=None) -> int:
     t0 = time.monotonic()
     # each command extracts into its own folder: a skew run never rewrites the netlists a
     # long Monte Carlo run is reading (and vice versa)
-    ex = extract_all(OUT / f"cells_{args.cmd}")
+    sizings = tuple(getattr(args, "sizing", ("unit",)))
+    ex = extract_all(OUT / f"cells_{args.cmd}", names=race_cells(sizings) if args.cmd != "skew" else CELLS)
     t_ex = time.monotonic() - t0
+    search = None
+    if args.cmd in ("search", "mc") and getattr(args, "search", "worst") != "fixed":
+        bad = [c for c in args.corners if c not in CORNERS]
+        if bad:
+            ap.error(f"unknown corner(s) {bad}")
+        full = args.full if args.cmd == "search" else args.search == "full"
+        search = search_worst(ex, args.corners, sizings, args.max_inputs, args.screen_delay * 1e-12, args.top,
+                              full, args.jobs, progress=lambda m: print(f"search: {m}", flush=True))
+        search["netlists"] = {n: netlist_digest(ex[n].netlist) for n in ex}
+        for r in search["rows"]:
+            v = r["min_delay_s"]
+            print(f"{r['corner']} {r['sizing']:>6} {r['tap_count']} inputs: worst {r['worst']['label']:<24} "
+                  f"right from {'> search limit' if v is None else f'{v * 1e12:.0f} ps'} "
+                  f"({r['patterns']} patterns, {r['screen_wrong']} wrong at the screen)")
+        p = _write("search.json", search)
+    if args.cmd == "search":
+        print(f"wrote {p}")
+        return 0
     if args.cmd == "skew":
         bad = [c for c in args.corners if c not in CORNERS]
         if bad:
@@ -86,6 +125,7 @@ def main(argv=None) -> int:
         if args.samples < 1:
             ap.error("--samples must be >= 1")
         delays = ["cdl" if d == "cdl" else float(d) * 1e-12 for d in args.delays]
+        patterns = None if search is None else worst_patterns(search, args.corners, delays, sizings)
         last = [time.monotonic()]
 
         def progress(done, total, results):
@@ -95,13 +135,16 @@ def main(argv=None) -> int:
                 print(f"mc: {done}/{total} samples, {errs} errors, {time.monotonic() - t0:.0f} s", flush=True)
                 _write(args.out.replace(".json", ".partial.json"),
                        {"done": done, "total": total,
-                        "points": _summary(args.corners, delays, results, args.seed, args.samples)})
+                        "points": _summary(args.corners, delays, results, args.seed, args.samples,
+                                           sizings, patterns)})
 
         data = monte_carlo(ex, args.corners, delays, args.samples, jobs=args.jobs, seed0=args.seed,
                            budget=None if args.budget is None else args.budget * 60, progress=progress,
-                           timeout=args.timeout, check_samples=args.check)
+                           timeout=args.timeout, check_samples=args.check, sizings=sizings, patterns=patterns,
+                           decided_after=args.decided_after)
         data["extract_seconds"] = t_ex
-        data["netlists"] = {n: netlist_digest(ex[n].netlist) for n in CELLS}
+        data["search"] = search
+        data["netlists"] = {n: netlist_digest(ex[n].netlist) for n in ex}
         p = _write(args.out, data)
         print(f"wrote {plot_mc(data, (OUT / args.out).with_suffix('.png'))}")
         for ck in data["step_check"] or []:
@@ -111,7 +154,8 @@ def main(argv=None) -> int:
             d = pt["tap_delay_s"]
             res = (f"{pt['failures']}/{pt['samples']} fail, 95% CI [{pt['wilson95'][0]:.4f}, {pt['wilson95'][1]:.4f}]"
                    if pt["samples"] else "no samples")
-            print(f"{pt['corner']} {pt['taps']:>6} {('?' if d is None else f'{d * 1e12:6.1f} ps')}: {res}"
+            print(f"{pt['corner']} {pt['sizing']:>6} {pt['taps']:>6} {('?' if d is None else f'{d * 1e12:6.1f} ps')} "
+                  f"{pt['pattern']}: {res}"
                   + (f"; {pt['errors']} ngspice errors (first: {pt['first_error']})" if pt["errors"] else ""))
     print(f"wrote {p}")
     return 0

@@ -141,8 +141,10 @@ def skew_deck(ex: dict[str, Extracted], skew: float) -> tuple[str, float]:
 # Monte Carlo pattern: (line, tap, input value); tap 6 is the termination (rl_term)
 # ----------------------------------------------------------------------------- ngspice
 def run_ngspice(body: str, corner: str, run_dir: Path, name: str, seed: int | None = None,
-                timeout: float = 600) -> dict:
-    """One ngspice process; ``seed`` selects the corner's _mismatch section and its draw."""
+                timeout: float = 600, optional: tuple[str, ...] = ()) -> dict:
+    """One ngspice process; ``seed`` selects the corner's _mismatch section and its draw.
+    Every ``.meas`` must give a value except those named in ``optional`` (a line crossing
+    that may not happen): those are left out of ``meas`` when they fail."""
     if corner not in CORNERS:
         raise ToolError(f"unknown corner '{corner}' (one of {', '.join(CORNERS)})")
     c = CORNERS[corner]
@@ -167,6 +169,7 @@ def run_ngspice(body: str, corner: str, run_dir: Path, name: str, seed: int | No
     (run_dir / f"{name}.log").write_text(out)
     names = [l.split()[2].lower() for l in body.splitlines() if l.lower().startswith(".meas")]
     vals, failed = parse_measures(out, names)
+    failed = {k: v for k, v in failed.items() if k not in optional}
     if p.returncode != 0 or failed:
         raise ToolError(f"{deck}: ngspice exited {p.returncode}; failed measures: {failed or 'none'}")
     return {"meas": vals, "seconds": dt, "vdd": c.vdd}
