@@ -3,7 +3,8 @@
     .venv/bin/python bench/bench_mc.py --cpus 2 [--cores 4,5] [--samples 16]
 
 Runs ``--samples`` fresh Monte Carlo samples (no cached ones: a new run folder) at each point
-of tt and ss, 10 and 20 ps ideal taps, unit and sized switches, the fixed {0,1,1,1,1} pattern
+of tt and ss, 10 and 20 ps ideal taps, every switch sizing of ``mc.SIZINGS`` (16 points with
+the four sizings), the fixed {0,1,1,1,1} pattern
 (a pattern that does not depend on a search), with ``--cpus`` ngspice processes at a time,
 pinned to ``--cores`` when given (default: the first N cores this process may use).  Prints
 samples per second of wall time, the mean and slowest sample, and writes
@@ -25,7 +26,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--cpus", type=int, required=True, help="parallel ngspice processes (one a core)")
     ap.add_argument("--cores", default=None, help="comma-separated core ids to pin to (taskset)")
-    ap.add_argument("--samples", type=int, default=16, help="samples per point (8 points)")
+    ap.add_argument("--samples", type=int, default=16, help="samples per point")
     a = ap.parse_args()
     allowed = sorted(os.sched_getaffinity(0))
     cores = [int(c) for c in a.cores.split(",")] if a.cores else allowed[:a.cpus]

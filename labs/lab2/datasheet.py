@@ -51,13 +51,15 @@ def main(out: str) -> int:
     if se:
         for r in se["rows"]:
             v = r["min_delay_s"]
-            lim = f"> {se['search_hi_s'] * 1e12:g}" if v is None else f"{v * 1e12:.0f}"
+            lim = (f"> {se['search_hi_s'] * 1e12:g}" if v is None else
+                   f"<= {v * 1e12:.0f}" if r["bracket_s"][0] == 0 else f"{v * 1e12:.0f}")
             srows.append(f"| {r['corner']} | {r['sizing']} | {r['tap_count']} | `{r['worst']['label']}` | {lim} "
                          f"| {r['patterns']} | {r['screen_wrong']} | {r['bisected']} |")
         search_note = (f"{'Every pattern' if se['full'] else 'The dominance-reduced candidates'} of 1..{se['max_inputs']} "
                        f"inputs raced once without mismatch at {se['screen_delay_s'] * 1e12:g} ps taps, the "
                        f"{se['top']} worst of each tap count bisected to {se['search_tol_s'] * 1e12:g} ps "
-                       f"({se['sims']} simulations, {se['seconds']:.0f} s).")
+                       f"({se['sims']} races, {se.get('fresh_sims', se['sims'])} of them simulated in this run's "
+                       f"{se['seconds']:.0f} s, the rest read back from earlier runs of the same decks).")
     else:
         search_note = "(no pattern search in mc.json: the fixed pattern f1 F2 T3 T4 F5 +T6 was raced)"
     sizings = m.get("sizings") or {"unit": {"switch": ["rl_switch"] * 5, "term": "rl_term"}}

@@ -509,14 +509,14 @@ def _nominal(ex, corner, delay, pattern, sizing, run_root, nets, timeout=600) ->
         try:
             j = json.loads(done.read_text())
             if j.get("key") == key:
-                return j
+                return j | {"cached": True}
         except ValueError:
             pass
     r = run_ngspice(body, corner, d, f"n{key[:16]}", timeout=timeout, optional=margin_names())
     j = {"key": key, "winner": _decide(r["meas"], r["vdd"]), "lead_s": lead(pattern, r["meas"], t_end),
          "seconds": r["seconds"]}
     done.write_text(json.dumps(j) + "\n")
-    return j
+    return j | {"cached": False}
 
 
 def min_right_delay(ex, corner, pattern, sizing, run_root, nets, hi: float = SEARCH_HI,
@@ -525,18 +525,20 @@ def min_right_delay(ex, corner, pattern, sizing, run_root, nets, hi: float = SEA
     right winner, by bisection in (0, hi]: {'min_delay_s' (None: wrong even at hi),
     'bracket_s', 'sims'}.  Assumes right above and wrong below the limit; the bracket's
     lower end is a measured wrong decision (0 if none was found)."""
-    sims = 1
-    if pattern.failed(_nominal(ex, corner, hi, pattern, sizing, run_root, nets)["winner"]):
-        return {"min_delay_s": None, "bracket_s": [hi, None], "sims": sims}
+    r = _nominal(ex, corner, hi, pattern, sizing, run_root, nets)
+    sims, fresh = 1, int(not r["cached"])
+    if pattern.failed(r["winner"]):
+        return {"min_delay_s": None, "bracket_s": [hi, None], "sims": sims, "fresh": fresh}
     lo = 0.0
     while hi - lo > tol:
         mid = round((lo + hi) / 2 / 1e-15) * 1e-15       # femtosecond grid: stable deck text
-        sims += 1
-        if pattern.failed(_nominal(ex, corner, mid, pattern, sizing, run_root, nets)["winner"]):
+        r = _nominal(ex, corner, mid, pattern, sizing, run_root, nets)
+        sims, fresh = sims + 1, fresh + int(not r["cached"])
+        if pattern.failed(r["winner"]):
             lo = mid
         else:
             hi = mid
-    return {"min_delay_s": hi, "bracket_s": [lo, hi], "sims": sims}
+    return {"min_delay_s": hi, "bracket_s": [lo, hi], "sims": sims, "fresh": fresh}
 
 
 def search_worst(ex, corners, sizings=("unit",), max_inputs: int = MAX_INPUTS, screen_delay: float = 10e-12,
@@ -581,7 +583,9 @@ def search_worst(ex, corners, sizings=("unit",), max_inputs: int = MAX_INPUTS, s
     return {"corners": corners, "sizings": {s: SIZINGS[s] for s in sizings}, "max_inputs": max_inputs,
             "full": full, "screen_delay_s": screen_delay, "top": top, "search_hi_s": SEARCH_HI,
             "search_tol_s": SEARCH_TOL, "levels": MARGIN_LEVELS, "rows": out,
-            "sims": len(jobs_list) + sum(f["sims"] for f in found), "seconds": time.monotonic() - t0}
+            "sims": len(jobs_list) + sum(f["sims"] for f in found),
+            "fresh_sims": sum(not r["cached"] for r in screen) + sum(f["fresh"] for f in found),
+            "seconds": time.monotonic() - t0}
 
 
 def worst_patterns(search: dict, corners, delays, sizings) -> dict:
