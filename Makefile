@@ -114,8 +114,8 @@ build/lab2/skew.json: | setup
 	@echo "quick variant for make lab2: the WTAC skew search (make skew is the same study)"
 	$(PY) -m omsticks.race skew --jobs $(JOBS)
 build/lab2/mc.json: | setup
-	@echo "QUICK variant for make lab2: 20 samples a point (make mc: 500)"
-	$(PY) -m omsticks.race mc --samples 20 --jobs $(JOBS) --delays 20 40 cdl
+	@echo "QUICK variant for make lab2: 20 samples a point, unit and sized-bal switches, 2 patterns a tap count bisected (make mc: 500, all sizings, 6)"
+	$(PY) -m omsticks.race mc --samples 20 --jobs $(JOBS) --delays 20 40 cdl --sizing unit sized-bal --top 2
 build/lab2/cdl.json: | setup
 	@echo "QUICK variant for make lab2: 20 samples a line (make cdl: 500)"
 	$(PY) -m omsticks.race.cdl --samples 20 --jobs $(JOBS)

@@ -605,8 +605,8 @@ def worst_patterns(search: dict, corners, delays, sizings) -> dict:
 
 # ----------------------------------------------------------------------------- plot
 def plot_mc(data: dict, png: Path) -> Path:
-    """Failure rate against tap delay, one line per corner and switch sizing (unit dashed,
-    sized solid), 95 % Wilson intervals as error bars; the rl_cdl chain's points sit at
+    """Failure rate against tap delay, one colour per corner, one line style and marker per
+    switch sizing (in the order of ``SIZINGS``), 95 % Wilson intervals as error bars; the rl_cdl chain's points sit at
     their measured mean tap delay (square markers).  Only points with samples are drawn.
     matplotlib (Agg) writes ``png``."""
     import matplotlib
@@ -615,11 +615,13 @@ def plot_mc(data: dict, png: Path) -> Path:
     fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=120)
     corners = list(dict.fromkeys(p["corner"] for p in data["points"]))
     sizings = list(dict.fromkeys(p.get("sizing", "unit") for p in data["points"]))
+    styles = [(":", "o"), ("--", "v"), ("-.", "s"), ("-", "D")]
     for k, c in enumerate(corners):
         col = f"C{k}"
-        for sz in sizings:
+        for j, sz in enumerate(sizings):
+            ls, mk0 = styles[j % len(styles)]
             pts = [p for p in data["points"] if p["corner"] == c and p.get("sizing", "unit") == sz and p["samples"]]
-            for taps, mk in (("ideal", "o"), ("rl_cdl", "s")):
+            for taps, mk in (("ideal", mk0), ("rl_cdl", "*")):
                 sel = sorted((p for p in pts if p["taps"] == taps and p["tap_delay_s"]),
                              key=lambda p: p["tap_delay_s"])
                 if not sel:
@@ -627,8 +629,8 @@ def plot_mc(data: dict, png: Path) -> Path:
                 x = [p["tap_delay_s"] * 1e12 for p in sel]
                 y = [p["rate"] for p in sel]
                 err = [[p["rate"] - p["wilson95"][0] for p in sel], [p["wilson95"][1] - p["rate"] for p in sel]]
-                ax.errorbar(x, y, yerr=err, marker=mk, mfc=col if sz != "unit" else "none", color=col, capsize=3,
-                            ls=("none" if taps == "rl_cdl" else "--" if sz == "unit" else "-"),
+                ax.errorbar(x, y, yerr=err, marker=mk, ms=4, color=col, capsize=3,
+                            ls=("none" if taps == "rl_cdl" else ls),
                             label=f"{c} {sz}" + (" (rl_cdl chain)" if taps == "rl_cdl" else ""))
     n = min((p["samples"] for p in data["points"]), default=0)
     ax.set_xscale("log")

@@ -50,6 +50,8 @@ omsticks tile signoff [NAME|FILE.tile ...] --jobs N   # race tiles (docs/tiles.m
 omsticks tile build NAME|FILE.tile                    # GDS, schematic netlists, Verilog model
 omsticks tile lef                 # lib/omsticks_tiles.lef from the tile descriptions
 omsticks synth "EXPR" --name NAME -o DIR [--check]    # an expression to a tile description
+python -m omsticks.race search [--sizing ...] [--full]   # the worst race pattern per tap count (nominal)
+python -m omsticks.race mc [--sizing ...] [--delays ...] [--budget MIN] [--decided-after N]  # its Monte Carlo
 ```
 
 Every step prints one line: cell, step, PASS/FAIL, seconds, and the reason (for DRC, the
@@ -73,7 +75,7 @@ reads every import, lazy ones too, and fails on any circle).
 | `omsticks/views/` | `pins.py` (a cell's pins and metal from its layout or LEF), `lef.py`, `liberty.py` (characterisation), `functions.py` (what each row cell computes), `verilog.py`, `compare.py` (against `sg13g2_stdcell`), `stdmap.py` (an expression mapped by Yosys onto `sg13g2_stdcell`: cells, area, OpenSTA delay at typ and slow, checked on every vector) |
 | `omsticks/tiles/` | race tiles ([docs/tiles.md](docs/tiles.md)): `desc.py` (tile descriptions), `layout.py` (slice cells abutted into a tile), `schematic.py` (hdl21 from the description), `verilog.py` (the race as Verilog), `bench.py` (every vector on the extracted tile), `signoff.py` (`omsticks tile`), `synth.py` (`omsticks synth`: an expression to a tile by the six rules) |
 | `omsticks/expr.py` | the one Boolean-expression parser (`A·(B + C) + !D`), shared by synthesis and the standard-cell mapping |
-| `omsticks/race/` | race-circuit simulations on extracted cells: `wtac.py` (extraction, skew deck and search), `mc.py` (mismatch Monte Carlo), `cdl.py` (CDL element study), `python -m omsticks.race` |
+| `omsticks/race/` | race-circuit simulations on extracted cells: `wtac.py` (extraction, skew deck and search), `mc.py` (race patterns, the worst-pattern search, switch sizing by tap, the taps (`tap_lines`), mismatch Monte Carlo), `cdl.py` (CDL element study), `python -m omsticks.race` |
 | `omsticks/labs/` | `lab.py` (`labs/labN/lab.toml` as data), `intake.py` (submission files, schematic screening), `checks.py` (one function per graded check), `grade.py` (runs and scores them), `datasheet.py` (page and picture), `tilegrade.py`, `tilefunc.py`, `tilesheet.py` (tile labs: grader, function check, datasheet), `cli.py` |
 | `cells/<name>/` | one cell: `<name>.stk`, `<name>_sch.py` (hdl21), `<name>_tb.sp`, `cell.toml` |
 | `tiles/<name>/` | one race tile: `<name>.tile` (the description; everything else is generated) |
@@ -415,6 +417,56 @@ tt, 20 and 30 ps at ss, 5 and 10 ps at ff and 10 and 15 ps at fs, and is 242/500
 17,500 samples took 1,280 s on 7 parallel ngspice jobs (0.51 s a sample on average, 2.33 s
 the slowest) with a 2 ps ngspice step; each run re-checks each corner's most contested point
 at the skew search's 0.5 ps step (50 samples each, 0 of 250 decided differently).
+
+Worst patterns and switch sizing (issue 15; `python -m omsticks.race search` and `mc`, this
+session, on 2 cores). A race pattern gives each of up to five inputs its line, tap and value
+and puts the termination on the next tap. The search races the dominance-reduced candidates
+(4(2^n - 1) patterns of n inputs; `tests/test_patterns.py` checks on a monotone discharge
+model that they hold the worst of all 2*4^n) once without mismatch at 10 ps taps, and bisects
+the six worst of each tap count to 1 ps for the smallest ideal tap delay at which the WTAC
+still picks the right line. With every pattern (`--full`, up to 3 inputs, ss, unit and
+sized-bal: 593 races) it finds the same worst patterns and delays. Smallest right tap delay
+of the worst pattern (always one of 5 inputs), nominal, in ps:
+
+| sizing | worst pattern | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| unit (rl_switch on every tap, rl_term) | `f1 f2 f3 f4 F5 +T6` | 28 | 49 | 19 | 33 | 25 |
+| sized (rl_switch_4, _4, _2, _2, rl_switch; rl_term_w) | `f1 f2 f3 f4 F5 +T6` | 38 | 64 | 25 | 44 | 33 |
+| unit-bal (unit, lines balanced) | `f1 F2 T3 T4 T5 +F6` (ss: `f1 f2 F3 T4 T5 +T6`, ff: `f1 f2 f3 F4 T5 +T6`) | 19 | 33 | 12 | 22 | 17 |
+| sized-bal (sized, lines balanced) | `f1 f2 F3 T4 T5 +T6` | 11 | 19 | 8 | 13 | 10 |
+
+(`F5`: an input on FL at tap 5 that fires; `f1`: an input at 0 on FL, its switch only loads the
+line; `+T6`: the termination on TL.) The fixed pattern of the first studies (`f1 F2 T3 T4 F5
++T6`) is not the worst. The worst is a capacitance race, not a count race: four switches
+whose input is 0 load the line of the one that fires, the other line carries only the
+termination. Sizing by trigger position alone makes that worse (the large early switches
+load their line when off); balancing the lines (every tap, and the termination, also puts
+the same cell with its gate at VSS on the other line, so both lines always carry the same
+drains) removes it, and then the sizing helps: the worst sized-bal pattern is tap 3's
+rl_switch_2 against tap 4's equal rl_switch_2 and tap 5 on the other line (equal sizes on
+neighbouring taps). Monte Carlo of each corner's and sizing's worst pattern (`python -m
+omsticks.race mc --samples 500 --jobs 2 --delays 10 15 20 30 40 --sizing unit sized unit-bal
+sized-bal --decided-after 100 --budget 105`): 22,928 samples in 6,301 s, 0 ngspice errors,
+stopped by its budget at 456-457 samples a point; points whose 95 % Wilson interval lay above
+0.5 % stopped at 100-200. Failures / samples (95 % Wilson interval) at 15, 20 and 30 ps ideal taps:
+
+| sizing | corner | 15 ps | 20 ps | 30 ps |
+|---|---|---|---|---|
+| unit | tt / ss / ff / sf / fs | 100/100, 100/100, 99/100, 100/100, 100/100 | 100/100, 100/100, 7/100, 100/100, 100/100 | 14/100, 100/100, 0/457, 69/100, 3/200 |
+| sized | tt / ss / ff / sf / fs | 100/100 at every corner | 100/100 at every corner | 100/100, 100/100, 2/456, 100/100, 86/100 |
+| unit-bal | tt / ss / ff / sf / fs | 99/100, 100/100, 1/456, 100/100, 88/100 | 24/100, 100/100, 0/456, 76/100, 2/100 | 0/456, 79/100, 0/456, 0/456, 0/456 |
+| sized-bal | tt / ss / ff / sf / fs | 0/456, 98/100, 0/456, 2/100, 0/456 | 0/456 (0-0.84 %), 36/100 (27-46 %), 0/456, 0/456, 0/456 | 0/456 at every corner |
+
+At 40 ps: unit 0/457 at tt, 99/100 at ss; sized 27/100 at tt, 100/100 at ss; unit-bal 2/108 at
+ss; sized-bal 0/456 everywhere. So with sized switches on balanced lines the worst race
+holds at 15 ps taps at tt, ff and fs (0/456, interval 0-0.84 %), at 20 ps at sf, and at ss needs
+between 20 (36/100 fail) and 30 ps (0/456); at 10 ps 86/100 fail at tt. Each corner's most
+contested point re-run at the 0.5 ps step decided all 100 samples the same. The full table
+and plot are in the Lab 2 datasheet (`make lab2`). Benchmark (`bench/bench_mc.py --cpus 2
+--cores 4,5`, 256 fresh samples of the fixed pattern, tt and ss, 10 and 20 ps, four sizings):
+4.91 samples/s on 2 cores (0.41 s a sample, slowest 0.69 s); 8 cores not measured here. The
+`make lab2` quick variant now also runs the pattern search (unit and sized-bal, 2 patterns a
+tap count bisected); its 3.1 min above was measured before and is not re-measured.
 
 Clock distribution line (`python -m omsticks.race.cdl`, build/lab2/cdl.json): the `rl_cdl`
 delay element (two inverters a tap) against a ladder of the kit's `rppd` resistor solved to

@@ -17,8 +17,8 @@ below 0.5 %.  Lab 6 aim (issue "Lab 6 capstone"): the capstone race tile no slow
 function on the kit's standard cells at the slow corner; its delay is seven CDL taps of two
 inverters each in turn (two race logics cascaded, two inputs a tap where they share a
 polarity) against three gates.  The WTAC skew and the CDL's nominal tap delay were re-measured in session 4
-(`make skew`, `python -m omsticks.race.cdl`); the Monte Carlo counts are session 2's (`make mc`
-re-measures them).
+(`make skew`, `python -m omsticks.race.cdl`); the Monte Carlo counts of the worst patterns are
+this session's (`make mc` re-measures them; README, Measured, Lab 2).
 
 | figure | aim | measured | command |
 |---|---|---|---|
@@ -29,4 +29,4 @@ re-measures them).
 | om_nor2_2 width | <= 6 sites (sg13g2_nor2_2) | 7 sites | `make lib` (docs/compare.md) |
 | rl_wtac smallest resolved race-line skew, ss (1.08 V, 125 C) | <= 3 ps | 7.82 ps | `make skew` (build/lab2/skew.json) |
 | rl_capstone (Lab 6, OUT = A·(B + C + D·E) + F·G(H + I)) CLK->OUT against the same function mapped by Yosys onto sg13g2_stdcell, slow corner | race delay <= the standard-cell path at ss/slow | 1606.5 ps against 391.5 ps (4.10x; tt/typ 984.8 against 253.5 ps, 3.88x); all 512 vectors right at tt, ss, ff, sf and fs (extracted, session 5) | `make lab6` (build/labs/lab6/datasheet.md) |
-| CDL tap delay with < 0.5 % mismatch failures at tt, ss, ff, sf, fs (pattern 01111) | <= 20 ps at tt | 77.0 ps nominal at tt (rl_cdl chain, session 4); its 0/500 failures at every corner and the ideal 20 ps taps' 366/500 at ss were measured in session 2 | `make mc` (build/lab2/mc.json) |
+| CDL tap delay with < 0.5 % mismatch failures at tt, ss, ff, sf, fs (worst pattern of up to 5 inputs, searched per corner) | <= 20 ps at tt | ideal taps, sized switches on balanced lines (sized-bal): 0/456 at 15 and 20 ps at tt, ff, fs, 0/456 at 20 ps at sf, but 36/100 at 20 ps at ss (0/456 at 30 ps); unit switches: 100/100 at 20 ps at tt and ss, 0/457 at 40 ps at tt (this session, 22,928 samples, budget-stopped at 456-457 a point); rl_cdl chain 77.0 ps nominal at tt (session 4), its worst-pattern Monte Carlo not run | `make mc` (build/lab2/mc.json) |
