@@ -33,8 +33,9 @@ Other targets: `make drc`, `make lvs`, `make pex`, `make sim` (one sign-off step
 cell), `make lib` (Liberty, Verilog, LEF, docs/compare.md), `make block` (the OpenROAD block),
 `make damage`, `make labN` (grade lab N's reference, write its datasheet), `make grade LAB=N
 SUBMISSION=DIR`, `make skew`, `make mc`, `make cdl` (the Lab 2 measurements that `make lab2`'s
-datasheet reads: skew limits, the 17,500-sample Monte Carlo, about 25 minutes on 8 cores,
-and the CDL study), `make study` (the Lab 2 race tests alone: skew searches at ss, Monte Carlo
+datasheet reads: skew limits, the worst-pattern search and its Monte Carlo (500 samples at
+each of 5 corners x 5 tap delays x 4 switch sizings; it resumes where it stopped; not yet
+timed on 8 cores), and the CDL study), `make study` (the Lab 2 race tests alone: skew searches at ss, Monte Carlo
 and the Lab 2 grader's skew check; `make test` runs them too), `make bench`, `make clean`.
 
 ## Commands
@@ -406,8 +407,8 @@ and biased the WTAC towards TL; on that netlist, setting CLK-OUT equal to CLK-OU
 Monte Carlo with the kit's `mos_<corner>_mismatch` sections, pattern {A,B,C,D,E} =
 {0,1,1,1,1} (three switches on the true line against two earlier ones on the false line),
 500 samples at each of 5 corners x 7 tap delays (ideal taps 5-40 ps and the extracted
-`rl_cdl` chain); failure rate with its 95 % Wilson interval (the table and plot are in the
-Lab 2 datasheet). With the `rl_cdl` chain (76.5 ps per tap at tt, 123.2 at ss, 49.6 at ff,
+`rl_cdl` chain); failure rate with its 95 % Wilson interval (session 2; the Lab 2 datasheet now shows the
+worst-pattern run below). With the `rl_cdl` chain (76.5 ps per tap at tt, 123.2 at ss, 49.6 at ff,
 74.7 at sf, 78.2 at fs; session 2: the chain's nominal tt tap is 77.0 ps in session 4's
 `python -m omsticks.race.cdl`, the Monte Carlo was not rerun) 0/500 fail at every corner
 (interval 0-0.0076). With ideal taps the
