@@ -10,6 +10,7 @@ import re
 
 import pytest
 
+from omsticks.errors import ToolError
 from omsticks.race import mc, wtac
 from omsticks.race.mc import Pattern
 
@@ -138,11 +139,12 @@ def test_worst_patterns_takes_the_largest_right_delay():
 # ----------------------------------------------------------------------------- decks
 def _fake_ex(tmp_path):
     ex = {}
-    for name in mc.race_cells(tuple(mc.SIZINGS)):
+    for name in mc.race_cells(tuple(mc.SIZINGS), ["cdl", "rl_cdldr"]):
         f = tmp_path / f"{name}.spice"
         f.write_text(f".subckt {name} A\n.ends\n")
         ports = {"rl_wtac": ["TL", "FL", "OUT", "OUTB", "CLK", "VDD", "VSS"],
-                 "rl_cdl": ["CIN", "COUT", "VDD", "VSS"]}.get(name, ["RL", "CLK", "VDD", "VSS"])
+                 "rl_cdl": ["CIN", "COUT", "VDD", "VSS"],
+                 "rl_cdldr": ["TIN", "FIN", "TOUT", "FOUT", "VDD", "VSS"]}.get(name, ["RL", "CLK", "VDD", "VSS"])
         ex[name] = wtac.Extracted(name, f, ports)
     return ex
 
@@ -191,7 +193,8 @@ def test_ideal_taps_are_delay_apart_and_cdl_is_a_chain(tmp_path):
     assert [round((s - wtac.T_FIRE) * 1e12, 6) for s in starts] == [0, 7, 14, 21]
     assert t_last == pytest.approx(wtac.T_FIRE + 21e-12)
     chain, _ = mc.tap_lines(ex, "cdl", 6)
-    assert len([l for l in chain if l.startswith("Xcdl")]) == 6 and chain[0].startswith("VTAP0")
+    assert len([l for l in chain if l.startswith("Xcdl")]) == 6 and any(l.startswith("VTAP0 ") for l in chain)
+    assert all(l.split()[-1] == "rl_cdl" for l in chain if l.startswith("Xcdl"))
     # a pattern of three inputs gets taps 1..4 (the termination on tap 4) and no more
     body, _ = mc.race_deck(ex, 5e-12, Pattern((("TL", 1, 1), ("FL", 2, 0), ("FL", 3, 1)), ("FL", 4)), "unit")
     assert "VTAP4 " in body and "VTAP5 " not in body
@@ -227,3 +230,22 @@ def test_nominal_bisection_and_mc_on_extracted_cells(ex, tmp_path):
     # stops early once its interval lies above the aim
     assert 2 <= pts[near]["samples"] < 6 and pts[near]["failures"] == pts[near]["samples"]
     assert pts[near]["wilson95"][0] > d["aim"] and pts[near]["pattern"] == p.label()
+
+
+def test_a_chain_of_any_cdl_element_makes_the_taps(tmp_path):
+    """The race deck's taps from a chain of another CDL element (omsticks.race.chain): the
+    dual-rail rl_cdldr's true rail drives TAP1..TAPn and its netlist is included once; an
+    unknown element name is refused (negative control) and a number of ps stays ideal."""
+    ex = _fake_ex(tmp_path)
+    assert mc.chain_of("cdl") == "rl_cdl" and mc.chain_of("rl_cdldr") == "rl_cdldr" and mc.chain_of(20e-12) is None
+    assert "rl_cdldr" in mc.race_cells(("unit",), ["rl_cdldr", 20e-12])
+    assert "rl_cdldr" not in mc.race_cells(("unit",), [20e-12, "cdl"])
+    body, t_end = mc.race_deck(ex, "rl_cdldr", Pattern((("TL", 1, 1), ("FL", 2, 1)), ("FL", 3)), "unit")
+    xs = [l.split() for l in body.splitlines() if l.startswith("Xcdl")]
+    assert [x[3] for x in xs] == ["TAP1", "TAP2", "TAP3"] and {x[-1] for x in xs} == {"rl_cdldr"}
+    assert sum(1 for l in body.splitlines() if l.startswith(".include") and "rl_cdldr" in l) == 1
+    assert "tap4" in body
+    ideal, _ = mc.race_deck(ex, 20e-12, Pattern((("TL", 1, 1), ("FL", 2, 1)), ("FL", 3)), "unit")
+    assert "Xcdl" not in ideal and "tap4" not in ideal
+    with pytest.raises(ToolError, match="rl_nochain"):
+        mc.race_deck(ex, "rl_nochain", Pattern((("TL", 1, 1),), ("FL", 2)), "unit")

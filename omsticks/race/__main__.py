@@ -26,6 +26,7 @@ import time
 from pathlib import Path
 
 from omsticks.errors import ToolError
+from omsticks.race.chain import ELEMENTS
 from omsticks.race.mc import (FULL_SAMPLES, MAX_INPUTS, SIZINGS, _summary, monte_carlo, plot_mc, race_cells,
                               search_worst, worst_patterns)
 from omsticks.race.wtac import CELLS, OUT, SKEW_STEP, _write, extract_all, measure_skew, netlist_digest
@@ -42,7 +43,8 @@ def main(argv=None) -> int:
     b = sub.add_parser("mc")
     b.add_argument("--corners", nargs="+", default=["tt", "ss", "ff", "sf", "fs"])
     b.add_argument("--delays", nargs="+", default=["2.5", "5", "10", "20", "cdl"],
-                   help="tap delays in ps, or 'cdl' for the extracted rl_cdl chain")
+                   help="tap delays in ps, or a chain of an extracted CDL element: 'cdl' (rl_cdl) "
+                        "or an element's name (rl_cdlsp, rl_cdlcs, rl_cdldr)")
     b.add_argument("--samples", type=int, default=FULL_SAMPLES)
     b.add_argument("--jobs", type=int, default=os.cpu_count() or 4)
     b.add_argument("--seed", type=int, default=1)
@@ -81,7 +83,16 @@ def main(argv=None) -> int:
     # each command extracts into its own folder: a skew run never rewrites the netlists a
     # long Monte Carlo run is reading (and vice versa)
     sizings = tuple(getattr(args, "sizing", ("unit",)))
-    ex = extract_all(OUT / f"cells_{args.cmd}", names=race_cells(sizings) if args.cmd != "skew" else CELLS)
+    delays = []
+    for d in getattr(args, "delays", []):     # checked before anything is extracted
+        if d == "cdl" or d in ELEMENTS:
+            delays.append(d)
+            continue
+        try:
+            delays.append(float(d) * 1e-12)
+        except ValueError:
+            ap.error(f"--delays {d}: neither a tap delay in ps nor a CDL element (cdl, {', '.join(ELEMENTS)})")
+    ex = extract_all(OUT / f"cells_{args.cmd}", names=race_cells(sizings, delays) if args.cmd != "skew" else CELLS)
     t_ex = time.monotonic() - t0
     search = None
     if args.cmd in ("search", "mc") and getattr(args, "search", "worst") != "fixed":
@@ -124,7 +135,6 @@ def main(argv=None) -> int:
     else:
         if args.samples < 1:
             ap.error("--samples must be >= 1")
-        delays = ["cdl" if d == "cdl" else float(d) * 1e-12 for d in args.delays]
         patterns = None if search is None else worst_patterns(search, args.corners, delays, sizings)
         last = [time.monotonic()]
 

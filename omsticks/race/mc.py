@@ -13,8 +13,9 @@
     (``--search fixed``: the first studies' {A..E} = {0,1,1,1,1} on taps 1..5, termination
     on TL at tap 6).  Switch sizings (``SIZINGS``): ``unit`` (rl_switch on every tap, rl_term)
     and ``sized`` (stronger switches on the early taps, a weaker termination: the sized
-    library cells).  Tap delays: ideal ramps ``d`` apart (``--delays`` in ps) and the real
-    chain of extracted rl_cdl cells (``cdl``), both made by ``tap_lines``.  Reports the
+    library cells).  Tap delays: ideal ramps ``d`` apart (``--delays`` in ps) and real
+    chains of an extracted CDL element (``cdl`` for rl_cdl, or an element's name from
+    ``omsticks.race.chain.ELEMENTS``, e.g. ``rl_cdldr``), both made by ``tap_lines``.  Reports the
     failure count, rate and its 95 % Wilson interval per corner, tap delay and sizing.
     Writes ``build/lab2/mc.json`` (with the search) and ``build/lab2/search.json``
     (``mc.partial.json`` every minute while it runs).  The full run is the default,
@@ -47,6 +48,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from omsticks.errors import ToolError
+from omsticks.race import chain as cdlchain
 from omsticks.race.wtac import (CELLS, OUT, SKEW_STEP, T_FIRE, T_PRE, WINDOW, Extracted, _decide, _inst, _ramp,
                                  _wtac_lines, netlist_digest, run_ngspice)
 
@@ -191,31 +193,42 @@ def switch_cell(sizing: str, tap: int) -> str:
     return sw[min(tap, len(sw)) - 1]
 
 
-def race_cells(sizings=("unit",)) -> tuple[str, ...]:
-    """Every cell a race deck of these sizings needs (for ``wtac.extract_all``)."""
+def race_cells(sizings=("unit",), delays=()) -> tuple[str, ...]:
+    """Every cell a race deck of these sizings and tap delays needs (for ``wtac.extract_all``):
+    the chain delays add their CDL element."""
     names = list(CELLS)
     for s in sizings:
         names += list(SIZINGS[s]["switch"]) + [SIZINGS[s]["term"]]
+    names += [chain_of(d) for d in delays if chain_of(d)]
     return tuple(dict.fromkeys(names))
 
 
 # ----------------------------------------------------------------------------- decks
-CDL_TAP_BOUND = 200e-12   # bound on one rl_cdl tap at ss (rl_cdl bench: ~0.1 ns a tap)
+
+
+def chain_of(delay) -> str | None:
+    """The CDL element a tap delay names (``'cdl'`` is rl_cdl; any of ``chain.ELEMENTS``),
+    or None for ideal taps (a delay in seconds)."""
+    if not isinstance(delay, str):
+        return None
+    element = "rl_cdl" if delay == "cdl" else delay
+    if element not in cdlchain.ELEMENTS:
+        raise ToolError(f"tap delay {delay!r}: neither a number of ps nor a CDL element "
+                        f"(cdl, {', '.join(cdlchain.ELEMENTS)})")
+    return element
 
 
 def tap_lines(ex: dict[str, Extracted], delay, n: int) -> tuple[list[str], float]:
     """The CDL taps TAP1..TAPn: deck lines and the time the last one has fired by.
 
     The one place the taps are made: ``delay`` in seconds gives ideal ramps ``delay`` apart
-    (TAP1 at T_FIRE); 'cdl' a chain of n extracted rl_cdl cells driven at TAP0.  Another
-    delay element is plugged in here."""
+    (TAP1 at T_FIRE); a chain delay (``chain_of``) a chain of n extracted cells of that CDL
+    element started at TAP0 (``omsticks.race.chain.chain_lines``, which includes the
+    element's netlist and bounds the last tap at ss)."""
+    element = chain_of(delay)
+    if element:
+        return cdlchain.chain_lines(ex, element, n, T_FIRE)
     lines = []
-    if delay == "cdl":
-        lines.append(_ramp("TAP0", T_FIRE))
-        for k in range(1, n + 1):
-            lines.append(_inst(f"cdl{k}", ex["rl_cdl"], {"CIN": f"TAP{k - 1}", "COUT": f"TAP{k}",
-                                                         "VDD": "VDD", "VSS": "VSS"}))
-        return lines, T_FIRE + n * CDL_TAP_BOUND
     for k in range(1, n + 1):
         lines.append(_ramp(f"TAP{k}", T_FIRE + (k - 1) * delay))
     return lines, T_FIRE + (n - 1) * delay
@@ -231,8 +244,6 @@ def race_deck(ex: dict[str, Extracted], delay, pattern: Pattern = FIXED, sizing:
     each line falls through MARGIN_LEVELS (measures that may fail: a line may not fall)."""
     n = pattern.term[1]
     cells = {"rl_wtac", SIZINGS[sizing]["term"]} | {switch_cell(sizing, t) for _, t, _ in pattern.inputs}
-    if delay == "cdl":
-        cells.add("rl_cdl")
     lines = [f".include {ex[c].netlist}" for c in sorted(cells)]
     lines += ["Vdd VDD 0 {vdd}", "Vss VSS 0 0", _ramp("CLK", T_PRE)]
     taps, t_last = tap_lines(ex, delay, n)
@@ -259,7 +270,7 @@ def race_deck(ex: dict[str, Extracted], delay, pattern: Pattern = FIXED, sizing:
         for line in LINES:
             for lv in MARGIN_LEVELS:
                 lines.append(f".meas tran t{line.lower()}{int(lv * 100)} WHEN v({line})={{{lv}*vdd}} FALL=1")
-    if delay == "cdl":
+    if chain_of(delay):
         lines += ["* tap delay of the chain, TAP1 to TAP5 over four taps",
                   ".meas tran tap4 TRIG v(TAP1) VAL={vdd/2} RISE=1 TARG v(TAP5) VAL={vdd/2} RISE=1"]
     return "\n".join(lines) + "\n", t_end
@@ -267,7 +278,7 @@ def race_deck(ex: dict[str, Extracted], delay, pattern: Pattern = FIXED, sizing:
 
 def mc_deck(ex: dict[str, Extracted], delay, step: float = MC_STEP, pattern: Pattern = FIXED,
             sizing: str = "unit") -> tuple[str, float]:
-    """Deck body for one MC sample; ``delay`` in seconds (ideal taps) or 'cdl' (rl_cdl chain);
+    """Deck body for one MC sample; ``delay`` in seconds (ideal taps) or a chain (``chain_of``);
     ``step`` the largest ngspice time step."""
     return race_deck(ex, delay, pattern, sizing, step)
 
@@ -305,7 +316,7 @@ def wilson(k: int, n: int, z: float = 1.959963984540054) -> tuple[float, float]:
 
 def _tag(delay, sizing: str = "unit", pattern: Pattern = FIXED, step: float = MC_STEP) -> str:
     """A point's folder name: tap delay, sizing, pattern (a short digest), step."""
-    t = "cdl" if delay == "cdl" else f"{delay * 1e12:g}ps"
+    t = delay if chain_of(delay) else f"{delay * 1e12:g}ps"
     if sizing != "unit":
         t += f"_{sizing}"
     if pattern != FIXED:
@@ -365,8 +376,8 @@ def _summary(corners, delays, results, seed0, samples_asked, sizings=("unit",), 
         rs = [results[(c, d, s, seed0 + i)] for i in range(samples_asked) if (c, d, s, seed0 + i) in results]
         good = [r for r in rs if r[0] != "E"]
         n = len(good)
-        pt = {"corner": c, "taps": "rl_cdl" if d == "cdl" else "ideal",
-              "tap_delay_s": d if d != "cdl" else None, "sizing": s,
+        pt = {"corner": c, "taps": chain_of(d) or "ideal",
+              "tap_delay_s": None if chain_of(d) else d, "sizing": s,
               "pattern": pat.label(), "tap_count": pat.taps, "correct": pat.correct(),
               "samples": n, "samples_asked": samples_asked,
               "errors": len(rs) - n, "first_error": next((r[3] for r in rs if r[0] == "E"), None)}
@@ -378,7 +389,7 @@ def _summary(corners, delays, results, seed0, samples_asked, sizings=("unit",), 
                        "rate": fails / n, "wilson95": [lo, hi],
                        "sample_seconds_mean": sum(secs) / n, "sample_seconds_max": max(secs)})
         taps = [t4 / 4 for _, _, t4, _ in good if t4 is not None]
-        if d == "cdl" and taps:
+        if chain_of(d) and taps:
             m = sum(taps) / len(taps)
             pt["tap_delay_s"] = m
             pt["tap_delay_sigma_s"] = math.sqrt(sum((t - m) ** 2 for t in taps) / max(1, len(taps) - 1))
@@ -483,8 +494,8 @@ def step_check(ex, pts, results, seed0: int, n: int, jobs: int, run_root, timeou
         c, d, s = pt
         pat = _pattern(patterns, pt)
         ks = [t for t in tasks if t[:3] == pt and fine[t][0] != "E" and results[t][0] != "E"]
-        out.append({"corner": c, "taps": "rl_cdl" if d == "cdl" else "ideal", "sizing": s, "pattern": pat.label(),
-                    "tap_delay_s": None if d == "cdl" else d, "samples": len(ks),
+        out.append({"corner": c, "taps": chain_of(d) or "ideal", "sizing": s, "pattern": pat.label(),
+                    "tap_delay_s": None if chain_of(d) else d, "samples": len(ks),
                     "failures_coarse": sum(pat.failed(results[t][0]) for t in ks),
                     "failures_fine": sum(pat.failed(fine[t][0]) for t in ks),
                     "disagreements": sum(results[t][0] != fine[t][0] for t in ks),
@@ -621,7 +632,8 @@ def plot_mc(data: dict, png: Path) -> Path:
         for j, sz in enumerate(sizings):
             ls, mk0 = styles[j % len(styles)]
             pts = [p for p in data["points"] if p["corner"] == c and p.get("sizing", "unit") == sz and p["samples"]]
-            for taps, mk in (("ideal", mk0), ("rl_cdl", "*")):
+            chains = sorted({p["taps"] for p in pts} - {"ideal"})
+            for taps, mk in [("ideal", mk0)] + [(t, "*") for t in chains]:
                 sel = sorted((p for p in pts if p["taps"] == taps and p["tap_delay_s"]),
                              key=lambda p: p["tap_delay_s"])
                 if not sel:
@@ -630,8 +642,8 @@ def plot_mc(data: dict, png: Path) -> Path:
                 y = [p["rate"] for p in sel]
                 err = [[p["rate"] - p["wilson95"][0] for p in sel], [p["wilson95"][1] - p["rate"] for p in sel]]
                 ax.errorbar(x, y, yerr=err, marker=mk, ms=4, color=col, capsize=3,
-                            ls=("none" if taps == "rl_cdl" else ls),
-                            label=f"{c} {sz}" + (" (rl_cdl chain)" if taps == "rl_cdl" else ""))
+                            ls=("none" if taps != "ideal" else ls),
+                            label=f"{c} {sz}" + (f" ({taps} chain)" if taps != "ideal" else ""))
     n = min((p["samples"] for p in data["points"]), default=0)
     ax.set_xscale("log")
     ax.set_xlabel("CDL tap delay (ps)")
