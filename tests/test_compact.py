@@ -210,3 +210,25 @@ def test_a_cycle_of_directives_is_an_error_not_a_recursion():
     with pytest.raises(InputError) as e:
         compact.compact(a)
     assert str(e.value) == f"{b}:6:1: 'line'/'track' directives form a cycle: cyc_a -> cyc_b -> cyc_a"
+
+
+def test_mirror_places_columns_and_diffusion_symmetric(tmp_path):
+    """``mirror`` (rl_wtac): column c and column C+1-c are mirror images about the cell's
+    centre, and so is every diffusion shape (the halves differ only in rows: the gate
+    crossovers).  The same stick without the directive comes out lopsided (the compactor
+    packs every column to the left), so the directive does the work."""
+    stk = ROOT / "cells" / "rl_wtac" / "rl_wtac.stk"
+    cell = sticks.parse(stk)
+    assert cell.mirror
+    cp = compact.Compactor(cell)
+    X, _, _ = cp.solve()
+    W, C = X[-1], cell.cols
+    assert [X[c] + X[C - 1 - c] - W for c in range(C)] == [0] * C
+    c = compact.compact(stk)
+    act = _region(c, "Activ")
+    flip = act.transformed(db.Trans(2, True, round(c.width / c.layout.dbu), 0))   # x -> W - x
+    assert not act.is_empty() and (act ^ flip).is_empty()
+    plain = sticks.parse(stk, text=stk.read_text().replace("\nmirror\n", "\n"))
+    assert not plain.mirror
+    Xp, _, _ = compact.Compactor(plain).solve()
+    assert any(Xp[k] + Xp[C - 1 - k] != Xp[-1] for k in range(C))

@@ -128,10 +128,19 @@ class _Graph:
         self.why: dict[tuple[int, int], str] = {}
         self.pair: dict[tuple[int, int], tuple] = {}
         self.names = names or (lambda i: f"v{i}")
+        self.mirror = None     # 'mirror' cells: (u, v, w) -> the mirrored constraint or None
 
     def add(self, u: int, v: int, w: int, why: str = "", pair=None) -> bool:
+        got = self._add(u, v, w, why, pair)
+        if self.mirror is not None:
+            m = self.mirror(u, v, w)
+            if m is not None:
+                got = self._add(*m, (why + " (mirrored)") if why else "mirrored", pair) or got
+        return got
+
+    def _add(self, u: int, v: int, w: int, why: str = "", pair=None) -> bool:
         k = (u, v)
-        if self.edges.get(k, -10**12) >= w:
+        if u == v or self.edges.get(k, -10**12) >= w:
             return False
         self.edges[k] = w
         if why:
@@ -524,6 +533,8 @@ class Compactor:
             return f"row {Rw - (i - C - 2)}"
         G = _Graph(n, names)
         self.G = G
+        if cell.mirror:
+            G.mirror = self._mirrored(C, XL, XR, S)
         for i in range(C):
             G.add(XL, i, 0)
             G.add(i, XR, 0)
@@ -573,6 +584,9 @@ class Compactor:
             if it > max_iter:
                 raise ToolError(f"{cell.path}: compaction did not converge after {max_iter} rounds")
             pos = G.solve(S)
+            self.leftmost = pos
+            if cell.mirror:
+                pos = self._mirror_mid(pos, C, XL, XR)
             X = pos[:C] + [pos[XL], pos[XR]]
             Y = [pos[yv(i)] for i in range(Rw)] + [pos[YB], pos[YT]]
             added = self._violations(G, rects, X, Y, yv)
@@ -590,6 +604,43 @@ class Compactor:
         self.iterations = it
         self.X, self.Y, self.rects = X, Y, rects
         return X, Y, rects
+
+    @staticmethod
+    def _mirrored(C: int, XL: int, XR: int, S: int):
+        """'mirror': the constraint on the mirrored columns (column c and column C-1-c, the
+        left and the right edge swapped) of a constraint x_v >= x_u + w, written in the
+        mirrored positions x'_i = x_XR - x_m(i); None for a constraint that is not on x."""
+        def m(i):
+            if i < C:
+                return C - 1 - i
+            return {XL: XR, XR: XL}.get(i)
+
+        def f(u, v, w):
+            mu, mv = (m(u) if u != S else S), (m(v) if v != S else S)
+            if mu is None or mv is None:
+                return None                     # a y constraint
+            if u == S:                          # x_v >= w  ->  x_XR >= x_m(v) + w
+                return (mv, XR, w)
+            if v == S:                          # x_u <= -w ->  x_m(u) >= x_XR + w
+                return (XR, mu, w)
+            return (mv, mu, w)                  # x_v - x_u >= w -> x_m(u) - x_m(v) >= w
+        return f
+
+    @staticmethod
+    def _mirror_mid(pos: list[int], C: int, XL: int, XR: int) -> list[int]:
+        """'mirror': the constraints hold for the solution and (being mirrored) for its
+        mirror image, so also midway between the two, which is symmetric: each column
+        midway between its leftmost place and the mirror image of its partner's.  Odd
+        sums round towards the nearer edge on either side, so that every constraint
+        (left to right) still holds."""
+        pos = list(pos)
+        W = pos[XR]
+        mid = list(pos)
+        for c in range(C):
+            s2 = pos[c] + W - pos[C - 1 - c]
+            mid[c] = s2 // 2 if 2 * c < C - 1 else -((-s2) // 2) if 2 * c > C - 1 else s2 // 2
+        pos[:C] = mid[:C]
+        return pos
 
     def _align(self, a, yv) -> tuple[int, int]:
         """The graph variable and grid value that a ``line``/``track`` directive pins: the
@@ -882,8 +933,21 @@ class Compactor:
             x = X[c]
             if (x - o) % site == 0 and x >= o:
                 continue
+            if cell.mirror:
+                # the column's leftmost place and the mirror image of its partner's: any
+                # place between the two keeps every constraint; fix the column on the track
+                # there nearest its midpoint (the mirrored constraint fixes the partner)
+                lo, hi = sorted((self.leftmost[c], X[-1] - self.leftmost[cell.cols - 1 - c]))
+                ks = range(max(0, math.ceil((lo - o) / site)), math.floor((hi - o) / site) + 1)
+                if ks:
+                    t = o + min(ks, key=lambda k: (abs(o + k * site - x), k)) * site
+                    a = G.add(S, c, t, "Metal2 column on its track (mirror)")
+                    b = G.add(c, S, -t, "Metal2 column on its track (mirror)")
+                    if a or b:
+                        return True
             k = max(0, math.ceil((x - o) / site))
-            G.add(S, c, o + k * site, "rail tap on a site edge" if rail_tap else "Metal2 column on its track")
+            if not G.add(S, c, o + k * site, "rail tap on a site edge" if rail_tap else "Metal2 column on its track"):
+                raise ToolError(f"{cell.path}: column {c + 1} cannot be moved onto a Metal2 track")
             return True
         W = X[-1]
         w = max(site * max(1, cell.min_sites), math.ceil(W / site) * site)

@@ -73,6 +73,7 @@ class StickCell:
     net_of: dict[tuple[str, int, int], str] = field(default_factory=dict)  # (layer,r,c) -> net
     min_sites: int = 0                        # 'sites N': the cell is at least N sites wide
     aligns: list["Align"] = field(default_factory=list)   # 'line' / 'track' directives
+    mirror: bool = False                      # 'mirror': columns placed mirror-symmetric
 
     def at(self, plane: str, r: int, c: int) -> str:
         return self.planes[plane][r][c]
@@ -125,6 +126,7 @@ def parse(path: str | Path, text: str | None = None) -> StickCell:
     name = None
     template = "none"
     min_sites = 0
+    mirror = False
     aligns: list[Align] = []
     pins: list[str] = []
     defaults = {"nmos": (0.50, 0.13), "pmos": (0.74, 0.13)}
@@ -169,6 +171,8 @@ def parse(path: str | Path, text: str | None = None) -> StickCell:
                 min_sites = int(words[1])
             elif key == "pins":
                 pins = words[1:]
+            elif key == "mirror" and len(words) == 1:
+                mirror = True
             elif key in ("line", "track"):
                 m = _ALIGN.match(s)
                 if not m:
@@ -222,6 +226,7 @@ def parse(path: str | Path, text: str | None = None) -> StickCell:
     cell = StickCell(path, name, template, rows, cols, planes, plane_lines, nets, pins, [], defaults)
     cell.min_sites = min_sites
     cell.aligns = aligns
+    cell.mirror = mirror
     _check_symbols(cell)
     cell.devices = _devices(cell, dev_lines)
     _check_structure(cell)

@@ -19,6 +19,7 @@ pins A B VDD VSS               # the nets that are pins (each must appear in the
 sites 2                        # optional: the cell is at least 2 sites wide
 line CLK = rl_switch.CLK       # optional: the Metal1 line CLK at the y of rl_switch's CLK
 track CIN = rl_cdld.COUT       # optional: the Metal2 column CIN at the x of rl_cdld's COUT
+mirror                         # optional: columns placed mirror-symmetric about the cell's centre
 
 [front]       diffusion, GatPoly and contacts
 [metal1]      Metal1
@@ -139,6 +140,32 @@ Errors, each at the directive's line and column:
 An error in CELL's own file is reported at its own file, line and column. A pinned y (or x)
 that the kit's rules cannot meet in this cell ends compaction with the conflicting chain of
 rules, in which the pinned line appears as `(template line)`.
+
+## Mirror-symmetric cells (`mirror`)
+
+The compactor gives every column the smallest x the rules allow, so a stick drawn
+mirror-symmetric does not come out so: the columns of the right half sit as far left as
+they can and the slack (a Metal2 track rounded up, the width rounded to whole sites) ends
+up on the right. A differential cell (`rl_wtac`, whose two halves race each other) needs the
+two halves to have the same parasitics. The header line `mirror` (no arguments) places
+column c and column C+1-c (C columns) mirror-symmetric about the cell's vertical centre:
+
+- every constraint on columns (a rule between two shapes, a template edge, a Metal2 track,
+  a `track` directive) is applied to the mirrored columns too, so the constraints are
+  symmetric whatever the rows hold;
+- the leftmost solution and its mirror image then both keep every constraint, and so does
+  the placement midway between the two, which is symmetric: each column goes there (an odd
+  sum in grid units rounds towards the nearer edge);
+- a Metal2 column whose midway x is off its track is fixed on the track nearest that x
+  among those between its two places (the mirrored constraint fixes its partner on the
+  mirrored track); when there is none, it moves to the next track to the right as usual.
+
+Rows are not mirrored: the two halves may differ in what they hold (`rl_wtac` has the
+crossover of OUT above its CLK line and that of OUTB below it, in mirrored columns). Column
+positions are symmetric; shapes are symmetric where the stick is. `tests/test_compact.py`
+checks `rl_wtac`'s columns and diffusion. A `track` directive of a `mirror` cell fixes the
+mirrored column at the mirrored x too: `rl_wtac` puts TL at rl_switch's RL (1.20 um from the
+left edge), and so FL lies 1.20 um from the right edge.
 
 ## Errors
 
