@@ -122,7 +122,7 @@ contradict, the error names the chain of rules that conflict.
 | cell | what | template | width |
 |---|---|---|---|
 | `rl_switch` | Lab 1: a clock-gated nMOS on a race line (a ROM bit) | slice | 4 sites |
-| `rl_wtac` | Lab 2: winner-take-all circuit (precharge, cross-coupled pair, keepers) | slice | see `omsticks compact` |
+| `rl_wtac` | Lab 2: winner-take-all circuit (precharge, cross-coupled pair, keepers) | slice | 16 sites |
 | `rl_cdl` | clock distribution line tap delay (two inverters) | slice | |
 | `rl_term` | termination switch at the race line's far end | slice | |
 | `rl_inswitch` | race tile: input switch, IN and the row's CDL tap CLK in series on the race line (fires on IN = 1) | slice | 6 sites |
@@ -136,9 +136,9 @@ contradict, the error names the chain of rules that conflict.
 | `rl_cdld` | race tile: the same CDL tap drawn for the flipped rows (CIN at the top edge, COUT at the bottom), on `rl_cdlu`'s tracks | slice | 9 sites |
 | `rl_fille`, `rl_sep` | race tile: a lane's last fill (its CDL line stops short of the next lane), rails only (rows above a race logic's last tap, gaps of the link row) | slice | 1 site |
 | `rl_cascin` | race tile, cascade: the WTAC row's CDL-column cell of a cascaded race logic, its trigger passing up, the precharge clock passing between WTACs (no device) | slice | 9 sites |
-| `rl_lnkw`, `rl_lnkfill`, `rl_lnkout` | race tile, cascade: the link row's wires: the first WTAC's outputs onto the lines CO and CB, the lines, the tile's OUT and OUTB pins (no device) | slice | 15, 1, 2 sites |
+| `rl_lnkw`, `rl_lnkfill`, `rl_lnkout` | race tile, cascade: the link row's wires: the first WTAC's outputs onto the lines CO and CB, the lines, the tile's OUT and OUTB pins (no device) | slice | 16, 1, 2 sites |
 | `rl_lnka`, `rl_lnko` | race tile, cascade: the inverter that starts the next CDL when the result so far is 1 (AND, M-AND3) or 0 (OR, M-OR3) | slice | 9 sites |
-| `rl_lnkga`, `rl_lnkgo` | race tile, cascade: the static AND2 that combines the result so far with the next race logic's OUT (AND) or OUTB (OR) | slice | 15 sites |
+| `rl_lnkga`, `rl_lnkgo` | race tile, cascade: the static AND2 that combines the result so far with the next race logic's OUT (AND) or OUTB (OR) | slice | 16 sites |
 | `om_inv_1/2/4`, `om_buf_1/2/4` | periphery inverters and buffers (tapless) | row | `docs/compare.md` |
 | `om_nand2_1/2`, `om_nor2_1/2`, `om_and2_1` | two-input gates for decoders and register-file periphery (tapless) | row | `docs/compare.md` |
 | `om_pchg` | clocked precharge driver (PCHB = !CLK, drive 4, tapless) | row | |
