@@ -104,19 +104,21 @@ def test_missing_pin_is_named(cell):
 
 
 def test_lef_sliver_off_the_layout_metal_fails_though_counts_agree(tmp_path):
-    # rl_wtac's CLK pin is a full-width Metal1 bar plus small pad rectangles: moving one pad
-    # rectangle along the bar leaves every access point where it was, but the LEF then
-    # claims metal the layout does not have
-    stk = ROOT / "cells" / "rl_wtac" / "rl_wtac.stk"
-    gds = compact.write_gds(compact.compact(stk).layout, tmp_path / "rl_wtac.gds")
-    text = lef.lef_file([lef.macro_lef(gds, "rl_wtac", "slice")])
-    lv = pins.view_from_layout(gds, "rl_wtac", "slice")
-    assert pa.check(lv, pins.view_from_lef(text, "rl_wtac")).ok
+    # the earlier rl_wtac layout (tests/cases/sticks/clk_pads.stk): its CLK pin is a full-width
+    # Metal1 bar plus small pad rectangles off the Metal2 tracks, so moving one pad rectangle
+    # along the bar leaves every access point where it was, but the LEF then claims metal the
+    # layout does not have.  (The mirror-symmetric rl_wtac has a CLK pad on a track: moving
+    # it changes an access point, which the check finds by the counts already.)
+    stk = ROOT / "tests" / "cases" / "sticks" / "clk_pads.stk"
+    gds = compact.write_gds(compact.compact(stk).layout, tmp_path / "clk_pads.gds")
+    text = lef.lef_file([lef.macro_lef(gds, "clk_pads", "slice")])
+    lv = pins.view_from_layout(gds, "clk_pads", "slice")
+    assert pa.check(lv, pins.view_from_lef(text, "clk_pads")).ok
     from omsticks.signoff.damage import damage_lefpin
-    info = damage_lefpin(gds, "rl_wtac", "slice", tmp_path / "bad.lef")   # moves one CLK pad rectangle
+    info = damage_lefpin(gds, "clk_pads", "slice", tmp_path / "bad.lef")   # moves one CLK pad rectangle
     assert info["pin"] == "CLK"
     bad = (tmp_path / "bad.lef").read_text()
-    fv = pins.view_from_lef(bad, "rl_wtac")
+    fv = pins.view_from_lef(bad, "clk_pads")
     r = pa.check(lv, fv)
     assert r.outputs["layout"] == r.outputs["lef"]          # the counts alone would pass
     assert not r.ok and "pin CLK: Metal1 shape differs" in r.reason
