@@ -15,6 +15,9 @@ sys.path.insert(0, str(ROOT))
 from omsticks.signoff.spice import CORNERS  # noqa: E402
 
 BUILD = ROOT / "build" / "lab2"
+# the earlier layout's figures, measured with the same command before the mirror-symmetric
+# layout replaced it (the file says which layout, command and date)
+BASELINE = HERE / "baseline_skew.json"
 
 
 def main(out: str) -> int:
@@ -28,13 +31,29 @@ def main(out: str) -> int:
             print(f"{p}: missing; run {how[p]}", file=sys.stderr)
             return 1
     s, m, cdl = json.loads(sk.read_text()), json.loads(mc.read_text()), json.loads(cd.read_text())
-    rows = []
-    for r in s["corners"]:
-        c = CORNERS[r["corner"]]
-        v = r["min_skew_s"]
-        lo, hi = r["bracket_s"]
-        rows.append(f"| {r['corner']} | {c.vdd:.2f} | {c.temp:g} | {'not resolved' if v is None else f'{v * 1e12:.2f}'} "
-                    f"| {lo * 1e12:.2f} .. {'-' if hi is None else f'{hi * 1e12:.2f}'} | {r['sims']} | {r['seconds']:.0f} |")
+    base = json.loads(BASELINE.read_text())
+
+    def skew_rows(data, design):
+        out = []
+        for r in data["corners"]:
+            c = CORNERS[r["corner"]]
+            v = r["min_skew_s"]
+            lo, hi = r["bracket_s"]
+            out.append(f"| {design} | {r['corner']} | {c.vdd:.2f} | {c.temp:g} "
+                       f"| {'not resolved' if v is None else f'{v * 1e12:.2f}'} "
+                       f"| {lo * 1e12:.2f} .. {'-' if hi is None else f'{hi * 1e12:.2f}'} | {r['sims']} | {r['seconds']:.0f} |")
+        return out
+
+    def clk_row(data, design):
+        cc = data.get("clk_coupling_f")
+        if not cc:
+            return f"| {design} | (not in the file: measured before it recorded CLK coupling) |||||"
+        f = {n: cc.get(n, 0.0) * 1e15 for n in ("OUT", "OUTB", "TL", "FL")}
+        return (f"| {design} | {f['OUT']:.3f} | {f['OUTB']:.3f} | {f['OUT'] - f['OUTB']:+.3f} "
+                f"| {f['TL']:.3f} | {f['FL']:.3f} |")
+
+    rows = skew_rows(s, "this layout") + skew_rows(base, "baseline")
+    clk = [clk_row(s, "this layout"), clk_row(base, "baseline")]
     mrows = []
     for p in m["points"]:
         d = p["tap_delay_s"]
@@ -73,7 +92,8 @@ def main(out: str) -> int:
         "(no plot: matplotlib is not in the project's environment)"
     md = (HERE / "datasheet.md.in").read_text().format(
         cell=lab["cell"], title=lab["title"], pad=s["pad_switches_per_line"], window_ps=s["window_s"] * 1e12,
-        skew_rows="\n".join(rows), mc_rows="\n".join(mrows), samples_note=note, plot=plot,
+        skew_rows="\n".join(rows), clk_rows="\n".join(clk), baseline_layout=base["layout"],
+        baseline_measured=base["measured"], mc_rows="\n".join(mrows), samples_note=note, plot=plot,
         step_rows="\n".join(checks) or "| (no step check in mc.json) |||||||", mc_timing=timing,
         cdl_rows="\n".join(crow), rppd_len=cdl["rppd"]["length_m"] * 1e6, rppd_w=cdl["rppd"]["w_m"] * 1e6,
         rppd_level=cdl["rppd"]["level"],

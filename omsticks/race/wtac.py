@@ -97,6 +97,26 @@ def netlist_digest(path: Path) -> str:
     return hashlib.sha256("\n".join(sorted(out)).encode()).hexdigest()
 
 
+_SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def coupling(path: Path, net: str = "CLK") -> dict[str, float]:
+    """Capacitance (F) between ``net`` and every other net of an extracted netlist, summed
+    over its capacitors (Magic's ``ext2spice cthresh 0`` writes one per pair of nets)."""
+    import re
+    out: dict[str, float] = {}
+    for l in Path(path).read_text(errors="replace").splitlines():
+        t = l.split()
+        if len(t) < 4 or t[0][0] not in "Cc" or net not in t[1:3] or t[1] == t[2]:
+            continue
+        m = re.fullmatch(r"([0-9.eE+-]+)([afpnum]?)F?", t[3])
+        if not m:
+            raise ToolError(f"{path}: cannot read the capacitor value {t[3]!r}")
+        other = t[2] if t[1] == net else t[1]
+        out[other] = out.get(other, 0.0) + float(m.group(1)) * _SCALE.get(m.group(2), 1.0)
+    return out
+
+
 def _inst(name: str, ex: Extracted, nets: dict[str, str]) -> str:
     missing = [p for p in ex.ports if p not in nets]
     if missing:
@@ -249,4 +269,5 @@ def measure_skew(ex, corners, jobs: int, tol: float, run_root: Path = OUT / "run
         per = list(pool.map(lambda c: min_skew(ex, c, jobs=per_jobs, tol=tol, run_root=run_root), corners))
     return {"corners": per, "pad_switches_per_line": PAD, "window_s": WINDOW, "jobs": jobs,
             "netlists": {n: netlist_digest(ex[n].netlist) for n in ("rl_wtac", "rl_switch")},
+            "clk_coupling_f": coupling(ex["rl_wtac"].netlist, "CLK"),
             "seconds": time.monotonic() - t0}
