@@ -389,15 +389,31 @@ The earlier library (taps in every cell) was 1.33-1.75x the kit's width.
 
 Lab 2 (`omsticks/race/`, on Magic-extracted `rl_wtac` and `rl_switch`, written to
 `build/lab2/*.json` by `make skew mc cdl`, read by `make lab2` into its datasheet, never typed
-in). The smallest true/false race-line skew the WTAC resolves both ways is 7.82 ps at ss
-(1.08 V, 125 C), 4.53 ps at tt and 3.02 ps at ff (`make skew`, re-measured in session 4 after
-every slice got the NWell band and every deck the 1e15 ohm shunt; before: 7.02, 4.09 and
-2.74 ps; not the shunt: 7.81 ps at ss without it; aim: 10 ps at ss). The first layout
-resolved 15.45 ps at ss: its two gate crossovers both ran below the CLK line and the one on
-OUT lay beside it (0.45 fF CLK-OUT against 0.12 fF CLK-OUTB), so CLK's rising edge lifted OUT
-and biased the WTAC towards TL; on that netlist, setting CLK-OUT equal to CLK-OUTB alone gave
-3.5 ps. `rl_wtac` now has the CLK line between the two crossovers (0.45 against 0.40 fF) and
-0.56 um pMOS so that three Metal1 rows fit the slice.
+in). The smallest true/false race-line skew the WTAC resolves both ways is 2.25 ps at ss
+(1.08 V, 125 C), 1.37 ps at tt and 0.93 ps at ff (`python -m omsticks.race skew --corners ss tt
+ff --jobs 2`, measured on the wtac branch for issue 15; aim: 3 ps at ss, met). The earlier
+layout resolved 7.81, 4.54 and 3.03 ps with the same command on this machine just before (session 4: 7.82, 4.53, 3.02 ps); the
+Lab 2 datasheet keeps those as its baseline rows (`labs/lab2/baseline_skew.json`). A race of
+two mirror-image halves is decided by their differences: with the earlier netlist's
+capacitors and diffusion areas averaged between the halves by hand, it resolved 0.02 ps at
+ss. Its compaction packed every column to the left, so the nMOS drain on OUT was 0.495 um2
+against 0.273 um2 on OUTB, CLK coupled 0.451 fF into OUT against 0.387 fF into OUTB, and the
+NWell tap sat at one end. `rl_wtac` is now drawn mirror-symmetric and compacted with `mirror`
+(docs/sticks.md: column c and its mirror column placed symmetric about the cell's centre),
+with NWell taps at both ends and the substrate tap in the centre: every diffusion is the same
+on both sides and CLK couples 0.420 fF into OUT against 0.416 fF into OUTB (Magic,
+`ext2spice cthresh 0`). What differs is the gate crossovers, which must cross: OUT's runs above
+the CLK line (over the NWell, beside the pMOS contacts), OUTB's below it (over the substrate,
+beside the nMOS sources on TL and FL), so OUTB couples 0.224 fF to TL and 0.053 fF to FL
+against OUT's 0.176 fF to FL and 0.013 fF to TL; averaging just those two pairs in the
+extracted netlist gives 0.75 ps at ss. TL and FL sit 1.20 um from the cell edges (a lane's
+switch cells reach 0.72 um beyond their line, and the false line's also needs the lane's end
+fill), so the WTAC, the link cells of a cascade and every lane are 16 sites (7.68 um) wide, one
+more than before. Sizes are unchanged (precharge and keeper pMOS 0.56 um, the tallest that
+keeps three Metal1 rows in the slice; cross-coupled nMOS 0.60 um, the tallest that fits: at
+ss, 0.50 um resolved 2.49 ps and 0.42 um keepers 2.30 ps). The first layout of all resolved
+15.45 ps at ss: both gate crossovers ran below the CLK line, the one on OUT beside it (0.45 fF
+CLK-OUT against 0.12 fF CLK-OUTB).
 
 Monte Carlo with the kit's `mos_<corner>_mismatch` sections, pattern {A,B,C,D,E} =
 {0,1,1,1,1} (three switches on the true line against two earlier ones on the false line),

@@ -11,13 +11,15 @@ kit's cell of the same function (tt rows), delay at the kit's table point (index
 the kit's, at tt and ss (the slower input of a two-input cell).  The buffers' extra site: their
 inner node Z cannot share a source column with the output stage, since in the stick grid the
 Z pad and the output Y would be neighbouring Metal1 points (joined); Z gets its own diffusion
-break and pad column.  Race aims (issue "A faster race that is still right"): the WTAC's
-smallest resolved skew at ss and the CDL tap delay at which every corner keeps mismatch failures
-below 0.5 %.  Lab 6 aim (issue "Lab 6 capstone"): the capstone race tile no slower than the same
+break and pad column.  Race aim (issue "A faster race that is still right"): the CDL tap
+delay at which every corner keeps mismatch failures below 0.5 %.  The issue's other race aim,
+the WTAC's smallest resolved skew at ss of 3 ps or less, is met and off the list: 2.25 ps with
+the mirror-symmetric `rl_wtac` (`make skew`, measured on the wtac branch; 7.81 ps for the
+earlier layout in the same run set-up, labs/lab2/baseline_skew.json).  Lab 6 aim (issue "Lab 6 capstone"): the capstone race tile no slower than the same
 function on the kit's standard cells at the slow corner; its delay is seven CDL taps of two
 inverters each in turn (two race logics cascaded, two inputs a tap where they share a
-polarity) against three gates.  The WTAC skew and the CDL's nominal tap delay were re-measured in session 4
-(`make skew`, `python -m omsticks.race.cdl`); the Monte Carlo counts are session 2's (`make mc`
+polarity) against three gates.  The CDL's nominal tap delay was re-measured in session 4
+(`python -m omsticks.race.cdl`); the Monte Carlo counts are session 2's (`make mc`
 re-measures them).
 
 | figure | aim | measured | command |
@@ -27,6 +29,5 @@ re-measures them).
 | om_buf_2 width | <= 5 sites (sg13g2_buf_2) | 6 sites | `make lib` (docs/compare.md) |
 | om_nand2_2 width | <= 6 sites (sg13g2_nand2_2) | 7 sites | `make lib` (docs/compare.md) |
 | om_nor2_2 width | <= 6 sites (sg13g2_nor2_2) | 7 sites | `make lib` (docs/compare.md) |
-| rl_wtac smallest resolved race-line skew, ss (1.08 V, 125 C) | <= 3 ps | 7.82 ps | `make skew` (build/lab2/skew.json) |
 | rl_capstone (Lab 6, OUT = A·(B + C + D·E) + F·G(H + I)) CLK->OUT against the same function mapped by Yosys onto sg13g2_stdcell, slow corner | race delay <= the standard-cell path at ss/slow | 1606.5 ps against 391.5 ps (4.10x; tt/typ 984.8 against 253.5 ps, 3.88x); all 512 vectors right at tt, ss, ff, sf and fs (extracted, session 5) | `make lab6` (build/labs/lab6/datasheet.md) |
 | CDL tap delay with < 0.5 % mismatch failures at tt, ss, ff, sf, fs (pattern 01111) | <= 20 ps at tt | 77.0 ps nominal at tt (rl_cdl chain, session 4); its 0/500 failures at every corner and the ideal 20 ps taps' 366/500 at ss were measured in session 2 | `make mc` (build/lab2/mc.json) |
