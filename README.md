@@ -115,7 +115,10 @@ difference constraint between two grid lines; the smallest coordinates come from
 path over the constraint graph; every pair of rectangles is checked against the rule table
 and a constraint is added for each pair that is too close, until none is. Minimum areas grow
 pads; templates fix rails, tracks, the NWell edge and the tap band. When constraints
-contradict, the error names the chain of rules that conflict.
+contradict, the error names the chain of rules that conflict. A cell whose halves race each
+other (`rl_wtac`) says `mirror`: every constraint on columns is applied to the mirrored
+columns too, and each column goes midway between its leftmost place and its partner's mirror
+image, so a mirror-symmetric stick comes out mirror-symmetric (docs/sticks.md).
 
 ## The library
 
