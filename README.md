@@ -395,7 +395,7 @@ The earlier library (taps in every cell) was 1.33-1.75x the kit's width.
 Lab 2 (`omsticks/race/`, on Magic-extracted `rl_wtac` and `rl_switch`, written to
 `build/lab2/*.json` by `make skew mc cdl`, read by `make lab2` into its datasheet, never typed
 in). The smallest true/false race-line skew the WTAC resolves both ways is 2.25 ps at ss
-(1.08 V, 125 C), 1.32 ps at tt and 0.93 ps at ff (`python -m omsticks.race skew --corners ss tt
+(1.08 V, 125 C), 1.37 ps at tt and 0.93 ps at ff (`python -m omsticks.race skew --corners ss tt
 ff --jobs 2`, measured on the wtac branch for issue 15; aim: 3 ps at ss, met). The earlier
 layout resolved 7.81, 4.54 and 3.03 ps with the same command on this machine just before
 (session 4: 7.82, 4.53, 3.02 ps); the Lab 2 datasheet keeps those as its baseline rows
@@ -406,20 +406,22 @@ the nMOS drain on OUT was 0.495 um2 against 0.273 um2 on OUTB, CLK coupled 0.451
 against 0.387 fF into OUTB, and the NWell tap sat at one end. `rl_wtac` is now drawn
 mirror-symmetric and compacted with `mirror` (docs/sticks.md: column c and its mirror column
 placed symmetric about the cell's centre), with NWell taps at both ends and the substrate tap
-in the centre: every diffusion is the same on both sides and CLK couples 0.422 fF into OUT
-against 0.417 fF into OUTB (0.079 and 0.085 fF into TL and FL; Magic, `ext2spice cthresh 0`).
+in the centre: every diffusion is the same on both sides and CLK couples 0.420 fF into OUT
+against 0.416 fF into OUTB (0.078 and 0.083 fF into TL and FL; Magic, `ext2spice cthresh 0`).
 What differs is the gate crossovers, which must cross: OUT's runs above the CLK line (over the
 NWell, beside the pMOS contacts), OUTB's below it (over the substrate, beside the nMOS sources
-on TL and FL), so OUTB couples 0.221 fF to TL and 0.053 fF to FL against OUT's 0.175 fF to FL
+on TL and FL), so OUTB couples 0.224 fF to TL and 0.053 fF to FL against OUT's 0.176 fF to FL
 and 0.013 fF to TL; averaging just those two pairs in the extracted netlist gives 0.75 ps at
 ss, averaging everything 0.02 ps. TL and FL sit 1.20 um from the cell edges (a lane's switch
 cells reach 0.72 um beyond their line, and the false line's also needs the lane's end fill),
-and the cascade's link gates need OUT and OUTB 2.40 um apart, so the WTAC, the link cells and
-every lane are 16 sites (7.68 um) wide, one more than before (in 15 sites the same stick
-resolved 2.10 ps at ss, but its outputs are 1.92 um apart). Sizes are unchanged (precharge and
+and the cascade's link gates need OUT and OUTB 2.40 um apart, so the WTAC, `rl_lnkw`,
+`rl_lnkga`, `rl_lnkgo` and every lane are 16 sites (7.68 um) wide, one more than before (a 15-site variant, its
+crossovers tied to the drain contacts by Metal1 steps, resolved 2.10 ps at ss, but put the
+outputs 1.92 um apart; with `sites 16` it resolved 2.25 ps and moved the CLK line 15 nm down,
+which made rl_lnkout 4 sites wide). Sizes are unchanged (precharge and
 keeper pMOS 0.56 um, the tallest that keeps three Metal1 rows in the slice; cross-coupled nMOS
 0.60 um, the tallest that fits: at ss, 0.50 um nMOS resolved 2.49 ps and 0.42 um keepers
-2.30 ps, on an intermediate layout that resolved 2.25 ps). The first layout of all resolved
+2.30 ps). The first layout of all resolved
 15.45 ps at ss: both gate crossovers ran below the CLK line, the one on OUT beside it (0.45 fF
 CLK-OUT against 0.12 fF CLK-OUTB).
 
