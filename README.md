@@ -215,9 +215,11 @@ M-OR3, M-AND1, M-AND2, M-OR1) in two race logics, and 512 of 512 vectors agree.
 The capstone of Lab 6, `tiles/rl_capstone` (`omsticks synth "A·(B + C + D·E) + F·G(H + I)"`:
 two race logics cascaded by M-OR3, the link row below them, two inputs of one polarity a tap:
 `!A`, `B|C`, `!D|!E`, term; `!F|!G`, `H|I`, term), measured this session on its Magic-extracted
-netlist (`omsticks tile signoff rl_capstone --corners tt,ss,ff,sf,fs`): 25.92 x 22.68 um, 78
+netlist (`omsticks tile signoff rl_capstone --corners tt,ss,ff,sf,fs`): 26.88 x 22.68 um, 78
 transistors, DRC and LVS (both engines) clean, all 512 vectors right at tt, ss, ff, sf and fs;
-worst CLK->OUT 984.8 ps at tt, 1606.5 ps at ss, 646.4 ps at ff. The same function mapped by
+worst CLK->OUT 986.1 ps at tt, 1607.3 ps at ss, 647.1 ps at ff (re-measured on the wtac
+branch with the 16-site mirror-symmetric WTAC, `--jobs 2`; with the earlier WTAC 25.92 um
+wide and 984.8, 1606.5, 646.4 ps). The same function mapped by
 Yosys onto `sg13g2_stdcell` (`make lab6`): 5 cells, 45.36 um2, 253.5 ps at typ and 391.5 ps at
 slow (5 fF load). The race tile is 4.1x slower at slow and 13x larger: on docs/unmet.md. With
 one input a tap (6 + 5 taps, before the two-input switch cells) it was 30.24 um tall and 2268.1

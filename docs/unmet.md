@@ -29,5 +29,5 @@ re-measures them).
 | om_buf_2 width | <= 5 sites (sg13g2_buf_2) | 6 sites | `make lib` (docs/compare.md) |
 | om_nand2_2 width | <= 6 sites (sg13g2_nand2_2) | 7 sites | `make lib` (docs/compare.md) |
 | om_nor2_2 width | <= 6 sites (sg13g2_nor2_2) | 7 sites | `make lib` (docs/compare.md) |
-| rl_capstone (Lab 6, OUT = A·(B + C + D·E) + F·G(H + I)) CLK->OUT against the same function mapped by Yosys onto sg13g2_stdcell, slow corner | race delay <= the standard-cell path at ss/slow | 1606.5 ps against 391.5 ps (4.10x; tt/typ 984.8 against 253.5 ps, 3.88x); all 512 vectors right at tt, ss, ff, sf and fs (extracted, session 5) | `make lab6` (build/labs/lab6/datasheet.md) |
+| rl_capstone (Lab 6, OUT = A·(B + C + D·E) + F·G(H + I)) CLK->OUT against the same function mapped by Yosys onto sg13g2_stdcell, slow corner | race delay <= the standard-cell path at ss/slow | 1607.3 ps against 391.5 ps (4.11x; tt/typ 986.1 against 253.5 ps, 3.89x); all 512 vectors right at tt, ss, ff, sf and fs (extracted race tile with the 16-site WTAC, wtac branch; standard-cell path session 5) | `make lab6` (build/labs/lab6/datasheet.md) |
 | CDL tap delay with < 0.5 % mismatch failures at tt, ss, ff, sf, fs (pattern 01111) | <= 20 ps at tt | 77.0 ps nominal at tt (rl_cdl chain, session 4); its 0/500 failures at every corner and the ideal 20 ps taps' 366/500 at ss were measured in session 2 | `make mc` (build/lab2/mc.json) |
