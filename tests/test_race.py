@@ -18,6 +18,22 @@ def ex(tmp_path_factory):
     return wtac.extract_all(tmp_path_factory.mktemp("lab2"))
 
 
+def test_coupling_sums_every_capacitor_on_the_net_either_way_round(tmp_path):
+    """wtac.coupling: Magic writes one capacitor per pair of nets, its ends in either order
+    and values with a unit suffix; the other nets' capacitors are not counted."""
+    f = tmp_path / "x.spice"
+    f.write_text("* c\n.subckt x CLK OUT OUTB VDD\nX0 OUT CLK VDD VDD sg13_lv_pmos w=0.56u l=0.13u\n"
+                 "C0 CLK OUT 0.25f\nC1 OUTB CLK 0.125f\nC2 OUT CLK 1e-16\nC3 OUT OUTB 0.5f\n"
+                 "C4 VDD CLK 0.002p\n.ends\n")
+    got = wtac.coupling(f, "CLK")
+    assert set(got) == {"OUT", "OUTB", "VDD"}
+    assert got["OUT"] == pytest.approx(0.35e-15) and got["OUTB"] == pytest.approx(0.125e-15)
+    assert got["VDD"] == pytest.approx(2e-15)
+    f.write_text("C0 CLK OUT 0.25x\n")
+    with pytest.raises(Exception, match="capacitor value"):
+        wtac.coupling(f, "CLK")
+
+
 def test_wilson_interval_contains_rate_and_narrows():
     lo, hi = mc.wilson(5, 100)
     assert lo < 0.05 < hi
