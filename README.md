@@ -119,14 +119,17 @@ difference constraint between two grid lines; the smallest coordinates come from
 path over the constraint graph; every pair of rectangles is checked against the rule table
 and a constraint is added for each pair that is too close, until none is. Minimum areas grow
 pads; templates fix rails, tracks, the NWell edge and the tap band. When constraints
-contradict, the error names the chain of rules that conflict.
+contradict, the error names the chain of rules that conflict. A cell whose halves race each
+other (`rl_wtac`) says `mirror`: every constraint on columns is applied to the mirrored
+columns too, and each column goes midway between its leftmost place and its partner's mirror
+image, so a mirror-symmetric stick comes out mirror-symmetric (docs/sticks.md).
 
 ## The library
 
 | cell | what | template | width |
 |---|---|---|---|
 | `rl_switch` | Lab 1: a clock-gated nMOS on a race line (a ROM bit) | slice | 4 sites |
-| `rl_wtac` | Lab 2: winner-take-all circuit (precharge, cross-coupled pair, keepers) | slice | see `omsticks compact` |
+| `rl_wtac` | Lab 2: winner-take-all circuit (precharge, cross-coupled pair, keepers) | slice | 16 sites |
 | `rl_cdl` | clock distribution line tap delay (two inverters) | slice | |
 | `rl_cdlsp` | CDL tap as a sized pair of inverters (first skewed down, second up: six pMOS fingers into the switch gates) | slice | 15 sites |
 | `rl_cdlcs` | CDL tap whose delay the bias VBN sets (current-starved first inverter, `rl_cdlsp`'s second; VBN on a Metal2 track edge to edge) | slice | 15 sites |
@@ -145,9 +148,9 @@ contradict, the error names the chain of rules that conflict.
 | `rl_cdld` | race tile: the same CDL tap drawn for the flipped rows (CIN at the top edge, COUT at the bottom), on `rl_cdlu`'s tracks | slice | 9 sites |
 | `rl_fille`, `rl_sep` | race tile: a lane's last fill (its CDL line stops short of the next lane), rails only (rows above a race logic's last tap, gaps of the link row) | slice | 1 site |
 | `rl_cascin` | race tile, cascade: the WTAC row's CDL-column cell of a cascaded race logic, its trigger passing up, the precharge clock passing between WTACs (no device) | slice | 9 sites |
-| `rl_lnkw`, `rl_lnkfill`, `rl_lnkout` | race tile, cascade: the link row's wires: the first WTAC's outputs onto the lines CO and CB, the lines, the tile's OUT and OUTB pins (no device) | slice | 15, 1, 2 sites |
+| `rl_lnkw`, `rl_lnkfill`, `rl_lnkout` | race tile, cascade: the link row's wires: the first WTAC's outputs onto the lines CO and CB, the lines, the tile's OUT and OUTB pins (no device) | slice | 16, 1, 2 sites |
 | `rl_lnka`, `rl_lnko` | race tile, cascade: the inverter that starts the next CDL when the result so far is 1 (AND, M-AND3) or 0 (OR, M-OR3) | slice | 9 sites |
-| `rl_lnkga`, `rl_lnkgo` | race tile, cascade: the static AND2 that combines the result so far with the next race logic's OUT (AND) or OUTB (OR) | slice | 15 sites |
+| `rl_lnkga`, `rl_lnkgo` | race tile, cascade: the static AND2 that combines the result so far with the next race logic's OUT (AND) or OUTB (OR) | slice | 16 sites |
 | `om_inv_1/2/4`, `om_buf_1/2/4` | periphery inverters and buffers (tapless) | row | `docs/compare.md` |
 | `om_nand2_1/2`, `om_nor2_1/2`, `om_and2_1` | two-input gates for decoders and register-file periphery (tapless) | row | `docs/compare.md` |
 | `om_pchg` | clocked precharge driver (PCHB = !CLK, drive 4, tapless) | row | |
@@ -198,10 +201,12 @@ clock-to-output delay and the energy of each evaluation, then pin access.
 
 | tile | function | size | transistors | worst CLK->OUT tt / ss | energy / evaluation tt |
 |---|---|---|---:|---|---|
-| `rl_and2` | A & B (Fig. 2(a)) | 13.44 x 15.12 um | 27 | 377.5 / 613.5 ps | 146 fJ |
-| `rl_or2` | A \| B (Fig. 3) | 13.44 x 15.12 um | 25 | 374.4 / 608.1 ps | 150 fJ |
+| `rl_and2` | A & B (Fig. 2(a)) | 13.92 x 15.12 um | 27 | 370.4 / 597.9 ps | 155 fJ |
+| `rl_or2` | A \| B (Fig. 3) | 13.92 x 15.12 um | 25 | 366.8 / 591.3 ps | 158 fJ |
 
-(`omsticks tile signoff`, measured this session, extracted netlists, 5 fF on each output; the
+(`omsticks tile signoff rl_and2 rl_or2 --jobs 2`, measured on the wtac branch with the
+16-site mirror-symmetric WTAC, extracted netlists, 5 fF on each output; with the earlier 15-site
+WTAC they were 13.44 um wide, 377.5 / 613.5 and 374.4 / 608.1 ps, 146 and 150 fJ; the
 delay is three CDL taps of two inverters each plus the WTAC; the Lab 3 datasheet sets the kit's
 `sg13g2_and2_1` and `sg13g2_or2_1` beside them.)
 
@@ -219,9 +224,11 @@ M-OR3, M-AND1, M-AND2, M-OR1) in two race logics, and 512 of 512 vectors agree.
 The capstone of Lab 6, `tiles/rl_capstone` (`omsticks synth "A·(B + C + D·E) + F·G(H + I)"`:
 two race logics cascaded by M-OR3, the link row below them, two inputs of one polarity a tap:
 `!A`, `B|C`, `!D|!E`, term; `!F|!G`, `H|I`, term), measured this session on its Magic-extracted
-netlist (`omsticks tile signoff rl_capstone --corners tt,ss,ff,sf,fs`): 25.92 x 22.68 um, 78
+netlist (`omsticks tile signoff rl_capstone --corners tt,ss,ff,sf,fs`): 26.88 x 22.68 um, 78
 transistors, DRC and LVS (both engines) clean, all 512 vectors right at tt, ss, ff, sf and fs;
-worst CLK->OUT 984.8 ps at tt, 1606.5 ps at ss, 646.4 ps at ff. The same function mapped by
+worst CLK->OUT 986.1 ps at tt, 1607.3 ps at ss, 647.1 ps at ff (re-measured on the wtac
+branch with the 16-site mirror-symmetric WTAC, `--jobs 2`; with the earlier WTAC 25.92 um
+wide and 984.8, 1606.5, 646.4 ps). The same function mapped by
 Yosys onto `sg13g2_stdcell` (`make lab6`): 5 cells, 45.36 um2, 253.5 ps at typ and 391.5 ps at
 slow (5 fF load). The race tile is 4.1x slower at slow and 13x larger: on docs/unmet.md. With
 one input a tap (6 + 5 taps, before the two-input switch cells) it was 30.24 um tall and 2268.1
@@ -398,15 +405,36 @@ The earlier library (taps in every cell) was 1.33-1.75x the kit's width.
 
 Lab 2 (`omsticks/race/`, on Magic-extracted `rl_wtac` and `rl_switch`, written to
 `build/lab2/*.json` by `make skew mc cdl`, read by `make lab2` into its datasheet, never typed
-in). The smallest true/false race-line skew the WTAC resolves both ways is 7.82 ps at ss
-(1.08 V, 125 C), 4.53 ps at tt and 3.02 ps at ff (`make skew`, re-measured in session 4 after
-every slice got the NWell band and every deck the 1e15 ohm shunt; before: 7.02, 4.09 and
-2.74 ps; not the shunt: 7.81 ps at ss without it; aim: 10 ps at ss). The first layout
-resolved 15.45 ps at ss: its two gate crossovers both ran below the CLK line and the one on
-OUT lay beside it (0.45 fF CLK-OUT against 0.12 fF CLK-OUTB), so CLK's rising edge lifted OUT
-and biased the WTAC towards TL; on that netlist, setting CLK-OUT equal to CLK-OUTB alone gave
-3.5 ps. `rl_wtac` now has the CLK line between the two crossovers (0.45 against 0.40 fF) and
-0.56 um pMOS so that three Metal1 rows fit the slice.
+in). The smallest true/false race-line skew the WTAC resolves both ways is 2.25 ps at ss
+(1.08 V, 125 C), 1.37 ps at tt and 0.93 ps at ff (`python -m omsticks.race skew --corners ss tt
+ff --jobs 2`, measured on the wtac branch for issue 15; aim: 3 ps at ss, met). The earlier
+layout resolved 7.81, 4.54 and 3.03 ps with the same command on this machine just before
+(session 4: 7.82, 4.53, 3.02 ps); the Lab 2 datasheet keeps those as its baseline rows
+(`labs/lab2/baseline_skew.json`). A race of two mirror-image halves is decided by their
+differences: with the earlier netlist's capacitors and diffusion areas averaged between the
+halves by hand, it resolved 0.02 ps at ss. Its compaction packed every column to the left, so
+the nMOS drain on OUT was 0.495 um2 against 0.273 um2 on OUTB, CLK coupled 0.451 fF into OUT
+against 0.387 fF into OUTB, and the NWell tap sat at one end. `rl_wtac` is now drawn
+mirror-symmetric and compacted with `mirror` (docs/sticks.md: column c and its mirror column
+placed symmetric about the cell's centre), with NWell taps at both ends and the substrate tap
+in the centre: every diffusion is the same on both sides and CLK couples 0.420 fF into OUT
+against 0.416 fF into OUTB (0.078 and 0.083 fF into TL and FL; Magic, `ext2spice cthresh 0`).
+What differs is the gate crossovers, which must cross: OUT's runs above the CLK line (over the
+NWell, beside the pMOS contacts), OUTB's below it (over the substrate, beside the nMOS sources
+on TL and FL), so OUTB couples 0.224 fF to TL and 0.053 fF to FL against OUT's 0.176 fF to FL
+and 0.013 fF to TL; averaging just those two pairs in the extracted netlist gives 0.75 ps at
+ss, averaging everything 0.02 ps. TL and FL sit 1.20 um from the cell edges (a lane's switch
+cells reach 0.72 um beyond their line, and the false line's also needs the lane's end fill),
+and the cascade's link gates need OUT and OUTB 2.40 um apart, so the WTAC, `rl_lnkw`,
+`rl_lnkga`, `rl_lnkgo` and every lane are 16 sites (7.68 um) wide, one more than before (a 15-site variant, its
+crossovers tied to the drain contacts by Metal1 steps, resolved 2.10 ps at ss, but put the
+outputs 1.92 um apart; with `sites 16` it resolved 2.25 ps and moved the CLK line 15 nm down,
+which made rl_lnkout 4 sites wide). Sizes are unchanged (precharge and
+keeper pMOS 0.56 um, the tallest that keeps three Metal1 rows in the slice; cross-coupled nMOS
+0.60 um, the tallest that fits: at ss, 0.50 um nMOS resolved 2.49 ps and 0.42 um keepers
+2.30 ps). The first layout of all resolved
+15.45 ps at ss: both gate crossovers ran below the CLK line, the one on OUT beside it (0.45 fF
+CLK-OUT against 0.12 fF CLK-OUTB).
 
 Monte Carlo with the kit's `mos_<corner>_mismatch` sections, pattern {A,B,C,D,E} =
 {0,1,1,1,1} (three switches on the true line against two earlier ones on the false line),
