@@ -407,7 +407,7 @@ Lab 2 (`omsticks/race/`, on Magic-extracted `rl_wtac` and `rl_switch`, written t
 `build/lab2/*.json` by `make skew mc cdl`, read by `make lab2` into its datasheet, never typed
 in). The smallest true/false race-line skew the WTAC resolves both ways is 2.25 ps at ss
 (1.08 V, 125 C), 1.37 ps at tt and 0.93 ps at ff (`python -m omsticks.race skew --corners ss tt
-ff --jobs 2`, measured on the wtac branch for issue 15; aim: 3 ps at ss, met). The earlier
+ff --jobs 2`, measured in session 6 for issue 15; aim: 3 ps at ss, met). The earlier
 layout resolved 7.81, 4.54 and 3.03 ps with the same command on this machine just before
 (session 4: 7.82, 4.53, 3.02 ps); the Lab 2 datasheet keeps those as its baseline rows
 (`labs/lab2/baseline_skew.json`). A race of two mirror-image halves is decided by their
@@ -451,8 +451,8 @@ tt, 20 and 30 ps at ss, 5 and 10 ps at ff and 10 and 15 ps at fs, and is 242/500
 the slowest) with a 2 ps ngspice step; each run re-checks each corner's most contested point
 at the skew search's 0.5 ps step (50 samples each, 0 of 250 decided differently).
 
-Worst patterns and switch sizing (issue 15; `python -m omsticks.race search` and `mc`, this
-session, on 2 cores). A race pattern gives each of up to five inputs its line, tap and value
+Worst patterns and switch sizing (issue 15; `python -m omsticks.race search` and `mc`, session
+6, on 2 cores, with the WTAC as it was before its mirror-symmetric redraw). A race pattern gives each of up to five inputs its line, tap and value
 and puts the termination on the next tap. The search races the dominance-reduced candidates
 (4(2^n - 1) patterns of n inputs; `tests/test_patterns.py` checks on a monotone discharge
 model that they hold the worst of all 2*4^n) once without mismatch at 10 ps taps, and bisects
