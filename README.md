@@ -348,14 +348,15 @@ Rules of the gate:
   clone starts empty; `make clean` removes it; `tests/test_netlists.py` checks a hit equals a
   fresh run and an edited file netlists anew).
 - **Time, measured from a clean clone** (`python3 bench/bench_gate.py --cpus 0,1`: clone,
-  venvs from PyPI, `taskset -c 0,1 bash .ci/run`): **31.0 min on 2 cores** (1857 s, 398 tests
-  passed, commit 3622717, session 5; later commits change README and remove an unused function). Earlier commits of the
-  session: 408614e 28.8 min (396 passed, before the cascade tile tests), 0233bab 30.0 min (the
-  capstone in 6 + 5 taps). On 8 cores `make test` takes about 7 min. Slowest on 2 cores: the
-  Liberty regeneration (19 row cells, an arc per input, 3 corners: 1233 s in one worker), the
-  Lab 6 grader on its reference (450 s: the capstone's 512 vectors at tt and ss on its
-  extracted netlist, after DRC and LVS), every cell's sign-off (194 s), the OpenROAD block
-  (165 s).
+  venvs from PyPI, `taskset -c 0,1 bash .ci/run`): **35.4 min on 2 cores** (2123 s, 419 tests
+  passed, exit 0, commit 2163f82, session 6, with a Monte Carlo run busy on the other six
+  cores; later commits change documentation only). Session 5: 31.0 min (398 passed, commit
+  3622717), and 31.2 min (398 passed) on session 6's first commit, the DRC deck in flat mode.
+  On 8 cores `make test` took 10.2 min (419 passed, commit 2163f82's tests). Slowest on 2
+  cores: the Liberty regeneration (19 row cells, an arc per input, 3 corners: 1383 s in one
+  worker), the Lab 6 grader on its reference (556 s: the capstone's 512 vectors at tt and ss
+  on its extracted netlist, after DRC and LVS), every cell's sign-off (294 s), the OpenROAD
+  block (178 s).
 - Tests run with `pytest-xdist --dist loadfile` on `nproc` workers; tests size their own
   pools by the cores the process may use (`os.sched_getaffinity`, which `taskset` sets).
 
