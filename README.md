@@ -502,6 +502,39 @@ and plot are in the Lab 2 datasheet (`make lab2`). Benchmark (`bench/bench_mc.py
 `make lab2` quick variant now also runs the pattern search (unit and sized-bal, 2 patterns a
 tap count bisected); its 3.1 min above was measured before and is not re-measured.
 
+The same study re-run on the mirror-symmetric `rl_wtac` (session 6, after the merge; `python -m
+omsticks.race mc --samples 500 --jobs 6 --delays 15 20 30 rl_cdldr rl_cdlsp --sizing unit
+sized-bal --decided-after 100 --budget 50`, cores 2-7: 13,371 samples in 3,046 s, 0 ngspice
+errors, stopped by its budget at 418-419 samples a point; each corner's most contested point
+re-run at the 0.5 ps step decided 40 of 40 samples the same). The search's worst pattern needs,
+nominal, unit: 25 / 43.5 / 16 / 29 / 22 ps (tt / ss / ff / sf / fs), sized-bal: 10 / 17 / 6.5 /
+12 / 9 ps (the earlier WTAC: 28 / 49 / 19 / 33 / 25 and 11 / 19 / 8 / 13 / 10). Besides ideal
+taps the deck now takes a chain of an extracted CDL element (`--delays rl_cdldr`, through
+`omsticks.race.chain.chain_lines`; one switch gate a tap besides the race's own; the tap is the
+chain's TAP1-TAP5 mean in each sample, here the mean over samples). Failures / samples, tt / ss
+/ ff / sf / fs:
+
+| sizing | taps | tt / ss / ff / sf / fs |
+|---|---|---|
+| unit | ideal 15 ps | 100/100, 100/100, 69/100, 100/100, 100/100 |
+| unit | ideal 20 ps | 96/100, 100/100, 0/419, 100/100, 72/100 |
+| unit | ideal 30 ps | 2/100, 100/100, 0/419, 24/100, 0/419 |
+| unit | `rl_cdldr` chain (18.1 / 29.1 / 12.0 / 18.3 / 18.0 ps) | 99/100, 99/100, 99/100, 99/100, 100/100 |
+| unit | `rl_cdlsp` chain (38.8 / 62.2 / 25.7 / 39.4 / 38.4 ps) | 1/419, 3/191, 0/419, 3/191, 0/419 |
+| sized-bal | ideal 15 ps | 0/419, 90/100, 0/419, 1/419, 0/418 |
+| sized-bal | ideal 20 ps | 0/419, 9/100, 0/419, 0/419, 0/418 |
+| sized-bal | ideal 30 ps | 0/419, 0/419, 0/419, 0/418, 0/418 |
+| sized-bal | `rl_cdldr` chain (18.8 / 30.2 / 12.4 / 19.0 / 18.8 ps) | 0/419, 0/419, 0/419, 0/418, 0/418 |
+| sized-bal | `rl_cdlsp` chain (40.2 / 64.3 / 26.6 / 40.7 / 39.9 ps) | 0/419, 0/419, 0/419, 0/418, 0/418 |
+
+A real chain slows with its corner, which ideal taps do not: the dual-rail one-inverter-a-tap
+chain is 18.8 ps at tt and 30.2 ps at ss, and with sized switches on balanced lines its worst
+race did not fail in 418-419 samples at any corner. 0/419 has a 95 % Wilson interval of
+0-0.91 %, so it does not yet show < 0.5 %; zero failures in 765 samples would. Balanced lines
+exist in the deck only (no cell or tile draws the dummy switches), the chain's false rail starts
+from an ideal complement of CLK, and the tiles still use `rl_cdlu`/`rl_cdld`: docs/unmet.md
+keeps the row.
+
 Clock distribution line (`python -m omsticks.race.cdl`, build/lab2/cdl.json): the `rl_cdl`
 delay element (two inverters a tap) against a ladder of the kit's `rppd` resistor solved to
 the same tt tap delay (schematic-level resistor: the stick format has no resistor). At ss,
