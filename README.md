@@ -530,8 +530,13 @@ chain's TAP1-TAP5 mean in each sample, here the mean over samples). Failures / s
 A real chain slows with its corner, which ideal taps do not: the dual-rail one-inverter-a-tap
 chain is 18.8 ps at tt and 30.2 ps at ss, and with sized switches on balanced lines its worst
 race did not fail in 418-419 samples at any corner. 0/419 has a 95 % Wilson interval of
-0-0.91 %, so it does not yet show < 0.5 %; zero failures in 765 samples would. Balanced lines
-exist in the deck only (no cell or tile draws the dummy switches), the chain's false rail starts
+0-0.91 %, so a second run drew 400 more samples a corner with other seeds (`python -m
+omsticks.race mc --samples 400 --seed 420 --jobs 8 --delays rl_cdldr --sizing sized-bal
+--budget 11 --check 0 --out mc_cdldr.json`, 538 s on 8 cores): 0/400 at every corner again.
+Together, seeds 1-419 (1-418 at sf and fs) and 420-819: 0/819 at tt, ss and ff, 0/818 at sf
+and fs, a 95 % Wilson interval of 0-0.47 %, below 0.5 %, at an 18.8 ps tap at tt. That holds
+for this set-up only: one race, one extra switch gate a tap (with 8 gates a tap the chain is
+22.1 ps at tt), and balanced lines exist in the deck only (no cell or tile draws the dummy switches), the chain's false rail starts
 from an ideal complement of CLK, and the tiles still use `rl_cdlu`/`rl_cdld`: docs/unmet.md
 keeps the row.
 

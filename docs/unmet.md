@@ -20,8 +20,7 @@ function on the kit's standard cells at the slow corner; its delay is seven CDL 
 inverters each in turn (two race logics cascaded, two inputs a tap where they share a
 polarity) against three gates.  The CDL elements' tap delays were measured for issue 15
 (`python -m omsticks.race.cdl`); the Monte Carlo counts of the worst patterns are session 6's,
-on ideal taps with the WTAC before its mirror-symmetric redraw (`make mc` re-measures them;
-README, Measured, Lab 2).
+on the mirror-symmetric WTAC (`make mc` re-measures them; README, Measured, Lab 2).
 
 | figure | aim | measured | command |
 |---|---|---|---|
@@ -31,4 +30,4 @@ README, Measured, Lab 2).
 | om_nand2_2 width | <= 6 sites (sg13g2_nand2_2) | 7 sites | `make lib` (docs/compare.md) |
 | om_nor2_2 width | <= 6 sites (sg13g2_nor2_2) | 7 sites | `make lib` (docs/compare.md) |
 | rl_capstone (Lab 6, OUT = A·(B + C + D·E) + F·G(H + I)) CLK->OUT against the same function mapped by Yosys onto sg13g2_stdcell, slow corner | race delay <= the standard-cell path at ss/slow | 1607.3 ps against 391.5 ps (4.11x; tt/typ 986.1 against 253.5 ps, 3.89x); all 512 vectors right at tt, ss, ff, sf and fs (extracted race tile with the 16-site WTAC, session 6; standard-cell path session 5) | `make lab6` (build/labs/lab6/datasheet.md) |
-| CDL tap delay with < 0.5 % mismatch failures at tt, ss, ff, sf, fs (worst pattern of up to 5 inputs, searched per corner) | <= 20 ps at tt | ideal taps, sized switches on balanced lines (sized-bal): 0/456 at 15 and 20 ps at tt, ff, fs, 0/456 at 20 ps at sf, but 36/100 at 20 ps at ss (0/456 at 30 ps); unit switches: 100/100 at 20 ps at tt and ss, 0/457 at 40 ps at tt (session 6, 22,928 samples, budget-stopped at 456-457 a point); shortest CDL element: rl_cdldr (dual rail, one inverter a tap) 22.1 ps at tt with 8 switch gates a tap (17.7 ps with one; ss 34.4 ps, sigma/mean 3.74 % over 250 samples), rl_cdlsp 47.0 ps, rl_cdl 112.9 ps (extracted); the worst patterns' Monte Carlo on these chains not run | `make mc` (build/lab2/mc.json), `make cdl` (build/lab2/cdl.json) |
+| CDL tap delay with < 0.5 % mismatch failures at tt, ss, ff, sf, fs (worst pattern of up to 5 inputs, searched per corner), in cells and tiles that can be built | <= 20 ps at tt | study only (session 6, mirror-symmetric WTAC): the rl_cdldr chain (dual rail, one inverter a tap; 18.8 ps tt, 30.2 ss in the race deck) with sized switches (rl_switch_4, _4, _2, _2, rl_switch, rl_term_w) on balanced lines: 0/819 at tt, ss, ff and 0/818 at sf, fs (two runs, seeds 1-419 and 420-819; 95 % Wilson 0-0.47 %); but the balanced lines' dummy switches exist in the deck only, the false rail starts from an ideal complement of CLK, with 8 switch gates a tap rl_cdldr is 22.1 ps at tt, and the tiles still use rl_cdlu/rl_cdld (two inverters a tap); unit switches on the same chain fail 99/100 | `make mc` (build/lab2/mc.json), `make cdl` (build/lab2/cdl.json) |
