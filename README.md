@@ -498,7 +498,9 @@ between 20 (36/100 fail) and 30 ps (0/456); at 10 ps 86/100 fail at tt. Each cor
 contested point re-run at the 0.5 ps step decided all 100 samples the same. The full table
 and plot are in the Lab 2 datasheet (`make lab2`). Benchmark (`bench/bench_mc.py --cpus 2
 --cores 4,5`, 256 fresh samples of the fixed pattern, tt and ss, 10 and 20 ps, four sizings):
-4.91 samples/s on 2 cores (0.41 s a sample, slowest 0.69 s); 8 cores not measured here. The
+4.91 samples/s on 2 cores (0.41 s a sample, slowest 0.69 s) with the earlier WTAC; with the
+mirror-symmetric one, idle machine: 4.08 samples/s on 2 cores (`--cpus 2 --cores 0,1`, 62.7 s,
+mean sample 0.49 s) and 16.16 samples/s on 8 cores (`--cpus 8`, 15.8 s, mean 0.48 s). The
 `make lab2` quick variant now also runs the pattern search (unit and sized-bal, 2 patterns a
 tap count bisected); its 3.1 min above was measured before and is not re-measured.
 
