@@ -70,13 +70,15 @@ study: setup
 
 # Lab 2 measurements (build/lab2/*.json, read by `make lab2`'s datasheet): the WTAC's
 # smallest resolved skew at ss/tt/ff, the Monte Carlo failure rate of the worst patterns
-# (the nominal pattern search first, then >= 500 samples per point, 5 corners, unit and
-# sized switches, tap delays 5-40 ps and the rl_cdl chain; it resumes where a stopped run
-# was), and the CDL choice (rl_cdl chain against a kit rppd ladder)
+# (the nominal pattern search first, then 800 samples per point: zero failures in 765 are
+# needed for a 95 % upper bound below the 0.5 % aim; a point clearly above it stops after
+# 100; 5 corners, every switch sizing, ideal taps 5-40 ps and chains of the rl_cdl,
+# rl_cdlsp and rl_cdldr elements; it resumes where a stopped run was), and the CDL choice
+# (rl_cdl chain against a kit rppd ladder, and the CDL elements compared)
 skew: setup
 	$(PY) -m omsticks.race skew --jobs $(JOBS)
 mc: setup
-	$(PY) -m omsticks.race mc --samples 500 --jobs $(JOBS) --delays 5 10 20 40 cdl
+	$(PY) -m omsticks.race mc --samples 800 --jobs $(JOBS) --delays 5 10 15 20 30 40 cdl rl_cdlsp rl_cdldr --decided-after 100
 cdl: setup
 	$(PY) -m omsticks.race.cdl --samples 500 --jobs $(JOBS)
 

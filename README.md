@@ -34,9 +34,10 @@ Other targets: `make drc`, `make lvs`, `make pex`, `make sim` (one sign-off step
 cell), `make lib` (Liberty, Verilog, LEF, docs/compare.md), `make block` (the OpenROAD block),
 `make damage`, `make labN` (grade lab N's reference, write its datasheet), `make grade LAB=N
 SUBMISSION=DIR`, `make skew`, `make mc`, `make cdl` (the Lab 2 measurements that `make lab2`'s
-datasheet reads: skew limits, the worst-pattern search and its Monte Carlo (500 samples at
-each of 5 corners x 5 tap delays x 4 switch sizings; it resumes where it stopped; not yet
-timed on 8 cores), and the CDL study), `make study` (the Lab 2 race tests alone: skew searches at ss, Monte Carlo
+datasheet reads: skew limits, the worst-pattern search and its Monte Carlo (800 samples a
+point, 100 where the failure rate is clearly above 0.5 %, at each of 5 corners x 6 ideal tap
+delays and 3 CDL chains x 4 switch sizings; it resumes where it stopped; not timed as a
+whole: 16 samples/s on 8 cores, `bench/bench_mc.py`), and the CDL study), `make study` (the Lab 2 race tests alone: skew searches at ss, Monte Carlo
 and the Lab 2 grader's skew check; `make test` runs them too), `make bench`, `make clean`.
 
 ## Commands
