@@ -98,6 +98,9 @@ BAD = {
     "pair_mixed.tile": (6, "one polarity"),
     "pair_three.tile": (6, "at most two inputs"),
     "pair_same.tile": (6, "the same input twice"),
+    "cdl_unknown.tile": (4, "expected 'cdl pair|dual'"),
+    "cdl_twice.tile": (5, "'cdl' given twice"),
+    "balance_value.tile": (4, "'balance' takes no value"),
 }
 
 

@@ -56,7 +56,7 @@ def plan(d, jobs: int, corners) -> tuple[float, int]:
 
 
 def deck(top: str, netlist: Path, ports: list[str], inputs: list[str], expect: dict[str, dict[str, str]],
-         vs: list[str] | None = None, period: float = PERIOD_NS):
+         vs: list[str] | None = None, period: float = PERIOD_NS, tmax_ps: float = TMAX_PS):
     """The deck body and its measure names: (body, {kind: [names per vector]}); ``vs`` the
     vectors of this run (default: all), one period each from t = 0."""
     vs = vectors(inputs) if vs is None else vs
@@ -100,7 +100,7 @@ def deck(top: str, netlist: Path, ports: list[str], inputs: list[str], expect: d
             n = f"{src}{i}"
             names[src].append(n)
             lines.append(f".meas tran {n} INTEG i({node}) FROM={t_rise:g}n TO={t_end:g}n")
-    lines.append(f".tran 2p {len(vs) * T + T / 2:g}n 0 {TMAX_PS}p")
+    lines.append(f".tran 2p {len(vs) * T + T / 2:g}n 0 {tmax_ps:g}p")
     return "\n".join(lines) + "\n", names
 
 

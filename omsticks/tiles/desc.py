@@ -27,6 +27,12 @@ gives 1, and R1 giving 0 discharges R2's false line (R2 = R1 AND R2's own race);
 CDL starts when R1 gives 0, and R1 giving 1 discharges R2's true line.  The tile's OUT is the
 last race logic's.  A bare ``[race]`` is ``[race R1]``.
 
+Two optional header lines choose how the race is built (docs/tiles.md, issue 15): ``cdl dual``
+(the CDL column is a dual-rail line of one inverter a tap, started by a true/false pair made
+from CLK; the default ``cdl pair`` is two inverters a tap) and ``balance`` (every tap row puts
+a dummy, the drain of a switch with its gate off, on the line that has no switch there, so
+both race lines always carry the same drains).  Neither changes the function.
+
 Every error names the file, line and column (``InputError``).
 """
 from __future__ import annotations
@@ -40,6 +46,7 @@ from omsticks.errors import InputError
 LINES = ("T", "F")
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 RESERVED = {"CLK", "OUT", "OUTB", "VDD", "VSS", "term"}
+CDL_KINDS = ("pair", "dual")     # the CDL column's element: two inverters a tap, or dual rail
 
 
 @dataclass(frozen=True)
@@ -92,6 +99,8 @@ class TileDesc:
     inputs: list[str]
     races: list[Race]
     outputs: list[str] = field(default_factory=lambda: ["OUT", "OUTB"])
+    cdl: str = "pair"          # CDL_KINDS
+    balanced: bool = False     # a dummy on the line without a switch, every tap row
 
     @property
     def ports(self) -> list[str]:
@@ -120,6 +129,7 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
         except OSError as e:
             raise InputError(path, 0, 0, f"cannot read tile file: {e.strerror}") from None
     name, inputs, input_line = None, None, 0
+    cdl, balanced, seen_head = "pair", False, {}
     section = None
     races: list[Race] = []
     tap_lines: dict[str, list[int]] = {}
@@ -149,8 +159,22 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
                     if w in inputs:
                         raise InputError(path, lineno, c, f"input '{w}' named twice")
                     inputs.append(w)
+            elif words[0] in ("cdl", "balance"):
+                if words[0] in seen_head:
+                    raise InputError(path, lineno, col0, f"'{words[0]}' given twice (first at line {seen_head[words[0]]})")
+                seen_head[words[0]] = lineno
+                if words[0] == "balance":
+                    if len(words) != 1:
+                        raise InputError(path, lineno, line.find(words[1]) + 1, "'balance' takes no value")
+                    balanced = True
+                elif len(words) != 2 or words[1] not in CDL_KINDS:
+                    c = line.find(words[1]) + 1 if len(words) > 1 else col0
+                    raise InputError(path, lineno, c, f"expected 'cdl {'|'.join(CDL_KINDS)}', got '{s}'")
+                else:
+                    cdl = words[1]
             else:
-                raise InputError(path, lineno, col0, f"unknown header line '{s}' (expected 'tile NAME', 'inputs A B ...' or [race])")
+                raise InputError(path, lineno, col0, f"unknown header line '{s}' (expected 'tile NAME', 'inputs A B ...', "
+                                                     f"'cdl {'|'.join(CDL_KINDS)}', 'balance' or [race])")
             continue
         # a tap row: number, T entry, F entry
         if len(words) != 3:
@@ -180,7 +204,7 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
     for r in races:
         if not r.taps:
             raise InputError(path, r.line, 1, f"race logic {r.name} has no tap rows")
-    d = TileDesc(path, name, inputs, races)
+    d = TileDesc(path, name, inputs, races, cdl=cdl, balanced=balanced)
     _check(d, tap_lines, input_line)
     return d
 

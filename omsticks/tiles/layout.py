@@ -7,9 +7,13 @@ about x so that neighbouring rows share a rail.  Columns, left to right:
 * the CDL column: ``rl_clkin`` in row 0 (the clock pin, on the WTAC's CLK line), then one
   delay element a tap row, ``rl_cdlu`` in plain rows and ``rl_cdld`` (drawn the other way up)
   in flipped rows, so that the chain runs up and each element drives its row's Metal1 line;
+  a tile that says ``cdl dual`` takes the dual-rail cells of ``COLUMN["dual"]`` instead (its
+  start ``rl_clkdr`` makes the true/false pair from CLK);
 * the lane: ``rl_wtac`` in row 0; above it each race line's column: the true line's cells
   mirrored about y with their race line on the WTAC's TL track, the false line's plain on
-  its FL track; ``rl_fill`` in every gap, carrying the row's CDL line.
+  its FL track; ``rl_fill`` in every gap, carrying the row's CDL line.  A tile that says
+  ``balance`` puts a dummy (``DUMMY_OF`` the other line's switch) on the line without a switch
+  in every tap row, so both lines carry the same drains up to the last tap.
 
 Which cell stands for an entry is data (``CELL_OF``, ``TERM_CELL``); every cell is compacted
 from its stick file (a student's own stick file of the same name comes first, ``search``),
@@ -29,7 +33,7 @@ from omsticks.errors import ToolError
 from omsticks.paths import CELLS
 from omsticks.tiles.desc import LINES, TileDesc
 
-PWR, CLKIN, WTAC, FILL = "rl_pwr", "rl_clkin", "rl_wtac", "rl_fill"
+PWR, WTAC, FILL = "rl_pwr", "rl_wtac", "rl_fill"
 END_FILL = "rl_fille"      # the last cell of a lane's tap row: its line stops short of the next lane
 SEP = "rl_sep"             # rails only: rows above a race logic's last tap, the link row's gaps
 # the link row of a cascade and the WTAC row's CDL cell of a cascaded race logic: the first
@@ -38,7 +42,19 @@ SEP = "rl_sep"             # rails only: rows above a race logic's last tap, the
 # WTAC the static AND that combines the result so far with the new one; the outputs at the end
 LINK = {"first": "rl_lnkw", "and": "rl_lnka", "or": "rl_lnko", "gand": "rl_lnkga", "gor": "rl_lnkgo",
         "out": "rl_lnkout", "cascin": "rl_cascin"}
-CDL_CELL = {False: "rl_cdlu", True: "rl_cdld"}           # by "row flipped"
+# the CDL column of each kind (TileDesc.cdl): the element of the plain ("up") and the flipped
+# ("down") rows, the WTAC row's start, the element's (input, output) pin of each rail, and the
+# start's output pins in rail order.  Every cell of a column has one width.
+COLUMN = {
+    "pair": {"up": "rl_cdlu", "down": "rl_cdld", "start": "rl_clkin",
+             "rails": (("CIN", "COUT"),), "start_out": ("CLK",)},
+    "dual": {"up": "rl_cdldru", "down": "rl_cdldrd", "start": "rl_clkdr",
+             "rails": (("TIN", "TOUT"), ("FIN", "FOUT")), "start_out": ("TOUT", "FOUT")},
+}
+CLKIN = COLUMN["pair"]["start"]
+CDL_CELL = {False: COLUMN["pair"]["up"], True: COLUMN["pair"]["down"]}     # by "row flipped"
+# the dummy that balances a tap row: the drains the other line's switch puts on its line, gates off
+DUMMY_OF = {"in": "rl_dummy", "inn": "rl_dummy", "term": "rl_dummy", "in2": "rl_dummy2", "inn2": "rl_dummy"}
 CELL_OF = {"in": "rl_inswitch", "inn": "rl_inswitchn", "in2": "rl_inswitch2", "inn2": "rl_inswitchn2",
            "none": "rl_pass"}
 # the termination switch: rl_term's race line leaves at its bottom edge only, so a flipped
@@ -69,6 +85,9 @@ class TileLayout:
     rows: int
     placed: list[Placed]
     pins: dict[str, tuple[str, db.Box]] = field(default_factory=dict)   # net -> (layer, box)
+    # inner nets a simulation may want to watch (not pins): the first race logic's race lines
+    # TL, FL (its WTAC's inputs) and CDL taps TAP1.. (each element's output), Metal2 shapes
+    probes: dict[str, tuple[str, db.Box]] = field(default_factory=dict)
 
     def count(self) -> dict[str, int]:
         out: dict[str, int] = {}
@@ -129,13 +148,17 @@ def plan(d: TileDesc, src: CellSource) -> tuple[list[Placed], int]:
                     raise ToolError(f"{d.path}:{e.line}:{e.col}: input '{name}' drives a second switch (first at "
                                     f"line {first[name].line}): the tile layout gives an input one switch, one pin, so far")
                 first[name] = e
-    wp, wd, ww = src.width(PWR), src.width(CDL_CELL[False]), src.width(WTAC)
+    col = COLUMN[d.cdl]
     cascade = len(d.races) > 1
-    column = [CDL_CELL[True], CLKIN] + ([LINK["cascin"], LINK["and"], LINK["or"]] if cascade else [])
+    if cascade and d.cdl != "pair":
+        raise ToolError(f"{d.path}: 'cdl {d.cdl}' in a cascade: the link row starts a next CDL of two inverters "
+                        f"a tap only (rl_cascin, rl_lnka, rl_lnko); no dual-rail start of a cascaded race logic is drawn")
+    wp, wd, ww = src.width(PWR), src.width(col["up"]), src.width(WTAC)
+    column = [col["down"], col["start"]] + ([LINK["cascin"], LINK["and"], LINK["or"]] if cascade else [])
     for other in column:
         if src.width(other) != wd:
             raise ToolError(f"{d.name}: the CDL column needs cells of one width: {other} is "
-                            f"{src.width(other) * DBU:.2f} um, {CDL_CELL[False]} {wd * DBU:.2f} um")
+                            f"{src.width(other) * DBU:.2f} um, {col['up']} {wd * DBU:.2f} um")
     for other in ([LINK["first"], LINK["gand"], LINK["gor"]] if cascade else []):
         if src.width(other) != ww:
             raise ToolError(f"{d.name}: the link row needs {other} as wide as {WTAC} "
@@ -166,7 +189,8 @@ def _flipped(row: int, base: int) -> bool:
 
 def _lane(d: TileDesc, r, lane: int, cx: int, base: int, rows: int, src: CellSource) -> list[Placed]:
     """One race logic's CDL column (at ``cx``) and lane, every row."""
-    wd, ww = src.width(CDL_CELL[False]), src.width(WTAC)
+    col = COLUMN[d.cdl]
+    wd, ww = src.width(col["up"]), src.width(WTAC)
     x0 = cx + wd
     out: list[Placed] = []
     if base:            # the link row
@@ -176,7 +200,7 @@ def _lane(d: TileDesc, r, lane: int, cx: int, base: int, rows: int, src: CellSou
         else:
             out.append(Placed(LINK[r.op], 0, cx, role="link", lane=lane, flipped=True))
             out.append(Placed(LINK["g" + r.op], 0, x0, role="link", lane=lane, flipped=True))
-    out += [Placed(CLKIN if lane == 0 else LINK["cascin"], base, cx, role="cdl", lane=lane),
+    out += [Placed(col["start"] if lane == 0 else LINK["cascin"], base, cx, role="cdl", lane=lane),
             Placed(WTAC, base, x0, role="wtac", lane=lane)]
     track = {ln: x0 + src.pin_x(WTAC, WTAC_LINE[ln]) for ln in LINES}
     top = {ln: max((k for k, l, _ in r.switches() if l == ln), default=0) for ln in LINES}
@@ -191,16 +215,12 @@ def _lane(d: TileDesc, r, lane: int, cx: int, base: int, rows: int, src: CellSou
             out += [Placed(SEP, row, xx, role="fill", lane=lane, flipped=flipped)
                     for xx in range(cx, x0 + ww, src.width(SEP))]
             continue
-        out.append(Placed(CDL_CELL[flipped], row, cx, role="cdl", lane=lane, tap=k, flipped=flipped))
+        out.append(Placed(col["down" if flipped else "up"], row, cx, role="cdl", lane=lane, tap=k, flipped=flipped))
         items = []
         for ln in LINES:
-            e = r.taps[k - 1][ln]
-            if e.kind == "term":
-                name = TERM_CELL[flipped]
-            elif e.kind == "none" and k > top[ln]:
+            name = line_cell(d, r.taps[k - 1], ln, flipped, k > top[ln])
+            if name is None:
                 continue            # above the line's last switch: fill only
-            else:
-                name = CELL_OF[e.kind]
             w, rl = src.width(name), src.pin_x(name, "RL")
             mirror = ln == "T"
             x = track[ln] - (w - rl) if mirror else track[ln] - rl
@@ -225,6 +245,21 @@ def _lane(d: TileDesc, r, lane: int, cx: int, base: int, rows: int, src: CellSou
     return out
 
 
+def line_cell(d: TileDesc, row: dict, ln: str, flipped: bool, above: bool) -> str | None:
+    """The cell on line ``ln`` of a tap row (``row``: the tap's entries): the entry's switch,
+    the termination, or where the entry is ``.``: the dummy of the other line's switch in a
+    balanced tile, ``rl_pass`` below the line's last switch, None (fill) above it."""
+    e = row[ln]
+    if e.kind == "term":
+        return TERM_CELL[flipped]
+    if e.kind != "none":
+        return CELL_OF[e.kind]
+    other = row["F" if ln == "T" else "T"]
+    if d.balanced and other.kind != "none":
+        return DUMMY_OF[other.kind]
+    return None if above else CELL_OF["none"]
+
+
 def _where(d: TileDesc, r, k: int) -> str:
     return f"tap {k}" if len(d.races) == 1 else f"race logic {r.name}, tap {k}"
 
@@ -239,8 +274,11 @@ def _check_chain(d: TileDesc, src: CellSource) -> None:
     """The CDL chain meets from row to row: the clock's track in rl_clkin is the first
     element's input (drawn at its top: the element is flipped), each element's output the
     next one's input."""
-    up, dn = CDL_CELL[False], CDL_CELL[True]
-    pairs = [(CLKIN, "CLK", dn, "CIN"), (dn, "COUT", up, "CIN"), (up, "COUT", dn, "CIN")]
+    col = COLUMN[d.cdl]
+    up, dn = col["up"], col["down"]
+    pairs = []
+    for (i, o), so in zip(col["rails"], col["start_out"]):
+        pairs += [(col["start"], so, dn, i), (dn, o, up, i), (up, o, dn, i)]
     if len(d.races) > 1:     # a cascaded CDL starts from the link row's inverter through rl_cascin
         pairs += [(LINK["cascin"], "TRIG", dn, "CIN")] + [(LINK[op], "TRIG", LINK["cascin"], "TRIG")
                                                           for op in sorted({r.op for r in d.races[1:]})]
@@ -307,7 +345,7 @@ def build(d: TileDesc, out_gds: str | Path, search: list[Path] | tuple = ()) -> 
         if p.role == "pwr" and p.row == 0:
             pins["VDD"] = ("Metal2", _pin_box(src, p, "VDD", t))
             pins["VSS"] = ("Metal2", _pin_box(src, p, "VSS", t))
-        elif p.cell == CLKIN:
+        elif p.cell == COLUMN[d.cdl]["start"] and p.lane == 0:
             pins["CLK"] = ("Metal2", _pin_box(src, p, "CLK", t))
         elif (p.cell == WTAC and not cascade) or p.cell == LINK["out"]:
             for net in d.outputs:
@@ -316,6 +354,13 @@ def build(d: TileDesc, out_gds: str | Path, search: list[Path] | tuple = ()) -> 
             e = d.races[p.lane].taps[p.tap - 1][p.role]
             for name, pin in e.pins():
                 pins[name] = ("Metal2", _pin_box(src, p, pin, t))
+    probes: dict[str, tuple[str, db.Box]] = {}
+    out_pin = COLUMN[d.cdl]["rails"][0][1]
+    for p, t in zip(placed, trans):
+        if p.lane == 0 and p.cell == WTAC:
+            probes.update({net: ("Metal2", _pin_box(src, p, net, t)) for net in ("TL", "FL")})
+        elif p.lane == 0 and p.role == "cdl" and p.tap:
+            probes[f"TAP{p.tap}"] = ("Metal2", _pin_box(src, p, out_pin, t))
     missing = [n for n in d.ports if n not in pins]
     if missing:
         raise ToolError(f"{d.name}: no pin shape for {', '.join(missing)}")
@@ -325,4 +370,18 @@ def build(d: TileDesc, out_gds: str | Path, search: list[Path] | tuple = ()) -> 
         top.shapes(ly.layer(*L.ld(f"{lay}.text"))).insert(db.Text(net, db.Trans(box.center())))
     top.shapes(ly.layer(*L.ld("prBoundary.boundary"))).insert(db.Box(0, 0, width, rows * h))
     gds = write_gds(ly, Path(out_gds))
-    return TileLayout(d.name, gds, width, rows * h, rows, placed, pins)
+    return TileLayout(d.name, gds, width, rows * h, rows, placed, pins, probes)
+
+
+def with_probes(tl: TileLayout, out_gds: str | Path) -> Path:
+    """A copy of the tile's GDS whose probes are labelled pins too (Magic then makes ports of
+    them, so a simulation can watch the race lines and the taps); geometry unchanged."""
+    from omsticks.layout.compact import write_gds
+    L = kit.layers()
+    ly = db.Layout()
+    ly.read(str(tl.gds))
+    top = ly.cell(tl.name)
+    for net, (lay, box) in tl.probes.items():
+        top.shapes(ly.layer(*L.ld(f"{lay}.pin"))).insert(box)
+        top.shapes(ly.layer(*L.ld(f"{lay}.text"))).insert(db.Text(net, db.Trans(box.center())))
+    return write_gds(ly, Path(out_gds))

@@ -1,8 +1,11 @@
 """A tile's schematic: an hdl21 module written from the tile description.
 
 The circuit follows the description alone: the WTAC on the lines TL and FL, one CDL element a
-tap (CLK -> c1 -> c2 ...: element k drives tap net ``ck``), and for each entry of tap k the
-cell that stands for it (``omsticks.tiles.layout.CELL_OF``/``TERM_CELL``) with its race line
+tap (CLK -> c1 -> c2 ...: element k drives tap net ``ck``; with ``cdl dual`` the start makes
+``c0`` and its complement ``f0`` from CLK and element k drives ``ck`` = !f(k-1) and ``fk`` =
+!c(k-1)), and for each entry of tap k the
+cell that stands for it (``omsticks.tiles.layout.line_cell``: a switch, the termination, or in a
+balanced tile the dummy on the line without a switch) with its race line
 on TL or FL, its clock on ``ck`` and its input on the tile's input pin; a cascade adds, per
 further race logic, the link row's inverter that starts its CDL and the AND that combines
 its result with the result so far (``instances``).  Each cell's devices
@@ -19,7 +22,7 @@ from pathlib import Path
 from omsticks.errors import ToolError
 from omsticks.paths import CELLS
 from omsticks.tiles.desc import LINES, TileDesc
-from omsticks.tiles.layout import CDL_CELL, CELL_OF, LINK, TERM_CELL, WTAC
+from omsticks.tiles.layout import CELL_OF, COLUMN, LINK, WTAC, line_cell
 
 WTAC_LINE = {"T": "TL", "F": "FL"}
 
@@ -46,20 +49,25 @@ def instances(d: TileDesc) -> list[tuple[str, str, dict[str, str]]]:
         out.append((f"{p}wtac", WTAC, {"TL": f"{p}TL", "FL": f"{p}FL", "OUT": lane_out, "OUTB": lane_outb,
                                        "CLK": "CLK", "VDD": "VDD", "VSS": "VSS"}))
         start = "CLK" if i == 0 else f"{p}TRIG"
+        col = COLUMN[d.cdl]
+        rails = [("c", "CIN", "COUT")] if d.cdl == "pair" else [("c", "TIN", "TOUT"), ("f", "FIN", "FOUT")]
+        if d.cdl == "dual":      # the start makes the true/false pair c0, f0 from CLK
+            out.append((f"{p}cdl0", col["start"], {"CLK": start, "TOUT": f"{p}c0", "FOUT": f"{p}f0",
+                                                   "VDD": "VDD", "VSS": "VSS"}))
+        top = {ln: max((k for k, l, _ in r.switches() if l == ln), default=0) for ln in LINES}
         for k, row in enumerate(r.taps, 1):
             flipped = k % 2 == 1
-            out.append((f"{p}cdl{k}", CDL_CELL[flipped], {"CIN": start if k == 1 else f"{p}c{k - 1}",
-                                                          "COUT": f"{p}c{k}", "VDD": "VDD", "VSS": "VSS"}))
+            conn = {"VDD": "VDD", "VSS": "VSS"}
+            for net, pin_in, pin_out in rails:
+                conn[pin_in] = start if (k == 1 and d.cdl == "pair") else f"{p}{net}{k - 1}"
+                conn[pin_out] = f"{p}{net}{k}"
+            out.append((f"{p}cdl{k}", col["down" if flipped else "up"], conn))
             for ln in LINES:
-                e = row[ln]
-                if e.kind == "none":
-                    continue
+                cell = line_cell(d, row, ln, flipped, k > top[ln])
+                if cell in (None, CELL_OF["none"]):
+                    continue          # fill, or the line passing: no devices
                 conn = {"RL": f"{p}{WTAC_LINE[ln]}", "CLK": f"{p}c{k}", "VDD": "VDD", "VSS": "VSS"}
-                if e.kind == "term":
-                    cell = TERM_CELL[flipped]
-                else:
-                    cell = CELL_OF[e.kind]
-                    conn.update({pin: name for name, pin in e.pins()})
+                conn.update({pin: name for name, pin in row[ln].pins()})
                 out.append((f"{p}t{k}{ln.lower()}", cell, conn))
         if n == 1:
             continue

@@ -198,6 +198,8 @@ def add_parser(sub) -> None:
     b.add_argument("tile", help="a tile name or a .tile file")
     b.add_argument("--out", default="build/tiles")
     b.set_defaults(func=_cli_build)
+    from omsticks.tiles import mc
+    mc.add_parser(ts, _resolve)
     lf = ts.add_parser("lef", help="write lib/omsticks_tiles.lef from the tile descriptions")
     lf.add_argument("-o", "--output", default=str(ROOT / "lib" / "omsticks_tiles.lef"))
     lf.set_defaults(func=_cli_lef)

@@ -1,0 +1,94 @@
+"""The tile Monte Carlo (omsticks.tiles.mc, ``omsticks tile mc``) on rl_and2's extracted netlist.
+
+Measured properties:
+  * the probe labels put the race lines TL, FL and the taps TAP1..TAP3 on the extracted
+    tile's ports, the geometry unchanged (the labelled copy's shapes equal the tile's);
+  * the nominal run at tt: all four vectors right, the taps rise in order one CDL delay apart
+    (each between 20 and 300 ps), the right line leads in every vector, and ``worst`` picks
+    the smallest leads first;
+  * three mismatch samples at tt of the two worst vectors: each decided right, none an error,
+    each resumed from its kept result on a second call with the same deck and seed;
+  * negative controls: against the model with OUT and OUTB swapped every vector of the
+    nominal run and every sample is wrong and each lead is negative (the wrong line falls
+    first), so the sampler's verdict comes from the outputs it read; a cascade is refused.
+"""
+from __future__ import annotations
+
+import pytest
+import klayout.db as db
+
+from conftest import ROOT, require_tool
+from omsticks.errors import ToolError
+from omsticks.tiles import desc, layout, mc
+
+AND2 = ROOT / "tiles" / "rl_and2" / "rl_and2.tile"
+
+
+@pytest.fixture(scope="module")
+def prepared(tmp_path_factory):
+    for t in ("klayout", "magic", "ngspice", "iverilog"):
+        require_tool(t, "the machine's EDA tools (README: set-up)")
+    out = tmp_path_factory.mktemp("tilemc")
+    p = mc.prepare(AND2, out)
+    nom = mc.nominal(p, "tt", out / "nominal")
+    return p, nom, out
+
+
+def test_probes_are_ports_and_the_geometry_is_the_tiles(prepared, tmp_path):
+    p, _, out = prepared
+    assert {"TL", "FL", "TAP1", "TAP2", "TAP3"} <= set(p.ports), p.ports
+    a, b = db.Layout(), db.Layout()
+    a.read(str(out / "rl_and2" / "rl_and2.gds"))
+    b.read(str(out / "rl_and2" / "rl_and2_probes.gds"))
+    for li in a.layer_indexes():
+        info = a.get_info(li)
+        if info.datatype in (2, 25):          # pin and text purposes: the probes' labels
+            continue
+        lb = b.find_layer(info)
+        ra = db.Region(a.top_cell().begin_shapes_rec(li))
+        rb = db.Region(b.top_cell().begin_shapes_rec(lb)) if lb is not None else db.Region()
+        assert (ra ^ rb).is_empty(), f"layer {info}: the probe copy differs"
+
+
+def test_nominal_taps_in_order_and_right_line_leads(prepared):
+    p, nom, _ = prepared
+    assert all(x["right"] for x in nom["vectors"].values()), nom["vectors"]
+    taps = nom["taps"]["taps_ps"]
+    assert len(taps) == 3 and all(20 < t < 300 for t in taps), taps
+    leads = {v: x["lead_s"] for v, x in nom["vectors"].items()}
+    assert all(l > 0 for l in leads.values()), leads
+    w = mc.worst(nom, 2)
+    assert [leads[v] for v in w] == sorted(leads.values())[:2]
+
+
+def test_samples_decide_right_and_resume(prepared):
+    p, nom, out = prepared
+    vs = mc.worst(nom, 2)
+    first = [mc._sample(p, "tt", vs, s, out / "mc", 600) for s in (1, 2, 3)]
+    assert all("error" not in r and r["ok"] and not r["wrong"] for r in first), first
+    again = mc._sample(p, "tt", vs, 2, out / "mc", 600)
+    assert again.get("cached") and again["ok"] == first[1]["ok"]
+
+
+def test_swapped_model_makes_every_sample_wrong(prepared):
+    p, _, out = prepared
+    swapped = mc.Prepared(p.d, p.netlist, p.ports, {v: {"OUT": e["OUTB"], "OUTB": e["OUT"]} for v, e in p.expect.items()},
+                          p.taps, p.period)
+    nom = mc.nominal(swapped, "tt", out / "nominal_swapped")
+    assert not any(x["right"] for x in nom["vectors"].values())
+    assert all(x["lead_s"] < 0 for x in nom["vectors"].values()), nom["vectors"]
+    vs = mc.worst(nom, 2)
+    got = [mc._sample(swapped, "tt", vs, s, out / "mc_swapped", 600) for s in (1, 2)]
+    assert all("error" not in r and not r["ok"] and set(r["wrong"]) == set(vs) for r in got), got
+
+
+def test_a_cascade_is_refused(tmp_path):
+    with pytest.raises(ToolError, match="cascades 2"):
+        mc.prepare(ROOT / "tiles" / "rl_capstone" / "rl_capstone.tile", tmp_path)
+
+
+def test_dual_rail_cdl_in_a_cascade_is_refused(tmp_path):
+    d = desc.parse(ROOT / "tests" / "cases" / "tiles" / "dual_cascade.tile")
+    assert d.cdl == "dual" and len(d.races) == 2
+    with pytest.raises(ToolError, match=r"dual_cascade.tile: 'cdl dual' in a cascade"):
+        layout.build(d, tmp_path / "t.gds")
