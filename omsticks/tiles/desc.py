@@ -31,7 +31,9 @@ Two optional header lines choose how the race is built (docs/tiles.md, issue 15)
 (the CDL column is a dual-rail line of one inverter a tap, started by a true/false pair made
 from CLK; the default ``cdl pair`` is two inverters a tap) and ``balance`` (every tap row puts
 a dummy, the drain of a switch with its gate off, on the line that has no switch there, so
-both race lines always carry the same drains).  Neither changes the function.
+both race lines always carry the same drains); ``size 2 2 1`` (a one-input switch's stacks in
+parallel by tap, the last value for the later taps: stronger early switches, sizing by
+trigger position) and ``term weak`` (a weaker termination).  None changes the function.
 
 Every error names the file, line and column (``InputError``).
 """
@@ -47,6 +49,7 @@ LINES = ("T", "F")
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 RESERVED = {"CLK", "OUT", "OUTB", "VDD", "VSS", "term"}
 CDL_KINDS = ("pair", "dual")     # the CDL column's element: two inverters a tap, or dual rail
+SIZES = (1, 2)                   # stacks of a one-input switch (``size`` line)
 
 
 @dataclass(frozen=True)
@@ -101,6 +104,12 @@ class TileDesc:
     outputs: list[str] = field(default_factory=lambda: ["OUT", "OUTB"])
     cdl: str = "pair"          # CDL_KINDS
     balanced: bool = False     # a dummy on the line without a switch, every tap row
+    size: tuple[int, ...] = ()  # a one-input switch's size by tap (SIZES); the last holds on
+    term_weak: bool = False    # the termination W 0.40 / L 0.26 ('term weak')
+
+    def size_at(self, k: int) -> int:
+        """The size of a one-input switch at tap ``k`` (1..): 1 without a ``size`` line."""
+        return self.size[min(k, len(self.size)) - 1] if self.size else 1
 
     @property
     def ports(self) -> list[str]:
@@ -129,7 +138,7 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
         except OSError as e:
             raise InputError(path, 0, 0, f"cannot read tile file: {e.strerror}") from None
     name, inputs, input_line = None, None, 0
-    cdl, balanced, seen_head = "pair", False, {}
+    cdl, balanced, seen_head, size, term_weak = "pair", False, {}, (), False
     section = None
     races: list[Race] = []
     tap_lines: dict[str, list[int]] = {}
@@ -159,7 +168,7 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
                     if w in inputs:
                         raise InputError(path, lineno, c, f"input '{w}' named twice")
                     inputs.append(w)
-            elif words[0] in ("cdl", "balance"):
+            elif words[0] in ("cdl", "balance", "size", "term"):
                 if words[0] in seen_head:
                     raise InputError(path, lineno, col0, f"'{words[0]}' given twice (first at line {seen_head[words[0]]})")
                 seen_head[words[0]] = lineno
@@ -167,6 +176,22 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
                     if len(words) != 1:
                         raise InputError(path, lineno, line.find(words[1]) + 1, "'balance' takes no value")
                     balanced = True
+                elif words[0] == "term":
+                    if words[1:] != ["weak"]:
+                        raise InputError(path, lineno, col0, f"expected 'term weak', got '{s}'")
+                    term_weak = True
+                elif words[0] == "size":
+                    pos, vals = line.find("size") + 4, []
+                    for w in words[1:]:
+                        pos = line.find(w, pos)
+                        if not w.isdigit() or int(w) not in SIZES:
+                            raise InputError(path, lineno, pos + 1, f"a switch size is one of {', '.join(map(str, SIZES))} "
+                                                                    f"(stacks in parallel), got '{w}'")
+                        vals.append(int(w))
+                        pos += len(w)
+                    if not vals:
+                        raise InputError(path, lineno, col0, "'size' needs the size of tap 1, 2, ... (e.g. 'size 2 2 1')")
+                    size = tuple(vals)
                 elif len(words) != 2 or words[1] not in CDL_KINDS:
                     c = line.find(words[1]) + 1 if len(words) > 1 else col0
                     raise InputError(path, lineno, c, f"expected 'cdl {'|'.join(CDL_KINDS)}', got '{s}'")
@@ -174,7 +199,8 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
                     cdl = words[1]
             else:
                 raise InputError(path, lineno, col0, f"unknown header line '{s}' (expected 'tile NAME', 'inputs A B ...', "
-                                                     f"'cdl {'|'.join(CDL_KINDS)}', 'balance' or [race])")
+                                                     f"'cdl {'|'.join(CDL_KINDS)}', 'balance', 'size N ...', "
+                                                     f"'term weak' or [race])")
             continue
         # a tap row: number, T entry, F entry
         if len(words) != 3:
@@ -204,7 +230,7 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
     for r in races:
         if not r.taps:
             raise InputError(path, r.line, 1, f"race logic {r.name} has no tap rows")
-    d = TileDesc(path, name, inputs, races, cdl=cdl, balanced=balanced)
+    d = TileDesc(path, name, inputs, races, cdl=cdl, balanced=balanced, size=size, term_weak=term_weak)
     _check(d, tap_lines, input_line)
     return d
 

@@ -12,10 +12,11 @@ about x so that neighbouring rows share a rail.  Columns, left to right:
 * the lane: ``rl_wtac`` in row 0; above it each race line's column: the true line's cells
   mirrored about y with their race line on the WTAC's TL track, the false line's plain on
   its FL track; ``rl_fill`` in every gap, carrying the row's CDL line.  A tile that says
-  ``balance`` puts a dummy (``DUMMY_OF`` the other line's switch) on the line without a switch
+  ``balance`` puts a dummy (``DUMMY_OF`` the other line's cell) on the line without a switch
   in every tap row, so both lines carry the same drains up to the last tap.
 
-Which cell stands for an entry is data (``CELL_OF``, ``TERM_CELL``); every cell is compacted
+Which cell stands for an entry is data (``CELL_OF``, ``SIZED_OF``, ``TERM_CELL``, ``TERM_WEAK``,
+``DUMMY_OF``); every cell is compacted
 from its stick file (a student's own stick file of the same name comes first, ``search``),
 and every placement is derived from the cells' own pin shapes, never retyped.  Anything that
 does not fit (a cell over its neighbour, a chain that does not meet) is an error naming the
@@ -53,13 +54,19 @@ COLUMN = {
 }
 CLKIN = COLUMN["pair"]["start"]
 CDL_CELL = {False: COLUMN["pair"]["up"], True: COLUMN["pair"]["down"]}     # by "row flipped"
-# the dummy that balances a tap row: the drains the other line's switch puts on its line, gates off
-DUMMY_OF = {"in": "rl_dummy", "inn": "rl_dummy", "term": "rl_dummy", "in2": "rl_dummy2", "inn2": "rl_dummy"}
 CELL_OF = {"in": "rl_inswitch", "inn": "rl_inswitchn", "in2": "rl_inswitch2", "inn2": "rl_inswitchn2",
            "none": "rl_pass"}
+# a tile that says ``size 2 2 1``: the switch of a one-input entry at a tap of size 2 (two
+# stacks in parallel on one drain); a two-input entry (X|Y) keeps its cell, one stack an input
+SIZED_OF = {("in", 2): "rl_inswitch_2", ("inn", 2): "rl_inswitchn_2"}
+# the dummy that balances a tap row: the drains the other line's cell puts on its line, gates off
+DUMMY_OF = {"rl_inswitch": "rl_dummy", "rl_inswitchn": "rl_dummy", "rl_inswitchn2": "rl_dummy",
+            "rl_inswitch2": "rl_dummy2", "rl_inswitch_2": "rl_dummy2", "rl_inswitchn_2": "rl_dummy2",
+            "rl_term": "rl_dummy", "rl_switch": "rl_dummy", "rl_term_w": "rl_dummy", "rl_switch_w": "rl_dummy"}
 # the termination switch: rl_term's race line leaves at its bottom edge only, so a flipped
 # row (whose bottom is drawn at the top) takes rl_switch, the same nMOS with its line edge to edge
 TERM_CELL = {False: "rl_term", True: "rl_switch"}
+TERM_WEAK = {False: "rl_term_w", True: "rl_switch_w"}     # 'term weak': W 0.40 / L 0.26
 WTAC_LINE = {"T": "TL", "F": "FL"}
 DBU = 0.001
 
@@ -218,7 +225,7 @@ def _lane(d: TileDesc, r, lane: int, cx: int, base: int, rows: int, src: CellSou
         out.append(Placed(col["down" if flipped else "up"], row, cx, role="cdl", lane=lane, tap=k, flipped=flipped))
         items = []
         for ln in LINES:
-            name = line_cell(d, r.taps[k - 1], ln, flipped, k > top[ln])
+            name = line_cell(d, r.taps[k - 1], ln, k, flipped, k > top[ln])
             if name is None:
                 continue            # above the line's last switch: fill only
             w, rl = src.width(name), src.pin_x(name, "RL")
@@ -245,18 +252,26 @@ def _lane(d: TileDesc, r, lane: int, cx: int, base: int, rows: int, src: CellSou
     return out
 
 
-def line_cell(d: TileDesc, row: dict, ln: str, flipped: bool, above: bool) -> str | None:
-    """The cell on line ``ln`` of a tap row (``row``: the tap's entries): the entry's switch,
-    the termination, or where the entry is ``.``: the dummy of the other line's switch in a
-    balanced tile, ``rl_pass`` below the line's last switch, None (fill) above it."""
-    e = row[ln]
+def switch_cell(d: TileDesc, e, k: int, flipped: bool) -> str | None:
+    """The cell of entry ``e`` at tap ``k``: its switch (sized by the tile's ``size`` line), the
+    termination (weak where the tile says ``term weak``), None for ``.``."""
     if e.kind == "term":
-        return TERM_CELL[flipped]
-    if e.kind != "none":
-        return CELL_OF[e.kind]
-    other = row["F" if ln == "T" else "T"]
-    if d.balanced and other.kind != "none":
-        return DUMMY_OF[other.kind]
+        return (TERM_WEAK if d.term_weak else TERM_CELL)[flipped]
+    if e.kind == "none":
+        return None
+    return SIZED_OF.get((e.kind, d.size_at(k)), CELL_OF[e.kind])
+
+
+def line_cell(d: TileDesc, row: dict, ln: str, k: int, flipped: bool, above: bool) -> str | None:
+    """The cell on line ``ln`` of tap row ``k`` (``row``: the tap's entries): the entry's cell
+    (``switch_cell``), or where the entry is ``.``: the dummy of the other line's cell in a
+    balanced tile, ``rl_pass`` below the line's last switch, None (fill) above it."""
+    own = switch_cell(d, row[ln], k, flipped)
+    if own:
+        return own
+    other = switch_cell(d, row["F" if ln == "T" else "T"], k, flipped)
+    if d.balanced and other:
+        return DUMMY_OF[other]
     return None if above else CELL_OF["none"]
 
 

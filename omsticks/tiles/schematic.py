@@ -63,7 +63,7 @@ def instances(d: TileDesc) -> list[tuple[str, str, dict[str, str]]]:
                 conn[pin_out] = f"{p}{net}{k}"
             out.append((f"{p}cdl{k}", col["down" if flipped else "up"], conn))
             for ln in LINES:
-                cell = line_cell(d, row, ln, flipped, k > top[ln])
+                cell = line_cell(d, row, ln, k, flipped, k > top[ln])
                 if cell in (None, CELL_OF["none"]):
                     continue          # fill, or the line passing: no devices
                 conn = {"RL": f"{p}{WTAC_LINE[ln]}", "CLK": f"{p}c{k}", "VDD": "VDD", "VSS": "VSS"}
