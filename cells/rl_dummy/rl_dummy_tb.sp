@@ -12,7 +12,7 @@
 * gives crl = 0.9787 fF at tt and 1.0085 fF at ss; rl_dummy measured 1.0258 and 1.0643 fF
 * (+4.8 %, +5.5 %; bench/rl_load.py runs this deck on each cell).  rl_dummy must add that
 * within 10 %: it stands for several single-drain cells whose loads differ among themselves
-* (rl_inswitchn 1.06, rl_inswitchn2 0.93, rl_term 0.86, rl_switch 1.08 times rl_inswitch's at
+* (rl_inswitchn 1.06, rl_inswitchn2 0.93, rl_term 0.86, rl_switch 1.07 times rl_inswitch's at
 * tt), so it matches rl_inswitch's closely, not every one's.  The check reads the corner from
 * vdd: 1.20 V at tt, 1.08 V at ss.
 * check: vmin > 0.95*vdd
