@@ -1,11 +1,19 @@
-* rl_inswitchn_2 bench (extracted netlist): the race line RL is precharged to vdd and loaded with
-* 10 fF.  IN = 1 while the CDL tap CLK pulses high (200-600 ps): RL must hold (vhold1).  IN
-* turns 0 at 700 ps while CLK is low: RL must still hold (vhold2).  CLK rises at 1.1 ns: the
-* switch must discharge RL (tfall from the CLK edge, vlow at the end).
+* rl_inswitchn_2 bench (extracted netlist), rl_inswitchn's bench: the race line RL is
+* precharged to vdd and loaded with 10 fF.  IN = 1 while the CDL tap CLK pulses high
+* (200-600 ps): RL must hold (vhold1).  IN turns 0 at 700 ps while CLK is low: RL must still
+* hold (vhold2).  CLK rises at 1.1 ns: the switch must discharge RL (tfall from the CLK edge,
+* vlow at the end).
+* Twice the drive: rl_inswitch on the same bench (rl_inswitch_tb.sp, IN the other way round,
+* extracted, `omsticks signoff rl_inswitch`) measured tfall = 80.9 ps at tt and 131.3 ps at ss
+* (rl_inswitchn on its bench: 82.9 and 134.2 ps); this cell must discharge the same 10 fF at
+* least 1.5x faster than rl_inswitch at each corner (tfall < 53.9 ps at tt, < 87.5 ps at ss;
+* measured 50.2 and 78.5 ps, 1.61x and 1.67x; 1.65x and 1.71x against rl_inswitchn).  vdd
+* tells the corner (1.20 V tt, 1.08 V ss).
 * check: vhold1 > 0.95*vdd
 * check: vhold2 > 0.95*vdd
 * check: tfall < 300p
 * check: vlow < 0.05*vdd
+* check: tfall < 80.9p/1.5 if vdd > 1.14 else 131.3p/1.5
 @DUT@
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
