@@ -55,7 +55,7 @@ def built(tmp_path_factory):
 @pytest.mark.parametrize("name", sorted(WANT))
 def test_sized_cells_are_placed_by_tap(built, name):
     d = desc.parse(CASES / f"{name}.tile")
-    assert d.size == (2, 2, 1) and d.term_weak
+    assert d.size == (2, 2, 1) and d.term == "weak"
     assert _lines(built[name]) == WANT[name]
     for q in built[name].placed:
         if q.role in desc.LINES:
@@ -87,7 +87,7 @@ def test_without_size_and_term_lines_the_unit_cells_are_placed(name, tmp_path):
     assert plain != text
     (tmp_path / f"{name}.tile").write_text(plain + "\n")
     d = desc.parse(tmp_path / f"{name}.tile")
-    assert d.size == () and not d.term_weak
+    assert d.size == () and d.term == "unit"
     got = _lines(layout.build(d, tmp_path / f"{name}.gds"))
     assert got == {k: (UNIT.get(c, c), f) for k, (c, f) in WANT[name].items()}
     assert got != WANT[name]

@@ -102,7 +102,7 @@ BAD = {
     "cdl_twice.tile": (5, "'cdl' given twice"),
     "balance_value.tile": (4, "'balance' takes no value"),
     "size_three.tile": (4, "a switch size is one of 1, 2"),
-    "term_strong.tile": (4, "expected 'term weak'"),
+    "term_strong.tile": (4, "expected 'term unit|weak|series'"),
 }
 
 

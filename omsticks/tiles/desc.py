@@ -33,7 +33,8 @@ from CLK; the default ``cdl pair`` is two inverters a tap) and ``balance`` (ever
 a dummy, the drain of a switch with its gate off, on the line that has no switch there, so
 both race lines always carry the same drains); ``size 2 2 1`` (a one-input switch's stacks in
 parallel by tap, the last value for the later taps: stronger early switches, sizing by
-trigger position) and ``term weak`` (a weaker termination).  None changes the function.
+trigger position) and ``term weak|series`` (a weaker termination: one narrow long nMOS, or
+two long ones in series).  None changes the function.
 
 Every error names the file, line and column (``InputError``).
 """
@@ -50,6 +51,7 @@ _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 RESERVED = {"CLK", "OUT", "OUTB", "VDD", "VSS", "term"}
 CDL_KINDS = ("pair", "dual")     # the CDL column's element: two inverters a tap, or dual rail
 SIZES = (1, 2)                   # stacks of a one-input switch (``size`` line)
+TERMS = ("unit", "weak", "series")  # the termination: rl_term, W 0.40 / L 0.26, two L 0.45 in series
 
 
 @dataclass(frozen=True)
@@ -105,7 +107,7 @@ class TileDesc:
     cdl: str = "pair"          # CDL_KINDS
     balanced: bool = False     # a dummy on the line without a switch, every tap row
     size: tuple[int, ...] = ()  # a one-input switch's size by tap (SIZES); the last holds on
-    term_weak: bool = False    # the termination W 0.40 / L 0.26 ('term weak')
+    term: str = "unit"         # TERMS: the termination's strength ('term weak|series')
 
     def size_at(self, k: int) -> int:
         """The size of a one-input switch at tap ``k`` (1..): 1 without a ``size`` line."""
@@ -138,7 +140,7 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
         except OSError as e:
             raise InputError(path, 0, 0, f"cannot read tile file: {e.strerror}") from None
     name, inputs, input_line = None, None, 0
-    cdl, balanced, seen_head, size, term_weak = "pair", False, {}, (), False
+    cdl, balanced, seen_head, size, term = "pair", False, {}, (), "unit"
     section = None
     races: list[Race] = []
     tap_lines: dict[str, list[int]] = {}
@@ -177,9 +179,9 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
                         raise InputError(path, lineno, line.find(words[1]) + 1, "'balance' takes no value")
                     balanced = True
                 elif words[0] == "term":
-                    if words[1:] != ["weak"]:
-                        raise InputError(path, lineno, col0, f"expected 'term weak', got '{s}'")
-                    term_weak = True
+                    if len(words) != 2 or words[1] not in TERMS:
+                        raise InputError(path, lineno, col0, f"expected 'term {'|'.join(TERMS)}', got '{s}'")
+                    term = words[1]
                 elif words[0] == "size":
                     pos, vals = line.find("size") + 4, []
                     for w in words[1:]:
@@ -200,7 +202,7 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
             else:
                 raise InputError(path, lineno, col0, f"unknown header line '{s}' (expected 'tile NAME', 'inputs A B ...', "
                                                      f"'cdl {'|'.join(CDL_KINDS)}', 'balance', 'size N ...', "
-                                                     f"'term weak' or [race])")
+                                                     f"'term {'|'.join(TERMS)}' or [race])")
             continue
         # a tap row: number, T entry, F entry
         if len(words) != 3:
@@ -230,7 +232,7 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
     for r in races:
         if not r.taps:
             raise InputError(path, r.line, 1, f"race logic {r.name} has no tap rows")
-    d = TileDesc(path, name, inputs, races, cdl=cdl, balanced=balanced, size=size, term_weak=term_weak)
+    d = TileDesc(path, name, inputs, races, cdl=cdl, balanced=balanced, size=size, term=term)
     _check(d, tap_lines, input_line)
     return d
 

@@ -15,7 +15,7 @@ about x so that neighbouring rows share a rail.  Columns, left to right:
   ``balance`` puts a dummy (``DUMMY_OF`` the other line's cell) on the line without a switch
   in every tap row, so both lines carry the same drains up to the last tap.
 
-Which cell stands for an entry is data (``CELL_OF``, ``SIZED_OF``, ``TERM_CELL``, ``TERM_WEAK``,
+Which cell stands for an entry is data (``CELL_OF``, ``SIZED_OF``, ``TERM_CELL``, ``TERM_OF``,
 ``DUMMY_OF``); every cell is compacted
 from its stick file (a student's own stick file of the same name comes first, ``search``),
 and every placement is derived from the cells' own pin shapes, never retyped.  Anything that
@@ -62,11 +62,16 @@ SIZED_OF = {("in", 2): "rl_inswitch_2", ("inn", 2): "rl_inswitchn_2"}
 # the dummy that balances a tap row: the drains the other line's cell puts on its line, gates off
 DUMMY_OF = {"rl_inswitch": "rl_dummy", "rl_inswitchn": "rl_dummy", "rl_inswitchn2": "rl_dummy",
             "rl_inswitch2": "rl_dummy2", "rl_inswitch_2": "rl_dummy2", "rl_inswitchn_2": "rl_dummy2",
-            "rl_term": "rl_dummy", "rl_switch": "rl_dummy", "rl_term_w": "rl_dummy", "rl_switch_w": "rl_dummy"}
+            "rl_term": "rl_dummy", "rl_switch": "rl_dummy", "rl_term_w": "rl_dummy", "rl_switch_w": "rl_dummy",
+            "rl_term_s": "rl_dummy"}
 # the termination switch: rl_term's race line leaves at its bottom edge only, so a flipped
 # row (whose bottom is drawn at the top) takes rl_switch, the same nMOS with its line edge to edge
 TERM_CELL = {False: "rl_term", True: "rl_switch"}
-TERM_WEAK = {False: "rl_term_w", True: "rl_switch_w"}     # 'term weak': W 0.40 / L 0.26
+# the weaker terminations a tile may ask for (``term weak|series``), by "row flipped":
+# weak: one nMOS W 0.40 / L 0.26 (still 1.3x a unit input switch's speed: that is two nMOS in
+# series); series: two nMOS of L 0.45 in series (0.6x), its race line edge to edge
+TERM_OF = {"weak": {False: "rl_term_w", True: "rl_switch_w"},
+           "series": {False: "rl_term_s", True: "rl_term_s"}}
 WTAC_LINE = {"T": "TL", "F": "FL"}
 DBU = 0.001
 
@@ -256,7 +261,7 @@ def switch_cell(d: TileDesc, e, k: int, flipped: bool) -> str | None:
     """The cell of entry ``e`` at tap ``k``: its switch (sized by the tile's ``size`` line), the
     termination (weak where the tile says ``term weak``), None for ``.``."""
     if e.kind == "term":
-        return (TERM_WEAK if d.term_weak else TERM_CELL)[flipped]
+        return TERM_OF.get(d.term, TERM_CELL)[flipped]
     if e.kind == "none":
         return None
     return SIZED_OF.get((e.kind, d.size_at(k)), CELL_OF[e.kind])
