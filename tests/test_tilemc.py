@@ -7,7 +7,8 @@ Measured properties:
     (each between 20 and 300 ps), the right line leads in every vector, and ``worst`` picks
     the smallest leads first;
   * three mismatch samples at tt of the two worst vectors: each decided right, none an error,
-    each resumed from its kept result on a second call with the same deck and seed;
+    each resumed from its kept result on a second call with the same deck and seed; the first
+    again at the fine step decides the same, its leads within 1 ps (``step_check``);
   * negative controls: against the model with OUT and OUTB swapped every vector of the
     nominal run and every sample is wrong and each lead is negative (the wrong line falls
     first), so the sampler's verdict comes from the outputs it read; a cascade is refused.
@@ -68,6 +69,8 @@ def test_samples_decide_right_and_resume(prepared):
     assert all("error" not in r and r["ok"] and not r["wrong"] for r in first), first
     again = mc._sample(p, "tt", vs, 2, out / "mc", 600)
     assert again.get("cached") and again["ok"] == first[1]["ok"]
+    chk = mc.step_check(p, {"tt": vs}, {"tt": first}, 1, 1, out, 600, mc.STEP_PS)
+    assert chk["tt"]["samples"] == 1 and chk["tt"]["disagree"] == 0 and chk["tt"]["max_lead_diff_ps"] < 1.0, chk
 
 
 def test_swapped_model_makes_every_sample_wrong(prepared):

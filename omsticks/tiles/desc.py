@@ -34,7 +34,9 @@ a dummy, the drain of a switch with its gate off, on the line that has no switch
 both race lines always carry the same drains); ``size 2 2 1`` (a one-input switch's stacks in
 parallel by tap, the last value for the later taps: stronger early switches, sizing by
 trigger position) and ``term weak|series`` (a weaker termination: one narrow long nMOS, or
-two long ones in series).  None changes the function.
+two long ones in series); ``lane grow`` (a false-line cell that would overlap the true line's
+turns its body to the right of its track and the lane grows to fit: room for a sized switch
+beside its dummy).  None changes the function.
 
 Every error names the file, line and column (``InputError``).
 """
@@ -52,6 +54,7 @@ RESERVED = {"CLK", "OUT", "OUTB", "VDD", "VSS", "term"}
 CDL_KINDS = ("pair", "dual")     # the CDL column's element: two inverters a tap, or dual rail
 SIZES = (1, 2)                   # stacks of a one-input switch (``size`` line)
 TERMS = ("unit", "weak", "series")  # the termination: rl_term, W 0.40 / L 0.26, two L 0.45 in series
+LANES = ("wtac", "grow")         # the lane: the WTAC's width, or as wide as its rows need
 
 
 @dataclass(frozen=True)
@@ -108,6 +111,7 @@ class TileDesc:
     balanced: bool = False     # a dummy on the line without a switch, every tap row
     size: tuple[int, ...] = ()  # a one-input switch's size by tap (SIZES); the last holds on
     term: str = "unit"         # TERMS: the termination's strength ('term weak|series')
+    lane: str = "wtac"         # LANES ('lane grow': a false-line cell may turn its body right)
 
     def size_at(self, k: int) -> int:
         """The size of a one-input switch at tap ``k`` (1..): 1 without a ``size`` line."""
@@ -140,7 +144,7 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
         except OSError as e:
             raise InputError(path, 0, 0, f"cannot read tile file: {e.strerror}") from None
     name, inputs, input_line = None, None, 0
-    cdl, balanced, seen_head, size, term = "pair", False, {}, (), "unit"
+    cdl, balanced, seen_head, size, term, lane = "pair", False, {}, (), "unit", "wtac"
     section = None
     races: list[Race] = []
     tap_lines: dict[str, list[int]] = {}
@@ -170,7 +174,7 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
                     if w in inputs:
                         raise InputError(path, lineno, c, f"input '{w}' named twice")
                     inputs.append(w)
-            elif words[0] in ("cdl", "balance", "size", "term"):
+            elif words[0] in ("cdl", "balance", "size", "term", "lane"):
                 if words[0] in seen_head:
                     raise InputError(path, lineno, col0, f"'{words[0]}' given twice (first at line {seen_head[words[0]]})")
                 seen_head[words[0]] = lineno
@@ -178,6 +182,10 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
                     if len(words) != 1:
                         raise InputError(path, lineno, line.find(words[1]) + 1, "'balance' takes no value")
                     balanced = True
+                elif words[0] == "lane":
+                    if len(words) != 2 or words[1] not in LANES:
+                        raise InputError(path, lineno, col0, f"expected 'lane {'|'.join(LANES)}', got '{s}'")
+                    lane = words[1]
                 elif words[0] == "term":
                     if len(words) != 2 or words[1] not in TERMS:
                         raise InputError(path, lineno, col0, f"expected 'term {'|'.join(TERMS)}', got '{s}'")
@@ -202,7 +210,7 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
             else:
                 raise InputError(path, lineno, col0, f"unknown header line '{s}' (expected 'tile NAME', 'inputs A B ...', "
                                                      f"'cdl {'|'.join(CDL_KINDS)}', 'balance', 'size N ...', "
-                                                     f"'term {'|'.join(TERMS)}' or [race])")
+                                                     f"'term {'|'.join(TERMS)}', 'lane {'|'.join(LANES)}' or [race])")
             continue
         # a tap row: number, T entry, F entry
         if len(words) != 3:
@@ -232,7 +240,7 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
     for r in races:
         if not r.taps:
             raise InputError(path, r.line, 1, f"race logic {r.name} has no tap rows")
-    d = TileDesc(path, name, inputs, races, cdl=cdl, balanced=balanced, size=size, term=term)
+    d = TileDesc(path, name, inputs, races, cdl=cdl, balanced=balanced, size=size, term=term, lane=lane)
     _check(d, tap_lines, input_line)
     return d
 

@@ -162,6 +162,8 @@ def plan(d: TileDesc, src: CellSource) -> tuple[list[Placed], int]:
                 first[name] = e
     col = COLUMN[d.cdl]
     cascade = len(d.races) > 1
+    if cascade and d.lane != "wtac":
+        raise ToolError(f"{d.path}: 'lane {d.lane}' in a cascade: the link row's cells are the WTAC's width")
     if cascade and d.cdl != "pair":
         raise ToolError(f"{d.path}: 'cdl {d.cdl}' in a cascade: the link row starts a next CDL of two inverters "
                         f"a tap only (rl_cascin, rl_lnka, rl_lnko); no dual-rail start of a cascaded race logic is drawn")
@@ -181,8 +183,9 @@ def plan(d: TileDesc, src: CellSource) -> tuple[list[Placed], int]:
     placed: list[Placed] = []
     x = wp
     for lane, r in enumerate(d.races):
-        placed += _lane(d, r, lane, x, base, rows, src)
-        x += wd + ww
+        got, w = _lane(d, r, lane, x, base, rows, src)
+        placed += got
+        x += w
     width = x
     if cascade:
         wo = src.width(LINK["out"])
@@ -199,8 +202,10 @@ def _flipped(row: int, base: int) -> bool:
     return (row - base) % 2 == 1
 
 
-def _lane(d: TileDesc, r, lane: int, cx: int, base: int, rows: int, src: CellSource) -> list[Placed]:
-    """One race logic's CDL column (at ``cx``) and lane, every row."""
+def _lane(d: TileDesc, r, lane: int, cx: int, base: int, rows: int, src: CellSource) -> tuple[list[Placed], int]:
+    """One race logic's CDL column (at ``cx``) and lane, every row; and their width.  The lane
+    is the WTAC's width; with ``lane grow`` a false-line cell that would overlap the true
+    line's is mirrored, its body right of its track, and the lane is as wide as its widest row."""
     col = COLUMN[d.cdl]
     wd, ww = src.width(col["up"]), src.width(WTAC)
     x0 = cx + wd
@@ -219,13 +224,16 @@ def _lane(d: TileDesc, r, lane: int, cx: int, base: int, rows: int, src: CellSou
     for ln in LINES:
         if not top[ln]:
             raise ToolError(f"{d.path}: race logic {r.name}: the {ln} line has no switch: the WTAC would see it float")
-    fill_w = src.width(FILL)
+    fill_w, end_w = src.width(FILL), src.width(END_FILL)
+    grow = d.lane == "grow"
+    rows_out: dict[int, tuple[bool, list[Placed]]] = {}
+    ends: dict[int, int] = {}
+    seps: list[int] = []
     for k in range(1, rows - base):
         row = base + k
         flipped = _flipped(row, base)
         if k > len(r.taps):      # above this race logic's last tap: rails only
-            out += [Placed(SEP, row, xx, role="fill", lane=lane, flipped=flipped)
-                    for xx in range(cx, x0 + ww, src.width(SEP))]
+            seps.append(row)
             continue
         out.append(Placed(col["down" if flipped else "up"], row, cx, role="cdl", lane=lane, tap=k, flipped=flipped))
         items = []
@@ -236,6 +244,8 @@ def _lane(d: TileDesc, r, lane: int, cx: int, base: int, rows: int, src: CellSou
             w, rl = src.width(name), src.pin_x(name, "RL")
             mirror = ln == "T"
             x = track[ln] - (w - rl) if mirror else track[ln] - rl
+            if ln == "F" and grow and items and x < items[0].x + src.width(items[0].cell):
+                mirror, x = True, track[ln] - (w - rl)      # its body right of its track
             items.append(Placed(name, row, x, mirror, role=ln, lane=lane, tap=k, flipped=flipped))
         items.sort(key=lambda p: p.x)
         edge = x0
@@ -244,16 +254,30 @@ def _lane(d: TileDesc, r, lane: int, cx: int, base: int, rows: int, src: CellSou
                 what = "the CDL column" if edge == x0 else f"the {items[0].role} line's {items[0].cell}"
                 raise ToolError(f"{d.path}: {_where(d, r, k)}: {p.cell} on the {p.role} line would overlap {what} "
                                 f"by {(edge - p.x) * DBU:.2f} um (the lane is the WTAC's width)")
-            out += _fill(row, edge, p.x, fill_w, d.name, flipped, lane)
-            out.append(p)
+            rows_out.setdefault(row, (flipped, []))[1].append(p)
             edge = p.x + src.width(p.cell)
-        end_w = src.width(END_FILL)
-        if edge + end_w > x0 + ww:
+        ends[row] = edge
+        if not grow and edge + end_w > x0 + ww:
             over = edge + end_w - x0 - ww
             raise ToolError(f"{d.path}: {_where(d, r, k)}: {items[-1].cell} ends {over * DBU:.2f} um too far right "
                             f"(the lane is the WTAC's width and ends with {END_FILL})")
-        out += _fill(row, edge, x0 + ww - end_w, fill_w, d.name, flipped, lane)
-        out.append(Placed(END_FILL, row, x0 + ww - end_w, role="fill", lane=lane, flipped=flipped))
+    # the lane's width: the WTAC's, or (lane grow) what its widest row needs, in whole fill cells
+    lw = max([ww] + [e + end_w - x0 for e in ends.values()])
+    lw = -(-lw // fill_w) * fill_w
+    for row, (flipped, items) in sorted(rows_out.items()):
+        edge = x0
+        for p in items:
+            out += _fill(row, edge, p.x, fill_w, d.name, flipped, lane)
+            out.append(p)
+            edge = p.x + src.width(p.cell)
+        out += _fill(row, edge, x0 + lw - end_w, fill_w, d.name, flipped, lane)
+        out.append(Placed(END_FILL, row, x0 + lw - end_w, role="fill", lane=lane, flipped=flipped))
+    for row in seps:
+        out += [Placed(SEP, row, xx, role="fill", lane=lane, flipped=_flipped(row, base))
+                for xx in range(cx, x0 + lw, src.width(SEP))]
+    if lw > ww:                # the WTAC row beyond the WTAC: rails only
+        out += [Placed(SEP, base, xx, role="fill", lane=lane) for xx in range(x0 + ww, x0 + lw, src.width(SEP))]
+    return out, wd + lw
     return out
 
 

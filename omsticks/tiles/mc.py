@@ -19,7 +19,9 @@ dummies and wiring parasitics:
    sample's result is kept beside its deck, keyed by the deck's text and the seed, so a
    stopped run resumes.
 
-Failures / samples with the 95 % Wilson interval per corner go to ``<out>/<tile>.json``;
+Samples run with ngspice's step at most ``STEP_PS``; the first seeds of each corner run again
+at ``FINE_PS`` and must decide the same (``step_check``).  Failures / samples with the 95 %
+Wilson interval per corner go to ``<out>/<tile>.json``;
 ``--decided-after N`` stops a corner whose interval lies wholly above the 0.5 % aim.
 """
 from __future__ import annotations
@@ -39,7 +41,12 @@ from omsticks.tiles import bench
 
 AIM = 0.005                 # the failure rate issue 15 aims below
 LEVELS = (0.8, 0.5)         # fractions of VDD at which the lines' fall times are compared
-STEP_PS = 2                 # ngspice's largest step in a sample (the race study's MC step)
+# ngspice's largest step in a sample.  On rl_race5's fast build (its three closest vectors, two
+# seeds, tt and ss) the leads at 5 / 10 / 20 ps differ from 2 ps by at most 0.2 / 0.5 / 1.6 ps
+# (4.5x faster at 10 ps); every run re-checks it (``step_check``: the first seeds of each
+# corner again at FINE_PS, disagreements and the largest lead difference counted)
+STEP_PS = 10
+FINE_PS = 2
 LINES = ("TL", "FL")
 
 
@@ -143,10 +150,11 @@ def worst(nom: dict, k: int) -> list[str]:
     return sorted(vs, key=lambda v: (vs[v]["right"], vs[v]["lead_s"]))[:k]
 
 
-def _sample(p: Prepared, corner: str, vs: list[str], seed: int, run_dir: Path, timeout: float) -> dict:
+def _sample(p: Prepared, corner: str, vs: list[str], seed: int, run_dir: Path, timeout: float,
+            step_ps: float = STEP_PS) -> dict:
     from omsticks.signoff.spice import CORNERS
     vdd = CORNERS[corner].vdd
-    body, names, optional = deck(p, vs, vdd)
+    body, names, optional = deck(p, vs, vdd, tmax_ps=step_ps)
     key = hashlib.sha256(f"{corner}|{seed}|{body}".encode()).hexdigest()
     d = Path(run_dir) / corner
     done = d / f"s{seed}.json"
@@ -168,8 +176,33 @@ def _sample(p: Prepared, corner: str, vs: list[str], seed: int, run_dir: Path, t
     return j
 
 
+def step_check(p: Prepared, picks: dict, results: dict, n: int, jobs: int, run_dir: Path, timeout: float,
+               step_ps: float) -> dict:
+    """The first ``n`` seeds of each corner again at FINE_PS: {corner: {samples, disagree,
+    max_lead_diff_ps}} (nothing when the run's step is FINE_PS already)."""
+    if n <= 0 or step_ps <= FINE_PS:
+        return {}
+    tasks: list = []
+    for c in results:
+        tasks += [(c, r) for r in sorted((r for r in results[c] if "error" not in r), key=lambda r: r["seed"])[:n]]
+    with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        fine = list(ex.map(lambda t: _sample(p, t[0], picks[t[0]], t[1]["seed"], run_dir / "fine", timeout, FINE_PS),
+                           tasks))
+    out: dict[str, dict] = {}
+    for (c, r), f in zip(tasks, fine):
+        o = out.setdefault(c, {"samples": 0, "disagree": 0, "errors": 0, "max_lead_diff_ps": 0.0})
+        if "error" in f:
+            o["errors"] += 1
+            continue
+        o["samples"] += 1
+        o["disagree"] += f["ok"] != r["ok"] or sorted(f["wrong"]) != sorted(r["wrong"])
+        o["max_lead_diff_ps"] = max([o["max_lead_diff_ps"]] + [abs(f["lead_ps"][v] - r["lead_ps"][v]) for v in r["lead_ps"]])
+    return out
+
+
 def monte_carlo(p: Prepared, corners, samples: int, jobs: int, run_dir: Path, k_worst: int = 3,
-                seed0: int = 1, decided_after: int = 0, timeout: float = 1800, say=print) -> dict:
+                seed0: int = 1, decided_after: int = 0, timeout: float = 1800, say=print,
+                step_ps: float = STEP_PS, check: int = 20) -> dict:
     """The nominal run and worst vectors of each corner, then ``samples`` mismatch samples a
     corner; returns the summary (``summary``)."""
     run_dir = Path(run_dir)
@@ -206,7 +239,7 @@ def monte_carlo(p: Prepared, corners, samples: int, jobs: int, run_dir: Path, k_
                     break
                 if t[0] in stopped:
                     continue
-                running[ex.submit(_sample, p, t[0], picks[t[0]], t[1], run_dir / "mc", timeout)] = t
+                running[ex.submit(_sample, p, t[0], picks[t[0]], t[1], run_dir / "mc", timeout, step_ps)] = t
             if not running:
                 break
             done, _ = cf.wait(running, return_when=cf.FIRST_COMPLETED)
@@ -219,9 +252,15 @@ def monte_carlo(p: Prepared, corners, samples: int, jobs: int, run_dir: Path, k_
                 last = time.monotonic()
                 say("  " + "; ".join(f"{c} {sum(not r.get('ok', True) for r in results[c])}/{len(results[c])}"
                                       for c in corners))
+    t_sweep = time.monotonic() - t0
     summ = summary(p, corners, noms, picks, results, samples, stopped)
-    summ["seconds"] = time.monotonic() - t0
-    summ["jobs"], summ["seed0"] = jobs, seed0
+    summ["step_check"] = step_check(p, picks, results, check, jobs, run_dir, timeout, step_ps)
+    summ["seconds"], summ["sweep_seconds"] = time.monotonic() - t0, t_sweep
+    summ["jobs"], summ["seed0"], summ["step_ps"], summ["fine_ps"] = jobs, seed0, step_ps, FINE_PS
+    for c, o in summ["step_check"].items():
+        say(f"{p.d.name:<14} step-{c:<6} {'PASS' if not o['disagree'] and not o['errors'] else 'FAIL'}  "
+            f"{o['samples']} samples again at {FINE_PS} ps: {o['disagree']} decided otherwise, leads within "
+            f"{o['max_lead_diff_ps']:.2f} ps")
     for c in corners:
         s = summ["corners"][c]
         lo, hi = s["wilson"]
@@ -271,11 +310,12 @@ def cli(args) -> int:
         print(f"{p.d.name:<14} extract        PASS {time.monotonic() - t0:6.1f}s  {len(p.ports)} ports, "
               f"cdl {p.d.cdl}{', balanced' if p.d.balanced else ''}")
         summ = monte_carlo(p, corners, args.samples, args.jobs, out / p.d.name / "runs", args.worst, args.seed,
-                           args.decided_after, args.timeout)
+                           args.decided_after, args.timeout, step_ps=args.step, check=args.check)
         f = out / f"{p.d.name}.json"
         f.write_text(json.dumps(summ, indent=1))
         print(f"wrote {f}")
-        if any(s["wilson"][1] >= AIM or s["errors"] for s in summ["corners"].values()):
+        if any(s["wilson"][1] >= AIM or s["errors"] for s in summ["corners"].values()) or \
+                any(o["disagree"] or o["errors"] for o in summ["step_check"].values()):
             rc = 1
     return rc
 
@@ -292,6 +332,9 @@ def add_parser(ts, resolve) -> None:
     m.add_argument("--decided-after", type=int, default=0,
                    help="stop a corner once its 95 %% Wilson interval lies above 0.5 %% after N samples")
     m.add_argument("--timeout", type=float, default=1800, help="seconds one ngspice run may take")
+    m.add_argument("--step", type=float, default=STEP_PS, help="ngspice's largest step in a sample, ps")
+    m.add_argument("--check", type=int, default=20,
+                   help="seeds of each corner run again at the fine step (0: none)")
     m.add_argument("--out", default="build/tiles/mc")
     m.add_argument("--search", action="append", default=[],
                    help="a folder whose <cell>.stk files replace the library's cells of that name")
