@@ -2,7 +2,7 @@
 
 Two inverters with crossed rails: TOUT = !FIN (the true rail's inverter, skewed up: three pMOS
 fingers, one narrow nMOS; TOUT is the row's clock line, the gates of its switches) and FOUT =
-!TIN (the false rail's, skewed down: two nMOS fingers, one narrow pMOS).  In a chain started by
+!TIN (the false rail's, skewed down: three nMOS fingers, one narrow pMOS).  In a chain started by
 TIN rising and FIN falling (rl_clkdr), each TOUT rises one inverter delay after the TIN before
 it.  The sizes are set here, in one place; the stick file (rl_cdldrd.stk, [devices]) must match.
 Written by hand, not derived from the layout.  Read by omsticks.schematic.netlists.
@@ -13,10 +13,10 @@ from ihp_hdl21 import IhpMosParams
 from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
 
 L = 0.13 * µ
-W_PT = 0.90 * µ   # true rail's inverter (drives TOUT, the switch gates): 3 pMOS fingers of this
+W_PT = 1.05 * µ   # true rail's inverter (drives TOUT, the switch gates): 3 pMOS fingers of this
 W_NT = 0.30 * µ   # ... and one narrow nMOS (TOUT falls only at the reset)
 W_PF = 0.30 * µ   # false rail's inverter (drives FOUT, the next true inverter's gates): one narrow pMOS
-W_NF = 0.60 * µ   # ... and 2 nMOS fingers of this
+W_NF = 0.60 * µ   # ... and 3 nMOS fingers of this
 
 PORTS = ("TIN", "FIN", "TOUT", "FOUT", "VDD", "VSS")
 
@@ -31,6 +31,7 @@ class rl_cdldrd:
     mpf = LV_PMOS(IhpMosParams(w=W_PF, l=L, ng=1, m=1))(d=FOUT, g=TIN, s=VDD, b=VDD)
     mnf0 = LV_NMOS(IhpMosParams(w=W_NF, l=L, ng=1, m=1))(d=FOUT, g=TIN, s=VSS, b=VSS)
     mnf1 = LV_NMOS(IhpMosParams(w=W_NF, l=L, ng=1, m=1))(d=FOUT, g=TIN, s=VSS, b=VSS)
+    mnf2 = LV_NMOS(IhpMosParams(w=W_NF, l=L, ng=1, m=1))(d=FOUT, g=TIN, s=VSS, b=VSS)
 
 
 CELL = rl_cdldrd

@@ -17,7 +17,7 @@ L = 0.13 * µ
 W_PA, W_NA = 0.60 * µ, 0.50 * µ   # inverter A: CLK -> X
 W_PB, W_NB = 0.60 * µ, 0.30 * µ   # inverter B: X -> TOUT, two pMOS fingers of W_PB
 W_PG, W_NG = 0.50 * µ, 0.50 * µ   # transmission gate CLK -> Y, always on
-W_PC, W_NC = 0.30 * µ, 0.50 * µ   # inverter C: Y -> FOUT, two nMOS fingers of W_NC
+W_PC, W_NC = 0.30 * µ, 0.46 * µ   # inverter C: Y -> FOUT, two nMOS fingers of W_NC
 
 PORTS = ("CLK", "TOUT", "FOUT", "VDD", "VSS")
 
