@@ -21,6 +21,11 @@ Elements (``ELEMENTS``):
   = !``TIN``.  ``CDLF0`` is the complement of the start: an ideal ramp falling at ``t_fire``
   with the same edge (in a tile an inverter of CLK makes it, one inverter delay later, which
   offsets the odd taps against the even ones: not modelled here).
+
+The dual-rail line as a tile draws it (``tile_chain_lines``): ``rl_clkdr`` in the WTAC row
+makes the pair from the clock, ``TAP0`` = its TOUT (rising) and ``CDLF0`` = its FOUT (falling),
+from an ideal ramp on ``CLK``; then one element a tap row, ``rl_cdldrd`` in the flipped rows
+(1, 3, ...) and ``rl_cdldru`` in the plain rows (2, 4, ...), wired as rl_cdldr above.
 """
 from __future__ import annotations
 
@@ -44,6 +49,45 @@ BIAS_DEFAULT = "{vdd}"
 def _fall(node: str, t0: float, vdd_expr: str = "{vdd}") -> str:
     """The complement of ``wtac._ramp``: high until t0, low T_EDGE later."""
     return f"V{node} {node} 0 PWL(0 {vdd_expr} {t0:.6e} {vdd_expr} {t0 + wtac.T_EDGE:.6e} 0)"
+
+
+# The tile forms of the dual-rail line: the start in the WTAC row and the element of a tap row
+# by "row flipped" (odd rows are flipped), as omsticks.tiles.layout places the CDL column.
+TILE_START = "rl_clkdr"
+TILE_FORMS = {True: "rl_cdldrd", False: "rl_cdldru"}
+CLK_NODE = "CLK"
+# Bounds at ss (1.08 V, 125 C), two extracted rl_inswitch gates on a tap and a 16-site lane of
+# its Metal1 line (python -m omsticks.race.tilecdl): CLK to TAP0 (rl_clkdr, 2 inverters) and one
+# tap; each about 1.8 times what the chain measures there.
+TILE_START_BOUND_SS = 120e-12
+TILE_TAP_BOUND_SS = 60e-12
+
+
+def tile_chain_lines(ex: dict, taps: int, t_fire: float, t_reset: float | None = None) -> tuple[list[str], float]:
+    """ngspice lines of the dual-rail line as a tile draws it: an ideal ramp on CLK at
+    ``t_fire`` (falling again at ``t_reset`` if given, the same edge) into an extracted rl_clkdr (TOUT on ``TAP0``, FOUT on ``CDLF0``), then ``taps``
+    extracted elements, row k's ``rl_cdldrd`` (k odd) or ``rl_cdldru`` (k even) taking TIN =
+    TAP<k-1>, FIN = CDLF<k-1> and driving TOUT = TAP<k>, FOUT = CDLF<k>; and a bound on the time
+    of the last tap's rising edge at ss.  Includes the three netlists; the rest is the caller's."""
+    need = [TILE_START] + sorted({TILE_FORMS[k % 2 == 1] for k in range(1, taps + 1)})
+    missing = [n for n in need if n not in ex]
+    if missing:
+        raise ToolError(f"{', '.join(missing)}: not extracted (ex has {', '.join(sorted(ex)) or 'nothing'})")
+    if taps < 1:
+        raise ToolError(f"a CDL chain needs at least one tap, got {taps}")
+    clk = wtac._ramp(CLK_NODE, t_fire)
+    if t_reset is not None:
+        if t_reset < t_fire + wtac.T_EDGE:
+            raise ToolError(f"CLK falls at {t_reset:.3e} s, before it has risen ({t_fire:.3e} s)")
+        clk = clk[:-1] + f" {t_reset:.6e} {{vdd}} {t_reset + wtac.T_EDGE:.6e} 0)"
+    lines = [f".include {ex[n].netlist}" for n in need] + [clk]
+    lines.append(wtac._inst("cdl0", ex[TILE_START], {"CLK": CLK_NODE, "TOUT": "TAP0", "FOUT": f"{F_NODE}0",
+                                                     "VDD": "VDD", "VSS": "VSS"}))
+    for k in range(1, taps + 1):
+        lines.append(wtac._inst(f"cdl{k}", ex[TILE_FORMS[k % 2 == 1]],
+                                {"TIN": f"TAP{k - 1}", "FIN": f"{F_NODE}{k - 1}", "TOUT": f"TAP{k}",
+                                 "FOUT": f"{F_NODE}{k}", "VDD": "VDD", "VSS": "VSS"}))
+    return lines, t_fire + TILE_START_BOUND_SS + taps * TILE_TAP_BOUND_SS
 
 
 def chain_lines(ex: dict, element: str, taps: int, t_fire: float, *,
