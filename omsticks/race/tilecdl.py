@@ -70,11 +70,13 @@ def extract(root: Path = RUNS) -> dict:
 
 
 def deck(ex: dict, taps: int, t_end: float, gates: int = GATES, fills: int | None = None,
-         step: float = STEP) -> str:
-    """The chain, each tap row's line loaded, and its measures."""
+         step: float = STEP, lines: list[str] | None = None) -> str:
+    """The chain (``chain.tile_chain_lines``, or ``lines`` in its place), each tap row's line
+    loaded, and its measures."""
     fills = fill_sites(gates) if fills is None else fills
     t_reset = t_end - RESET_WINDOW
-    lines, _ = chain.tile_chain_lines(ex, taps, wtac.T_FIRE, t_reset)
+    if lines is None:
+        lines, _ = chain.tile_chain_lines(ex, taps, wtac.T_FIRE, t_reset)
     body = [f".include {ex[n].netlist}" for n in LOAD_CELLS[:2]] + ["Vdd VDD 0 {vdd}", "Vss VSS 0 0"] + lines
     for k in range(1, taps + 1):
         for j in range(gates):
@@ -87,6 +89,7 @@ def deck(ex: dict, taps: int, t_end: float, gates: int = GATES, fills: int | Non
     body.append(f".meas tran tf0 WHEN v({chain.F_NODE}0)={{vdd/2}} FALL=1")
     for k in range(0, taps + 1):
         body.append(f".meas tran t{k} WHEN v(TAP{k})={{vdd/2}} RISE=1")
+        body.append(f".meas tran vb{k} FIND v(TAP{k}) AT={wtac.T_FIRE - 1e-12:.6e}")
     # the reset: CLK falls half way through the window; the last tap must fall and the last
     # false node rise before the end (the next evaluation)
     body.append(f".meas tran treset TRIG v({chain.CLK_NODE}) VAL={{vdd/2}} FALL=1 TARG v(TAP{taps}) VAL={{vdd/2}} FALL=1")
@@ -111,13 +114,39 @@ def figures(meas: dict, taps: int) -> dict:
             "reset_s": max(meas["treset"], meas["tresetf"]) if "treset" in meas and "tresetf" in meas else None}
 
 
+def problems(meas: dict, taps: int, vdd: float) -> list[str]:
+    """What is wrong with one run: a tap not low before CLK rises, a tap that rises before the
+    one before it or later than the ss bound after it (``chain.TILE_TAP_BOUND_SS``; CLK to TAP0:
+    ``TILE_START_BOUND_SS``), a line not reset by the end."""
+    bad = [f"TAP{k} not low before CLK rises" for k in range(taps + 1) if meas[f"vb{k}"] > 0.1 * vdd]
+    t = [meas["tclk"]] + [meas[f"t{k}"] for k in range(taps + 1)]
+    for k in range(taps + 1):
+        d, lim = t[k + 1] - t[k], chain.TILE_START_BOUND_SS if k == 0 else chain.TILE_TAP_BOUND_SS
+        before = "CLK" if k == 0 else f"TAP{k - 1}"
+        if d <= 0:
+            bad.append(f"TAP{k} rises before {before}")
+        elif d > lim:
+            bad.append(f"TAP{k} rises {d * 1e12:.1f} ps after {before}, more than {lim * 1e12:.0f} ps")
+    if "treset" not in meas or "tresetf" not in meas:
+        bad.append(f"TAP{taps} or CDLF{taps} not reset {RESET_WINDOW * 1e9:g} ns after CLK falls")
+    return bad
+
+
 def run(ex: dict, corner: str, run_dir: Path, taps: int = NTAPS, gates: int = GATES,
-        fills: int | None = None) -> dict:
-    """One nominal run: CLK rises at ``wtac.T_FIRE``, falls ``RESET_WINDOW`` before the end."""
+        fills: int | None = None, lines: list[str] | None = None) -> dict:
+    """One nominal run: CLK rises at ``wtac.T_FIRE``, falls ``RESET_WINDOW`` before the end.
+    The figures, and ``problems`` (a tap that never rises is one: its figures are None)."""
     t_end = wtac.T_FIRE + 2 * (chain.TILE_START_BOUND_SS + taps * chain.TILE_TAP_BOUND_SS) + RESET_WINDOW
-    r = wtac.run_ngspice(deck(ex, taps, t_end, gates, fills), corner, Path(run_dir), f"tile_{corner}",
-                         optional=("treset", "tresetf"))
-    return figures(r["meas"], taps)
+    text = deck(ex, taps, t_end, gates, fills, lines=lines)
+    opt = ("treset", "tresetf", "tclk", "tf0") + tuple(f"t{k}" for k in range(taps + 1))
+    r = wtac.run_ngspice(text, corner, Path(run_dir), f"tile_{corner}", optional=opt)
+    m = r["meas"]
+    never = [k for k in range(taps + 1) if f"t{k}" not in m]
+    if never or "tclk" not in m or "tf0" not in m:
+        return {"problems": [f"TAP{k} never rises" for k in never] or ["CLK or CDLF0 never crosses"]}
+    out = figures(m, taps)
+    out["problems"] = problems(m, taps, r["vdd"])
+    return out
 
 
 def main(argv=None) -> int:
@@ -141,19 +170,23 @@ def main(argv=None) -> int:
     print(f"dual-rail CDL as a tile draws it: rl_clkdr + {a.taps} elements, {GATES} rl_inswitch "
           f"and {fill_sites()} rl_fill sites a tap row (extracted), ngspice step {STEP * 1e12:g} ps")
     for c, r in res.items():
+        if "tap_delays_s" not in r:
+            print(f"  {c}: {'; '.join(r['problems'])}")
+            continue
         d = " ".join(f"{x * 1e12:.1f}" for x in r["tap_delays_s"])
         print(f"  {c}: taps (CLK->TAP1, TAP1->TAP2 ...) {d} ps; taps 2..{a.taps}: mean "
               f"{r['mean_tap_s'] * 1e12:.1f} ps, max/min {r['max_over_min']:.3f} (2..{a.taps - 1}: "
               f"{r['max_over_min_inner']:.3f}, TAP1->TAP2, TAP3->TAP4 ... mean {r['a_mean_s'] * 1e12:.1f} ps "
               f"against {r['b_mean_s'] * 1e12:.1f}); rl_clkdr: CLK->TOUT {r['clk_to_tap0_s'] * 1e12:.1f} ps, "
               f"FOUT-TOUT offset {r['offset_s'] * 1e12:+.2f} ps; reset (CLK falls -> TAP{a.taps} low and "
-              f"CDLF{a.taps} high) " + (f"{r['reset_s'] * 1e12:.0f} ps" if r["reset_s"] else "not within the window"))
+              f"CDLF{a.taps} high) " + (f"{r['reset_s'] * 1e12:.0f} ps" if r["reset_s"] else "not within the window")
+              + (f"; PROBLEMS: {'; '.join(r['problems'])}" if r["problems"] else ""))
     p = Path(a.out)
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(json.dumps({"gates": GATES, "fill_sites": fill_sites(), "taps": a.taps, "step_s": STEP,
                              "corners": res}, indent=2) + "\n")
     print(f"wrote {p}")
-    return 0
+    return 1 if any(r["problems"] for r in res.values()) else 0
 
 
 if __name__ == "__main__":
