@@ -52,6 +52,7 @@ omsticks xor GDS                  # no cell equals or contains a kit standard ce
 omsticks tile signoff [NAME|FILE.tile ...] --jobs N   # race tiles (docs/tiles.md)
 omsticks tile build NAME|FILE.tile                    # GDS, schematic netlists, Verilog model
 omsticks tile lef                 # lib/omsticks_tiles.lef from the tile descriptions
+omsticks tile mc NAME|FILE.tile [--samples 500] [--jobs N]   # mismatch Monte Carlo of a tile's closest races
 omsticks synth "EXPR" --name NAME -o DIR [--check]    # an expression to a tile description
 python -m omsticks.race search [--sizing ...] [--full]   # the worst race pattern per tap count (nominal)
 python -m omsticks.race mc [--sizing ...] [--delays ...] [--budget MIN] [--decided-after N]  # its Monte Carlo
@@ -76,9 +77,9 @@ reads every import, lazy ones too, and fails on any circle).
 | `omsticks/schematic/` | `netlists.py` (hdl21 files to SPICE X lines and CDL M lines), `hdl_netlist.py` (runs in the hdl venv) |
 | `omsticks/signoff/` | one wrapper per kit tool: `drc.py`, `lvs.py`, `pex.py`, `spice.py`, `xorcheck.py` (shared helpers in `tools.py`); `flow.py` (every cell's sign-off in parallel), `pinaccess.py` (access points, LEF against layout), `damage.py` (planted faults that must be caught), `block.py` (the OpenROAD block), `cli.py` (`omsticks drc/lvs/pex`) |
 | `omsticks/views/` | `pins.py` (a cell's pins and metal from its layout or LEF), `lef.py`, `liberty.py` (characterisation), `functions.py` (what each row cell computes), `verilog.py`, `compare.py` (against `sg13g2_stdcell`), `stdmap.py` (an expression mapped by Yosys onto `sg13g2_stdcell`: cells, area, OpenSTA delay at typ and slow, checked on every vector) |
-| `omsticks/tiles/` | race tiles ([docs/tiles.md](docs/tiles.md)): `desc.py` (tile descriptions), `layout.py` (slice cells abutted into a tile), `schematic.py` (hdl21 from the description), `verilog.py` (the race as Verilog), `bench.py` (every vector on the extracted tile), `signoff.py` (`omsticks tile`), `synth.py` (`omsticks synth`: an expression to a tile by the six rules) |
+| `omsticks/tiles/` | race tiles ([docs/tiles.md](docs/tiles.md)): `desc.py` (tile descriptions), `layout.py` (slice cells abutted into a tile), `schematic.py` (hdl21 from the description), `verilog.py` (the race as Verilog), `bench.py` (every vector on the extracted tile), `mc.py` (`omsticks tile mc`: mismatch Monte Carlo of a tile's closest races on its extraction), `signoff.py` (`omsticks tile`), `synth.py` (`omsticks synth`: an expression to a tile by the six rules) |
 | `omsticks/expr.py` | the one Boolean-expression parser (`A·(B + C) + !D`), shared by synthesis and the standard-cell mapping |
-| `omsticks/race/` | race-circuit simulations on extracted cells: `wtac.py` (extraction, skew deck and search), `mc.py` (race patterns, the worst-pattern search, switch sizing by tap, the taps (`tap_lines`), mismatch Monte Carlo), `chain.py` (a chain of extracted CDL elements as ngspice lines: `chain_lines`), `cdl.py` (CDL element study), `python -m omsticks.race` |
+| `omsticks/race/` | race-circuit simulations on extracted cells: `wtac.py` (extraction, skew deck and search), `mc.py` (race patterns, the worst-pattern search, switch sizing by tap, the taps (`tap_lines`), mismatch Monte Carlo), `chain.py` (a chain of extracted CDL elements as ngspice lines: `chain_lines`, and the tile's dual-rail CDL: `tile_chain_lines`), `cdl.py` (CDL element study), `tilecdl.py` (the tile's dual-rail CDL measured), `python -m omsticks.race` |
 | `omsticks/labs/` | `lab.py` (`labs/labN/lab.toml` as data), `intake.py` (submission files, schematic screening), `checks.py` (one function per graded check), `grade.py` (runs and scores them), `datasheet.py` (page and picture), `tilegrade.py`, `tilefunc.py`, `tilesheet.py` (tile labs: grader, function check, datasheet), `cli.py` |
 | `cells/<name>/` | one cell: `<name>.stk`, `<name>_sch.py` (hdl21), `<name>_tb.sp`, `cell.toml` |
 | `tiles/<name>/` | one race tile: `<name>.tile` (the description; everything else is generated) |
@@ -147,6 +148,12 @@ image, so a mirror-symmetric stick comes out mirror-symmetric (docs/sticks.md).
 | `rl_clkin` | race tile: the clock entry in the WTAC row, CLK from the bottom edge onto the CDL column's track and the WTAC's CLK line (no device) | slice | 9 sites |
 | `rl_cdlu` | race tile: one CDL tap (two inverters) for the plain rows, CIN at the bottom edge, COUT at the top and on the row's clock line | slice | 9 sites |
 | `rl_cdld` | race tile: the same CDL tap drawn for the flipped rows (CIN at the top edge, COUT at the bottom), on `rl_cdlu`'s tracks | slice | 9 sites |
+| `rl_clkdr` | race tile, `cdl dual`: the clock entry of a dual-rail CDL in the WTAC row: CLK onto the WTAC's CLK line, and the starting pair TOUT (two inverters) and FOUT (a transmission gate and an inverter) from CLK, together | slice | 14 sites |
+| `rl_cdldrd`, `rl_cdldru` | race tile, `cdl dual`: one tap of the dual-rail CDL, one inverter a rail (TOUT = !FIN, on the row's clock line; FOUT = !TIN), drawn for the flipped and the plain rows | slice | 14 sites |
+| `rl_dummy`, `rl_dummy2` | race tile, `balance`: the race-line load of one switch drain (of two stacks on one drain) with its gates at VSS, for the line without a switch | slice | 4, 6 sites |
+| `rl_inswitch_2`, `rl_inswitchn_2` | race tile, `size 2`: a one-input switch of two stacks in parallel on one drain (fires on IN = 1 / IN = 0) | slice | 7, 11 sites |
+| `rl_switch_w` | race tile, `term weak`: rl_term_w's nMOS (W 0.40 / L 0.26) with its race line edge to edge, for a flipped row | slice | 4 sites |
+| `rl_term_s` | race tile, `term series`: the termination as two nMOS of L 0.45 in series, weaker than a unit input switch (two L 0.13 nMOS in series) | slice | 6 sites |
 | `rl_fille`, `rl_sep` | race tile: a lane's last fill (its CDL line stops short of the next lane), rails only (rows above a race logic's last tap, gaps of the link row) | slice | 1 site |
 | `rl_cascin` | race tile, cascade: the WTAC row's CDL-column cell of a cascaded race logic, its trigger passing up, the precharge clock passing between WTACs (no device) | slice | 9 sites |
 | `rl_lnkw`, `rl_lnkfill`, `rl_lnkout` | race tile, cascade: the link row's wires: the first WTAC's outputs onto the lines CO and CB, the lines, the tile's OUT and OUTB pins (no device) | slice | 16, 1, 2 sites |
