@@ -11,6 +11,7 @@ Measured properties:
   * cascades sign off too: an AND cascade (M-AND3: rl_lnka, rl_lnkga) and a chain of three race
     logics (AND then OR), written by omsticks synth, every step, every vector at tt and ss;
   * negative controls: each malformed description fails with file:line:column and a reason;
+    a balanced tile whose dummy conducts (gate on the tap) fails both LVS and the vectors;
     a cell that does not fit the lane is refused naming the tap; the extracted rl_and2 with
     its OUT and OUTB labels swapped (an inverted output) fails LVS and the vector check, and
     the good netlist fails against a model whose output is inverted; a LEF pin moved off its
@@ -242,3 +243,19 @@ def test_cascade_tiles_sign_off(name, tmp_path):
     used = set(rep.cells)
     ops = {r.op for r in desc.parse(tile).races[1:]}
     assert {layout.LINK[op] for op in ops} | {layout.LINK["g" + op] for op in ops} <= used, used
+
+
+def test_a_conducting_dummy_fails_lvs_and_the_vectors(tmp_path):
+    """Negative control of a balanced tile: rl_race5f built with an rl_dummy whose gate is on
+    the row's CDL line (tests/cases/tiles/leaky_dummy/, through the layout's search folders)
+    discharges the line it was meant only to load: both LVS engines fail against the library's
+    dummy (gate at VSS) and the vectors at tt and ss differ from the model; DRC stays clean."""
+    for t in ("klayout", "magic", "netgen", "ngspice", "iverilog"):
+        require_tool(t, "the machine's EDA tools (README: set-up)")
+    res, _ = signoff.signoff_tile(ROOT / "tiles" / "rl_race5f" / "rl_race5f.tile", tmp_path, jobs=max(2, CPUS),
+                                  search=[CASES / "leaky_dummy"], quiet=True)
+    steps = {r.step: r for r in res}
+    assert steps["drc"].ok, steps["drc"].line()
+    for s in ("lvs-klayout", "lvs-netgen", "vectors-tt", "vectors-ss"):
+        assert not steps[s].ok, steps[s].line()
+    assert "differ from the iverilog model" in steps["vectors-tt"].reason
