@@ -95,3 +95,22 @@ def test_dual_rail_cdl_in_a_cascade_is_refused(tmp_path):
     assert d.cdl == "dual" and len(d.races) == 2
     with pytest.raises(ToolError, match=r"dual_cascade.tile: 'cdl dual' in a cascade"):
         layout.build(d, tmp_path / "t.gds")
+
+
+def test_lab2_datasheet_shows_the_tile_race(prepared, tmp_path):
+    """The Lab 2 datasheet's tile section renders what a run wrote (tile, corner, tap, the
+    counts of the samples) and says how to make it where nothing was run."""
+    import importlib.util
+    import json
+    spec = importlib.util.spec_from_file_location("lab2_datasheet", ROOT / "labs" / "lab2" / "datasheet.py")
+    ds = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(ds)
+    p, nom, out = prepared
+    vs = mc.worst(nom, 2)
+    rs = [mc._sample(p, "tt", vs, s, out / "mc", 600) for s in (1, 2, 3)]
+    summ = mc.summary(p, ["tt"], {"tt": nom}, {"tt": vs}, {"tt": rs}, 3)
+    (tmp_path / "rl_and2.json").write_text(json.dumps(summ))
+    text = ds.tiles_section(tmp_path)
+    row = next(l for l in text.splitlines() if l.startswith("| rl_and2"))
+    assert "| tt |" in row and f"| {nom['taps']['mean_tap_ps']:.1f} |" in row and "| 0/3 |" in row, row
+    assert "make tile-mc" in ds.tiles_section(tmp_path / "none")

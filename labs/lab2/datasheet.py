@@ -45,6 +45,38 @@ def elements_section(cdl: dict) -> str:
             + head + "\n" + sep + "\n" + "\n".join(rows) + "\n\n" + " ".join(sweep))
 
 
+TILE_MC = ROOT / "build" / "tiles" / "mc"
+
+
+def tiles_section(folder: Path = TILE_MC) -> str:
+    """The race in tiles that can be built (``omsticks tile mc``, build/tiles/mc/<tile>.json):
+    per tile and corner the mean CDL tap, the closest nominal race and the Monte Carlo count;
+    a line saying how to make them where there are none."""
+    files = sorted(folder.glob("*.json")) if folder.is_dir() else []
+    if not files:
+        return "(no tile Monte Carlo in build/tiles/mc: run `make tile-mc`.)"
+    rows = []
+    for f in files:
+        d = json.loads(f.read_text())
+        how = (f"cdl {d['cdl']}" + (", balanced" if d["balanced"] else "")
+               + (f", size {' '.join(map(str, d['size']))}" if d.get("size") else "")
+               + (f", term {d['term']}" if d.get("term", "unit") != "unit" else ""))
+        for c, x in d["corners"].items():
+            lo, hi = x["wilson"]
+            w = x["worst_vectors"][0] if x["worst_vectors"] else {"vector": "-", "lead_ps": float("nan")}
+            chk = d.get("step_check", {}).get(c)
+            rows.append(f"| {d['tile']} ({how}) | {c} | {x['tap_ps']:.1f} | {w['vector']} | {w['lead_ps']:.1f} "
+                        f"| {x['failures']}/{x['samples']} | {lo * 100:.2f}-{hi * 100:.2f} % "
+                        f"| {x['errors']} | {chk['disagree'] if chk else '-'}/{chk['samples'] if chk else '-'} |")
+    return ("Each tile's closest races (the smallest nominal lead of the right line at 0.8 and 0.5 VDD) "
+            "raced on its Magic extraction with the corner's mismatch models, one seed a sample "
+            "(`omsticks tile mc`, docs/tiles.md): mean CDL tap in the tile (ps), the closest vector and its "
+            "nominal lead (ps), failures / samples, 95 % Wilson interval, ngspice errors, samples decided "
+            "otherwise at the fine step / re-run.\n\n"
+            "| tile | corner | tap | closest vector | lead | failures | 95 % interval | errors | step check |\n"
+            "|---|---|---|---|---|---|---|---|---|\n" + "\n".join(rows))
+
+
 def main(out: str) -> int:
     lab = tomllib.loads((HERE / "lab.toml").read_text())
     sk = BUILD / "skew.json"
@@ -147,7 +179,7 @@ def main(out: str) -> int:
         search_rows="\n".join(srows) or "| (no search) ||||||||", search_note=search_note,
         sizing_rows="\n".join(szrows),
         step_rows="\n".join(checks) or "| (no step check in mc.json) ||||||||", mc_timing=timing,
-        cdl_rows="\n".join(crow), elements=elem, rppd_len=cdl["rppd"]["length_m"] * 1e6, rppd_w=cdl["rppd"]["w_m"] * 1e6,
+        cdl_rows="\n".join(crow), elements=elem, tiles=tiles_section(), rppd_len=cdl["rppd"]["length_m"] * 1e6, rppd_w=cdl["rppd"]["w_m"] * 1e6,
         rppd_level=cdl["rppd"]["level"],
         lad_nu25=cdl["spread_ss"]["rppd"]["nonuniformity_ss_taps_2_5"],
         lad_slew_ratio=cdl["spread_ss"]["rppd"]["slew_ss_mean_s"] / ss_tap("rppd"),

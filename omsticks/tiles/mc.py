@@ -270,7 +270,8 @@ def monte_carlo(p: Prepared, corners, samples: int, jobs: int, run_dir: Path, k_
 
 
 def summary(p: Prepared, corners, noms, picks, results, asked: int, stopped=()) -> dict:
-    out = {"tile": p.d.name, "cdl": p.d.cdl, "balanced": p.d.balanced, "inputs": p.d.inputs,
+    out = {"tile": p.d.name, "cdl": p.d.cdl, "balanced": p.d.balanced, "size": list(p.d.size), "term": p.d.term,
+           "lane": p.d.lane, "inputs": p.d.inputs,
            "samples_asked": asked, "aim": AIM, "corners": {}}
     for c in corners:
         rs = [r for r in results[c] if "error" not in r]
