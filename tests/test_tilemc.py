@@ -114,3 +114,21 @@ def test_lab2_datasheet_shows_the_tile_race(prepared, tmp_path):
     row = next(l for l in text.splitlines() if l.startswith("| rl_and2"))
     assert "| tt |" in row and f"| {nom['taps']['mean_tap_ps']:.1f} |" in row and "| 0/3 |" in row, row
     assert "make tile-mc" in ds.tiles_section(tmp_path / "none")
+
+
+def test_the_sized_worst_race_fails_in_a_tile_built_fast(tmp_path):
+    """What keeps issue 15's CDL row on docs/unmet.md, measured: tests/cases/race/f3_t45.tile,
+    the study's worst race for sized switches on balanced lines ("f1 f2 F3 T4 T5 +T6") built
+    as rl_race5f is (dual-rail CDL, balance, size 2 2 1, term series), decides A = 1, B = 1,
+    C = 0, D = E = 1 wrong at tt without mismatch: one false switch at tap 3 loses to two true
+    switches of its own size and the termination after it.  When the tile's sizing holds this
+    race, this test fails and the row must be re-measured."""
+    for t in ("klayout", "magic", "ngspice", "iverilog"):
+        require_tool(t, "the machine's EDA tools (README: set-up)")
+    p = mc.prepare(ROOT / "tests" / "cases" / "race" / "f3_t45.tile", tmp_path)
+    nom = mc.nominal(p, "tt", tmp_path / "nominal")
+    wrong = [v for v, x in nom["vectors"].items() if not x["right"]]
+    assert wrong == ["11011"], wrong
+    leads = {v: x["lead_s"] for v, x in nom["vectors"].items()}
+    assert leads["11011"] < min(l for v, l in leads.items() if v != "11011"), leads     # the closest race
+    assert mc.worst(nom, 1) == ["11011"]

@@ -1,7 +1,7 @@
 """rl_clkdr: the start of a dual-rail clock distribution line, in the WTAC row of a race tile; schematic for LVS.
 
 CLK (the tile's clock pin, also the WTAC's precharge line) makes the pair that starts the
-chain: TOUT = CLK through two inverters (A: CLK -> X, B: X -> TOUT, three pMOS fingers) and
+chain: TOUT = CLK through two inverters (A: CLK -> X, B: X -> TOUT, two pMOS fingers) and
 FOUT = !CLK through an always-on transmission gate (CLK -> Y, the nMOS gate on VDD, the pMOS
 gate on VSS) and one inverter (C: Y -> FOUT, two nMOS fingers).  The gate stands in for
 inverter A, so that TOUT rises and FOUT falls together when CLK rises.  The sizes are set
@@ -14,10 +14,10 @@ from ihp_hdl21 import IhpMosParams
 from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
 
 L = 0.13 * µ
-W_PA, W_NA = 0.60 * µ, 0.60 * µ   # inverter A: CLK -> X
-W_PB, W_NB = 0.60 * µ, 0.50 * µ   # inverter B: X -> TOUT, three pMOS fingers of W_PB
-W_PG, W_NG = 0.60 * µ, 0.60 * µ   # transmission gate CLK -> Y, always on
-W_PC, W_NC = 0.40 * µ, 0.60 * µ   # inverter C: Y -> FOUT, two nMOS fingers of W_NC
+W_PA, W_NA = 0.60 * µ, 0.50 * µ   # inverter A: CLK -> X
+W_PB, W_NB = 0.60 * µ, 0.30 * µ   # inverter B: X -> TOUT, two pMOS fingers of W_PB
+W_PG, W_NG = 0.50 * µ, 0.50 * µ   # transmission gate CLK -> Y, always on
+W_PC, W_NC = 0.30 * µ, 0.46 * µ   # inverter C: Y -> FOUT, two nMOS fingers of W_NC
 
 PORTS = ("CLK", "TOUT", "FOUT", "VDD", "VSS")
 
@@ -38,7 +38,6 @@ class rl_clkdr:
     mna = _n(W_NA)(d=X, g=CLK, s=VSS, b=VSS)
     mpb0 = _p(W_PB)(d=TOUT, g=X, s=VDD, b=VDD)
     mpb1 = _p(W_PB)(d=TOUT, g=X, s=VDD, b=VDD)
-    mpb2 = _p(W_PB)(d=TOUT, g=X, s=VDD, b=VDD)
     mnb = _n(W_NB)(d=TOUT, g=X, s=VSS, b=VSS)
     mpg = _p(W_PG)(d=Y, g=VSS, s=CLK, b=VDD)
     mng = _n(W_NG)(d=Y, g=VDD, s=CLK, b=VSS)

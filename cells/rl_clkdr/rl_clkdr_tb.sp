@@ -1,15 +1,12 @@
 * rl_clkdr bench (extracted netlist): CLK, driven through 1 kohm (a clock buffer's output
 * resistance) and loaded by the WTAC's precharge gates on its line (4 fF), rises at 200 ps
 * (20 ps edge at the source) and falls at 700 ps.  TOUT carries the first element's false
-* inverter (3 fF: 4.1 um of gate since the redraw, was 1.5 fF with 2.1 um) and FOUT its true
-* inverter's gates (6 fF: 6.8 um, was 3 fF with 3.45 um).  Before the edge TOUT is low
+* inverter (1.5 fF) and FOUT its true inverter's gates (3 fF).  Before the edge TOUT is low
 * and FOUT high; after it TOUT is high and FOUT low, both back by 1.19 ns.  The chain's taps
 * alternate TOUT's and FOUT's timing, so TOUT's rise and FOUT's fall must come together: their
 * offset (toff, FOUT's 50 % fall minus TOUT's 50 % rise) within 5 ps either way, a quarter of
 * the 20 ps tap aimed at.  The WTAC's CLK line follows CLK: it is the pin's net, and with the
 * cell's own load on it the line rises 10-90 % within 60 ps (trclk) and reaches the rails.
-* Measured (omsticks signoff, extracted, 16-site redraw): toff +1.7 ps tt / +2.4 ps ss (tdt
-* 65.9 / 99.4 ps, tdf 67.5 / 101.8 ps), trclk 40 / 33 ps.
 * check: tlo < 0.05*vdd
 * check: fhi > 0.95*vdd
 * check: clo < 0.05*vdd
@@ -28,8 +25,8 @@ Vss VSS 0 0
 Vc CLKS 0 PWL(0 0 200p 0 220p {vdd} 700p {vdd} 720p 0)
 Rc CLKS CLK 1k
 Cw CLK 0 4f
-Clt TOUT 0 3f
-Clf FOUT 0 6f
+Clt TOUT 0 1.5f
+Clf FOUT 0 3f
 .tran 1p 1.2n
 .meas tran tlo FIND v(TOUT) AT=190p
 .meas tran fhi FIND v(FOUT) AT=190p

@@ -58,8 +58,7 @@ TILE_FORMS = {True: "rl_cdldrd", False: "rl_cdldru"}
 CLK_NODE = "CLK"
 # Bounds at ss (1.08 V, 125 C), two extracted rl_inswitch gates on a tap and a 16-site lane of
 # its Metal1 line (python -m omsticks.race.tilecdl): CLK to TAP0 (rl_clkdr, two inverters),
-# measured 95.8 ps there, and one tap, at most 33.3 ps there (1.25 and 1.8 times; the
-# 16-site redraw of the line, was 90.7 and 38.0 ps with the 14-site cells).
+# measured 90.7 ps there, and one tap, at most 38.0 ps there (1.3 and 1.6 times).
 TILE_START_BOUND_SS = 120e-12
 TILE_TAP_BOUND_SS = 60e-12
 
