@@ -46,9 +46,9 @@ A cascade (the paper's M-AND3 and M-OR3) adds race logics, each after the one be
 `after R1 and`: R2's CDL starts when R1 gives 1, and the tile's OUT is R1 AND R2; `after R1
 or`: it starts when R1 gives 0, and OUT is R1 OR R2 (`tiles/rl_capstone/rl_capstone.tile`).
 
-### How the race is built: `cdl`, `balance`, `size`, `term` (issue 15)
+### How the race is built: `cdl`, `balance`, `size`, `term`, `lane` (issue 15)
 
-Four optional header lines, after `inputs`, choose the circuit without changing the function
+Five optional header lines, after `inputs`, choose the circuit without changing the function
 (the Verilog model and the truth table are the same):
 
 | line | what the layout does |
@@ -57,7 +57,9 @@ Four optional header lines, after `inputs`, choose the circuit without changing 
 | `cdl dual` | a dual-rail CDL of one inverter a tap: `rl_clkdr` in the WTAC row makes the true/false pair from CLK, `rl_cdldru` (plain rows) and `rl_cdldrd` (flipped rows) carry it up, each tap's true output on the row's clock line; one race logic a tile (a cascade is refused: no dual-rail start of a cascaded race logic is drawn) |
 | `balance` | in every tap row the line without a switch carries the dummy of the other line's cell (`rl_dummy`: one switch drain with its gate off; `rl_dummy2`: the shared drain of two stacks), so both lines always carry the same drains; the lines then run to the last tap |
 | `size 2 2 1` | the size of a one-input switch by tap (1 or 2 stacks in parallel on one drain: `rl_inswitch_2`, `rl_inswitchn_2`), the last value for all later taps: stronger early switches, sizing by trigger position; a two-input entry keeps its cell |
-| `term weak` | the termination W 0.40 / L 0.26 (`rl_term_w`, `rl_switch_w` in a flipped row) |
+| `term weak` | the termination W 0.40 / L 0.26 (`rl_term_w`, `rl_switch_w` in a flipped row): weaker than `rl_term`, still 1.3x faster than a unit input switch (two nMOS in series) |
+| `term series` | the termination as two nMOS of L 0.45 in series (`rl_term_s`): weaker than a unit input switch |
+| `lane grow` | a false-line cell that would overlap the true line's is mirrored, its body right of its track, and the lane is as wide as its widest row (the WTAC row gets `rl_sep` beyond the WTAC): room for a two-stack switch beside its dummy; one race logic a tile |
 
 `omsticks tile mc NAME` (`omsticks/tiles/mc.py`) measures whether a tile built this way still
 decides right under mismatch: the tile is extracted with its race lines and taps labelled
@@ -65,9 +67,14 @@ decides right under mismatch: the tile is extracted with its race lines and taps
 to find the closest races (the right line's lead over the wrong one at 0.8 and 0.5 VDD), and
 then those vectors are raced in one ngspice process a sample with the corner's `_mismatch`
 models and its own seed; failures / samples and the 95 % Wilson interval per corner go to
-`build/tiles/mc/NAME.json`. `tiles/rl_race5` and `tiles/rl_race5f` hold the same function
-(A·B·(C + D + E), one input a tap: the races in which the pattern search found its worst
-five-input patterns), built the library's way and the fast way.
+`build/tiles/mc/NAME.json` (`make tile-mc`; the Lab 2 datasheet shows them). The samples run
+with ngspice's step at most 10 ps (the leads within 0.5 ps of a 2 ps step on rl_race5f's
+closest races); the first 20 seeds of each corner run again at 2 ps and must decide the same.
+`tiles/rl_race5` and `tiles/rl_race5f` hold the same function (A·B·(C + D + E), one input a
+tap: the races in which the pattern search found its worst five-input patterns for unit
+switches), built the library's way and the fast way; `tests/cases/race/f3_t45.tile` is the
+search's worst race for sized switches ("f1 f2 F3 T4 T5 +T6") built the fast way, which a
+tile's two switch sizes do not hold (README, Measured; docs/unmet.md).
 
 The parser refuses, with file, line and column: a missing termination switch or one that is
 not in the last tap, a tap with switches on both lines (a tie), taps out of order, an entry
