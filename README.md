@@ -33,7 +33,8 @@ to `build/`.
 Other targets: `make drc`, `make lvs`, `make pex`, `make sim` (one sign-off step for every
 cell), `make lib` (Liberty, Verilog, LEF, docs/compare.md), `make block` (the OpenROAD block),
 `make damage`, `make labN` (grade lab N's reference, write its datasheet), `make grade LAB=N
-SUBMISSION=DIR`, `make skew`, `make mc`, `make cdl` (the Lab 2 measurements that `make lab2`'s
+SUBMISSION=DIR`, `make tile-mc` (the tile Monte Carlo of `rl_race5` and `rl_race5f`, 500 samples a
+corner at five corners, build/tiles/mc; the Lab 2 datasheet shows it), `make skew`, `make mc`, `make cdl` (the Lab 2 measurements that `make lab2`'s
 datasheet reads: skew limits, the worst-pattern search and its Monte Carlo (800 samples a
 point, 100 where the failure rate is clearly above 0.5 %, at each of 5 corners x 6 ideal tap
 delays and 3 CDL chains x 4 switch sizings; it resumes where it stopped; not timed as a
@@ -211,12 +212,18 @@ clock-to-output delay and the energy of each evaluation, then pin access.
 |---|---|---|---:|---|---|
 | `rl_and2` | A & B (Fig. 2(a)) | 13.92 x 15.12 um | 27 | 370.4 / 597.9 ps | 155 fJ |
 | `rl_or2` | A \| B (Fig. 3) | 13.92 x 15.12 um | 25 | 366.8 / 591.3 ps | 158 fJ |
+| `rl_race5` | A·B·(C + D + E), one input a tap | 13.92 x 26.46 um | 47 | 669.0 / 1077.6 ps | 332 fJ |
+| `rl_race5f` | the same, built fast: `cdl dual`, `balance`, `size 2 2 1`, `term series`, `lane grow` | 20.16 x 26.46 um | 94 (a finger a device) | 530.4 / 911.4 ps | 611 fJ |
 
 (`omsticks tile signoff rl_and2 rl_or2 --jobs 2`, measured on the wtac branch with the
 16-site mirror-symmetric WTAC, extracted netlists, 5 fF on each output; with the earlier 15-site
 WTAC they were 13.44 um wide, 377.5 / 613.5 and 374.4 / 608.1 ps, 146 and 150 fJ; the
 delay is three CDL taps of two inverters each plus the WTAC; the Lab 3 datasheet sets the kit's
-`sg13g2_and2_1` and `sg13g2_or2_1` beside them.)
+`sg13g2_and2_1` and `sg13g2_or2_1` beside them. `rl_race5` and `rl_race5f`: `omsticks tile
+signoff rl_race5 rl_race5f --jobs 2`, session 7; six taps; the fast build's taps are a quarter
+of the library's, but in both tiles the slowest vector is the one no input switch decides
+(A = B = 1, C = D = E = 0: the termination at tap 6 does), and the fast build's termination
+is the weak series one; the dual-rail line's wide inverters cost the energy.)
 
 `omsticks synth "EXPR" --name NAME -o DIR` writes a tile description from a Boolean
 expression by the seed paper's six rules, and a placement report naming the rule used at each
@@ -546,9 +553,10 @@ omsticks.race mc --samples 400 --seed 420 --jobs 8 --delays rl_cdldr --sizing si
 Together, seeds 1-419 (1-418 at sf and fs) and 420-819: 0/819 at tt, ss and ff, 0/818 at sf
 and fs, a 95 % Wilson interval of 0-0.47 %, below 0.5 %, at an 18.8 ps tap at tt. That holds
 for this set-up only: one race, one extra switch gate a tap (with 8 gates a tap the chain is
-22.1 ps at tt), and balanced lines exist in the deck only (no cell or tile draws the dummy switches), the chain's false rail starts
-from an ideal complement of CLK, and the tiles still use `rl_cdlu`/`rl_cdld`: docs/unmet.md
-keeps the row.
+22.1 ps at tt), and (in session 6) balanced lines existed in the deck only, the chain's false
+rail started from an ideal complement of CLK, and the tiles used `rl_cdlu`/`rl_cdld`. Session
+7 built all of it into tiles and measured it there ("The fast race in a tile" below):
+docs/unmet.md keeps the row with the tile figures.
 
 Clock distribution line (`python -m omsticks.race.cdl`, build/lab2/cdl.json): the `rl_cdl`
 delay element (two inverters a tap) against a ladder of the kit's `rppd` resistor solved to
@@ -612,6 +620,92 @@ over VBN (8 gates): 116, 136, 204, 349 ps a tap at VBN = 1, 0.85, 0.7, 0.6 VDD a
   largest of the three pairs.
 - Whether the race holds at these taps (< 0.5 % failures at every corner) is the Monte Carlo's
   question (`omsticks.race.mc`, not rerun here); the chains for it come from `chain_lines`.
+
+### The fast race in a tile (issue 15, session 7)
+
+Session 6 reached the aim in the study deck only. This session built it: the tile layer reads
+how a race is built from four header lines (`cdl dual`, `balance`, `size N ...`, `term
+weak|series`, and `lane grow`; docs/tiles.md) and the cells they need exist and sign off
+(`omsticks signoff`: kit DRC alone and in arrays, both LVS engines, Magic extraction and bench
+at tt and ss, XOR; `make abut KIND=slice` 0 violations with all of them):
+
+- the dual-rail CDL drawn for the tile, 14 sites each: `rl_clkdr` (CLK onto the WTAC's CLK
+  line; TOUT through two inverters and FOUT through an always-on transmission gate and an
+  inverter, so that the pair starts together), `rl_cdldrd`/`rl_cdldru` (true inverter three
+  pMOS fingers of 1.05 um over a 0.30 um nMOS, false inverter three nMOS fingers of 0.60 um
+  under a 0.30 um pMOS). `python -m omsticks.race.tilecdl` (a six-tap chain of the extracted
+  cells, two `rl_inswitch` gates and a 16-site lane of line a tap, 0.5 ps step): mean tap over
+  taps 2-6 22.7 / 36.0 / 15.1 / 22.7 / 22.9 ps at tt / ss / ff / sf / fs, max/min over taps
+  2-5 1.10 / 1.04 / 1.37 / 1.25 / 1.06, FOUT's fall 3.9-5.2 ps before TOUT's rise, reset
+  (CLK falling to the last tap low again) 1108 / 1818 ps at tt / ss. A 16-site redraw (six
+  fingers a rail, commit 4417c37, merged and then taken back) measured 19.2 / 30.4 / 13.0 /
+  19.3 / 19.4 ps and reset in 1174 / 1868 ps; what it did to the race is below.
+- `rl_dummy`, `rl_dummy2` (balanced lines): the race-line load of an off switch drain, gates at
+  VSS. Measured the same way (`bench/rl_load.py`: 1 uA from 0.95 VDD to VDD/2 on the
+  released line, tt): `rl_dummy` 1.026 fF against `rl_inswitch` 0.979, `rl_inswitchn` 1.037,
+  `rl_term` 0.843; `rl_dummy2` 1.484 fF against `rl_inswitch2` 1.512.
+- `rl_inswitch_2`, `rl_inswitchn_2` (two stacks on one drain), `rl_switch_w`, `rl_term_s`
+  (sizing by trigger position). A 10 fF line discharged to VDD/2 from the clock edge
+  (`bench/discharge.py`, tt / ss): `rl_inswitch` 82.9 / 135.3 ps, `rl_inswitch_2` 49.3 /
+  78.4, `rl_inswitchn_2` 53.6 / 84.8, `rl_term` 44.5 / 71.3, `rl_term_w` 61.1 / 102.0 ps; and
+  on its own bench `rl_term_s` 139.6 / 249.8 ps. In a tile the input switch is two nMOS in
+  series, so the study's weak termination (`rl_term_w`, one nMOS) is still 1.3x faster than a
+  unit input switch; `term series` is the one that is weaker.
+
+`tiles/rl_race5` (A·B·(C + D + E), one input a tap: !A, !B on the false line at taps 1-2,
+C, D, E on the true line at 3-5, the termination at 6) holds the races the pattern search
+found worst for unit switches on balanced lines (one false switch against three true ones a
+tap later: A = 1, B = 0, C = D = E = 1). `tiles/rl_race5f` is the same function built fast.
+Nominal, on their Magic extractions (`omsticks tile mc NAME`, 10 ps largest step), the mean
+tap over TAP1-TAP6 in the tile and the closest race's lead (the right line's lead at 0.8 and
+0.5 VDD), in ps:
+
+| tile | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| `rl_race5` (two inverters a tap, unit switches, lines unbalanced) | 94.3, lead 47.0 | 152.0, 75.0 | | | |
+| `rl_race5f` | 23.3, lead 30.3 | 36.8, 51.2 | 15.7, 18.7 | 23.3, 28.4 | 23.5, 31.6 |
+| `rl_race5f` with the 16-site redraw | 19.7, lead 25.7 | 30.9, 43.5 | 13.6, 15.8 | 19.8, 24.1 | 19.9, 26.3 |
+
+(`rl_race5` at tt and ss only.) In `rl_race5f` the closest race is the one the search
+predicted, A = 1, B = 0, C = D = E = 1, at every corner. The same tile with the dual-rail CDL
+and balanced lines but unit switches and `rl_term` (no `size`, `term` or `lane` line;
+`omsticks tile signoff`) gives 8 of 64 outputs wrong at tt and at ss, nominal, first that
+race (three later true switches beat the false one): at these taps the sizing is what holds
+it.
+
+Mismatch Monte Carlo of `rl_race5f`'s three closest races (`omsticks tile mc rl_race5f
+--samples 500|800 --jobs 3|6 --decided-after 100`, cores 2-7, session 7; one ngspice process a
+sample and corner with `mos_<corner>_mismatch` and its own seed, the three vectors in one
+transient at a 10 ps largest step; failures / samples, 95 % Wilson interval):
+
+| CDL in the tile | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| 14-site line (the library's), tap 23.3 / 36.8 / 15.7 / 23.3 / 23.5 ps | 0/500 (0-0.76 %) | 0/500 | 0/500 | 0/500 | 0/500 |
+| 16-site redraw, tap 19.7 / 30.9 / 13.6 / 19.8 / 19.9 ps | 2/800 (0.07-0.91 %) | 6/471 (0.59-2.75 %) | 6/549 (0.50-2.36 %) | 2/110 (0.50-6.39 %) | 0/800 (0-0.48 %) |
+
+Every failure is the closest race, A = 1, B = 0, C = D = E = 1, decided for the true line
+although the false line's lead at 0.8 and 0.5 VDD stayed positive (the three true switches
+pull their line down faster once they fire; failing seeds recur across corners, so the
+WTAC's own mismatch takes part). The first 20 seeds of each corner re-run at a 2 ps step
+decided 100 of 100 the same in the 14-site run (leads within 0.6 ps) and 99 of 100 in the
+16-site run (one sf sample on the edge went the other way). So at a 19.7 ps tile tap the
+fast build fails about 1 % of its closest races; at 23.3 ps none of 2,500 failed. The library
+keeps the 14-site line (narrower, resets faster, holds its races); the aim (20 ps with < 0.5 %
+at every corner) stays on docs/unmet.md. The 14-site sweep took 3,586 s for 2,500 samples on 3
+jobs (0.7 samples a second, the machine shared with helpers; about 4.7 s a sample of three
+vectors); the 16-site one 2,730 samples, resumed once from its kept samples.
+
+The study's worst race for sized switches, `f1 f2 F3 T4 T5 +T6`, built the same way
+(`tests/cases/race/f3_t45.tile`: !A, !B, !C on the false line, D, E and the termination on
+the true line) is decided wrong even without mismatch at every corner, with the 14-site line
+(closest lead +1.0 ps at tt, -4.0 ps at ss, the output wrong) and with the 16-site one: a tile
+switch is one or two stacks, so taps 3 to 5 are equal in size where the study's series was
+4:4:2:2:1 with a termination of 0.3. With `size 2 2 2 1` (measured with the 16-site line) that
+race holds nominally (lead 27.0 ps at tt, 39.0 at ss) but `f1 f2 f3 F4 T5 +T6` then fails at tt
+and ss (one tap later, equal sizes again).
+A third, weaker switch size (a long-channel stack) and a weaker termination would let a tile
+draw the study's series; not drawn yet (`tests/test_tilemc.py` keeps the failing race as a
+measured fact, so a sizing that holds it must update docs/unmet.md).
 
 ## Kit and tool behaviours found here
 
