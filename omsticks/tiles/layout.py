@@ -248,13 +248,15 @@ def _lane(d: TileDesc, r, lane: int, cx: int, base: int, rows: int, src: CellSou
                 mirror, x = True, track[ln] - (w - rl)      # its body right of its track
             items.append(Placed(name, row, x, mirror, role=ln, lane=lane, tap=k, flipped=flipped))
         items.sort(key=lambda p: p.x)
+        rows_out[row] = (flipped, [])
         edge = x0
         for p in items:
             if p.x < edge:
                 what = "the CDL column" if edge == x0 else f"the {items[0].role} line's {items[0].cell}"
+                why = "even turned right of its track (lane grow)" if grow and p.role == "F" else "the lane is the WTAC's width"
                 raise ToolError(f"{d.path}: {_where(d, r, k)}: {p.cell} on the {p.role} line would overlap {what} "
-                                f"by {(edge - p.x) * DBU:.2f} um (the lane is the WTAC's width)")
-            rows_out.setdefault(row, (flipped, []))[1].append(p)
+                                f"by {(edge - p.x) * DBU:.2f} um ({why})")
+            rows_out[row][1].append(p)
             edge = p.x + src.width(p.cell)
         ends[row] = edge
         if not grow and edge + end_w > x0 + ww:
@@ -278,7 +280,6 @@ def _lane(d: TileDesc, r, lane: int, cx: int, base: int, rows: int, src: CellSou
     if lw > ww:                # the WTAC row beyond the WTAC: rails only
         out += [Placed(SEP, base, xx, role="fill", lane=lane) for xx in range(x0 + ww, x0 + lw, src.width(SEP))]
     return out, wd + lw
-    return out
 
 
 def switch_cell(d: TileDesc, e, k: int, flipped: bool) -> str | None:
