@@ -693,7 +693,11 @@ fast build fails about 1 % of its closest races; at 23.3 ps none of 2,500 failed
 keeps the 14-site line (narrower, resets faster, holds its races); the aim (20 ps with < 0.5 %
 at every corner) stays on docs/unmet.md. The 14-site sweep took 3,586 s for 2,500 samples on 3
 jobs (0.7 samples a second, the machine shared with helpers; about 4.7 s a sample of three
-vectors); the 16-site one 2,730 samples, resumed once from its kept samples.
+vectors); the 16-site one 2,730 samples, resumed once from its kept samples. Benchmark
+(`bench/bench_tilemc.py --cpus 2 --cores 2,3` and `--cpus 6 --cores 2,3,4,5,6,7`, 16 fresh
+samples of `rl_race5f`'s three closest vectors at tt and ss, the CI gate running on cores 0
+and 1): 0.52 samples a second on 2 cores, 1.50 on 6, a sample 3.5-3.7 s; extraction 18-30 s
+and the nominal runs at tt and ss 55 s come first.
 
 The study's worst race for sized switches, `f1 f2 F3 T4 T5 +T6`, built the same way
 (`tests/cases/race/f3_t45.tile`: !A, !B, !C on the false line, D, E and the termination on
