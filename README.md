@@ -363,9 +363,16 @@ Rules of the gate:
   clone starts empty; `make clean` removes it; `tests/test_netlists.py` checks a hit equals a
   fresh run and an edited file netlists anew).
 - **Time, measured from a clean clone** (`python3 bench/bench_gate.py --cpus 0,1`: clone,
-  venvs from PyPI, `taskset -c 0,1 bash .ci/run`): **35.4 min on 2 cores** (2123 s, 419 tests
-  passed, exit 0, commit 2163f82, session 6, with a Monte Carlo run busy on the other six
-  cores; later commits change documentation only). Session 5: 31.0 min (398 passed, commit
+  venvs from PyPI, `taskset -c 0,1 bash .ci/run`): **53.8 min on 2 cores** (3227 s, 449 tests
+  passed, exit 0, commit 681f3b9, session 7, with the tile Monte Carlo busy on the other six
+  cores; the commits after it tidy `omsticks/tiles/layout.py` (a dead line, a message, fills
+  placed per row: the three library tiles' layouts unchanged, compared with `LayoutDiff`) and
+  change documentation). Slowest on 2 cores in that run: the Liberty regeneration 1887 s in
+  one worker, the Lab 6 grader 548 s, every cell's sign-off 484 s, rl_and2's tile fixture
+  (now also rl_race5 and rl_race5f) 268 s. An earlier run on 16-site CDL cells with helpers
+  working on every core took 66.5 min (448 passed): the 60-minute budget holds only on a
+  machine whose other cores leave cores 0 and 1 alone. Session 6: 35.4 min (2123 s, 419 passed,
+  commit 2163f82). Session 5: 31.0 min (398 passed, commit
   3622717), and 31.2 min (398 passed) on session 6's first commit, the DRC deck in flat mode.
   On 8 cores `make test` took 10.2 min (419 passed, commit 2163f82's tests). Slowest on 2
   cores: the Liberty regeneration (19 row cells, an arc per input, 3 corners: 1383 s in one
