@@ -676,9 +676,9 @@ tap over TAP1-TAP6 in the tile and the closest race's lead (the right line's lea
 (`rl_race5` at tt and ss only.) In `rl_race5f` the closest race is the one the search
 predicted, A = 1, B = 0, C = D = E = 1, at every corner. The same tile with the dual-rail CDL
 and balanced lines but unit switches and `rl_term` (no `size`, `term` or `lane` line;
-`omsticks tile signoff`) gives 8 of 64 outputs wrong at tt and at ss, nominal, first that
-race (three later true switches beat the false one): at these taps the sizing is what holds
-it.
+`omsticks tile signoff`) gives 6 of 64 outputs wrong at tt and 8 at ss with the 14-site line
+(8 and 8 with the 16-site one), nominal, first that race (three later true switches beat the
+false one): at these taps the sizing is what holds it.
 
 Mismatch Monte Carlo of `rl_race5f`'s three closest races (`omsticks tile mc rl_race5f
 --samples 500|800 --jobs 3|6 --decided-after 100`, cores 2-7, session 7; one ngspice process a
