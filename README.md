@@ -643,7 +643,7 @@ at tt and ss, XOR; `make abut KIND=slice` 0 violations with all of them):
   under a 0.30 um pMOS). `python -m omsticks.race.tilecdl` (a six-tap chain of the extracted
   cells, two `rl_inswitch` gates and a 16-site lane of line a tap, 0.5 ps step): mean tap over
   taps 2-6 22.7 / 36.0 / 15.1 / 22.7 / 22.9 ps at tt / ss / ff / sf / fs, max/min over taps
-  2-5 1.10 / 1.04 / 1.37 / 1.25 / 1.06, FOUT's fall 3.9-5.2 ps before TOUT's rise, reset
+  2-5 1.10 / 1.04 / 1.37 / 1.25 / 1.06, FOUT's fall 3.8-5.2 ps before TOUT's rise, reset
   (CLK falling to the last tap low again) 1108 / 1818 ps at tt / ss. A 16-site redraw (six
   fingers a rail, commit 4417c37, merged and then taken back) measured 19.2 / 30.4 / 13.0 /
   19.3 / 19.4 ps and reset in 1174 / 1868 ps; what it did to the race is below.
