@@ -104,6 +104,7 @@ BAD = {
     "balance_value.tile": (4, "'balance' takes no value"),
     "size_three.tile": (4, "a switch size is one of 1, 2"),
     "term_strong.tile": (4, "expected 'term unit|weak|series'"),
+    "lane_wide.tile": (4, "expected 'lane wtac|grow'"),
 }
 
 

@@ -27,7 +27,7 @@ gives 1, and R1 giving 0 discharges R2's false line (R2 = R1 AND R2's own race);
 CDL starts when R1 gives 0, and R1 giving 1 discharges R2's true line.  The tile's OUT is the
 last race logic's.  A bare ``[race]`` is ``[race R1]``.
 
-Two optional header lines choose how the race is built (docs/tiles.md, issue 15): ``cdl dual``
+Five optional header lines choose how the race is built (docs/tiles.md, issue 15): ``cdl dual``
 (the CDL column is a dual-rail line of one inverter a tap, started by a true/false pair made
 from CLK; the default ``cdl pair`` is two inverters a tap) and ``balance`` (every tap row puts
 a dummy, the drain of a switch with its gate off, on the line that has no switch there, so
