@@ -22,8 +22,9 @@ from omsticks.paths import CELLS, ROOT  # noqa: E402
 from omsticks.race import wtac  # noqa: E402
 from omsticks.signoff.spice import run_bench  # noqa: E402
 
-CELLS_DEFAULT = ["rl_dummy", "rl_dummy2", "rl_inswitch", "rl_inswitchn", "rl_inswitch2", "rl_inswitchn2",
-                 "rl_term", "rl_switch"]
+CELLS_DEFAULT = ["rl_dummy", "rl_dummy2", "rl_dummy4", "rl_inswitch", "rl_inswitchn", "rl_inswitch2",
+                 "rl_inswitchn2", "rl_inswitch_h", "rl_inswitchn_h", "rl_inswitch_2", "rl_inswitchn_2",
+                 "rl_inswitch_4", "rl_inswitchn_4", "rl_term", "rl_switch"]
 OFF = {"IN": "0", "IN1": "0", "IN2": "0"}                       # rl_inswitch, rl_inswitch2
 OFF_N = {"IN": "{vdd}", "IN1": "{vdd}", "IN2": "{vdd}"}          # the inverting ones
 GATE_IS_CLK = {"rl_term", "rl_switch", "rl_term_w", "rl_switch_2", "rl_switch_4"}
