@@ -13,7 +13,14 @@ Measured properties:
   * negative control: a 13-site rl_inswitch_2 (tests/cases/tiles/wide_sized/, through the
     layout's search folders) is refused at the 'size 2' tap on either line, naming the tap;
   * both sized tiles sign off: the kit's DRC, LVS with both engines, extraction, every vector
-    at tt and ss against the Verilog model, pin access (test_sized_tiles_signs_off).
+    at tt and ss against the Verilog model, pin access (test_sized_tiles_signs_off);
+  * every drive on balanced lines (tests/cases/tiles/sized_b.tile, 'size 4 2 1 0.5', 'term
+    series', 'lane grow'): each tap's switch is the cell of its size (rl_inswitchn_4,
+    rl_inswitch_2, rl_inswitchn, rl_inswitch_h, rl_term_s) with its own dummy on the other
+    line (rl_dummy4, rl_dummy2, rl_dummy), every race-line cell's RL pin on its WTAC track, the
+    lane wider than the WTAC where a four-stack cell turns right; control: the same tile
+    without the 'size' line places the unit cells and rl_dummy everywhere; the tile signs off
+    as the other two do.
 """
 from __future__ import annotations
 
@@ -117,3 +124,46 @@ def test_sized_tiles_signs_off(tmp_path):
         bad = [r.line() for r in res if not r.ok]
         assert not bad, "\n".join(bad)
         assert {c for (c, _) in WANT[name].values()} <= set(rep.cells), rep.cells
+
+
+# tests/cases/tiles/sized_b.tile: (tap, line) -> cell
+BALANCED = {(1, "F"): "rl_inswitchn_4", (1, "T"): "rl_dummy4",
+            (2, "T"): "rl_inswitch_2", (2, "F"): "rl_dummy2",
+            (3, "F"): "rl_inswitchn", (3, "T"): "rl_dummy",
+            (4, "T"): "rl_inswitch_h", (4, "F"): "rl_dummy",
+            (5, "F"): "rl_term_s", (5, "T"): "rl_dummy"}
+
+
+def test_every_size_on_balanced_lines_takes_its_own_dummy(tmp_path):
+    d = desc.parse(CASES / "sized_b.tile")
+    assert d.size == (4, 2, 1, 0.5) and d.balanced and d.term == "series" and d.lane == "grow"
+    tl, src = layout.build(d, tmp_path / "sized_b.gds"), layout.CellSource()
+    assert {k: c for k, (c, _) in _lines(tl).items()} == BALANCED
+    x0 = src.width(layout.PWR) + src.width(layout.CDL_CELL[False])
+    track = {ln: x0 + src.pin_x(layout.WTAC, layout.WTAC_LINE[ln]) for ln in desc.LINES}
+    for q in tl.placed:
+        if q.role in desc.LINES:
+            w, rl = src.width(q.cell), src.pin_x(q.cell, "RL")
+            assert (q.x + w - rl if q.mirror else q.x + rl) == track[q.role], q
+    row1 = [q for q in tl.placed if q.row == 1 and q.role == "F"]
+    assert row1[0].mirror                      # the four-stack false-line cell turned right of its track
+    ends = {q.row: q.x + src.width(q.cell) for q in tl.placed if q.cell == layout.END_FILL}
+    assert max(ends.values()) - x0 > src.width(layout.WTAC)          # the lane grew
+    # control: without the 'size' line every switch is a unit one and every dummy rl_dummy
+    plain = "\n".join(l for l in (CASES / "sized_b.tile").read_text().splitlines() if l.split()[:1] != ["size"])
+    (tmp_path / "plain.tile").write_text(plain + "\n")
+    got = {k: c for k, (c, _) in _lines(layout.build(desc.parse(tmp_path / "plain.tile"), tmp_path / "p.gds")).items()}
+    assert got == {(1, "F"): "rl_inswitchn", (1, "T"): "rl_dummy", (2, "T"): "rl_inswitch", (2, "F"): "rl_dummy",
+                   (3, "F"): "rl_inswitchn", (3, "T"): "rl_dummy", (4, "T"): "rl_inswitch", (4, "F"): "rl_dummy",
+                   (5, "F"): "rl_term_s", (5, "T"): "rl_dummy"}, got
+
+
+def test_balanced_sized_tile_signs_off(tmp_path):
+    for t in ("klayout", "magic", "netgen", "ngspice", "iverilog"):
+        require_tool(t, "the machine's EDA tools (README: set-up)")
+    res, rep = signoff.signoff_tile(CASES / "sized_b.tile", tmp_path, jobs=max(2, CPUS), quiet=True)
+    assert sorted(r.step for r in res) == sorted(["layout", "schematic", "drc", "lvs-klayout", "lvs-netgen",
+                                                  "pex-magic", "vectors-tt", "vectors-ss", "pin-access"])
+    bad = [r.line() for r in res if not r.ok]
+    assert not bad, "\n".join(bad)
+    assert set(BALANCED.values()) <= set(rep.cells), rep.cells

@@ -121,8 +121,8 @@ def test_the_sized_worst_race_fails_in_a_tile_built_fast(tmp_path):
     the study's worst race for sized switches on balanced lines ("f1 f2 F3 T4 T5 +T6") built
     as rl_race5f is (dual-rail CDL, balance, size 2 2 1, term series), decides A = 1, B = 1,
     C = 0, D = E = 1 wrong at tt without mismatch: one false switch at tap 3 loses to two true
-    switches of its own size and the termination after it.  When the tile's sizing holds this
-    race, this test fails and the row must be re-measured."""
+    switches of its own size and the termination after it.  The negative control of
+    test_halving_sizes_hold_the_sized_worst_race (the same race, 'size 4 2 1 0.5')."""
     for t in ("klayout", "magic", "ngspice", "iverilog"):
         require_tool(t, "the machine's EDA tools (README: set-up)")
     p = mc.prepare(ROOT / "tests" / "cases" / "race" / "f3_t45.tile", tmp_path)
@@ -132,3 +132,19 @@ def test_the_sized_worst_race_fails_in_a_tile_built_fast(tmp_path):
     leads = {v: x["lead_s"] for v, x in nom["vectors"].items()}
     assert leads["11011"] < min(l for v, l in leads.items() if v != "11011"), leads     # the closest race
     assert mc.worst(nom, 1) == ["11011"]
+
+
+def test_halving_sizes_hold_the_sized_worst_race(tmp_path):
+    """tests/cases/race/f3_t45_s4.tile: the race above with each tap's switch half as strong
+    as the one before ('size 4 2 1 0.5': rl_inswitchn_4, rl_inswitchn_2, rl_inswitchn,
+    rl_inswitch_h) decides every vector right at tt without mismatch, A = 1, B = 1, C = 0,
+    D = E = 1 too, the false line leading by more than 10 ps (measured 22 ps)."""
+    for t in ("klayout", "magic", "ngspice", "iverilog"):
+        require_tool(t, "the machine's EDA tools (README: set-up)")
+    d = desc.parse(ROOT / "tests" / "cases" / "race" / "f3_t45_s4.tile")
+    assert d.size == (4, 2, 1, 0.5)
+    p = mc.prepare(d.path, tmp_path)
+    nom = mc.nominal(p, "tt", tmp_path / "nominal")
+    wrong = [v for v, x in nom["vectors"].items() if not x["right"]]
+    assert not wrong, wrong
+    assert nom["vectors"]["11011"]["lead_s"] > 10e-12, nom["vectors"]["11011"]

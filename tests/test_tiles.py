@@ -99,10 +99,11 @@ BAD = {
     "pair_mixed.tile": (6, "one polarity"),
     "pair_three.tile": (6, "at most two inputs"),
     "pair_same.tile": (6, "the same input twice"),
-    "cdl_unknown.tile": (4, "expected 'cdl pair|dual'"),
+    "cdl_unknown.tile": (4, "expected 'cdl pair|dual|dual16'"),
     "cdl_twice.tile": (5, "'cdl' given twice"),
     "balance_value.tile": (4, "'balance' takes no value"),
-    "size_three.tile": (4, "a switch size is one of 1, 2"),
+    "size_three.tile": (4, "a switch size is one of 0.5, 1, 2, 4"),
+    "size_quarter.tile": (4, "got '0.25'"),
     "term_strong.tile": (4, "expected 'term unit|weak|series'"),
     "lane_wide.tile": (4, "expected 'lane wtac|grow'"),
 }

@@ -29,11 +29,13 @@ last race logic's.  A bare ``[race]`` is ``[race R1]``.
 
 Five optional header lines choose how the race is built (docs/tiles.md, issue 15): ``cdl dual``
 (the CDL column is a dual-rail line of one inverter a tap, started by a true/false pair made
-from CLK; the default ``cdl pair`` is two inverters a tap) and ``balance`` (every tap row puts
+from CLK; ``cdl dual16`` the same line drawn on 16 sites, a faster tap; the default ``cdl
+pair`` is two inverters a tap) and ``balance`` (every tap row puts
 a dummy, the drain of a switch with its gate off, on the line that has no switch there, so
-both race lines always carry the same drains); ``size 2 2 1`` (a one-input switch's stacks in
-parallel by tap, the last value for the later taps: stronger early switches, sizing by
-trigger position) and ``term weak|series`` (a weaker termination: one narrow long nMOS, or
+both race lines always carry the same drains); ``size 2 2 1`` (a one-input switch's drive by tap, in unit
+switches, the last value for the later taps: 4 and 2 are stacks in parallel, 1 one stack,
+0.5 one stack of long nMOS; stronger early switches, sizing by trigger position: ``size 2 2 1 1
+0.5`` draws the study's 4:4:2:2:1, ``size 4 2 1 0.5`` halves the drive from tap to tap) and ``term weak|series`` (a weaker termination: one narrow long nMOS, or
 two long ones in series); ``lane grow`` (a false-line cell that would overlap the true line's
 turns its body to the right of its track and the lane grows to fit: room for a sized switch
 beside its dummy).  None changes the function.
@@ -51,8 +53,10 @@ from omsticks.errors import InputError
 LINES = ("T", "F")
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 RESERVED = {"CLK", "OUT", "OUTB", "VDD", "VSS", "term"}
-CDL_KINDS = ("pair", "dual")     # the CDL column's element: two inverters a tap, or dual rail
-SIZES = (1, 2)                   # stacks of a one-input switch (``size`` line)
+CDL_KINDS = ("pair", "dual", "dual16")  # the CDL column's element: two inverters a tap, or dual
+                                 # rail (14-site cells; dual16: the faster 16-site drawing)
+SIZES = {"0.5": 0.5, "1": 1, "2": 2, "4": 4}  # a one-input switch's drive in unit switches
+                                 # (``size`` line): 2 and 4 stacks in parallel, 0.5 one stack of long nMOS
 TERMS = ("unit", "weak", "series")  # the termination: rl_term, W 0.40 / L 0.26, two L 0.45 in series
 LANES = ("wtac", "grow")         # the lane: the WTAC's width, or as wide as its rows need
 
@@ -109,11 +113,11 @@ class TileDesc:
     outputs: list[str] = field(default_factory=lambda: ["OUT", "OUTB"])
     cdl: str = "pair"          # CDL_KINDS
     balanced: bool = False     # a dummy on the line without a switch, every tap row
-    size: tuple[int, ...] = ()  # a one-input switch's size by tap (SIZES); the last holds on
+    size: tuple[float, ...] = ()  # a one-input switch's size by tap (SIZES); the last holds on
     term: str = "unit"         # TERMS: the termination's strength ('term weak|series')
     lane: str = "wtac"         # LANES ('lane grow': a false-line cell may turn its body right)
 
-    def size_at(self, k: int) -> int:
+    def size_at(self, k: int) -> float:
         """The size of a one-input switch at tap ``k`` (1..): 1 without a ``size`` line."""
         return self.size[min(k, len(self.size)) - 1] if self.size else 1
 
@@ -194,10 +198,10 @@ def parse(path: str | Path, text: str | None = None) -> TileDesc:
                     pos, vals = line.find("size") + 4, []
                     for w in words[1:]:
                         pos = line.find(w, pos)
-                        if not w.isdigit() or int(w) not in SIZES:
-                            raise InputError(path, lineno, pos + 1, f"a switch size is one of {', '.join(map(str, SIZES))} "
-                                                                    f"(stacks in parallel), got '{w}'")
-                        vals.append(int(w))
+                        if w not in SIZES:
+                            raise InputError(path, lineno, pos + 1, f"a switch size is one of {', '.join(SIZES)} "
+                                                                    f"(unit switches of drive), got '{w}'")
+                        vals.append(SIZES[w])
                         pos += len(w)
                     if not vals:
                         raise InputError(path, lineno, col0, "'size' needs the size of tap 1, 2, ... (e.g. 'size 2 2 1')")

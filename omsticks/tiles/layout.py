@@ -51,16 +51,25 @@ COLUMN = {
              "rails": (("CIN", "COUT"),), "start_out": ("CLK",)},
     "dual": {"up": "rl_cdldru", "down": "rl_cdldrd", "start": "rl_clkdr",
              "rails": (("TIN", "TOUT"), ("FIN", "FOUT")), "start_out": ("TOUT", "FOUT")},
+    # the same line drawn on 16 sites: six true pMOS fingers over six false nMOS fingers, a
+    # faster tap (issue 15)
+    "dual16": {"up": "rl_cdldfu", "down": "rl_cdldfd", "start": "rl_clkdf",
+               "rails": (("TIN", "TOUT"), ("FIN", "FOUT")), "start_out": ("TOUT", "FOUT")},
 }
 CLKIN = COLUMN["pair"]["start"]
 CDL_CELL = {False: COLUMN["pair"]["up"], True: COLUMN["pair"]["down"]}     # by "row flipped"
 CELL_OF = {"in": "rl_inswitch", "inn": "rl_inswitchn", "in2": "rl_inswitch2", "inn2": "rl_inswitchn2",
            "none": "rl_pass"}
-# a tile that says ``size 2 2 1``: the switch of a one-input entry at a tap of size 2 (two
-# stacks in parallel on one drain); a two-input entry (X|Y) keeps its cell, one stack an input
-SIZED_OF = {("in", 2): "rl_inswitch_2", ("inn", 2): "rl_inswitchn_2"}
+# a tile that says ``size 4 2 1 0.5``: the switch of a one-input entry at a tap of size 4 or 2
+# (stacks in parallel, two on one drain) or 0.5 (one stack of L 0.45 nMOS); a two-input entry
+# (X|Y) keeps its cell, one stack an input
+SIZED_OF = {("in", 4): "rl_inswitch_4", ("inn", 4): "rl_inswitchn_4",
+            ("in", 2): "rl_inswitch_2", ("inn", 2): "rl_inswitchn_2",
+            ("in", 0.5): "rl_inswitch_h", ("inn", 0.5): "rl_inswitchn_h"}
 # the dummy that balances a tap row: the drains the other line's cell puts on its line, gates off
 DUMMY_OF = {"rl_inswitch": "rl_dummy", "rl_inswitchn": "rl_dummy", "rl_inswitchn2": "rl_dummy",
+            "rl_inswitch_h": "rl_dummy", "rl_inswitchn_h": "rl_dummy",
+            "rl_inswitch_4": "rl_dummy4", "rl_inswitchn_4": "rl_dummy4",
             "rl_inswitch2": "rl_dummy2", "rl_inswitch_2": "rl_dummy2", "rl_inswitchn_2": "rl_dummy2",
             "rl_term": "rl_dummy", "rl_switch": "rl_dummy", "rl_term_w": "rl_dummy", "rl_switch_w": "rl_dummy",
             "rl_term_s": "rl_dummy"}

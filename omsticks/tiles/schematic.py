@@ -51,7 +51,7 @@ def instances(d: TileDesc) -> list[tuple[str, str, dict[str, str]]]:
         start = "CLK" if i == 0 else f"{p}TRIG"
         col = COLUMN[d.cdl]
         rails = [("c", "CIN", "COUT")] if d.cdl == "pair" else [("c", "TIN", "TOUT"), ("f", "FIN", "FOUT")]
-        if d.cdl == "dual":      # the start makes the true/false pair c0, f0 from CLK
+        if d.cdl != "pair":      # a dual-rail start makes the true/false pair c0, f0 from CLK
             out.append((f"{p}cdl0", col["start"], {"CLK": start, "TOUT": f"{p}c0", "FOUT": f"{p}f0",
                                                    "VDD": "VDD", "VSS": "VSS"}))
         top = {ln: max((k for k, l, _ in r.switches() if l == ln), default=0) for ln in LINES}

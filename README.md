@@ -151,8 +151,11 @@ image, so a mirror-symmetric stick comes out mirror-symmetric (docs/sticks.md).
 | `rl_cdld` | race tile: the same CDL tap drawn for the flipped rows (CIN at the top edge, COUT at the bottom), on `rl_cdlu`'s tracks | slice | 9 sites |
 | `rl_clkdr` | race tile, `cdl dual`: the clock entry of a dual-rail CDL in the WTAC row: CLK onto the WTAC's CLK line, and the starting pair TOUT (two inverters) and FOUT (a transmission gate and an inverter) from CLK, together | slice | 14 sites |
 | `rl_cdldrd`, `rl_cdldru` | race tile, `cdl dual`: one tap of the dual-rail CDL, one inverter a rail (TOUT = !FIN, on the row's clock line; FOUT = !TIN), drawn for the flipped and the plain rows | slice | 14 sites |
-| `rl_dummy`, `rl_dummy2` | race tile, `balance`: the race-line load of one switch drain (of two stacks on one drain) with its gates at VSS, for the line without a switch | slice | 4, 6 sites |
+| `rl_clkdf`, `rl_cdldfd`, `rl_cdldfu` | race tile, `cdl dual16`: the same start and taps drawn on 16 sites (six true pMOS fingers over six false nMOS fingers, every true drain straight onto the row's line): a shorter tap | slice | 16 sites |
+| `rl_dummy`, `rl_dummy2`, `rl_dummy4` | race tile, `balance`: the race-line load of one switch drain (of two stacks on one drain; of four stacks on two drains) with its gates at VSS, for the line without a switch | slice | 4, 6, 8 sites |
 | `rl_inswitch_2`, `rl_inswitchn_2` | race tile, `size 2`: a one-input switch of two stacks in parallel on one drain (fires on IN = 1 / IN = 0) | slice | 7, 11 sites |
+| `rl_inswitch_4`, `rl_inswitchn_4` | race tile, `size 4`: a one-input switch of four stacks in parallel, two on each of two drains | slice | 11, 15 sites |
+| `rl_inswitch_h`, `rl_inswitchn_h` | race tile, `size 0.5`: a one-input switch of one stack of L 0.45 nMOS (half a unit switch's drive, the same drain) | slice | 7, 10 sites |
 | `rl_switch_w` | race tile, `term weak`: rl_term_w's nMOS (W 0.40 / L 0.26) with its race line edge to edge, for a flipped row | slice | 4 sites |
 | `rl_term_s` | race tile, `term series`: the termination as two nMOS of L 0.45 in series, weaker than a unit input switch (two L 0.13 nMOS in series) | slice | 6 sites |
 | `rl_fille`, `rl_sep` | race tile: a lane's last fill (its CDL line stops short of the next lane), rails only (rows above a race logic's last tap, gaps of the link row) | slice | 1 site |
@@ -214,6 +217,7 @@ clock-to-output delay and the energy of each evaluation, then pin access.
 | `rl_or2` | A \| B (Fig. 3) | 13.92 x 15.12 um | 25 | 366.8 / 591.3 ps | 158 fJ |
 | `rl_race5` | A·B·(C + D + E), one input a tap | 13.92 x 26.46 um | 47 | 669.0 / 1077.6 ps | 332 fJ |
 | `rl_race5f` | the same, built fast: `cdl dual`, `balance`, `size 2 2 1`, `term series`, `lane grow` | 20.16 x 26.46 um | 94 (a finger a device) | 530.4 / 911.4 ps | 611 fJ |
+| `rl_race5g` | the same on the 16-site line: `cdl dual16`, `balance`, `size 4 4 1`, `term series`, `lane grow` | 23.04 x 26.46 um | 143 (a finger a device) | 550.5 / 933.8 ps | 831 fJ |
 
 (`omsticks tile signoff rl_and2 rl_or2 --jobs 2`, measured on the wtac branch with the
 16-site mirror-symmetric WTAC, extracted netlists, 5 fF on each output; with the earlier 15-site
@@ -223,7 +227,10 @@ delay is three CDL taps of two inverters each plus the WTAC; the Lab 3 datasheet
 signoff rl_race5 rl_race5f --jobs 2`, session 7; six taps; the fast build's taps are a quarter
 of the library's, but in both tiles the slowest vector is the one no input switch decides
 (A = B = 1, C = D = E = 0: the termination at tap 6 does), and the fast build's termination
-is the weak series one; the dual-rail line's wide inverters cost the energy.)
+is the weak series one; the dual-rail line's wide inverters cost the energy. `rl_race5g`:
+`omsticks tile signoff rl_race5g --jobs 1`, session 8: its taps are shorter again (20.1
+against 23.3 ps at tt) but its lines carry the four-stack drains on both sides, so the
+termination's vector is 20 ps slower than `rl_race5f`'s and an evaluation costs 36 % more.)
 
 `omsticks synth "EXPR" --name NAME -o DIR` writes a tile description from a Boolean
 expression by the seed paper's six rules, and a placement report naming the rule used at each

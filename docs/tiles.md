@@ -55,11 +55,12 @@ Five optional header lines, after `inputs`, choose the circuit without changing 
 |---|---|
 | `cdl pair` (default) | the CDL column of two inverters a tap: `rl_clkin`, `rl_cdlu`/`rl_cdld` |
 | `cdl dual` | a dual-rail CDL of one inverter a tap: `rl_clkdr` in the WTAC row makes the true/false pair from CLK, `rl_cdldru` (plain rows) and `rl_cdldrd` (flipped rows) carry it up, each tap's true output on the row's clock line; one race logic a tile (a cascade is refused: no dual-rail start of a cascaded race logic is drawn) |
-| `balance` | in every tap row the line without a switch carries the dummy of the other line's cell (`rl_dummy`: one switch drain with its gate off; `rl_dummy2`: the shared drain of two stacks), so both lines always carry the same drains; the lines then run to the last tap |
-| `size 2 2 1` | the size of a one-input switch by tap (1 or 2 stacks in parallel on one drain: `rl_inswitch_2`, `rl_inswitchn_2`), the last value for all later taps: stronger early switches, sizing by trigger position; a two-input entry keeps its cell |
+| `cdl dual16` | the same dual-rail line drawn on 16 sites (`rl_clkdf`, `rl_cdldfu`, `rl_cdldfd`: six true pMOS fingers over six false nMOS fingers, every true drain straight onto the row's line): a shorter tap (20.1 ps at tt in `rl_race5g` against 23.3 ps for `cdl dual` in `rl_race5f`), a slower reset; one race logic a tile |
+| `balance` | in every tap row the line without a switch carries the dummy of the other line's cell (`rl_dummy`: one switch drain with its gate off; `rl_dummy2`: the shared drain of two stacks; `rl_dummy4`: two such drains), so both lines always carry the same drains; the lines then run to the last tap |
+| `size 4 2 1 0.5` | the drive of a one-input switch by tap, in unit switches, the last value for all later taps: 4 (`rl_inswitch_4`, `rl_inswitchn_4`: four stacks, two on each of two drains), 2 (`rl_inswitch_2`, `rl_inswitchn_2`: two stacks on one drain), 1 (the unit cells), 0.5 (`rl_inswitch_h`, `rl_inswitchn_h`: one stack of L 0.45 nMOS); stronger early switches, sizing by trigger position; a two-input entry keeps its cell |
 | `term weak` | the termination W 0.40 / L 0.26 (`rl_term_w`, `rl_switch_w` in a flipped row): weaker than `rl_term`, still 1.3x faster than a unit input switch (two nMOS in series) |
 | `term series` | the termination as two nMOS of L 0.45 in series (`rl_term_s`): weaker than a unit input switch |
-| `lane grow` | a false-line cell that would overlap the true line's is mirrored, its body right of its track, and the lane is as wide as its widest row (the WTAC row gets `rl_sep` beyond the WTAC): room for a two-stack switch beside its dummy; one race logic a tile |
+| `lane grow` | a false-line cell that would overlap the true line's is mirrored, its body right of its track, and the lane is as wide as its widest row (the WTAC row gets `rl_sep` beyond the WTAC): room for a two- or four-stack switch beside its dummy (a true-line cell still has to end before the false line's track: 5.28 um, `rl_inswitch_4` fits, an eight-stack switch would not); one race logic a tile |
 
 `omsticks tile mc NAME` (`omsticks/tiles/mc.py`) measures whether a tile built this way still
 decides right under mismatch: the tile is extracted with its race lines and taps labelled
@@ -72,9 +73,13 @@ with ngspice's step at most 10 ps (the leads within 0.5 ps of a 2 ps step on rl_
 closest races); the first 20 seeds of each corner run again at 2 ps and must decide the same.
 `tiles/rl_race5` and `tiles/rl_race5f` hold the same function (A·B·(C + D + E), one input a
 tap: the races in which the pattern search found its worst five-input patterns for unit
-switches), built the library's way and the fast way; `tests/cases/race/f3_t45.tile` is the
-search's worst race for sized switches ("f1 f2 F3 T4 T5 +T6") built the fast way, which a
-tile's two switch sizes do not hold (README, Measured; docs/unmet.md).
+switches), built the library's way and the fast way; `tiles/rl_race5g` is the same built on
+the 16-site line with the early false switches of four stacks (`size 4 4 1`).
+`tests/cases/race/f3_t45.tile` is the search's worst race for sized switches ("f1 f2 F3 T4
+T5 +T6") with `size 2 2 1`, decided wrong; `f3_t45_s4.tile` the same with `size 4 2 1 0.5`,
+decided right; `tests/cases/race/ladder/` races one early switch on either line against
+every later switch of the other line under `size 4 2 1 0.5` (README, Measured: the fourth
+tap's race is lost while taps 4 and 5 share the half size).
 
 The parser refuses, with file, line and column: a missing termination switch or one that is
 not in the last tap, a tap with switches on both lines (a tie), taps out of order, an entry
