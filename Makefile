@@ -54,7 +54,7 @@ help:
 	@echo "  make lib             Liberty, Verilog, LEF and docs/compare.md"
 	@echo "  make tiles           sign off every race tile (tiles/: DRC, LVS, extraction, every vector)"
 	@echo "  make tile-lef        lib/omsticks_tiles.lef from the tile descriptions"
-	@echo "  make tile-mc         the tile Monte Carlo of rl_race5 and rl_race5f (MCTILES=...)"
+	@echo "  make tile-mc         the tile Monte Carlo of rl_race5, rl_race5f and rl_race5g (MCTILES=...)"
 	@echo "  make block           the OpenROAD periphery block (route, DRC, LVS, STA)"
 	@echo "  make abut KIND=row   the any-neighbour DRC of one template's cells"
 	@echo "  make labN            grade lab N's reference and write its datasheet (build/labs/labN)"
@@ -134,7 +134,7 @@ tiles: setup
 # the tile Monte Carlo (issue 15): each tile's closest vectors under mismatch on its extracted
 # netlist, 500 samples a corner at tt, ss, ff, sf, fs (build/tiles/mc/<tile>.json); a corner
 # whose failure rate is clearly above 0.5 % stops after 100
-MCTILES ?= rl_race5 rl_race5f
+MCTILES ?= rl_race5 rl_race5f rl_race5g
 tile-mc: setup
 	$(OMS) tile mc $(MCTILES) --samples 500 --jobs $(JOBS) --decided-after 100
 
