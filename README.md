@@ -533,11 +533,13 @@ mean sample 0.49 s) and 16.16 samples/s on 8 cores (`--cpus 8`, 15.8 s, mean 0.4
 `make lab2` quick variant now also runs the pattern search (unit and sized-bal, 2 patterns a
 tap count bisected); its 3.1 min above was measured before and is not re-measured.
 
-The same study re-run on the mirror-symmetric `rl_wtac` (session 6, after the merge; `python -m
-omsticks.race mc --samples 500 --jobs 6 --delays 15 20 30 rl_cdldr rl_cdlsp --sizing unit
-sized-bal --decided-after 100 --budget 50`, cores 2-7: 13,371 samples in 3,046 s, 0 ngspice
-errors, stopped by its budget at 418-419 samples a point; each corner's most contested point
-re-run at the 0.5 ps step decided 40 of 40 samples the same). The search's worst pattern needs,
+The same study on the mirror-symmetric `rl_wtac`, every point to its end (session 8; `python
+-m omsticks.race mc --samples 500 --jobs 5 --delays 15 20 30 rl_cdldr rl_cdlsp --sizing unit
+sized-bal --decided-after 100 --check 40`, cores 3-7, no budget: 16,673 samples in 5,504 s, 0
+ngspice errors; every point has 500 samples unless its 95 % interval lay wholly above the 0.5 %
+aim after 100 or more; each corner's most contested point re-run at the 0.5 ps step decided 40
+of 40 samples the same. Session 6 had stopped the same sweep by its budget at 418-419 samples
+a point, with the same verdicts). The search's worst pattern needs,
 nominal, unit: 25 / 43.5 / 16 / 29 / 22 ps (tt / ss / ff / sf / fs), sized-bal: 10 / 17 / 6.5 /
 12 / 9 ps (the earlier WTAC: 28 / 49 / 19 / 33 / 25 and 11 / 19 / 8 / 13 / 10). Besides ideal
 taps the deck now takes a chain of an extracted CDL element (`--delays rl_cdldr`, through
@@ -548,22 +550,24 @@ chain's TAP1-TAP5 mean in each sample, here the mean over samples). Failures / s
 | sizing | taps | tt / ss / ff / sf / fs |
 |---|---|---|
 | unit | ideal 15 ps | 100/100, 100/100, 69/100, 100/100, 100/100 |
-| unit | ideal 20 ps | 96/100, 100/100, 0/419, 100/100, 72/100 |
-| unit | ideal 30 ps | 2/100, 100/100, 0/419, 24/100, 0/419 |
+| unit | ideal 20 ps | 96/100, 100/100, 1/500, 100/100, 72/100 |
+| unit | ideal 30 ps | 2/100, 100/100, 0/500, 24/100, 1/500 |
 | unit | `rl_cdldr` chain (18.1 / 29.1 / 12.0 / 18.3 / 18.0 ps) | 99/100, 99/100, 99/100, 99/100, 100/100 |
-| unit | `rl_cdlsp` chain (38.8 / 62.2 / 25.7 / 39.4 / 38.4 ps) | 1/419, 3/191, 0/419, 3/191, 0/419 |
-| sized-bal | ideal 15 ps | 0/419, 90/100, 0/419, 1/419, 0/418 |
-| sized-bal | ideal 20 ps | 0/419, 9/100, 0/419, 0/419, 0/418 |
-| sized-bal | ideal 30 ps | 0/419, 0/419, 0/419, 0/418, 0/418 |
-| sized-bal | `rl_cdldr` chain (18.8 / 30.2 / 12.4 / 19.0 / 18.8 ps) | 0/419, 0/419, 0/419, 0/418, 0/418 |
-| sized-bal | `rl_cdlsp` chain (40.2 / 64.3 / 26.6 / 40.7 / 39.9 ps) | 0/419, 0/419, 0/419, 0/418, 0/418 |
+| unit | `rl_cdlsp` chain (38.8 / 62.2 / 25.7 / 39.4 / 38.4 ps) | 1/500, 3/191, 0/500, 3/191, 0/500 |
+| sized-bal | ideal 15 ps | 0/500, 90/100, 0/500, 1/500, 0/500 |
+| sized-bal | ideal 20 ps | 0/500, 9/100, 0/500, 0/500, 0/500 |
+| sized-bal | ideal 30 ps | 0/500, 0/500, 0/500, 0/500, 0/500 |
+| sized-bal | `rl_cdldr` chain (18.8 / 30.2 / 12.4 / 19.0 / 18.8 ps) | 0/500, 0/500, 0/500, 0/500, 0/500 |
+| sized-bal | `rl_cdlsp` chain (40.1 / 64.3 / 26.6 / 40.7 / 39.9 ps) | 0/500, 0/500, 0/500, 0/500, 0/500 |
+
+0/500 has a 95 % Wilson interval of 0-0.76 %; 1/500 of 0.04-1.12 %.
 
 A real chain slows with its corner, which ideal taps do not: the dual-rail one-inverter-a-tap
 chain is 18.8 ps at tt and 30.2 ps at ss, and with sized switches on balanced lines its worst
-race did not fail in 418-419 samples at any corner. 0/419 has a 95 % Wilson interval of
-0-0.91 %, so a second run drew 400 more samples a corner with other seeds (`python -m
+race did not fail in 500 samples at any corner (in session 6: in 418-419; 0/419 has a 95 %
+Wilson interval of 0-0.91 %, so that session drew 400 more samples a corner with other seeds (`python -m
 omsticks.race mc --samples 400 --seed 420 --jobs 8 --delays rl_cdldr --sizing sized-bal
---budget 11 --check 0 --out mc_cdldr.json`, 538 s on 8 cores): 0/400 at every corner again.
+--budget 11 --check 0 --out mc_cdldr.json`, 538 s on 8 cores): 0/400 at every corner again).
 Together, seeds 1-419 (1-418 at sf and fs) and 420-819: 0/819 at tt, ss and ff, 0/818 at sf
 and fs, a 95 % Wilson interval of 0-0.47 %, below 0.5 %, at an 18.8 ps tap at tt. That holds
 for this set-up only: one race, one extra switch gate a tap (with 8 gates a tap the chain is
