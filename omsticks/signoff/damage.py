@@ -207,7 +207,9 @@ def damage_cut(gds: Path, inner_only: bool = False) -> dict:
 
     Nets joining two or more diffusion contacts (a node between devices, e.g. an
     inverter's drains) come first, unlabelled (internal) nets before labelled ones;
-    with ``inner_only`` no other net is taken."""
+    with ``inner_only`` no other net is taken.  The cut is a band M1.b wide across the shape
+    that leaves exactly two pieces, each on a Cont (a comb whose teeth one band would cross
+    more than once is cut elsewhere or not at all)."""
     R = kit.rules()
     ly, top = _load(gds)
     cn = cont_nets(ly, top)
@@ -246,7 +248,7 @@ def damage_cut(gds: Path, inner_only: bool = False) -> dict:
                 for pc in pieces.each():
                     r = db.Region(pc)
                     owning += any(not (r & db.Region(c.box)).is_empty() for c in inside)
-                if pieces.count() >= 2 and owning >= 2:
+                if pieces.count() == 2 and owning == 2:     # one shape into two, a Cont on each
                     new = (m1 - pr) + pieces
                     _replace(ly, top, "Metal1", new.merged())
                     ly.write(str(gds))

@@ -725,9 +725,88 @@ switch is one or two stacks, so taps 3 to 5 are equal in size where the study's 
 4:4:2:2:1 with a termination of 0.3. With `size 2 2 2 1` (measured with the 16-site line) that
 race holds nominally (lead 27.0 ps at tt, 39.0 at ss) but `f1 f2 f3 F4 T5 +T6` then fails at tt
 and ss (one tap later, equal sizes again).
-A third, weaker switch size (a long-channel stack) and a weaker termination would let a tile
-draw the study's series; not drawn yet (`tests/test_tilemc.py` keeps the failing race as a
-measured fact, so a sizing that holds it must update docs/unmet.md).
+Session 8 drew the missing sizes (below); `tests/test_tilemc.py` keeps the failing race as the
+negative control of the one that holds it.
+
+### Every drive and a 20 ps line in a tile (issue 15, session 8)
+
+New slice cells, each signed off alone (`omsticks signoff NAME --jobs 2`: kit DRC alone and in
+1x8/8x1 arrays, the slice any-neighbour array, both LVS engines, bench on the Magic extraction
+at tt and ss, XOR), a 10 fF line discharged from the clock edge on the cell's own bench, tt /
+ss, and the race-line load of the off cell (`bench/rl_load.py`, tt):
+
+| cell | drive | tfall tt / ss | against | RL load |
+|---|---|---|---|---|
+| `rl_inswitch_h`, `rl_inswitchn_h` | `size 0.5`: one stack of L 0.45 nMOS | 129.5 / 228.4, 135.4 / 237.3 ps | 1.60x / 1.74x, 1.63x / 1.77x slower than the unit cells (80.9 / 131.3, 82.9 / 134.2 ps) | 0.971, 0.980 fF (`rl_dummy` 1.026) |
+| `rl_inswitch_4`, `rl_inswitchn_4` | `size 4`: four stacks, two a drain | 30.9 / 47.1, 34.3 / 51.6 ps | 2.61x / 2.79x, 2.42x / 2.60x faster | 2.329, 2.370 fF |
+| `rl_dummy4` | the load of an off four-stack switch | | | 2.315 fF (2.352 at ss; `rl_inswitch_4` 2.329 / 2.328) |
+
+`rl_inswitchn_4`'s own inverter holds INB, which droops to 1.07 V at tt under the four MI
+gates' Miller pull while RL falls (a second inverter pMOS gained 0.6 ps and was not kept), so
+its bench asks 2.25x where `rl_inswitch_4`'s asks 2.5x; the bound was set after the first
+draft measured 2.42x. The 16-site dual-rail line of session 7 is back as cells of its own
+beside the 14-site ones, `rl_clkdf`, `rl_cdldfd`, `rl_cdldfu` (`cdl dual16`; `omsticks
+signoff rl_clkdf rl_cdldfd rl_cdldfu --jobs 3`: 35 steps pass). An eight-stack switch
+(`rl_inswitch_8` 30.7 / 46.6 ps on a 20 fF line, 4.66x / 5.06x `rl_inswitch`'s 143.1 / 235.9
+ps there; `rl_inswitchn_8`; `rl_dummy8`) was drawn and signed off, then dropped: a true-line
+cell's body must end before the false line's track (5.28 um right of the true one) and the
+layout refuses both (`rl_dummy8` beside `rl_inswitchn_8` by 0.96 um, `rl_inswitch_8` beside
+`rl_dummy8` by 3.84 um, "even turned right of its track (lane grow)").
+
+How the tile sizes hold the races (dual-rail 14-site line, balanced lines, `term series`,
+`lane grow`; nominal, `omsticks tile mc FILE --samples 0`, closest lead in ps or the wrong
+vector; "F3 vs T4 T5 +T6" is the study's worst sized race `tests/cases/race/f3_t45*.tile`):
+
+| `size` | race | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| `2 2 1` | F3 vs T4 T5 +T6 | wrong | wrong | wrong | wrong | wrong |
+| `2 2 1 1 0.5` (the study's 4:4:2:2:1) | F3 vs T4 T5 +T6 | wrong | wrong (two vectors) | wrong | wrong (two) | wrong |
+| `2 2 2 1 0.5` | F3 vs T4 T5 +T6 | 41.0 | 61.0 | | | |
+| `2 2 2 1 0.5` | F1 vs T2 T3 T4 T5 +T6 | wrong (two) | wrong (four) | | | |
+| `4 2 1 0.5` | F3 vs T4 T5 +T6 | 22.0 | 31.0 | 14.0 | 19.0 | 26.0 |
+
+Equal sizes on neighbouring taps lose: two later switches of the same drive beat one a tap
+earlier at 23 ps taps. In the `size 2 2 1 1 0.5` case the false line led by 25 ps at 1.1 V and by
+10 ps at 0.6 V, yet `rl_wtac` chose the true line: its two switches and the termination pull
+it down faster, and the latch, whose nMOS sources are the lines, follows the steeper line (OUT
+tracks FL down through NF while NT's gate is still high). Halving the drive from tap to tap
+(`size 4 2 1 0.5`, the last size holding on) then holds every race of one early switch
+against all the later switches of the other line and the termination
+(`tests/cases/race/ladder/`, 10 tiles, 5 corners each) but the one at tap 4, where taps 4 and 5
+share the half size:
+
+| early switch | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| F1 vs T2-T5 +T6 | 27.0 | 33.3 | 19.7 | 28.5 | 26.6 |
+| F2 vs T3-T5 +T6 | 41.6 | 54.4 | 26.3 | 41.5 | 41.4 |
+| F3 vs T4 T5 +T6 | 22.0 | 31.0 | 14.0 | 19.0 | 26.0 |
+| F4 vs T5 +T6 | wrong (-25.0) | wrong (-62.0) | wrong (-15.0) | wrong (-30.0) | wrong (-20.0) |
+| F5 vs +T6 | 15.0 | 15.0 | 11.0 | 16.0 | 13.0 |
+| T1 vs F2-F5 +F6 | 29.9 | 38.8 | 21.3 | 31.4 | 29.3 |
+| T2 vs F3-F5 +F6 | 42.4 | 59.2 | 26.8 | 42.5 | 41.9 |
+| T3 vs F4 F5 +F6 | 25.4 | 37.8 | 16.7 | 21.8 | 29.1 |
+| T4 vs F5 +F6 | wrong (-20.2) | wrong (-53.7) | wrong (-12.0) | wrong (-26.1) | wrong (-15.9) |
+| T5 vs +F6 | 18.3 | 23.7 | 12.9 | 19.8 | 17.7 |
+
+A fifth size between the half and the termination (or an eight-stack first tap, which does not
+fit the lane) would be needed for a tile whose five taps alternate lines; a tile's sizing only
+has to fall where its lines change, so `rl_race5g` sizes by its own races instead.
+
+`tiles/rl_race5g` is `rl_race5` on the 16-site line, balanced, with the false line's two
+switches (taps 1-2) of four stacks and the true line's (taps 3-5) of one, `term series`:
+the false switch that fires first now faces three true switches of a quarter of its drive. It
+signs off (`omsticks tile signoff rl_race5g --jobs 1`: 23.04 x 26.46 um, 143 devices,
+worst CLK->OUT 550.5 / 933.8 ps, 831 fJ at tt; every vector at tt and ss equal to the model).
+Nominal, mean tile tap and closest lead (`omsticks tile mc rl_race5g`): tt 20.1 ps, lead 39.2;
+ss 31.5, 66.1; ff 13.8, 24.6; sf 20.1, 39.4; fs 20.3, 38.7 (the same closest race as before, A =
+1, B = 0, C = D = E = 1; `rl_race5f` 30.3 ps at tt on a 23.3 ps tap). Mismatch Monte Carlo of
+its three closest races (`omsticks tile mc rl_race5g --samples 500 --jobs 3|7
+--decided-after 100`, resumed once from its kept samples, 0 ngspice errors): 0/500 at tt, ss,
+ff, sf and fs (95 % Wilson 0-0.76 % each); the first 20 seeds of each corner again at 2 ps
+decided the same, leads within 1.0 ps. The tap over taps 2-6 is 21.6, 22.7, 19.2, 20.1 and
+16.9 ps at tt (the line alternates its true pull-up and false pull-down, and tap 1's four
+gates slow the third tap): 20.1 ps, 0.1 ps over the aim, where `rl_race5f`'s sizing on the same
+line was 19.7 ps and failed 2/800 at tt; `size 2 4 1` (two stacks at tap 1) measured 20.3 ps.
 
 ## Kit and tool behaviours found here
 
