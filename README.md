@@ -803,7 +803,10 @@ ss 31.5, 66.1; ff 13.8, 24.6; sf 20.1, 39.4; fs 20.3, 38.7 (the same closest rac
 its three closest races (`omsticks tile mc rl_race5g --samples 500 --jobs 3|7
 --decided-after 100`, resumed once from its kept samples, 0 ngspice errors): 0/500 at tt, ss,
 ff, sf and fs (95 % Wilson 0-0.76 % each); the first 20 seeds of each corner again at 2 ps
-decided the same, leads within 1.0 ps. The tap over taps 2-6 is 21.6, 22.7, 19.2, 20.1 and
+decided the same, leads within 1.0 ps. 300 more seeds a corner (`omsticks tile mc rl_race5g
+--samples 300 --seed 501 --jobs 6 --check 0 --out build/tiles/mc2`, cores 2-7 beside the CI
+gate): 0/300 again, so seeds 1-800 give 0/800 at every corner, a 95 % Wilson interval of
+0-0.48 %, below 0.5 %. The tap over taps 2-6 is 21.6, 22.7, 19.2, 20.1 and
 16.9 ps at tt (the line alternates its true pull-up and false pull-down, and tap 1's four
 gates slow the third tap): 20.1 ps, 0.1 ps over the aim, where `rl_race5f`'s sizing on the same
 line was 19.7 ps and failed 2/800 at tt; `size 2 4 1` (two stacks at tap 1) measured 20.3 ps.

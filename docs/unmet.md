@@ -20,9 +20,9 @@ earlier layout in the same run set-up, labs/lab2/baseline_skew.json).  Lab 6 aim
 function on the kit's standard cells at the slow corner; its delay is seven CDL taps of two
 inverters each in turn (two race logics cascaded, two inputs a tap where they share a
 polarity) against three gates.  The CDL elements' tap delays were measured for issue 15
-(`python -m omsticks.race.cdl`); the study deck's Monte Carlo counts are session 6's, on the
-mirror-symmetric WTAC (`make mc` re-measures them); the tile figures are session 7's (README,
-Measured, "The fast race in a tile").
+(`python -m omsticks.race.cdl`); the study deck's Monte Carlo counts are session 8's, on the
+mirror-symmetric WTAC (`make mc` re-measures them); the tile figures are session 8's (README,
+Measured, "Every drive and a 20 ps line in a tile").
 
 | figure | aim | measured | command |
 |---|---|---|---|
@@ -32,4 +32,4 @@ Measured, "The fast race in a tile").
 | om_nand2_2 width | <= 6 sites (sg13g2_nand2_2) | 7 sites | `make lib` (docs/compare.md) |
 | om_nor2_2 width | <= 6 sites (sg13g2_nor2_2) | 7 sites | `make lib` (docs/compare.md) |
 | rl_capstone (Lab 6, OUT = A·(B + C + D·E) + F·G(H + I)) CLK->OUT against the same function mapped by Yosys onto sg13g2_stdcell, slow corner | race delay <= the standard-cell path at ss/slow | 1607.3 ps against 391.5 ps (4.11x; tt/typ 986.1 against 253.5 ps, 3.89x); all 512 vectors right at tt, ss, ff, sf and fs (extracted race tile with the 16-site WTAC, session 6; standard-cell path session 5) | `make lab6` (build/labs/lab6/datasheet.md) |
-| CDL tap delay with < 0.5 % mismatch failures at tt, ss, ff, sf, fs (worst pattern of up to 5 inputs, searched per corner), in cells and tiles that can be built | <= 20 ps at tt | in a tile (session 7): `rl_race5f` (A·B·(C + D + E) built with the dual-rail CDL rl_clkdr/rl_cdldrd/rl_cdldru, balanced lines, `size 2 2 1`, `term series`) signs off; mean tile tap 23.3 ps at tt (36.8 ss), its three closest races 0/500 at every corner (95 % Wilson 0-0.76 %); with a 16-site redraw of the line (19.7 ps at tt) the same races fail 2/800 tt, 6/471 ss, 6/549 ff, 2/110 sf, 0/800 fs. The study's worst race for sized switches, f1 f2 F3 T4 T5 +T6 (`tests/cases/race/f3_t45.tile`), built the same way is decided wrong without mismatch at every corner: a tile switch has one or two stacks, not the study's 4:4:2:2:1 with a termination of 0.3. The study deck alone (session 6): rl_cdldr chain, sized switches on balanced lines, 0/819 (tt, ss, ff), 0/818 (sf, fs) at 18.8 ps | `make tile-mc` (build/tiles/mc), `omsticks tile mc tests/cases/race/f3_t45.tile --samples 0`, `make mc` (build/lab2/mc.json) |
+| CDL tap delay with < 0.5 % mismatch failures at tt, ss, ff, sf, fs (worst pattern of up to 5 inputs, searched per corner), in cells and tiles that can be built | <= 20 ps at tt | in a tile (session 8): `rl_race5g` (A·B·(C + D + E) on the 16-site dual-rail CDL rl_clkdf/rl_cdldfd/rl_cdldfu, balanced lines, `size 4 4 1`, `term series`) signs off; mean tile tap 20.1 ps at tt (31.5 ss, 13.8 ff, 20.1 sf, 20.3 fs), 0.1 ps over the aim; its three closest races 0/800 at every corner (95 % Wilson 0-0.48 %). `rl_race5f` (14-site line, `size 2 2 1`): 23.3 ps, 0/500. A tile whose five taps alternate lines is not held by any drawn sizing: with `size 4 2 1 0.5` (`tests/cases/race/ladder/`) the race of tap 4 against tap 5 and the termination is decided wrong at every corner (taps 4 and 5 share the half size; no fifth size fits the lane). Study deck (session 8, 500 samples a point): rl_cdldr chain, sized switches on balanced lines, 0/500 at every corner at 18.8 ps | `make tile-mc` (build/tiles/mc), `omsticks tile mc tests/cases/race/ladder/early_f4.tile --samples 0`, `make mc` (build/lab2/mc.json) |
