@@ -6,6 +6,9 @@
   is turned into a failure naming what was missing, and markers that would excuse a test
   are refused at collection.  Only docs/unmet.md lists what is not reached.
 * ``CPUS``: the cores this process may run on (``taskset`` is honoured; os.cpu_count() is not).
+* The longest test files run first (``LONGEST_FIRST``), so that with ``--dist loadfile`` on
+  two workers no long file starts last while the other worker has nothing left to do; the
+  order inside a file is kept.
 """
 import os
 import shutil
@@ -32,7 +35,21 @@ def pytest_sessionstart(session):
         SUMMARY.unlink()          # a table from an earlier run is never shown as this one's
 
 
+# the slowest files of the CI gate on 2 cores (bench/bench_gate.py, session 8: the Liberty
+# regeneration 1893 s, the tiles' sign-off fixture 618 s, every cell's sign-off 589 s, the Lab 6
+# grader 494 s, ...), longest first
+LONGEST_FIRST = ("test_periphery.py", "test_tiles.py", "test_cells.py", "test_lab6.py", "test_grade.py",
+                 "test_damage.py", "test_block.py", "test_sized.py", "test_tilemc.py", "test_abut.py",
+                 "test_cdlstudy.py")
+
+
+def _rank(item) -> int:
+    name = item.path.name
+    return LONGEST_FIRST.index(name) if name in LONGEST_FIRST else len(LONGEST_FIRST)
+
+
 def pytest_collection_modifyitems(config, items):
+    items.sort(key=_rank)         # stable: each file's own order is kept
     for item in items:
         for m in item.iter_markers():
             if m.name in ("skip", "skipif", "xfail"):
