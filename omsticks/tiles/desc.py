@@ -30,15 +30,16 @@ last race logic's.  A bare ``[race]`` is ``[race R1]``.
 Five optional header lines choose how the race is built (docs/tiles.md, issue 15): ``cdl dual``
 (the CDL column is a dual-rail line of one inverter a tap, started by a true/false pair made
 from CLK; ``cdl dual16`` the same line drawn on 16 sites, a faster tap; the default ``cdl
-pair`` is two inverters a tap) and ``balance`` (every tap row puts
-a dummy, the drain of a switch with its gate off, on the line that has no switch there, so
-both race lines always carry the same drains); ``size 2 2 1`` (a one-input switch's drive by tap, in unit
-switches, the last value for the later taps: 4 and 2 are stacks in parallel, 1 one stack,
-0.5 one stack of long nMOS; stronger early switches, sizing by trigger position: ``size 2 2 1 1
-0.5`` draws the study's 4:4:2:2:1, ``size 4 2 1 0.5`` halves the drive from tap to tap) and ``term weak|series`` (a weaker termination: one narrow long nMOS, or
-two long ones in series); ``lane grow`` (a false-line cell that would overlap the true line's
-turns its body to the right of its track and the lane grows to fit: room for a sized switch
-beside its dummy).  None changes the function.
+pair`` is two inverters a tap) and ``balance`` (every tap row puts a dummy, the drain of a
+switch with its gate off, on the line that has no switch there, so both race lines always carry
+the same drains); ``size 2 2 1`` (a one-input switch's drive by tap, in unit switches, the last
+value for the later taps: 4 and 2 are stacks in parallel, 1 one stack, 0.5 one stack of long
+nMOS; stronger early switches, sizing by trigger position: ``size 2 2 1 1 0.5`` draws the
+study's 4:4:2:2:1, ``size 4 2 1 0.5`` halves the drive from tap to tap) and ``term
+weak|series`` (a weaker termination: one narrow long nMOS, or two long ones in series); ``lane
+grow`` (a false-line cell that would overlap the true line's turns its body to the right of its
+track and the lane grows to fit: room for a sized switch beside its dummy). None changes the
+function.
 
 Every error names the file, line and column (``InputError``).
 """
