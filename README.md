@@ -708,8 +708,9 @@ WTAC's own mismatch takes part). The first 20 seeds of each corner re-run at a 2
 decided 100 of 100 the same in the 14-site run (leads within 0.6 ps) and 99 of 100 in the
 16-site run (one sf sample on the edge went the other way). So at a 19.7 ps tile tap the
 fast build fails about 1 % of its closest races; at 23.3 ps none of 2,500 failed. The library
-keeps the 14-site line (narrower, resets faster, holds its races); the aim (20 ps with < 0.5 %
-at every corner) stays on docs/unmet.md. The 14-site sweep took 3,586 s for 2,500 samples on 3
+kept the 14-site line for `cdl dual` (narrower, resets faster, holds its races); session 8
+added the 16-site drawing as `cdl dual16` with switches sized to hold its races (below); the
+aim (20 ps with < 0.5 % at every corner) stays on docs/unmet.md. The 14-site sweep took 3,586 s for 2,500 samples on 3
 jobs (0.7 samples a second, the machine shared with helpers; about 4.7 s a sample of three
 vectors); the 16-site one 2,730 samples, resumed once from its kept samples. Benchmark
 (`bench/bench_tilemc.py --cpus 2 --cores 2,3` and `--cpus 6 --cores 2,3,4,5,6,7`, 16 fresh
