@@ -370,10 +370,19 @@ Rules of the gate:
   clone starts empty; `make clean` removes it; `tests/test_netlists.py` checks a hit equals a
   fresh run and an edited file netlists anew).
 - **Time, measured from a clean clone** (`python3 bench/bench_gate.py --cpus 0,1`: clone,
-  venvs from PyPI, `taskset -c 0,1 bash .ci/run`): **53.8 min on 2 cores** (3227 s, 449 tests
-  passed, exit 0, commit 681f3b9, session 7, with the tile Monte Carlo busy on the other six
-  cores; the commits after it tidy `omsticks/tiles/layout.py` (a dead line, a message, fills
-  placed per row: the three library tiles' layouts unchanged, compared with `LayoutDiff`) and
+  venvs from PyPI, `taskset -c 0,1 bash .ci/run`): **46.6 min on 2 cores** (2799 s, 455 tests
+  passed, exit 0, commit bdd4635, session 8, the other six cores idle; the commits after it
+  change documentation and a docstring). Slowest: the Liberty regeneration 1405 s, every
+  cell's sign-off 623 s, the Lab 6 grader 467 s, the tiles' sign-off fixture 268 s. Since
+  bdd4635 the longest test files are collected first (`LONGEST_FIRST` in tests/conftest.py);
+  the run before it, on commit 96a8636 in collection order with the tile Monte Carlo on cores
+  2-7 for its first 28 minutes, took 58.8 min (3530 s, 455 passed; the Liberty regeneration
+  1893 s, the tiles' fixture 618 s, every cell's sign-off 589 s). In both runs every cell's
+  sign-off was the last test to end (in the second it started about 36 minutes in, on the
+  worker that did not hold the Liberty regeneration); why xdist started it that late is not
+  examined, and a better order is not measured yet.
+  Session 7: 53.8 min (3227 s, 449 tests passed, exit 0, commit 681f3b9, with the tile Monte
+  Carlo busy on the other six cores; the commits after it tidy `omsticks/tiles/layout.py` and
   change documentation). Slowest on 2 cores in that run: the Liberty regeneration 1887 s in
   one worker, the Lab 6 grader 548 s, every cell's sign-off 484 s, rl_and2's tile fixture
   (now also rl_race5 and rl_race5f) 268 s. An earlier run on 16-site CDL cells with helpers
